@@ -1,0 +1,44 @@
+* Whole channel converting full-scale rate, then its reverse
+
+.include ../spice/brace_rate.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/qcomp.spice
+.include ../build/netlist/csa.spice
+.include ../build/netlist/cmfb.spice
+.include ../build/netlist/integrator.spice
+.include ../build/netlist/int_amp.spice
+.include ../build/netlist/notch.spice
+.include ../build/netlist/notch_amp.spice
+.include sensor.spice
+
+* Reset asserted in the rate - window of the first frame and released in step with the drive, so
+* frame clock 0 moves by two drive periods; the rate reverses two frames after the second release
+.param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 63.5 * tclk}
+.param t_reverse={t0 + 256 * tclk} trim_code=12 range75=0
+
+* Drive phase: 57.5 deg plus a seeded error of the drive loop (sigma 0.3 deg)
+.param drive_error_deg=agauss(0, 0.3, 1)
+vdrive_error drive_error 0 {drive_error_deg}
+
+xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0}
++ t_reverse={t_reverse} t_hold={t_hold} t_rehold={t_rehold} rate_angle={57.5 + drive_error_deg}
++ trim_code={trim_code} range75={range75}
+
+.save v(ratep) v(raten) v(quadp) v(quadn) v(drdy) v(clk) v(rst_n) v(drive_error)
+
+.control
+set num_threads=1
+tran 0.2u 2.248m
+let rate = v(ratep) - v(raten)
+let quad = v(quadp) - v(quadn)
+let rst_n = v(rst_n)
+let clk = v(clk)
+let drdy = v(drdy)
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat rst_n clk drdy rate quad
+let drive_error_deg = v(drive_error)[0]
+echo "drive_error_deg = $&drive_error_deg"
+.endc
+
+.end

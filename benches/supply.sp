@@ -1,0 +1,29 @@
+* Whole channel supply current over one frame
+
+.include ../spice/brace_rate.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/qcomp.spice
+.include ../build/netlist/csa.spice
+.include ../build/netlist/cmfb.spice
+.include ../build/netlist/integrator.spice
+.include ../build/netlist/int_amp.spice
+.include ../build/netlist/notch.spice
+.include ../build/netlist/notch_amp.spice
+.include sensor.spice
+
+.param tclk={1 / (32 * 5.7k)} t0={5 * tclk}
+
+xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0}
+
+.save i(v.xbench.vsupply)
+
+.control
+set num_threads=1
+tran 0.2u 575.7u
+* Average from frame clock 2 to 98, one frame
+meas tran supply_avg avg i(v.xbench.vsupply) from=38.377u to=564.69u
+let idd_ma = -1e3 * supply_avg
+echo "idd_ma = $&idd_ma"
+.endc
+
+.end

@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Rate gain, crosstalk and zero-rate output from a whole-channel record"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+FULL_SCALE_DPS = 300.0
+FULL_SCALE_V = 0.4
+FRAME_CLOCKS = 96
+COLUMNS = ("time", "rst_n", "clk", "drdy", "rate", "quad")
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise RecordError(f"{path}: empty")
+    names = lines[0].split()
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise RecordError(f"{path}: no column {missing[0]} in the header {names}")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise RecordError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 3 or any(b <= a for a, b in zip(time, time[1:])):
+        raise RecordError(f"{path}: time must rise over at least three points")
+    return columns
+
+
+def rising_edges(time, values, threshold):
+    """Interpolated times at which values cross the threshold upwards."""
+    edges = []
+    for index in range(1, len(values)):
+        low, high = values[index - 1], values[index]
+        if low < threshold <= high:
+            share = (threshold - low) / (high - low)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise RecordError(f"no record at {when * 1e6:.2f} us")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    share = (when - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def updates(columns):
+    """Each flagged output as (kind, frame clock of drdy, value), taken half a clock into drdy."""
+    time = columns["time"]
+    threshold = 0.5 * max(columns["clk"])
+    if threshold <= 0:
+        raise RecordError("the clock never rises")
+    clocks = rising_edges(time, columns["clk"], threshold)
+    if len(clocks) < 3:
+        raise RecordError("fewer than three clock edges")
+    intervals = sorted(b - a for a, b in zip(clocks, clocks[1:]))
+    period = intervals[len(intervals) // 2]
+    releases = rising_edges(time, columns["rst_n"], threshold)
+    if not releases:
+        raise RecordError("rst_n is never released")
+
+    found = []
+    for flag in rising_edges(time, columns["drdy"], threshold):
+        earlier = [release for release in releases if release < flag]
+        if not earlier:
+            raise RecordError(f"drdy at {flag * 1e6:.2f} us before any release")
+        frame_start = next(edge for edge in clocks if edge > earlier[-1])
+        clock = round((flag - frame_start) / period)
+        if clock % 48 == 28:
+            kind = "rate"
+        elif clock % 48 == 4:
+            kind = "quad"
+        else:
+            raise RecordError(f"drdy at frame clock {clock}, which ends no update")
+        sample_time = flag + period / 2
+        found.append((kind, clock, value_at(time, columns[kind], sample_time)))
+    return found
+
+
+def windows_before(clock, change):
+    """True when both windows behind the update flagged at this clock ended before the change."""
+    return clock - 4 <= change
+
+
+def windows_after(clock, change):
+    """True when both windows behind the update flagged at this clock started after the change."""
+    return clock - 68 >= change
+
+
+def channel_figures(found, reverse_clock):
+    figures = {}
+    segments = {}
+    for kind in ("rate", "quad"):
+        before = [value for name, clock, value in found if name == kind and windows_before(clock, reverse_clock)]
+        after = [value for name, clock, value in found if name == kind and windows_after(clock, reverse_clock)]
+        if len(before) < 1 or len(after) < 1:
+            raise RecordError(f"{kind}: {len(before)} flagged outputs before the reversal and {len(after)} after")
+        segments[kind] = (before, after)
+
+    rate_before, rate_after = segments["rate"]
+    if len(rate_before) < 2 or len(rate_after) < 2:
+        raise RecordError("rate: fewer than two flagged outputs on one side of the reversal")
+    swing = (sum(rate_before) / len(rate_before) - sum(rate_after) / len(rate_after)) / 2
+    gain = swing / FULL_SCALE_DPS
+    figures["rate_fs_v"] = swing
+    figures["rate_gain_error_pct"] = 100 * (gain / (FULL_SCALE_V / FULL_SCALE_DPS) - 1)
+
+    quad_before, quad_after = segments["quad"]
+    leak = (sum(quad_before) / len(quad_before) - sum(quad_after) / len(quad_after)) / 2
+    figures["crosstalk_pct"] = 100 * abs(leak) / FULL_SCALE_V
+
+    steps = [abs(b - a) for values in (rate_before, rate_after) for a, b in zip(values, values[1:])]
+    figures["rate_step_pct"] = 100 * max(steps) / abs(swing) if swing else math.inf
+    figures["rate_updates"] = len([item for item in found if item[0] == "rate"])
+    return figures
+
+
+def zro_figures(found, rate_dps):
+    """Zero-rate output from the first two rate outputs after a release.
+
+    The rate input is on for both windows behind the first output and off for the newer window behind
+    the second, so the first reads S*rate + Z and the second S*rate/2 + Z.
+    """
+    rate = [value for kind, clock, value in found if kind == "rate"]
+    if len(rate) < 2:
+        raise RecordError(f"{len(rate)} flagged rate outputs, need two")
+    first, second = rate[0], rate[1]
+    sensitivity = 2 * (first - second) / rate_dps
+    if sensitivity == 0:
+        raise RecordError("no sensitivity: the two rate outputs are equal")
+    offset = 2 * second - first
+    return {"zro_mv": 1e3 * offset, "sensitivity_mv_per_dps": 1e3 * sensitivity, "dps": offset / sensitivity}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("channel", "zro"))
+    parser.add_argument("record", nargs="?", help="wrdata file (default: channel.dat in SIGNOFF_DIR)")
+    parser.add_argument("--reverse-clock", type=float, default=2 * FRAME_CLOCKS, help="frame clock at which the rate input reverses")
+    parser.add_argument("--rate-dps", type=float, default=FULL_SCALE_DPS, help="rate input of the zero-rate run")
+    options = parser.parse_args(argv[1:])
+    record = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.dat")
+    try:
+        print(f"channel_measure: reading {record}", file=sys.stderr)
+        found = updates(read_record(record))
+        for kind, clock, value in found:
+            print(f"  {kind} output flagged at frame clock {clock}: {value * 1e3:.2f} mV", file=sys.stderr)
+        figures = channel_figures(found, options.reverse_clock) if options.mode == "channel" else zro_figures(found, options.rate_dps)
+    except (RecordError, OSError) as error:
+        print(f"channel_measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

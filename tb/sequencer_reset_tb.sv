@@ -1,0 +1,58 @@
+// Sequencer reset test
+
+`timescale 1ns / 1ps
+
+module sequencer_reset_tb;
+
+    localparam real Period = 1.0e9 / 182.4e3;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'bx;
+    logic phir1, phir2, phii, cm1, cm2, drdy;
+    logic rate_sp, rate_sm, rate_up, rate_um, quad_sp, quad_sm, quad_up, quad_um;
+    logic [13:0] outputs;
+    int unknowns = 0;
+    int checks = 0;
+
+    sequencer dut (.*);
+
+    assign outputs = {phir1, phir2, phii, cm1, cm2, rate_sp, rate_sm, rate_up, rate_um, quad_sp, quad_sm, quad_up, quad_um, drdy};
+
+    always #(Period / 2) clk = !clk;
+
+    // Count unknown outputs four times a clock
+    task automatic watch(input int clocks);
+        repeat (4 * clocks) begin
+            #(Period / 4);
+            checks++;
+            if ($isunknown(outputs)) begin
+                unknowns++;
+                if (unknowns <= 10) $display("unknown output at %0t ns: %b", $time, outputs);
+            end
+        end
+    endtask
+
+    initial begin
+        // Assert reset before the first clock edge
+        #1 rst_n = 1'b0;
+        #1;
+        $display("sequencer_reset_tb: reset asserted");
+        watch(10);
+
+        // Release, run, then reset again in mid-frame
+        rst_n = 1'b1;
+        $display("sequencer_reset_tb: released");
+        watch(200);
+        #(0.3 * Period) rst_n = 1'b0;
+        #1;
+        $display("sequencer_reset_tb: reset in mid-frame");
+        watch(5);
+        rst_n = 1'b1;
+        watch(100);
+
+        $display("sequencer_reset_tb: %0d checks", checks);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule

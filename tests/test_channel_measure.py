@@ -1,0 +1,119 @@
+"""Tests of the whole-channel measurement"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import channel_measure  # noqa: E402
+
+PERIOD = 1 / 182.4e3
+RELEASE = 3.3 * PERIOD
+
+
+def record(path, outputs, clocks=340, release=RELEASE, vdd=1.2):
+    """A record with the real clock, rst_n and drdy timing; outputs maps frame clocks of drdy to (kind, value)."""
+    frame_start = (int(release / PERIOD) + 1) * PERIOD
+    rate = quad = 0.0
+    lines = ["time rst_n clk drdy rate quad"]
+    steps = 8 * (clocks + 8)
+    for step in range(steps):
+        time = step * PERIOD / 8
+        clock_phase = (step % 8) < 4
+        frame_clock = (time - frame_start) / PERIOD
+        drdy = 0.0
+        for flagged, (kind, value) in outputs.items():
+            if flagged - 1.5 <= frame_clock < flagged:
+                if kind == "rate":
+                    rate = value
+                else:
+                    quad = value
+            if flagged <= frame_clock < flagged + 1:
+                drdy = vdd
+        lines.append(f"{time:.9e} {vdd if time > release else 0.0} {vdd if clock_phase else 0.0} {drdy} {rate:.6f} {quad:.6f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def reversal_outputs(rate_before, rate_after, quad_before, quad_after, offset=0.0):
+    outputs = {}
+    for clock in (76, 124, 172, 220, 268, 316):
+        outputs[clock] = ("rate", (rate_before if clock - 4 <= 192 else rate_after) + offset)
+    for clock in (100, 148, 196, 244, 292):
+        outputs[clock] = ("quad", (quad_before if clock - 4 <= 192 else quad_after) + offset)
+    return outputs
+
+
+def figures_of(path, *arguments):
+    return channel_measure.channel_figures(channel_measure.updates(channel_measure.read_record(path)), *arguments)
+
+
+def test_known_gain_and_crosstalk(tmp_path):
+    path = record(tmp_path / "channel.dat", reversal_outputs(0.42, -0.42, 0.01, -0.01))
+    figures = figures_of(path, 192)
+    assert figures["rate_gain_error_pct"] == pytest.approx(5.0, abs=0.01)
+    assert figures["crosstalk_pct"] == pytest.approx(2.5, abs=0.01)
+    assert figures["rate_step_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_offset_cancels_and_sign_counts(tmp_path):
+    shifted = figures_of(record(tmp_path / "a.dat", reversal_outputs(0.38, -0.38, 0.0, 0.0, offset=0.003)), 192)
+    assert shifted["rate_gain_error_pct"] == pytest.approx(-5.0, abs=0.01)
+    inverted = figures_of(record(tmp_path / "b.dat", reversal_outputs(-0.4, 0.4, 0.0, 0.0)), 192)
+    assert inverted["rate_gain_error_pct"] == pytest.approx(-200.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.40, 0.41), (0.41, 0.40)])
+def test_step_between_consecutive_outputs_in_either_order(tmp_path, first, second):
+    outputs = reversal_outputs(0.4, -0.4, 0.0, 0.0)
+    outputs[76] = ("rate", first)
+    outputs[124] = ("rate", second)
+    outputs[172] = ("rate", second)
+    figures = figures_of(record(tmp_path / "channel.dat", outputs), 192)
+    assert figures["rate_step_pct"] == pytest.approx(100 * 0.01 / abs(figures["rate_fs_v"]), rel=1e-3)
+    assert figures["rate_step_pct"] > 2
+
+
+def test_drdy_off_its_clock_is_refused(tmp_path):
+    outputs = reversal_outputs(0.4, -0.4, 0.0, 0.0)
+    outputs[75] = outputs.pop(76)
+    with pytest.raises(channel_measure.RecordError, match="ends no update"):
+        figures_of(record(tmp_path / "channel.dat", outputs), 192)
+
+
+def test_zero_rate_output_known_answer(tmp_path):
+    sensitivity, offset = 0.941e-3, 6.0e-3
+    outputs = {76: ("rate", sensitivity * 300 + offset), 124: ("rate", sensitivity * 150 + offset)}
+    path = record(tmp_path / "zro.dat", outputs, clocks=140)
+    figures = channel_measure.zro_figures(channel_measure.updates(channel_measure.read_record(path)), 300)
+    assert figures["dps"] == pytest.approx(6.376, abs=0.01)
+    assert figures["dps"] > 6
+    assert figures["sensitivity_mv_per_dps"] == pytest.approx(0.941, abs=1e-3)
+
+
+def test_negative_zero_rate_output(tmp_path):
+    outputs = {76: ("rate", 0.3 - 0.002), 124: ("rate", 0.15 - 0.002)}
+    path = record(tmp_path / "zro.dat", outputs, clocks=140)
+    figures = channel_measure.zro_figures(channel_measure.updates(channel_measure.read_record(path)), 300)
+    assert figures["dps"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_garbled_missing_and_unreleased_records_fail(tmp_path, capsys):
+    assert channel_measure.main(["channel_measure", "channel", str(tmp_path / "absent.dat")]) == 1
+    bad = tmp_path / "bad.dat"
+    bad.write_text("time rst_n clk drdy rate\n0 0 0 0 0\n")
+    assert channel_measure.main(["channel_measure", "channel", str(bad)]) == 1
+    bad.write_text("time rst_n clk drdy rate quad\n0 0 0 0 0 x\n1 0 0 0 0 0\n2 0 0 0 0 0\n")
+    assert channel_measure.main(["channel_measure", "zro", str(bad)]) == 1
+    held = record(tmp_path / "held.dat", {}, clocks=20, release=1.0)
+    assert channel_measure.main(["channel_measure", "zro", str(held)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    path = record(tmp_path / "channel.dat", reversal_outputs(0.4, -0.4, 0.0, 0.0))
+    assert channel_measure.main(["channel_measure", "channel", str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["rate_gain_error_pct"]) == pytest.approx(0.0, abs=0.01)
+    assert float(figures["rate_updates"]) == 6
