@@ -158,12 +158,25 @@ def zro_figures(found, rate_dps):
     return {"zro_mv": 1e3 * offset, "sensitivity_mv_per_dps": 1e3 * sensitivity, "dps": offset / sensitivity}
 
 
+def gain_figures(found, rate_dps):
+    """Offset-free gain from the first two rate outputs after a release.
+
+    The rate input is on for both windows behind the first output and reversed for the newer window behind
+    the second, so the first reads S*rate + Z and the second Z.
+    """
+    rate = [value for kind, clock, value in found if kind == "rate"]
+    if len(rate) < 2:
+        raise RecordError(f"{len(rate)} flagged rate outputs, need two")
+    gain = (rate[0] - rate[1]) / rate_dps
+    return {"gain_mv_per_dps": 1e3 * gain, "gain_error_pct": 100 * (gain / (FULL_SCALE_V / FULL_SCALE_DPS) - 1)}
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("channel", "zro"))
+    parser.add_argument("mode", choices=("channel", "zro", "gain"))
     parser.add_argument("record", nargs="?", help="wrdata file (default: channel.dat in SIGNOFF_DIR)")
     parser.add_argument("--reverse-clock", type=float, default=2 * FRAME_CLOCKS, help="frame clock at which the rate input reverses")
-    parser.add_argument("--rate-dps", type=float, default=FULL_SCALE_DPS, help="rate input of the zero-rate run")
+    parser.add_argument("--rate-dps", type=float, default=FULL_SCALE_DPS, help="rate input of the zero-rate or gain run")
     options = parser.parse_args(argv[1:])
     record = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.dat")
     try:
@@ -171,7 +184,12 @@ def main(argv):
         found = updates(read_record(record))
         for kind, clock, value in found:
             print(f"  {kind} output flagged at frame clock {clock}: {value * 1e3:.2f} mV", file=sys.stderr)
-        figures = channel_figures(found, options.reverse_clock) if options.mode == "channel" else zro_figures(found, options.rate_dps)
+        if options.mode == "channel":
+            figures = channel_figures(found, options.reverse_clock)
+        elif options.mode == "zro":
+            figures = zro_figures(found, options.rate_dps)
+        else:
+            figures = gain_figures(found, options.rate_dps)
     except (RecordError, OSError) as error:
         print(f"channel_measure: {error}", file=sys.stderr)
         return 1

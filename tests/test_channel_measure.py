@@ -92,6 +92,21 @@ def test_zero_rate_output_known_answer(tmp_path):
     assert figures["sensitivity_mv_per_dps"] == pytest.approx(0.941, abs=1e-3)
 
 
+@pytest.mark.parametrize("offset", [0.0, 0.0025, -0.0025])
+def test_two_output_gain_is_free_of_offset(tmp_path, offset):
+    outputs = {76: ("rate", 0.38 + offset), 124: ("rate", offset)}
+    path = record(tmp_path / "gain.dat", outputs, clocks=140)
+    figures = channel_measure.gain_figures(channel_measure.updates(channel_measure.read_record(path)), 300)
+    assert figures["gain_error_pct"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["gain_mv_per_dps"] == pytest.approx(0.38 / 300 * 1e3, rel=1e-4)
+
+
+def test_two_output_gain_needs_two_outputs(tmp_path):
+    path = record(tmp_path / "gain.dat", {76: ("rate", 0.4)}, clocks=100)
+    with pytest.raises(channel_measure.RecordError, match="need two"):
+        channel_measure.gain_figures(channel_measure.updates(channel_measure.read_record(path)), 300)
+
+
 def test_negative_zero_rate_output(tmp_path):
     outputs = {76: ("rate", 0.3 - 0.002), 124: ("rate", 0.15 - 0.002)}
     path = record(tmp_path / "zro.dat", outputs, clocks=140)
