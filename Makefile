@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim clean
+.PHONY: all netlists cosim channel bench test clean
 
 all: netlists cosim
 
@@ -23,6 +23,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $< </dev/null >/dev/null
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+
+# Run the whole channel at the typical corner
+channel: all
+	signoff sim signoff/brace_rate.toml channel --corner tt
+
+# Run one bench at one corner, for example make bench BENCH=csa_loop CORNER=ss_1p08V_m10C
+BENCH ?= csa_loop
+CORNER ?= tt
+bench: all
+	signoff sim signoff/brace_rate.toml $(BENCH) --corner $(CORNER)
+
+# Run the measurement tests
+test:
+	python3 -m pytest -q tests
 
 clean:
 	rm -rf build

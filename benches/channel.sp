@@ -14,7 +14,8 @@
 * Reset asserted in the rate - window of the first frame and released in step with the drive, so
 * frame clock 0 moves by two drive periods; the rate reverses two frames after the second release
 .param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 63.5 * tclk}
-.param t_reverse={t0 + 256 * tclk} trim_code=12 range75=0
+.param t_reverse={t0 + 256 * tclk}
+.param trim_code=12 range75=0
 
 * Drive phase: 57.5 deg plus a seeded error of the drive loop (sigma 0.3 deg)
 .param drive_error_deg=agauss(0, 0.3, 1)
@@ -39,6 +40,7 @@ set wr_vecnames
 wrdata channel.dat rst_n clk drdy rate quad
 let drive_error_deg = v(drive_error)[0]
 echo "drive_error_deg = $&drive_error_deg"
+rusage time
 .endc
 
 .end

@@ -27,6 +27,7 @@ let common = (v(xbench.xdut.csa_outp) + v(xbench.xdut.csa_outn)) / 2
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat difference common
+rusage time
 .endc
 
 .end

@@ -24,6 +24,7 @@ tran 0.2u 575.7u
 meas tran supply_avg avg i(v.xbench.vsupply) from=38.377u to=564.69u
 let idd_ma = -1e3 * supply_avg
 echo "idd_ma = $&idd_ma"
+rusage time
 .endc
 
 .end

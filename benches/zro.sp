@@ -31,6 +31,7 @@ let drdy = v(drdy)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat rst_n clk drdy rate quad
+rusage time
 .endc
 
 .end

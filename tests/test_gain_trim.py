@@ -1,4 +1,4 @@
-"""Tests of the trim-code choice"""
+"""Tests of the trim-code choice and deck preparation"""
 
 import sys
 from pathlib import Path
@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import deck_run  # noqa: E402
 import gain_trim  # noqa: E402
 
 HEADER = "* tt\n.lib models.lib mos_tt\n.option seed=1\n.temp 90\n.param vdd=1.32\n"
@@ -14,28 +15,64 @@ HEADER = "* tt\n.lib models.lib mos_tt\n.option seed=1\n.temp 90\n.param vdd=1.3
 @pytest.mark.parametrize("error_pct, expected", [(0.0, 12.0), (10.0, 16.6), (-10.0, 7.4), (37.0, 29.02), (-25.0, 0.5)])
 def test_code_follows_the_trim_law(error_pct, expected):
     # R at code 12 is 0.92 Rmid; a gain high by 10% needs 10% more R
-    assert gain_trim.code_for(error_pct, 12) == pytest.approx(expected, abs=0.05)
+    assert deck_run.code_for(error_pct, 12) == pytest.approx(expected, abs=0.05)
 
 
 def test_high_and_low_gain_move_the_code_opposite_ways():
-    assert gain_trim.code_for(5.0, 12) > 12 > gain_trim.code_for(-5.0, 12)
+    assert deck_run.code_for(5.0, 12) > 12 > deck_run.code_for(-5.0, 12)
 
 
 def test_header_temperature_and_supply_are_replaced():
-    text = gain_trim.header_at(HEADER, 27, 1.2)
+    text = deck_run.header_at(HEADER, 27, 1.2)
     assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
     assert ".temp 90" not in text and "vdd=1.32" not in text
-    assert gain_trim.header_at(HEADER) == HEADER
+    assert deck_run.header_at(HEADER) == HEADER
 
 
 def test_header_without_its_lines_is_refused():
-    with pytest.raises(RuntimeError, match="temp"):
-        gain_trim.header_at("* tt\n.param vdd=1.2\n", 27, 1.2)
-    with pytest.raises(RuntimeError, match="vdd"):
-        gain_trim.header_at("* tt\n.temp 27\n", 27, 1.2)
+    with pytest.raises(deck_run.RunError, match="temp"):
+        deck_run.header_at("* tt\n.param vdd=1.2\n", 27, 1.2)
+    with pytest.raises(deck_run.RunError, match="vdd"):
+        deck_run.header_at("* tt\n.temp 27\n", 27, 1.2)
 
 
 def test_missing_environment_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert gain_trim.main() == 1
+
+
+DECK = """* A bench
+.include ../spice/brace_rate.spice
+.include ../build/netlist/csa.spice
+.include sensor.spice
+.param trim_code=12 range75=0
+x1 a b c channel_bench
+.end
+"""
+
+
+def test_prepare_puts_the_corner_in_place_of_the_includes(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(DECK)
+    text = deck_run.prepare(deck, HEADER, "/run/cells.spice", tmp_path, 21)
+    assert text.startswith("* A bench\n* tt\n")
+    assert ".param trim_code=21 range75=0" in text
+    assert "../build/netlist" not in text and "../spice" not in text
+    assert '.include "/run/cells.spice"' in text
+    assert "$ROOT" not in (tmp_path / "brace_rate.spice").read_text()
+
+
+def test_prepare_refuses_a_deck_without_its_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(DECK.replace(".param trim_code=12 range75=0\n", ""))
+    with pytest.raises(deck_run.RunError, match="trim_code"):
+        deck_run.prepare(deck, HEADER, "/run/cells.spice", tmp_path, 21)
+
+
+def test_decks_default_to_the_typical_code():
+    for name in ("channel.sp", "gain_point.sp", "zro.sp"):
+        text = (deck_run.ROOT / "benches" / name).read_text()
+        assert f".param trim_code={deck_run.DEFAULT_CODE}" in text, name

@@ -1,0 +1,37 @@
+* Whole channel gain at one trim code, from two rate outputs
+
+.include ../spice/brace_rate.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/qcomp.spice
+.include ../build/netlist/csa.spice
+.include ../build/netlist/cmfb.spice
+.include ../build/netlist/integrator.spice
+.include ../build/netlist/int_amp.spice
+.include ../build/netlist/notch.spice
+.include ../build/netlist/notch_amp.spice
+.include sensor.spice
+
+* Rate on for the windows behind the first rate output, reversed for the newer window behind the second
+.param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_reverse={t0 + 84 * tclk}
+.param trim_code=12
+
+xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0}
++ t_reverse={t_reverse} trim_code={trim_code}
+
+.save v(ratep) v(raten) v(quadp) v(quadn) v(drdy) v(clk) v(rst_n)
+
+.control
+set num_threads=1
+tran 0.2u 0.741m
+let rate = v(ratep) - v(raten)
+let quad = v(quadp) - v(quadn)
+let rst_n = v(rst_n)
+let clk = v(clk)
+let drdy = v(drdy)
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat rst_n clk drdy rate quad
+rusage time
+.endc
+
+.end

@@ -1,0 +1,92 @@
+"""Whole-channel decks run from a sign-off command"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel_measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DEFAULT_CODE = 12
+CODE_MIDDLE = 16
+TRIM_STEP = 0.02
+LAST_CODE = 31
+# Gain falls a little slower than 1/R because a shorter R*Ccds droops more
+GAIN_EXPONENT = 1.0
+
+
+class RunError(Exception):
+    pass
+
+
+def code_for(gain_error_pct, code):
+    """Trim code that brings the gain measured at code to nominal, by the trim law R = Rmid (1 + 0.02 (code - 16))."""
+    ratio = 1 + gain_error_pct / 100
+    resistance = (1 + TRIM_STEP * (code - CODE_MIDDLE)) * ratio ** (1 / GAIN_EXPONENT)
+    return CODE_MIDDLE + (resistance - 1) / TRIM_STEP
+
+
+def header_at(text, temperature=None, supply=None):
+    """The corner's header, with its temperature and supply replaced where given."""
+    if temperature is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature}", text)
+        if count != 1:
+            raise RunError("the header has no single .temp line")
+    if supply is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={supply}", text)
+        if count != 1:
+            raise RunError("the header has no single .param vdd line")
+    return text
+
+
+def prepare(deck, header, netlist, folder, code):
+    """A bench deck with the corner's header and netlist in place of its own includes, at a trim code."""
+    top = folder / "brace_rate.spice"
+    top.write_text((ROOT / "spice" / "brace_rate.spice").read_text().replace("$ROOT", str(ROOT)))
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    title, text = deck.read_text().split("\n", 1)
+    text, cells = re.subn(r"(?m)^\.include \.\./build/netlist/\S+\n", "", text)
+    text, tops = re.subn(r"(?m)^\.include \.\./spice/brace_rate\.spice\n", "", text)
+    text, sensors = re.subn(r"(?m)^\.include sensor\.spice\n", "", text)
+    text, codes = re.subn(r"(?m)^\.param trim_code=\S+", f".param trim_code={code}", text)
+    if cells == 0 or tops != 1 or sensors != 1 or codes != 1:
+        raise RunError(f"{deck.name}: expected its cell, top and sensor includes and one .param trim_code line")
+    includes = "\n".join(f'.include "{path}"' for path in (netlist, stdcells, top, ROOT / "benches" / "sensor.spice"))
+    return f"{title}\n{header}\n{includes}\n{text}"
+
+
+def simulate(deck, name, header, netlist, folder, code):
+    """Run a bench deck at a trim code and return the flagged outputs of its record."""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    path = run_folder / "run.sp"
+    path.write_text(prepare(deck, header, netlist, run_folder, code))
+    print(f"deck_run: {name} from {deck.name} at code {code}", file=sys.stderr)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=run_folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (run_folder / "run.log").write_text(log)
+    if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+        raise RunError(f"ngspice failed on {path}; see run.log there")
+    return channel_measure.updates(channel_measure.read_record(run_folder / "channel.dat"))
+
+
+def trimmed_code(header, netlist, folder):
+    """Untrimmed gain error at 27 C and 1.2 V, and the code the trim law gives for it."""
+    found = simulate(ROOT / "benches" / "gain_point.sp", "trim_point", header_at(header, 27, 1.2), netlist, folder, DEFAULT_CODE)
+    error = channel_measure.gain_figures(found, 300.0)["gain_error_pct"]
+    code = round(code_for(error, DEFAULT_CODE))
+    if not 0 <= code <= LAST_CODE:
+        raise RunError(f"the gain at 27 C and 1.2 V needs code {code}, beyond the trim range")
+    return error, code
+
+
+def environment():
+    """Folder, header text and netlist path that sign-off hands a command."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        return folder, Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise RunError(f"{missing.args[0]} is not set: run this through signoff") from None
