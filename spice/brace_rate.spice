@@ -54,7 +54,9 @@ xbias ibias vcm ib_csa ib_int ib_rate ib_quad vdd vss bias
 xqcomp primp primn inp inn qc_en qc_sign qc4 qc3 qc2 qc1 qc0 vdd vss qcomp
 
 * CSA and its common-mode feedback
-CSA_AND_CMFB
+* The CSA's feedback ends (fbp, fbn) are its outputs; only the loop bench breaks them
+xcsa inp inn csa_outp csa_outn csa_outp csa_outn phir1 phir1_b cmfb_control ib_csa vbp vdd vss csa
+xcmfb csa_outp csa_outn cmfb_control vcm vbp cm1 cm1_b cm2 cm2_b vdd vss cmfb
 
 * Gated integrator
 xintegrator csa_outp csa_outn int_outp int_outn vcm ib_int phir2 phir2_b phii phii_b range75

@@ -1,0 +1,110 @@
+# Brace-Rate
+
+Brace-Rate is the sense channel of a vibratory MEMS gyroscope, as transistor-level IP in IHP SG13G2 on
+sg13_lv devices (1.08 to 1.32 V, −10 to 90 °C). It turns the Coriolis charge of two sense electrodes into
+a differential rate voltage and a quadrature voltage with the pseudo-continuous-time readout described in
+"An Interface for a 300°/s Capacitive 2-Axis Micro-Gyroscope with Pseudo-CT Readout" (Aaltonen, Speeti,
+Saukoski and Halonen, ISSCC 2009, paper 20.3, section on the secondary readout). A charge-sensitive
+amplifier (CSA) runs continuously and is reset once per slot, a gated integrator integrates its output
+over half a drive period, and a switched-capacitor notch at fs/2 rectifies pairs of opposite-sign samples.
+Rate and quadrature windows alternate, and each output is updated at fs = 2/(3Tp) = 3.8 kHz.
+
+```
+ inp ─┬─[qcomp]─ primp/primn      phir1          phir2        phii, range75, trim[4:0]
+ inn ─┘             │               │              │                 │
+      └──────────── CSA ── outp/n ── Ccds ── clamp ── R(trim) ── integrator ──┬── notch (rate) ── ratep/raten
+                     │                                                        └── notch (quad) ── quadp/quadn
+                   cmfb                 bias (ibias, vcm)        sequencer (clk, rst_n) drives every phase
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+On a fresh machine with the tools listed below, run the whole channel at the typical corner with
+
+    make channel
+
+and the tests, with every sign-off configuration, with
+
+    bash .ci/run
+
+`make channel` builds the netlists and the sequencer and runs the channel bench through
+`signoff sim`. `.ci/run` installs the Debian packages that it uses, builds everything from source, runs
+the measurement tests, runs `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`.
+
+## Tools
+
+The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs
+the benches at the specification's corners and holds each figure to its row. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
+in `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog in | sense electrodes |
+| primp, primn | analog in | primary signal for quadrature compensation, 0.4 V peak differential at the drive frequency |
+| clk | digital in | reference clock, 182.4 kHz (32 times the drive frequency) |
+| rst_n | digital in | sequencer reset, released in step with the drive |
+| ibias | analog in | 10 µA bias current into the pin |
+| range75 | digital in | 0 selects ±300 °/s, 1 selects ±75 °/s |
+| trim[4:0] | digital in | gain trim, R = Rmid (1 + 0.02 (code − 16)); code 12 is the typical one |
+| qc_en, qc_sign, qc[4:0] | digital in | quadrature compensation of (code + 1) × 15.625 fF |
+| ratep, raten | analog out | rate, 0.4 V differential at full scale on either range |
+| quadp, quadn | analog out | quadrature, same scale |
+| drdy | digital out | high for one clock after each valid output update |
+
+range75, trim and the quadrature compensation pins are static and must change only while rst_n is low.
+The channel's SPICE top (`spice/brace_rate.spice`) needs the global parameter `vdd`, which sets the high
+level of the sequencer's bridge into the phase drivers.
+
+## Timing
+
+A frame is 96 clocks (3Tp) and holds four slots of 24 clocks: rate +, quadrature +, rate −,
+quadrature −. Each window starts 270° of drive after the one before, so slots 0 and 2 see the rate
+component with opposite signs and slots 1 and 3 see the quadrature component. Phases that must not
+overlap change on opposite clock edges. In the table, n is the rising edge n of the slot and n.5 the
+falling edge after it.
+
+| Phase | High | Purpose |
+|---|---|---|
+| phir1 | 0.5 to 4 | CSA reset |
+| phir2 | 0 to 8 | CDS clamp; its fall opens the window of Tp/2 (clocks 8 to 24) |
+| phii | 2.5 to 7.5 | Cint reset |
+| sample + or − | 0.5 to 2 | the notch of the kind whose window just ended takes its sample |
+| update | 2.5 to 4 | that notch updates its output |
+| drdy | 4 to 5 | a valid output update has ended |
+| cm1, cm2 | first half of even and odd clocks | CMFB clock, free running |
+
+The first rising clock edge after rst_n is released is frame clock 0. Release rst_n so that the rate
+charge peaks 57.5° of drive after frame clock 0. While rst_n is low, phir1, phir2 and phii are high, the
+notches hold and drdy is low. An output is updated only when both of its samples were taken after the
+release, so the first rate update is flagged at frame clock 76 and the first quadrature update at 100.
+
+## Blocks
+
+BLOCKS_TABLE
+
+## Verification
+
+RUN_TABLE
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics, and the project's MOS symbols with junction areas |
+| `spice/` | the channel top above the leaf cells |
+| `rtl/`, `tb/` | the sequencer in SystemVerilog, its self-checking bench and its reset test |
+| `benches/` | ngspice decks of every bench |
+| `scripts/` | measurements that the benches' commands and post-processing use |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurements (`tests/cases` holds inputs written here, `tests/faults` the planted faults) |
+| `doc/` | the design review table and the record of design failures |
