@@ -11,6 +11,9 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
+* KLU is a third faster here; the noise benches keep the default solver
+.option klu
+
 * Reset asserted in the rate - window of the first frame and released in step with the drive, so
 * frame clock 0 moves by two drive periods; the rate reverses two frames after the second release
 .param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 63.5 * tclk}

@@ -11,6 +11,9 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
+* KLU is a third faster here; the noise benches keep the default solver
+.option klu
+
 * Rate on for the windows behind the first rate output, reversed for the newer window behind the second
 .param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_reverse={t0 + 84 * tclk}
 .param trim_code=12

@@ -11,6 +11,9 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
+* KLU is a third faster here; the noise benches keep the default solver
+.option klu
+
 .param tclk={1 / (32 * 5.7k)} t0={5 * tclk}
 
 xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0}
