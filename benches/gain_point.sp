@@ -11,8 +11,9 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* KLU is a third faster here; the noise benches keep the default solver
-.option klu
+* KLU is a third faster here; the noise benches keep the default solver.
+* Nodes held only by capacitors and open switches get 1 Tohm to ground for the operating point.
+.option klu rshunt=1e12
 
 * Rate on for the windows behind the first rate output, reversed for the newer window behind the second
 .param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_reverse={t0 + 84 * tclk}

@@ -14,8 +14,8 @@ Loop gain of the integrator amplifier
 .subckt loop_network inp inn outp outn vcm sump sumn phir2 phir2_b phii phii_b range75 trim4 trim3 trim2 trim1 trim0 vdd vss
 XCCP ap inp cap_cmim w=68.3u l=68.3u m=8
 XCCN an inn cap_cmim w=68.3u l=68.3u m=8
-XSCN ap phir2 an vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSCP ap phir2_b an vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSCN ap phir2 an vss sg13_lv_nmos w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XSCP ap phir2_b an vdd sg13_lv_pmos w=32u l=0.13u ng=1 m=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XCW1 inp vss cparasitic C=20f
 XCW2 inn vss cparasitic C=20f
 XCW3 ap vss cparasitic C=10f

@@ -11,8 +11,9 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* KLU is a third faster here; the noise benches keep the default solver
-.option klu
+* KLU is a third faster here; the noise benches keep the default solver.
+* Nodes held only by capacitors and open switches get 1 Tohm to ground for the operating point.
+.option klu rshunt=1e12
 
 .param tclk={1 / (32 * 5.7k)} t0={5 * tclk}
 
