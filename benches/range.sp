@@ -69,6 +69,7 @@ set num_threads=1
 save v(outp300) v(outn300) v(outp75) v(outn75)
 let tclk = 1/182.4e3
 let tstop = 73.6*tclk
+echo "range: simulating four slots on both ranges"
 tran 20n $&tstop
 
 * Read each window 1.5 clocks after it ends
@@ -80,6 +81,8 @@ meas tran s0_300 find d300 at=$&t0
 meas tran s2_300 find d300 at=$&t2
 meas tran s0_75 find d75 at=$&t0
 meas tran s2_75 find d75 at=$&t2
+
+echo "range: windows read, rectifying"
 
 * Rectify pairs of windows and compare gains per deg/s
 let out300 = (s0_300 - s2_300)/2

@@ -1,0 +1,58 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Entries are in the order they were found.
+
+## Notch output wrong after two updates of one kind
+
+The first notch used a set/reset latch to choose the feedback capacitor for each update. When two
+updates of the same kind came in a row, the second used the capacitor that still held the output, and
+one output was wrong. This happens at half of all reset releases, because the first rate update after a
+release always follows a − sample.
+
+Fix: a toggle flip-flop swaps the feedback capacitors on every update, whatever its kind. A hand run of
+update −, no update +, update − gave outputs within 0.5 mV of 0.42 V.
+
+## Notch gain error at 90 °C from PMOS junction leakage
+
+With transmission gates on the capacitor top plates and summing nodes, PMOS junction leakage at
+ff_1p32V_90C discharged the held charge and gave −0.9% of gain error.
+
+Fix: NMOS-only switches (L = 0.3 µm) on those nodes. The error at ff is now −0.44%, which still comes from
+junction leakage over the 263 µs hold and is not closed.
+
+## Notch offset over budget
+
+Without offset storage the amplifier's offset reached the output twice, with 1.3 mV σ against a budget of
+2.8 mV at 3σ.
+
+Fix: during each sample phase the idle feedback capacitor's top plate joins the summing node and stores
+the offset. Eight mismatch samples at tt now give 0.44 mV σ.
+
+## CSA common mode low at 90 °C
+
+Gate leakage of the large PMOS current sources on the CMFB control node (about 1.3 nA at 90 °C)
+discharges the switched-capacitor sense capacitors between refreshes. In transient the CSA output common
+mode sits 25 mV below vcm at ff_1p32V_90C (5 mV at tt).
+
+Not fixed yet. The output range still holds there. Larger refresh capacitors or thinner control devices
+are the candidates.
+
+## Whole-channel operating point did not converge
+
+The first whole-channel runs failed at the operating point: nodes held only by capacitors and open
+switches (notch top plates, integrator line nodes) made the matrix singular, and the transient operating
+point stopped with a time step too small.
+
+Fix: the whole-channel decks set `rshunt=1e12`, which gives every node 1 TΩ to ground. The operating
+point then converges by source stepping. The leakage it adds is under 1 pA.
+
+## Whole-channel CPU time far above the plan
+
+A frame of the whole channel was planned at one CPU-minute. The first complete channel took 783 CPU-s for
+1.35 frames, about ten times the plan. Three quarters of the time points fall within 30 ns of a clock edge
+(50 to 70 points an edge), and each point evaluates about 570 PSP transistors. Tolerances (`trtol`,
+`reltol`) and slower clock and bridge edges did not reduce the number of points, and the kit capacitor's
+series resistor was ruled out in a diagnostic run.
+
+Partly fixed: KLU cuts the analysis time by about a third. The rest is open and stands in
+`signoff/pending`.
