@@ -11,15 +11,15 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* KLU is a third faster here; the noise benches keep the default solver.
 * Nodes held only by capacitors and open switches get 1 Tohm to ground for the operating point.
-.option klu rshunt=1e12
+* KLU is left off because the operating point of the whole channel does not converge with it.
+.option rshunt=1e12
 
 * Reset asserted in the rate - window of the first frame and released in step with the drive, so
-* frame clock 0 moves by two drive periods; the rate reverses two frames after the second release
+* frame clock 0 moves by two drive periods; the rate reverses 128 clocks after the second release
 .param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 63.5 * tclk}
-.param t_reverse={t0 + 256 * tclk}
-.param trim_code=12 range75=0
+.param t_reverse={t0 + 192 * tclk}
+.param trim_code=14 range75=0
 
 * Drive phase: 57.5 deg plus a seeded error of the drive loop (sigma 0.3 deg)
 .param drive_error_deg=agauss(0, 0.3, 1)
@@ -33,7 +33,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 
 .control
 set num_threads=1
-tran 0.2u 2.248m
+tran 0.2u 1.339m
 let rate = v(ratep) - v(raten)
 let quad = v(quadp) - v(quadn)
 let rst_n = v(rst_n)

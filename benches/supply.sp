@@ -11,9 +11,9 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* KLU is a third faster here; the noise benches keep the default solver.
 * Nodes held only by capacitors and open switches get 1 Tohm to ground for the operating point.
-.option klu rshunt=1e12
+* KLU is left off because the operating point of the whole channel does not converge with it.
+.option rshunt=1e12
 
 .param tclk={1 / (32 * 5.7k)} t0={5 * tclk}
 

@@ -11,13 +11,13 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* KLU is a third faster here; the noise benches keep the default solver.
 * Nodes held only by capacitors and open switches get 1 Tohm to ground for the operating point.
-.option klu rshunt=1e12
+* KLU is left off because the operating point of the whole channel does not converge with it.
+.option rshunt=1e12
 
 * Rate on for the windows behind the first rate output, off for the newer window behind the second
 .param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_zero={t0 + 84 * tclk}
-.param trim_code=12
+.param trim_code=14
 
 xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 quad_dps=0 t0={t0}
 + t_zero={t_zero} trim_code={trim_code}

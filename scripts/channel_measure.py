@@ -9,7 +9,6 @@ from pathlib import Path
 
 FULL_SCALE_DPS = 300.0
 FULL_SCALE_V = 0.4
-FRAME_CLOCKS = 96
 COLUMNS = ("time", "rst_n", "clk", "drdy", "rate", "quad")
 
 
@@ -103,41 +102,54 @@ def updates(columns):
     return found
 
 
-def windows_before(clock, change):
-    """True when both windows behind the update flagged at this clock ended before the change."""
-    return clock - 4 <= change
+def window_weight(clock, change):
+    """Signal weight of the two windows behind an update flagged at this frame clock.
+
+    Each window is +1 before the rate reverses and -1 after it; the output carries their mean.
+    """
+    weights = []
+    for start in (clock - 20, clock - 68):
+        if start + 16 <= change:
+            weights.append(1.0)
+        elif start >= change:
+            weights.append(-1.0)
+        else:
+            raise RecordError(f"the window from frame clock {start} holds the reversal at {change}")
+    return sum(weights) / 2
 
 
-def windows_after(clock, change):
-    """True when both windows behind the update flagged at this clock started after the change."""
-    return clock - 68 >= change
+def fit_line(weights, values):
+    """Least-squares slope and intercept of values against weights."""
+    count = len(weights)
+    mean_weight, mean_value = sum(weights) / count, sum(values) / count
+    spread = sum((weight - mean_weight) ** 2 for weight in weights)
+    if spread == 0:
+        raise RecordError("every flagged output has the same signal weight, so gain and offset cannot be separated")
+    slope = sum((weight - mean_weight) * (value - mean_value) for weight, value in zip(weights, values)) / spread
+    return slope, mean_value - slope * mean_weight
 
 
 def channel_figures(found, reverse_clock):
+    """Gain, rate-to-quadrature crosstalk and agreement of consecutive outputs, free of offset."""
     figures = {}
-    segments = {}
+    fits = {}
     for kind in ("rate", "quad"):
-        before = [value for name, clock, value in found if name == kind and windows_before(clock, reverse_clock)]
-        after = [value for name, clock, value in found if name == kind and windows_after(clock, reverse_clock)]
-        if len(before) < 1 or len(after) < 1:
-            raise RecordError(f"{kind}: {len(before)} flagged outputs before the reversal and {len(after)} after")
-        segments[kind] = (before, after)
+        points = [(window_weight(clock, reverse_clock), value) for name, clock, value in found if name == kind]
+        if len(points) < 2:
+            raise RecordError(f"{kind}: {len(points)} flagged outputs, need two")
+        fits[kind] = fit_line([weight for weight, _ in points], [value for _, value in points])
+        if kind == "rate":
+            rate_points = points
 
-    rate_before, rate_after = segments["rate"]
-    if len(rate_before) < 2 or len(rate_after) < 2:
-        raise RecordError("rate: fewer than two flagged outputs on one side of the reversal")
-    swing = (sum(rate_before) / len(rate_before) - sum(rate_after) / len(rate_after)) / 2
-    gain = swing / FULL_SCALE_DPS
+    swing = fits["rate"][0]
     figures["rate_fs_v"] = swing
-    figures["rate_gain_error_pct"] = 100 * (gain / (FULL_SCALE_V / FULL_SCALE_DPS) - 1)
-
-    quad_before, quad_after = segments["quad"]
-    leak = (sum(quad_before) / len(quad_before) - sum(quad_after) / len(quad_after)) / 2
-    figures["crosstalk_pct"] = 100 * abs(leak) / FULL_SCALE_V
-
-    steps = [abs(b - a) for values in (rate_before, rate_after) for a, b in zip(values, values[1:])]
+    figures["rate_gain_error_pct"] = 100 * (swing / FULL_SCALE_DPS / (FULL_SCALE_V / FULL_SCALE_DPS) - 1)
+    figures["crosstalk_pct"] = 100 * abs(fits["quad"][0]) / FULL_SCALE_V
+    steps = [abs(b[1] - a[1]) for a, b in zip(rate_points, rate_points[1:]) if a[0] == b[0]]
+    if not steps:
+        raise RecordError("no two consecutive rate outputs share a signal weight")
     figures["rate_step_pct"] = 100 * max(steps) / abs(swing) if swing else math.inf
-    figures["rate_updates"] = len([item for item in found if item[0] == "rate"])
+    figures["rate_updates"] = len(rate_points)
     return figures
 
 
@@ -175,7 +187,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("channel", "zro", "gain"))
     parser.add_argument("record", nargs="?", help="wrdata file (default: channel.dat in SIGNOFF_DIR)")
-    parser.add_argument("--reverse-clock", type=float, default=2 * FRAME_CLOCKS, help="frame clock at which the rate input reverses")
+    parser.add_argument("--reverse-clock", type=float, default=128, help="frame clock, after the last release, at which the rate input reverses")
     parser.add_argument("--rate-dps", type=float, default=FULL_SCALE_DPS, help="rate input of the zero-rate or gain run")
     options = parser.parse_args(argv[1:])
     record = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.dat")

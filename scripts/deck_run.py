@@ -10,22 +10,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-DEFAULT_CODE = 12
+DEFAULT_CODE = 14
 CODE_MIDDLE = 16
 TRIM_STEP = 0.02
 LAST_CODE = 31
-# Gain falls a little slower than 1/R because a shorter R*Ccds droops more
-GAIN_EXPONENT = 1.0
+# Gain falls slower than 1/R because a shorter R*Ccds droops more (integrator codes 12 and 16 at tt)
+GAIN_EXPONENT = 0.93
 
 
 class RunError(Exception):
     pass
 
 
-def code_for(gain_error_pct, code):
-    """Trim code that brings the gain measured at code to nominal, by the trim law R = Rmid (1 + 0.02 (code - 16))."""
+def code_for(gain_error_pct, code, exponent=GAIN_EXPONENT):
+    """Trim code that brings the gain measured at code to nominal, by the trim law R = Rmid (1 + 0.02 (code - 16))
+    and a gain that goes as R to the power of minus exponent."""
     ratio = 1 + gain_error_pct / 100
-    resistance = (1 + TRIM_STEP * (code - CODE_MIDDLE)) * ratio ** (1 / GAIN_EXPONENT)
+    resistance = (1 + TRIM_STEP * (code - CODE_MIDDLE)) * ratio ** (1 / exponent)
     return CODE_MIDDLE + (resistance - 1) / TRIM_STEP
 
 

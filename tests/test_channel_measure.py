@@ -36,12 +36,18 @@ def record(path, outputs, clocks=340, release=RELEASE, vdd=1.2):
     return path
 
 
-def reversal_outputs(rate_before, rate_after, quad_before, quad_after, offset=0.0):
+def weight(clock, reverse):
+    """Mean sign of the two windows (frame clocks c-20 to c-4 and c-68 to c-52) behind an output."""
+    signs = [1.0 if start + 16 <= reverse else -1.0 for start in (clock - 20, clock - 68)]
+    return sum(signs) / 2
+
+
+def reversal_outputs(rate_swing, quad_swing, offset=0.0, reverse=128, rate_clocks=(76, 124, 172, 220), quad_clocks=(100, 148, 196)):
     outputs = {}
-    for clock in (76, 124, 172, 220, 268, 316):
-        outputs[clock] = ("rate", (rate_before if clock - 4 <= 192 else rate_after) + offset)
-    for clock in (100, 148, 196, 244, 292):
-        outputs[clock] = ("quad", (quad_before if clock - 4 <= 192 else quad_after) + offset)
+    for clock in rate_clocks:
+        outputs[clock] = ("rate", rate_swing * weight(clock, reverse) + offset)
+    for clock in quad_clocks:
+        outputs[clock] = ("quad", quad_swing * weight(clock, reverse) + offset)
     return outputs
 
 
@@ -50,36 +56,46 @@ def figures_of(path, *arguments):
 
 
 def test_known_gain_and_crosstalk(tmp_path):
-    path = record(tmp_path / "channel.dat", reversal_outputs(0.42, -0.42, 0.01, -0.01))
-    figures = figures_of(path, 192)
+    path = record(tmp_path / "channel.dat", reversal_outputs(0.42, 0.01))
+    figures = figures_of(path, 128)
     assert figures["rate_gain_error_pct"] == pytest.approx(5.0, abs=0.01)
     assert figures["crosstalk_pct"] == pytest.approx(2.5, abs=0.01)
     assert figures["rate_step_pct"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_offset_cancels_and_sign_counts(tmp_path):
-    shifted = figures_of(record(tmp_path / "a.dat", reversal_outputs(0.38, -0.38, 0.0, 0.0, offset=0.003)), 192)
+    shifted = figures_of(record(tmp_path / "a.dat", reversal_outputs(0.38, 0.0, offset=0.003)), 128)
     assert shifted["rate_gain_error_pct"] == pytest.approx(-5.0, abs=0.01)
-    inverted = figures_of(record(tmp_path / "b.dat", reversal_outputs(-0.4, 0.4, 0.0, 0.0)), 192)
+    inverted = figures_of(record(tmp_path / "b.dat", reversal_outputs(-0.4, 0.0)), 128)
     assert inverted["rate_gain_error_pct"] == pytest.approx(-200.0, abs=0.01)
 
 
 @pytest.mark.parametrize("first, second", [(0.40, 0.41), (0.41, 0.40)])
 def test_step_between_consecutive_outputs_in_either_order(tmp_path, first, second):
-    outputs = reversal_outputs(0.4, -0.4, 0.0, 0.0)
+    outputs = reversal_outputs(0.4, 0.0)
     outputs[76] = ("rate", first)
     outputs[124] = ("rate", second)
-    outputs[172] = ("rate", second)
-    figures = figures_of(record(tmp_path / "channel.dat", outputs), 192)
+    figures = figures_of(record(tmp_path / "channel.dat", outputs), 128)
     assert figures["rate_step_pct"] == pytest.approx(100 * 0.01 / abs(figures["rate_fs_v"]), rel=1e-3)
     assert figures["rate_step_pct"] > 2
 
 
 def test_drdy_off_its_clock_is_refused(tmp_path):
-    outputs = reversal_outputs(0.4, -0.4, 0.0, 0.0)
+    outputs = reversal_outputs(0.4, 0.0)
     outputs[75] = outputs.pop(76)
     with pytest.raises(channel_measure.RecordError, match="ends no update"):
-        figures_of(record(tmp_path / "channel.dat", outputs), 192)
+        figures_of(record(tmp_path / "channel.dat", outputs), 128)
+
+
+def test_window_holding_the_reversal_is_refused(tmp_path):
+    with pytest.raises(channel_measure.RecordError, match="holds the reversal"):
+        figures_of(record(tmp_path / "channel.dat", reversal_outputs(0.4, 0.0)), 110)
+
+
+def test_outputs_of_one_weight_are_refused(tmp_path):
+    outputs = reversal_outputs(0.4, 0.0, rate_clocks=(76, 124), quad_clocks=(100, 148))
+    with pytest.raises(channel_measure.RecordError, match="cannot be separated"):
+        figures_of(record(tmp_path / "channel.dat", outputs), 500)
 
 
 def test_zero_rate_output_known_answer(tmp_path):
@@ -127,8 +143,8 @@ def test_garbled_missing_and_unreleased_records_fail(tmp_path, capsys):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    path = record(tmp_path / "channel.dat", reversal_outputs(0.4, -0.4, 0.0, 0.0))
-    assert channel_measure.main(["channel_measure", "channel", str(path)]) == 0
+    path = record(tmp_path / "channel.dat", reversal_outputs(0.4, 0.0))
+    assert channel_measure.main(["channel_measure", "channel", str(path), "--reverse-clock", "128"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["rate_gain_error_pct"]) == pytest.approx(0.0, abs=0.01)
-    assert float(figures["rate_updates"]) == 6
+    assert float(figures["rate_updates"]) == 4

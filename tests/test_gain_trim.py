@@ -15,7 +15,12 @@ HEADER = "* tt\n.lib models.lib mos_tt\n.option seed=1\n.temp 90\n.param vdd=1.3
 @pytest.mark.parametrize("error_pct, expected", [(0.0, 12.0), (10.0, 16.6), (-10.0, 7.4), (37.0, 29.02), (-25.0, 0.5)])
 def test_code_follows_the_trim_law(error_pct, expected):
     # R at code 12 is 0.92 Rmid; a gain high by 10% needs 10% more R
-    assert deck_run.code_for(error_pct, 12) == pytest.approx(expected, abs=0.05)
+    assert deck_run.code_for(error_pct, 12, exponent=1.0) == pytest.approx(expected, abs=0.05)
+
+
+def test_weaker_gain_law_needs_a_larger_step():
+    # 10% high with gain as R^-0.5 needs R up by 21%: 0.92 * 1.21 = 1.1132, code 21.66
+    assert deck_run.code_for(10.0, 12, exponent=0.5) == pytest.approx(21.66, abs=0.05)
 
 
 def test_high_and_low_gain_move_the_code_opposite_ways():

@@ -55,7 +55,7 @@ in `signoff/pending`.
 | rst_n | digital in | sequencer reset, released in step with the drive |
 | ibias | analog in | 10 µA bias current into the pin |
 | range75 | digital in | 0 selects ±300 °/s, 1 selects ±75 °/s |
-| trim[4:0] | digital in | gain trim, R = Rmid (1 + 0.02 (code − 16)); code 12 is the typical one |
+| trim[4:0] | digital in | gain trim, R = Rmid (1 + 0.02 (code − 16)); code 14 is the typical one |
 | qc_en, qc_sign, qc[4:0] | digital in | quadrature compensation of (code + 1) × 15.625 fF |
 | ratep, raten | analog out | rate, 0.4 V differential at full scale on either range |
 | quadp, quadn | analog out | quadrature, same scale |
