@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim channel bench test clean
+.PHONY: all netlists cosim schematics channel bench gain_trim zro test clean
 
 all: netlists cosim
 
@@ -19,10 +19,14 @@ build/sequencer/sequencer.vvp: rtl/sequencer.sv
 netlists: $(NETLISTS)
 
 # Netlist one leaf cell; xschem leaves a file even when a symbol is missing, so check for that
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym)
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym xschem/symbols/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $< </dev/null >/dev/null
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+
+# Write the leaf schematics again from their generators
+schematics:
+	for block in frontend integrator notch qcomp; do python3 scripts/schematics/$$block.py; done
 
 # Run the whole channel at the typical corner
 channel: all
@@ -33,6 +37,12 @@ BENCH ?= csa_loop
 CORNER ?= tt
 bench: all
 	signoff sim signoff/brace_rate.toml $(BENCH) --corner $(CORNER)
+
+# Run a sweep that is too long for CI and record its result in records/
+gain_trim zro: all
+	@mkdir -p records
+	{ echo "# Made by make $@, which ran signoff sim sweeps/brace_rate.toml $@"; \
+	  signoff sim sweeps/brace_rate.toml $@ 2>&1; } | tee records/$@.txt
 
 # Run the measurement tests
 test:

@@ -122,5 +122,6 @@ foreach conf reset_clamped reset_window open_clamped open_window
   wrdata loop_diff_{$conf}.dat T
   wrdata loop_cm_{$conf}.dat Tcm
 end
+rusage time
 .endc
 .end

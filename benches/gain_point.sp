@@ -26,7 +26,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 
 .control
 set num_threads=1
-tran 0.2u 0.741m
+tran 1u 0.741m
 let rate = v(ratep) - v(raten)
 let quad = v(quadp) - v(quadn)
 let rst_n = v(rst_n)

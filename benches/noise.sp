@@ -119,5 +119,6 @@ print sampled_uv
 let fs = 2*5.7k/3
 let sampled_dps = pi/3.72*sqrt(sampled_var)/ac1.per_dps*sqrt(2/fs)
 print sampled_dps
+rusage time
 .endc
 .end

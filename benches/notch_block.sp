@@ -72,7 +72,7 @@ rupb gupb up_b 200
 rum gum um 200
 rumb gumb um_b 200
 
-xnotch inp inn outp outn vcm ib sp sp_b sm sm_b up up_b um um_b vdd 0 notch
+xnotch inp inn outp outn vcm ib sp sp_b sm sm_b up up_b um um_b vdd 0 outp outn sump sumn notch
 
 * output pins
 cloadp outp 0 2p

@@ -25,7 +25,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=0 t0
 
 .control
 set num_threads=1
-tran 0.1u 210u
+tran 1u 210u
 let difference = v(xbench.xdut.csa_outp) - v(xbench.xdut.csa_outn)
 let common = (v(xbench.xdut.csa_outp) + v(xbench.xdut.csa_outn)) / 2
 set wr_singlescale

@@ -23,7 +23,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 
 .control
 set num_threads=1
-tran 0.2u 575.7u
+tran 1u 575.7u
 * Average from frame clock 2 to 98, one frame
 meas tran supply_avg avg i(v.xbench.vsupply) from=38.377u to=564.69u
 let idd_ma = -1e3 * supply_avg

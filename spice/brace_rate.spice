@@ -60,13 +60,13 @@ xcmfb csa_outp csa_outn cmfb_control vcm vbp cm1 cm1_b cm2 cm2_b vdd vss cmfb
 
 * Gated integrator
 xintegrator csa_outp csa_outn int_outp int_outn vcm ib_int phir2 phir2_b phii phii_b range75
-+ trim4 trim3 trim2 trim1 trim0 vdd vss integrator
++ trim4 trim3 trim2 trim1 trim0 vdd vss int_sump int_sumn int_sump int_sumn int_cms int_cms integrator
 
 * Notches
 xrate int_outp int_outn ratep raten vcm ib_rate rate_sp rate_sp_b rate_sm rate_sm_b
-+ rate_up rate_up_b rate_um rate_um_b vdd vss notch
++ rate_up rate_up_b rate_um rate_um_b vdd vss ratep raten rate_sump rate_sumn notch
 xquad int_outp int_outn quadp quadn vcm ib_quad quad_sp quad_sp_b quad_sm quad_sm_b
-+ quad_up quad_up_b quad_um quad_um_b vdd vss notch
++ quad_up quad_up_b quad_um quad_um_b vdd vss quadp quadn quad_sump quad_sumn notch
 
 * Estimated wire loads between blocks
 xw_csa_p csa_outp vss cparasitic c=30f

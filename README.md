@@ -90,7 +90,23 @@ release, so the first rate update is flagged at frame clock 76 and the first qua
 
 ## Blocks
 
-BLOCKS_TABLE
+Each block is one xschem leaf cell, except where an amplifier has a leaf of its own. The channel top
+(`spice/brace_rate.spice`) connects them, with the sequencer in Icarus through d_cosim and kit
+standard-cell buffers driving every phase and its complement. Currents are from the block benches at tt,
+each including the block's 10 µA bias input.
+
+| Block | Cells | Current at tt | Main sizes |
+|---|---|---|---|
+| CSA | csa | 104 µA | NMOS input pair 64/1 µm in 8 fingers at 30 µA each, Cf 1 pF, MOS feedback bias 0.3/10 µm with 1 pF levelling capacitor, reset switches 16/32 µm, 10 pF on each output |
+| CMFB | cmfb | none | switched capacitor, 2 pF sense and 1 pF refresh per side |
+| Bias | bias | 55.5 µA | four 10 µA PMOS outputs, vcm from 2 × 120 kΩ rppd with 10 pF |
+| Quadrature compensation | qcomp | none | 32 units of 15.63 fF cap_cmim with sign and enable |
+| Integrator | integrator, int_amp | 95.5 µA | Ccds 56 pF, R of 9 rppd segments with Rmid 11.0 MΩ and the 5-bit trim, Cint 4 × 0.835 pF, folded-cascode amplifier with continuous-time CMFB |
+| Notch (two) | notch, notch_amp | 50 µA each | four 0.5 pF sample capacitors and two 1 pF feedback capacitors per side, two-stage Miller amplifier into 2 pF |
+| Sequencer | rtl/sequencer.sv | | frame counter with rising- and falling-edge halves of every phase |
+
+The CSA's feedback ends (fbp, fbn) are ports so that its loop bench can break the loop; the channel ties
+them to the outputs.
 
 ## Verification
 
