@@ -11,13 +11,13 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* Nodes held only by capacitors and open switches get 1 Tohm to ground for the operating point.
-* KLU is left off because the operating point of the whole channel does not converge with it.
+* Start from power-up without an operating point; the proof mass ramps up while rst_n is held
 .option rshunt=1e12
+.include channel_start.spice
 
 * Reset asserted in the rate - window of the first frame and released in step with the drive, so
 * frame clock 0 moves by two drive periods; the rate reverses 128 clocks after the second release
-.param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 63.5 * tclk}
+.param tclk={1 / (32 * 5.7k)} t0={20 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 63.5 * tclk}
 .param t_reverse={t0 + 192 * tclk}
 .param trim_code=14 range75=0
 
@@ -33,7 +33,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 
 .control
 set num_threads=1
-tran 1u 1.339m
+tran 1u 1.42m uic
 let rate = v(ratep) - v(raten)
 let quad = v(quadp) - v(quadn)
 let rst_n = v(rst_n)

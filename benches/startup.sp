@@ -11,9 +11,9 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* Nodes held only by capacitors and open switches get 1 Tohm to ground for the operating point.
-* KLU is left off because the operating point of the whole channel does not converge with it.
+* Start from power-up without an operating point; the proof mass ramps up while rst_n is held
 .option rshunt=1e12
+.include channel_start.spice
 
 * rst_n stays low; the proof mass ramps from 0 V at 10 us and reaches 8.75 V at 110 us
 .param t0=1
@@ -25,7 +25,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=0 t0
 
 .control
 set num_threads=1
-tran 1u 210u
+tran 1u 210u uic
 let difference = v(xbench.xdut.csa_outp) - v(xbench.xdut.csa_outn)
 let common = (v(xbench.xdut.csa_outp) + v(xbench.xdut.csa_outn)) / 2
 set wr_singlescale

@@ -11,11 +11,11 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* Nodes held only by capacitors and open switches get 1 Tohm to ground for the operating point.
-* KLU is left off because the operating point of the whole channel does not converge with it.
+* Start from power-up without an operating point; the proof mass ramps up while rst_n is held
 .option rshunt=1e12
+.include channel_start.spice
 
-.param tclk={1 / (32 * 5.7k)} t0={5 * tclk}
+.param tclk={1 / (32 * 5.7k)} t0={20 * tclk}
 
 xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0}
 
@@ -23,9 +23,9 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 
 .control
 set num_threads=1
-tran 1u 575.7u
+tran 1u 650u uic
 * Average from frame clock 2 to 98, one frame
-meas tran supply_avg avg i(v.xbench.vsupply) from=38.377u to=564.69u
+meas tran supply_avg avg i(v.xbench.vsupply) from=120.61u to=646.93u
 let idd_ma = -1e3 * supply_avg
 echo "idd_ma = $&idd_ma"
 rusage time

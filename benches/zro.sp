@@ -11,12 +11,12 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* Nodes held only by capacitors and open switches get 1 Tohm to ground for the operating point.
-* KLU is left off because the operating point of the whole channel does not converge with it.
+* Start from power-up without an operating point; the proof mass ramps up while rst_n is held
 .option rshunt=1e12
+.include channel_start.spice
 
 * Rate on for the windows behind the first rate output, off for the newer window behind the second
-.param tclk={1 / (32 * 5.7k)} t0={5 * tclk} t_zero={t0 + 84 * tclk}
+.param tclk={1 / (32 * 5.7k)} t0={20 * tclk} t_zero={t0 + 84 * tclk}
 .param trim_code=14
 
 xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 quad_dps=0 t0={t0}
@@ -26,7 +26,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 
 .control
 set num_threads=1
-tran 1u 0.741m
+tran 1u 0.801m uic
 let rate = v(ratep) - v(raten)
 let quad = v(quadp) - v(quadn)
 let rst_n = v(rst_n)

@@ -51,11 +51,11 @@ def prepare(deck, header, netlist, folder, code):
     title, text = deck.read_text().split("\n", 1)
     text, cells = re.subn(r"(?m)^\.include \.\./build/netlist/\S+\n", "", text)
     text, tops = re.subn(r"(?m)^\.include \.\./spice/brace_rate\.spice\n", "", text)
-    text, sensors = re.subn(r"(?m)^\.include sensor\.spice\n", "", text)
     text, codes = re.subn(r"(?m)^\.param trim_code=\S+", f".param trim_code={code}", text)
-    if cells == 0 or tops != 1 or sensors != 1 or codes != 1:
-        raise RunError(f"{deck.name}: expected its cell, top and sensor includes and one .param trim_code line")
-    includes = "\n".join(f'.include "{path}"' for path in (netlist, stdcells, top, ROOT / "benches" / "sensor.spice"))
+    if cells == 0 or tops != 1 or codes != 1:
+        raise RunError(f"{deck.name}: expected its cell and top includes and one .param trim_code line")
+    text = re.sub(r'(?m)^\.include (\w[\w.]*)$', lambda match: f'.include "{deck.parent / match[1]}"', text)
+    includes = "\n".join(f'.include "{path}"' for path in (netlist, stdcells, top))
     return f"{title}\n{header}\n{includes}\n{text}"
 
 

@@ -66,6 +66,7 @@ def test_prepare_puts_the_corner_in_place_of_the_includes(tmp_path, monkeypatch)
     assert ".param trim_code=21 range75=0" in text
     assert "../build/netlist" not in text and "../spice" not in text
     assert '.include "/run/cells.spice"' in text
+    assert f'.include "{tmp_path / "sensor.spice"}"' in text
     assert "$ROOT" not in (tmp_path / "brace_rate.spice").read_text()
 
 

@@ -1,0 +1,19 @@
+* Whole-channel start: initial conditions for the uic start-up
+
+* The whole channel starts without an operating point, because the transient fallback for a failed
+* operating point runs the d_cosim sequencer ahead of the analog time. These nodes start at their
+* operating values; every other node starts at 0 V and charges within the first microseconds.
+.param start_cm={vdd / 2}
+.ic v(pm)=0 v(xbench.xdut.vcm)={start_cm}
+.ic v(xbench.inp)={start_cm} v(xbench.inn)={start_cm}
+.ic v(xbench.xdut.csa_outp)={start_cm} v(xbench.xdut.csa_outn)={start_cm}
+.ic v(xbench.xdut.cmfb_control)={vdd - 0.52} v(xbench.xdut.vbp)={vdd - 0.52}
+.ic v(xbench.xdut.int_outp)={start_cm} v(xbench.xdut.int_outn)={start_cm}
+.ic v(xbench.xdut.int_sump)={start_cm} v(xbench.xdut.int_sumn)={start_cm}
+.ic v(xbench.xdut.xintegrator.ap)={start_cm} v(xbench.xdut.xintegrator.an)={start_cm}
+.ic v(xbench.xdut.xintegrator.xp)={start_cm} v(xbench.xdut.xintegrator.xn)={start_cm}
+.ic v(xbench.xdut.xintegrator.pf1)={start_cm} v(xbench.xdut.xintegrator.pf2)={start_cm} v(xbench.xdut.xintegrator.pf3)={start_cm} v(xbench.xdut.xintegrator.pf4)={start_cm} v(xbench.xdut.xintegrator.pt4)={start_cm} v(xbench.xdut.xintegrator.pt3)={start_cm} v(xbench.xdut.xintegrator.pt2)={start_cm} v(xbench.xdut.xintegrator.pt1)={start_cm}
+.ic v(xbench.xdut.xintegrator.nf1)={start_cm} v(xbench.xdut.xintegrator.nf2)={start_cm} v(xbench.xdut.xintegrator.nf3)={start_cm} v(xbench.xdut.xintegrator.nf4)={start_cm} v(xbench.xdut.xintegrator.nt4)={start_cm} v(xbench.xdut.xintegrator.nt3)={start_cm} v(xbench.xdut.xintegrator.nt2)={start_cm} v(xbench.xdut.xintegrator.nt1)={start_cm}
+.ic v(ratep)={start_cm} v(raten)={start_cm} v(quadp)={start_cm} v(quadn)={start_cm}
+.ic v(xbench.xdut.rate_sump)={start_cm} v(xbench.xdut.rate_sumn)={start_cm}
+.ic v(xbench.xdut.quad_sump)={start_cm} v(xbench.xdut.quad_sumn)={start_cm}
