@@ -7,41 +7,16 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import RecordError, read_columns  # noqa: E402
+
 FULL_SCALE_DPS = 300.0
 FULL_SCALE_V = 0.4
 COLUMNS = ("time", "rst_n", "clk", "drdy", "rate", "quad")
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_record(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise RecordError(f"{path}: empty")
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise RecordError(f"{path}: no column {missing[0]} in the header {names}")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise RecordError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 3 or any(b <= a for a, b in zip(time, time[1:])):
-        raise RecordError(f"{path}: time must rise over at least three points")
-    return columns
+    return read_columns(path, COLUMNS)
 
 
 def rising_edges(time, values, threshold):

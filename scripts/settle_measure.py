@@ -2,40 +2,18 @@
 """Settling time of the CSA outputs after the proof-mass ramp"""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import RecordError, read_columns  # noqa: E402
+
 COLUMNS = ("time", "difference", "common")
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_record(path):
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise RecordError(f"{path}: empty")
-    names = lines[0].split()
-    if any(name not in names for name in COLUMNS):
-        raise RecordError(f"{path}: header {names} lacks one of {COLUMNS}")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number") from None
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: garbled line")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 3 or any(b <= a for a, b in zip(time, time[1:])):
-        raise RecordError(f"{path}: time must rise over at least three points")
-    return columns
+    return read_columns(path, COLUMNS)
 
 
 def settle_time(time, values, ramp_end, band, tail):
