@@ -70,11 +70,11 @@ C {lab_pin.sym} 1280 250 0 0 {name=l35 lab=ib_quad}
 C {lab_pin.sym} 1280 220 0 0 {name=l36 lab=vdd}
 T {10 uA out} 1320 200 0 0 0.2 0.2 {}
 T {Common-mode reference} -200 520 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=RT w=1u l=464u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=RT w=1u l=348u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 610 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 0 670 0 0 {name=l38 lab=vcm}
-T {120 k, 5 uA at 1.2 V} 60 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 640 0 0 {name=RB w=1u l=464u b=0 m=1 model=rppd body=vss spiceprefix=X}
+T {90 k, 6.7 uA at 1.2 V, low enough to settle vcm within 20 us at power-up} 60 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 640 0 0 {name=RB w=1u l=348u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 420 610 0 0 {name=l39 lab=vcm}
 C {lab_pin.sym} 420 670 0 0 {name=l40 lab=vss}
 T {matches RT} 480 620 0 0 0.2 0.2 {}

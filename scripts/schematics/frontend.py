@@ -116,32 +116,35 @@ def cmfb(folder):
         ("ipin", "cm1"), ("ipin", "cm1_b"), ("ipin", "cm2"), ("ipin", "cm2_b"), ("iopin", "vdd"), ("iopin", "vss")])
     grid = Grid(sheet)
     sense_side = cmim_side(2.0)
-    refresh_side = cmim_side(1.0)
+    refresh_side = cmim_side(8.0)
 
     # Sensing capacitors
     grid.heading("Sensing capacitors")
     sheet.capacitor(*grid.next(), "CSP", "outp", "cmfb", sense_side, sense_side,
-                    note="2 pF, twice the refresh capacitor")
+                    note="2 pF, a quarter of each refresh capacitor")
     sheet.capacitor(*grid.next(), "CSN", "outn", "cmfb", sense_side, sense_side, note="matches CSP")
 
-    # Refresh capacitors and their switches
-    grid.heading("Refresh capacitors")
-    for side, out in [("P", "outp"), ("N", "outn")]:
-        top, bottom = "top_" + side.lower(), "bottom_" + side.lower()
-        sheet.capacitor(*grid.next(), "CR" + side, top, bottom, refresh_side, refresh_side,
-                        note="1 pF limits the offset that gate leakage of MPFN and MPFP leaves at 90 C")
-        for name, a, gate, b, note in [
-                ("M1T", top, "cm1", "vcm", "minimum-size transmission gate"),
-                ("M1P", "vcm", "cm1_b", top, "PMOS half"),
-                ("M1B", bottom, "cm1", "vbp", "minimum-size transmission gate"),
-                ("M1Q", "vbp", "cm1_b", bottom, "PMOS half"),
-                ("M2T", top, "cm2", out, "minimum-size transmission gate"),
-                ("M2P", out, "cm2_b", top, "PMOS half"),
-                ("M2B", bottom, "cm2", "cmfb", "minimum-size transmission gate"),
-                ("M2Q", "cmfb", "cm2_b", bottom, "PMOS half")]:
-            kind = "p" if gate.endswith("_b") else "n"
-            body = "vdd" if kind == "p" else "vss"
-            sheet.mos(*grid.next(), kind, name + side, a, gate, b, body, 2 if kind == "p" else 1, 0.13, 1, note)
+    # Refresh banks
+    # Each bank charges whenever it is not sharing, so vcm has three half clocks to recover from
+    # the kick of a large power-up error. The charge and share switches of a bank then overlap for
+    # about an edge time, which loses a negligible charge against the 66 pF on each output.
+    for bank, share in [("A", "cm2"), ("B", "cm1")]:
+        grid.heading(f"Refresh bank {bank}, sharing on {share}")
+        for side, out in [("P", "outp"), ("N", "outn")]:
+            top, bottom = f"top_{bank.lower()}{side.lower()}", f"bottom_{bank.lower()}{side.lower()}"
+            sheet.capacitor(*grid.next(), f"CR{bank}{side}", top, bottom, refresh_side, refresh_side,
+                            note="8 pF, leaves a fifth of the error per refresh, holds off MPF gate leakage at 90 C")
+            for role, kind, a, gate, b, width, note in [
+                    ("TC", "n", top, share + "_b", "vcm", 1, "minimum-size transmission gate, on while not sharing"),
+                    ("TCP", "p", "vcm", share, top, 2, "PMOS half"),
+                    ("BC", "n", bottom, share + "_b", "vbp", 1, "minimum-size transmission gate, on while not sharing"),
+                    ("BCP", "p", "vbp", share, bottom, 2, "PMOS half"),
+                    ("TS", "n", top, share, out, 8, "8 um keeps the pole with CR above the common-mode unity gain"),
+                    ("TSP", "p", out, share + "_b", top, 16, "PMOS half"),
+                    ("BS", "n", bottom, share, "cmfb", 8, "8 um, matches the top switch"),
+                    ("BSP", "p", "cmfb", share + "_b", bottom, 16, "PMOS half")]:
+                body = "vdd" if kind == "p" else "vss"
+                sheet.mos(*grid.next(), kind, f"M{bank}{role}{side}", a, gate, b, body, width, 0.13, 1, note)
 
     # Wire loads
     grid.heading("Wire loads")
@@ -172,8 +175,9 @@ def bias(folder):
 
     # Common-mode reference
     grid.heading("Common-mode reference")
-    sheet.resistor(*grid.next(), "RT", "vdd", "vcm", 1, 464, note="120 k, 5 uA at 1.2 V")
-    sheet.resistor(*grid.next(), "RB", "vcm", "vss", 1, 464, note="matches RT")
+    sheet.resistor(*grid.next(), "RT", "vdd", "vcm", 1, 348,
+                   note="90 k, 6.7 uA at 1.2 V, low enough to settle vcm within 20 us at power-up")
+    sheet.resistor(*grid.next(), "RB", "vcm", "vss", 1, 348, note="matches RT")
     decoupling_side = cmim_side(10)
     sheet.capacitor(*grid.next(), "CD", "vcm", "vss", decoupling_side, decoupling_side,
                     note="10 pF holds vcm through every refresh")

@@ -98,8 +98,8 @@ each including the block's 10 µA bias input.
 | Block | Cells | Current at tt | Main sizes |
 |---|---|---|---|
 | CSA | csa | 104 µA | NMOS input pair 64/1 µm in 8 fingers at 30 µA each, Cf 1 pF, MOS feedback bias 0.3/10 µm with 1 pF levelling capacitor, reset switches 16/32 µm, 10 pF on each output |
-| CMFB | cmfb | none | switched capacitor, 2 pF sense and 1 pF refresh per side |
-| Bias | bias | 55.5 µA | four 10 µA PMOS outputs, vcm from 2 × 120 kΩ rppd with 10 pF |
+| CMFB | cmfb | none | switched capacitor, 2 pF sense and two 8 pF refresh banks per side, refreshed every clock |
+| Bias | bias | 57.5 µA | four 10 µA PMOS outputs, vcm from 2 × 90 kΩ rppd with 10 pF |
 | Quadrature compensation | qcomp | none | 32 units of 15.63 fF cap_cmim with sign and enable |
 | Integrator | integrator, int_amp | 95.5 µA | Ccds 56 pF, R of 9 rppd segments with Rmid 11.0 MΩ and the 5-bit trim, Cint 4 × 0.835 pF, folded-cascode amplifier with continuous-time CMFB |
 | Notch (two) | notch, notch_amp | 50 µA each | four 0.5 pF sample capacitors and two 1 pF feedback capacitors per side, two-stage Miller amplifier into 2 pF |
@@ -109,6 +109,39 @@ The CSA's feedback ends (fbp, fbn) are ports so that its loop bench can break th
 them to the outputs.
 
 ## Verification
+
+Every figure below names the run that made it. All come from schematic netlists (xschem leaf cells with
+junction areas and estimated wire loads); no block is drawn or extracted yet, and no figure comes from the
+real-number model, which is not built yet.
+
+### Benches
+
+| Bench | Kind | What it shows | Rows |
+|---|---|---|---|
+| channel | command, whole channel | rate gain and rate-to-quadrature crosstalk at the trim code that the corner's own trim run chooses, with rst_n asserted inside a window first | convert_tt, convert |
+| gain_trim | command, whole channel, outside CI | trim code at 27 °C and 1.2 V, then the gain at the supply and temperature extremes, with the code's margin to the end stops | gain |
+| zro | deck, whole channel, outside CI | zero-rate output at the default code, divided by the sensitivity of the same run | zro |
+| supply | deck, whole channel | supply current averaged over one frame | idd |
+| startup | deck, whole channel | CSA settling after the proof-mass ramp with both resets held | startup |
+| range | deck, integrator | gain ratio of the two ranges, also over mismatch | range_ratio, range_ratio_mismatch |
+| noise | deck, .noise | input-referred noise at the drive frequency, both ranges | noise, noise_stretch |
+| csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes | pm_* |
+| notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | goals |
+| sequencer_sim | command, Icarus | self-checking bench against the reference table in `tests/cases`, and the reset test | sequencer_bench, sequencer_reset |
+
+The whole-channel benches start from power-up (`uic`) rather than from an operating point, because
+ngspice's fallback for an operating point that does not converge runs the d_cosim sequencer ahead of
+the analog time. The proof mass ramps to 8.75 V in the first 40 µs while rst_n is held low, and
+`benches/channel_start.spice` starts the large RC nodes (the Ccds plates and the resistor line) at vdd/2.
+Nodes held only by capacitors and open switches get 1 TΩ to ground (`rshunt`), which leaks under 1 pA.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is
+an estimate from `.noise` and says so.
+
+The gain_trim and zro sweeps take several CPU-hours at the present simulation speed, so they run
+outside CI as `make gain_trim` and `make zro`, which record their output in `records/`. Their rows stand
+in `signoff/pending` until a record shows them met.
+
+### Run table
 
 RUN_TABLE
 

@@ -34,8 +34,8 @@ Gate leakage of the large PMOS current sources on the CMFB control node (about 1
 discharges the switched-capacitor sense capacitors between refreshes. In transient the CSA output common
 mode sits 25 mV below vcm at ff_1p32V_90C (5 mV at tt).
 
-Not fixed yet. The output range still holds there. Larger refresh capacitors or thinner control devices
-are the candidates.
+Largely fixed by the power-up fix below, whose refresh every clock from 8 pF banks holds the sense
+capacitors closer to their charge: the mean offset at ff_1p32V_90C is now about −7 mV.
 
 ## Whole-channel operating point did not converge
 
@@ -56,3 +56,16 @@ series resistor was ruled out in a diagnostic run.
 
 Partly fixed: KLU cuts the analysis time by about a third. The rest is open and stands in
 `signoff/pending`.
+
+## CSA common mode stuck low after power-up
+
+Started from an unpowered state, the CSA's output common mode stayed 0.2 V below vcm for over 60 µs. In
+the first nanoseconds the CMFB control node is pulled toward vdd through the gate capacitance of the
+current sources while the outputs stay near 0 V, so the 2 pF sense capacitors start with about 0.4 V of
+wrong charge. A 1 pF refresh every second clock removed only 30% of that error each time, and the
+refresh kicks slowed vcm as well.
+
+Fix: two 8 pF refresh banks per side, one sharing on each CMFB phase, so the sense capacitors are
+refreshed every clock and each refresh leaves a fifth of the error, with larger share switches to keep the
+common-mode margin. The vcm divider went from 2 × 120 kΩ to 2 × 90 kΩ. From an unpowered start the common
+mode is within 5 mV of vcm at 20 µs at every corner.
