@@ -60,6 +60,9 @@ def integrator(folder):
     sheet.capacitor(0, 200, "CCN", "an", "inn", 68.3, 68.3, 8)
     transmission_gate(sheet, "SC", 0, 400, "ap", "an", "phir2", "phir2_b", 16, 32,
                       "clamp, 0.3 kohm at tt and 1.7 kohm at ss; both devices are weak near mid-supply")
+    transmission_gate(sheet, "SVP", 0, 560, "ap", "vcm", "phir2", "phir2_b", 1, 2,
+                      "sets the CDS common mode to vcm in phir2, because R Ccds alone takes 0.5 ms")
+    transmission_gate(sheet, "SVN", 0, 720, "an", "vcm", "phir2", "phir2_b", 1, 2)
     for index, (net, capacitance) in enumerate([("inp", "20f"), ("inn", "20f"), ("ap", "10f"), ("an", "10f")]):
         sheet.wire_load(400 + 150 * index, 700, f"CW{index + 1}", net, capacitance,
                         "wire from the CSA" if index == 0 else None)
@@ -112,6 +115,16 @@ def integrator(folder):
     for index, net in enumerate(["sump", "sumn", "outp", "outn"]):
         sheet.wire_load(4000 + 150 * index, 1300, f"CW{index + 5}", net, "5f" if index < 2 else "20f",
                         "wire to the notches" if index == 2 else None)
+
+    # Common-mode sense equalizer
+    sheet.text(5600, -250, "Common-mode sense equalizer", 0.35)
+    for side, output, x in (("P", "outp", 5600), ("N", "outn", 6200)):
+        first = side == "P"
+        transmission_gate(sheet, f"SE{side}", x, 0, output, f"eq{side.lower()}", "phii", "phii_b", 1, 2,
+                          "ties the sense node to both outputs in phii" if first else None)
+        sheet.resistor(x, 200, f"RE{side}", f"eq{side.lower()}", "cmsense", 0.5, 170, 3, "rhigh",
+                       "2 Mohm clears a start-up error from the sense capacitors in about 10 us "
+                       "and keeps the common-mode phase margin in reset above 90 deg" if first else None)
 
     # Amplifier
     sheet.text(4000, 1500, "Amplifier", 0.35)
