@@ -148,10 +148,106 @@ C {lab_pin.sym} 2480 750 0 0 {name=l90 lab=cref}
 C {lab_pin.sym} 2520 780 0 0 {name=l91 lab=cref}
 C {lab_pin.sym} 2520 750 0 0 {name=l92 lab=vdd}
 T {diodes match M3C and M4C, 1 uA each at balance} 2025 790 0 0 0.2 0.2 {}
+T {The summing nodes float in hold, so a power-up can leave them low with the input pair starved and the output common mode below vcm.} 0 1150 0 0 0.2 0.2 {}
+T {When the input common mode falls about 0.13 V below vcm, start goes high and MS15 and MS16 tie both inputs to vcm. In normal operation cm_trip sits near vss.} 0 1180 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 0 1250 0 0 {name=MS1 w=1.5u l=1u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} -20 1250 0 0 {name=l94 lab=inp}
+C {lab_pin.sym} 20 1280 0 0 {name=l95 lab=sense_tail}
+C {lab_pin.sym} 20 1250 0 0 {name=l96 lab=vss}
+C {nmos_lv.sym} 500 1250 0 0 {name=MS2 w=1.5u l=1u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1220 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 480 1250 0 0 {name=l98 lab=inn}
+C {lab_pin.sym} 520 1280 0 0 {name=l99 lab=sense_tail}
+C {lab_pin.sym} 520 1250 0 0 {name=l100 lab=vss}
+T {1.5 um2 gates, a few fF on the summing nodes} 25 1290 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 1000 1250 0 0 {name=MS3 w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1220 0 0 {name=l101 lab=sense_ref}
+C {lab_pin.sym} 980 1250 0 0 {name=l102 lab=vcm}
+C {lab_pin.sym} 1020 1280 0 0 {name=l103 lab=sense_tail}
+C {lab_pin.sym} 1020 1250 0 0 {name=l104 lab=vss}
+T {1/6 of the sense width puts the trip 0.13 V below vcm} 1025 1290 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 1500 1250 0 0 {name=MS4 w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1220 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 1480 1250 0 0 {name=l106 lab=sense_ref}
+C {lab_pin.sym} 1520 1280 0 0 {name=l107 lab=sense_ref}
+C {lab_pin.sym} 1520 1250 0 0 {name=l108 lab=vdd}
+T {same size as MC4} 1525 1290 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 2000 1250 0 0 {name=MS5 w=4u l=4u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1220 0 0 {name=l109 lab=sense_tail}
+C {lab_pin.sym} 1980 1250 0 0 {name=l110 lab=ib}
+C {lab_pin.sym} 2020 1280 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 2020 1250 0 0 {name=l112 lab=vss}
+T {2 uA tail} 2025 1290 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 0 1500 0 0 {name=MS6 w=4u l=10u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} -20 1500 0 0 {name=l114 lab=sense_ref}
+C {lab_pin.sym} 20 1530 0 0 {name=l115 lab=cm_trip}
+C {lab_pin.sym} 20 1500 0 0 {name=l116 lab=vdd}
+T {twice MS4} 25 1540 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 500 1500 0 0 {name=MS7 w=4u l=4u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1470 0 0 {name=l117 lab=cm_trip}
+C {lab_pin.sym} 480 1500 0 0 {name=l118 lab=ib}
+C {lab_pin.sym} 520 1530 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 520 1500 0 0 {name=l120 lab=vss}
+T {2 uA here and 1 uA in MS9 set the trip at 3/4 of the tail in MS3} 525 1540 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 1000 1500 0 0 {name=MS8 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 0 {name=l121 lab=cm_trip}
+C {lab_pin.sym} 980 1500 0 0 {name=l122 lab=start_b}
+C {lab_pin.sym} 1020 1530 0 0 {name=l123 lab=trip_hold}
+C {lab_pin.sym} 1020 1500 0 0 {name=l124 lab=vss}
+C {nmos_lv.sym} 1500 1500 0 0 {name=MS9 w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 0 {name=l125 lab=trip_hold}
+C {lab_pin.sym} 1480 1500 0 0 {name=l126 lab=ib}
+C {lab_pin.sym} 1520 1530 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 1520 1500 0 0 {name=l128 lab=vss}
+T {MS9 drops out while start is high, so release waits for 1/2} 1025 1540 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 0 1750 0 0 {name=MS10 w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1720 0 0 {name=l129 lab=start_b}
+C {lab_pin.sym} -20 1750 0 0 {name=l130 lab=cm_trip}
+C {lab_pin.sym} 20 1780 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 20 1750 0 0 {name=l132 lab=vss}
+C {pmos_lv.sym} 500 1750 0 0 {name=MS11 w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1720 0 0 {name=l133 lab=release}
+C {lab_pin.sym} 480 1750 0 0 {name=l134 lab=cm_trip}
+C {lab_pin.sym} 520 1780 0 0 {name=l135 lab=start_b}
+C {lab_pin.sym} 520 1750 0 0 {name=l136 lab=vdd}
+T {L = 1u limits the crossing current} 25 1790 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 1000 1750 0 0 {name=MS12 w=0.5u l=20u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1720 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 980 1750 0 0 {name=l138 lab=pbias}
+C {lab_pin.sym} 1020 1780 0 0 {name=l139 lab=release}
+C {lab_pin.sym} 1020 1750 0 0 {name=l140 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1500 1750 0 0 {name=CR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1720 0 0 {name=l141 lab=start_b}
+C {lab_pin.sym} 1500 1780 0 0 {name=l142 lab=vss}
+T {0.13 uA into 1 pF holds start about 4 us after the trip clears, while the output common mode settles} 1025 1790 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 0 2000 0 0 {name=MS13 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l143 lab=start}
+C {lab_pin.sym} -20 2000 0 0 {name=l144 lab=start_b}
+C {lab_pin.sym} 20 2030 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 20 2000 0 0 {name=l146 lab=vss}
+C {pmos_lv.sym} 500 2000 0 0 {name=MS14 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1970 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 480 2000 0 0 {name=l148 lab=start_b}
+C {lab_pin.sym} 520 2030 0 0 {name=l149 lab=start}
+C {lab_pin.sym} 520 2000 0 0 {name=l150 lab=vdd}
+T {minimum inverter, drives two switch gates} 25 2040 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 1000 2000 0 0 {name=MS15 w=0.5u l=0.3u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 0 {name=l151 lab=inp}
+C {lab_pin.sym} 980 2000 0 0 {name=l152 lab=start}
+C {lab_pin.sym} 1020 2030 0 0 {name=l153 lab=vcm}
+C {lab_pin.sym} 1020 2000 0 0 {name=l154 lab=vss}
+C {nmos_lv.sym} 1500 2000 0 0 {name=MS16 w=0.5u l=0.3u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1970 0 0 {name=l155 lab=inn}
+C {lab_pin.sym} 1480 2000 0 0 {name=l156 lab=start}
+C {lab_pin.sym} 1520 2030 0 0 {name=l157 lab=vcm}
+C {lab_pin.sym} 1520 2000 0 0 {name=l158 lab=vss}
+T {NMOS only, like every switch on the summing nodes} 1025 2040 0 0 0.2 0.2 {}
 T {wire to the output pins} 3025 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3000 -30 0 0 {name=l93 lab=outp}
-C {lab_pin.sym} 3000 30 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 3000 -30 0 0 {name=l159 lab=outp}
+C {lab_pin.sym} 3000 30 0 0 {name=l160 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3000 250 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3000 220 0 0 {name=l95 lab=outn}
-C {lab_pin.sym} 3000 280 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 3000 220 0 0 {name=l161 lab=outn}
+C {lab_pin.sym} 3000 280 0 0 {name=l162 lab=vss}

@@ -229,6 +229,49 @@ def amplifier(folder):
     sheet.mos(column(5), row(3), "p", "MC4", "cref", "cref", "vdd", "vdd", 2, 10, 1)
     note(column(4), row(3), "diodes match M3C and M4C, 1 uA each at balance")
 
+    # Start-up
+    sheet.text(column(0), row(5) - 100, "The summing nodes float in hold, so a power-up can leave them low with the input pair "
+                                        "starved and the output common mode below vcm.")
+    sheet.text(column(0), row(5) - 70, "When the input common mode falls about 0.13 V below vcm, start goes high and MS15 and "
+                                       "MS16 tie both inputs to vcm. In normal operation cm_trip sits near vss.")
+
+    # Input common-mode sense
+    sheet.mos(column(0), row(5), "n", "MS1", "vdd", "inp", "sense_tail", "vss", 1.5, 1)
+    sheet.mos(column(1), row(5), "n", "MS2", "vdd", "inn", "sense_tail", "vss", 1.5, 1)
+    note(column(0), row(5), "1.5 um2 gates, a few fF on the summing nodes")
+    sheet.mos(column(2), row(5), "n", "MS3", "sense_ref", "vcm", "sense_tail", "vss", 0.5, 1)
+    note(column(2), row(5), "1/6 of the sense width puts the trip 0.13 V below vcm")
+    sheet.mos(column(3), row(5), "p", "MS4", "sense_ref", "sense_ref", "vdd", "vdd", 2, 10)
+    note(column(3), row(5), "same size as MC4")
+    sheet.mos(column(4), row(5), "n", "MS5", "sense_tail", "ib", "vss", "vss", 4, 4, 2)
+    note(column(4), row(5), "2 uA tail")
+
+    # Trip comparator with hysteresis
+    sheet.mos(column(0), row(6), "p", "MS6", "cm_trip", "sense_ref", "vdd", "vdd", 4, 10, 2)
+    note(column(0), row(6), "twice MS4")
+    sheet.mos(column(1), row(6), "n", "MS7", "cm_trip", "ib", "vss", "vss", 4, 4, 2)
+    note(column(1), row(6), "2 uA here and 1 uA in MS9 set the trip at 3/4 of the tail in MS3")
+    sheet.mos(column(2), row(6), "n", "MS8", "cm_trip", "start_b", "trip_hold", "vss", 0.5, 0.13)
+    sheet.mos(column(3), row(6), "n", "MS9", "trip_hold", "ib", "vss", "vss", 2, 4)
+    note(column(2), row(6), "MS9 drops out while start is high, so release waits for 1/2")
+
+    # Release delay
+    sheet.mos(column(0), row(7), "n", "MS10", "start_b", "cm_trip", "vss", "vss", 0.5, 1)
+    sheet.mos(column(1), row(7), "p", "MS11", "start_b", "cm_trip", "release", "vdd", 0.5, 1)
+    note(column(0), row(7), "L = 1u limits the crossing current")
+    sheet.mos(column(2), row(7), "p", "MS12", "release", "pbias", "vdd", "vdd", 0.5, 20)
+    sheet.capacitor(column(3), row(7), "CR", "start_b", "vss", 26, 26)
+    note(column(2), row(7), "0.13 uA into 1 pF holds start about 4 us after the trip clears, "
+                            "while the output common mode settles")
+
+    # Input clamp
+    sheet.mos(column(0), row(8), "n", "MS13", "start", "start_b", "vss", "vss", LOGIC_N, LOGIC_L)
+    sheet.mos(column(1), row(8), "p", "MS14", "start", "start_b", "vdd", "vdd", LOGIC_P, LOGIC_L)
+    note(column(0), row(8), "minimum inverter, drives two switch gates")
+    sheet.mos(column(2), row(8), "n", "MS15", "inp", "start", "vcm", "vss", 0.5, 0.3)
+    sheet.mos(column(3), row(8), "n", "MS16", "inn", "start", "vcm", "vss", 0.5, 0.3)
+    note(column(2), row(8), "NMOS only, like every switch on the summing nodes")
+
     # Wire loads
     note(column(6), row(0), "wire to the output pins")
     sheet.wire_load(column(6), row(0), "CW1", "outp")

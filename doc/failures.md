@@ -69,3 +69,27 @@ Fix: two 8 pF refresh banks per side, one sharing on each CMFB phase, so the sen
 refreshed every clock and each refresh leaves a fifth of the error, with larger share switches to keep the
 common-mode margin. The vcm divider went from 2 × 120 kΩ to 2 × 90 kΩ. From an unpowered start the common
 mode is within 5 mV of vcm at 20 µs at every corner.
+
+## Integrator outputs at the rail after power-up
+
+Started from an unpowered state, the integrator's outputs went to the upper rail and recovered over
+hundreds of microseconds. Two causes: each 60 MΩ rhigh sense resistor of the CMFB has about 1 pF to the
+substrate at each end, so the sense node followed only a third of a fast common-mode move and held the
+error on its bypass capacitors with a 45 µs time constant; and the far plates of Ccds had no common-mode
+reference, so wrong charge there pulled the summing nodes down through R in each window.
+
+Fix: switches from the Ccds far plates to vcm during phir2, and switches with 2 MΩ from the outputs to the
+sense node during phii, which clear the error in every reset. With rst_n holding the resets, the outputs
+settle within 9 µs of power-up at every corner.
+
+## Notch output low after power-up
+
+In hold the notch's summing nodes have no DC path, so their common mode is the charge left on the active
+feedback capacitor. After power-up that charge could leave them low: the input pair ran out of tail
+current and the second stage pulled the outputs, and with them the summing nodes, further down. Started
+from an unpowered state the outputs sat at 0 V.
+
+Fix: a start-up circuit in the output amplifier senses the summing-node common mode, and when it falls
+about 0.13 V below vcm it ties both summing nodes to vcm, with hysteresis and a 4 µs release delay. It
+never fires in normal operation (its node stays below 1 mV in notch_block at every corner). From every
+start tried, the outputs are within 11 mV of vcm by 20 µs.
