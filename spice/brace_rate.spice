@@ -6,10 +6,11 @@
 + qc_en qc_sign qc4 qc3 qc2 qc1 qc0 ratep raten quadp quadn drdy
 
 * Clock and reset receivers
+* One threshold and no unknown band: Verilog counts 0-x-1 as two rising edges, which doubled every count.
 xclk_rx clk_rx clk vdd vss sg13g2_buf_1
 xrst_rx rst_rx rst_n vdd vss sg13g2_buf_1
 aseq_in [clk_rx rst_rx] [clk_d rst_d] seq_in
-.model seq_in adc_bridge in_low=0.45 in_high=0.65
+.model seq_in adc_bridge in_low=0.55 in_high=0.55
 
 * Phase sequencer
 aseq [clk_d rst_d] [phir1_d phir2_d phii_d cm1_d cm2_d rate_sp_d rate_sm_d rate_up_d rate_um_d

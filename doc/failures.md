@@ -93,3 +93,14 @@ Fix: a start-up circuit in the output amplifier senses the summing-node common m
 about 0.13 V below vcm it ties both summing nodes to vcm, with hysteresis and a 4 µs release delay. It
 never fires in normal operation (its node stays below 1 mV in notch_block at every corner). From every
 start tried, the outputs are within 11 mV of vcm by 20 µs.
+
+## Sequencer counted every clock edge twice in the channel
+
+In the whole channel the sequencer's phases ran at the wrong clocks (the first drdy at frame clock 50)
+and the CMFB clock stopped, so the CSA's common mode stayed 0.2 V low for 150 µs in the start-up bench.
+The bridge from the clock receiver into d_cosim had a threshold band (0.45 to 0.65 V), and for the few
+picoseconds that each edge spent inside it the bridge reported an unknown level. Verilog counts 0 to x
+to 1 as two rising edges, so every count advanced twice and the CMFB divider toggled back to where it
+was. The sequencer's own bench, which drives clean levels, could not see this.
+
+Fix: the bridge has one threshold (0.55 V) and no unknown band.
