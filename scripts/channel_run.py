@@ -16,7 +16,7 @@ REVERSE_CLOCK = 128
 def main():
     try:
         folder, header, netlist = deck_run.environment()
-        untrimmed, code = deck_run.trimmed_code(header, netlist, folder)
+        untrimmed, wanted, code = deck_run.trimmed_code(header, netlist, folder)
         found = deck_run.simulate(deck_run.ROOT / "benches" / "channel.sp", "channel", header, netlist, folder, code)
         for kind, clock, value in found:
             print(f"  {kind} output flagged at frame clock {clock}: {value * 1e3:.2f} mV", file=sys.stderr)
@@ -29,6 +29,7 @@ def main():
         return 1
     print(f"untrimmed_error_pct = {untrimmed:.4g}")
     print(f"code = {code}")
+    print(f"code_wanted = {wanted:.3g}")
     print(f"drive_error_deg = {float(stated[1]):.4g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

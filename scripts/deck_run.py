@@ -75,13 +75,11 @@ def simulate(deck, name, header, netlist, folder, code):
 
 
 def trimmed_code(header, netlist, folder):
-    """Untrimmed gain error at 27 C and 1.2 V, and the code the trim law gives for it."""
+    """Untrimmed gain error at 27 C and 1.2 V, the code the trim law asks for, and that code within 0 to 31."""
     found = simulate(ROOT / "benches" / "gain_point.sp", "trim_point", header_at(header, 27, 1.2), netlist, folder, DEFAULT_CODE)
     error = channel_measure.gain_figures(found, 300.0)["gain_error_pct"]
-    code = round(code_for(error, DEFAULT_CODE))
-    if not 0 <= code <= LAST_CODE:
-        raise RunError(f"the gain at 27 C and 1.2 V needs code {code}, beyond the trim range")
-    return error, code
+    wanted = code_for(error, DEFAULT_CODE)
+    return error, wanted, min(max(round(wanted), 0), LAST_CODE)
 
 
 def environment():

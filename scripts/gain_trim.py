@@ -12,7 +12,7 @@ import deck_run  # noqa: E402
 def main():
     try:
         folder, header, netlist = deck_run.environment()
-        untrimmed, code = deck_run.trimmed_code(header, netlist, folder)
+        untrimmed, wanted, code = deck_run.trimmed_code(header, netlist, folder)
         found = deck_run.simulate(deck_run.ROOT / "benches" / "gain_point.sp", "gain_point", header, netlist, folder, code)
         point = channel_measure.gain_figures(found, 300.0)
     except (OSError, deck_run.RunError, channel_measure.RecordError) as error:
@@ -20,7 +20,8 @@ def main():
         return 1
     print(f"untrimmed_error_pct = {untrimmed:.4g}")
     print(f"code = {code}")
-    print(f"code_margin = {min(code, deck_run.LAST_CODE - code)}")
+    print(f"code_wanted = {wanted:.3g}")
+    print(f"code_margin = {min(wanted, deck_run.LAST_CODE - wanted):.3g}")
     print(f"error_pct = {point['gain_error_pct']:.4g}")
     return 0
 
