@@ -26,6 +26,8 @@ def code_for(gain_error_pct, code, exponent=GAIN_EXPONENT):
     """Trim code that brings the gain measured at code to nominal, by the trim law R = Rmid (1 + 0.02 (code - 16))
     and a gain that goes as R to the power of minus exponent."""
     ratio = 1 + gain_error_pct / 100
+    if ratio <= 0:
+        raise RunError(f"a gain {gain_error_pct:.1f}% from nominal has the wrong sign for the trim law")
     resistance = (1 + TRIM_STEP * (code - CODE_MIDDLE)) * ratio ** (1 / exponent)
     return CODE_MIDDLE + (resistance - 1) / TRIM_STEP
 
@@ -78,6 +80,8 @@ def trimmed_code(header, netlist, folder):
     """Untrimmed gain error at 27 C and 1.2 V, the code the trim law asks for, and that code within 0 to 31."""
     found = simulate(ROOT / "benches" / "gain_point.sp", "trim_point", header_at(header, 27, 1.2), netlist, folder, DEFAULT_CODE)
     error = channel_measure.gain_figures(found, 300.0)["gain_error_pct"]
+    if error <= -100:
+        raise RunError(f"the gain at 27 C and 1.2 V is {error:.1f}% from nominal, of the wrong sign: no trim code reaches it")
     wanted = code_for(error, DEFAULT_CODE)
     return error, wanted, min(max(round(wanted), 0), LAST_CODE)
 

@@ -23,6 +23,11 @@ def test_weaker_gain_law_needs_a_larger_step():
     assert deck_run.code_for(10.0, 12, exponent=0.5) == pytest.approx(21.66, abs=0.05)
 
 
+def test_wrong_sign_gain_is_refused():
+    with pytest.raises(deck_run.RunError, match="wrong sign"):
+        deck_run.code_for(-271.0, 14)
+
+
 def test_high_and_low_gain_move_the_code_opposite_ways():
     assert deck_run.code_for(5.0, 12) > 12 > deck_run.code_for(-5.0, 12)
 
