@@ -104,3 +104,22 @@ to 1 as two rising edges, so every count advanced twice and the CMFB divider tog
 was. The sequencer's own bench, which drives clean levels, could not see this.
 
 Fix: the bridge has one threshold (0.55 V) and no unknown band.
+
+## Whole channel converts with the wrong sign and too much gain (open)
+
+The first whole-channel run at tt, at the typical code 14, flagged its outputs at the right frame clocks
+(76, 100 and 124) but read −0.767 V for the first full-scale rate output, against about +0.40 V, and
+−0.58 V on the quadrature output with no quadrature input. The gain measured −271% from nominal, so the
+trim law has no code for it, and the rows convert_tt and convert are not met.
+
+A diagnostic run that saved the inner nodes puts the fault ahead of the integrator. In the rate window of
+slot 0 the CSA's differential output reached −644 mV, where the sense charge alone gives about 290 mV.
+It was 1.3 times the expected swing at clock 12 and 2.3 times at clock 24, so it grows through the
+window rather than being a fixed gain error. The integrator then reached −0.71 V per window, against
+±0.42 V. The CSA's own noise bench gives the expected 488 µV per °/s at the drive frequency, so the
+difference lies in what the channel adds around the CSA: the bench sensor's time-varying capacitance,
+the quadrature compensation matrix on the inputs, the integrator's load with its new vcm switches, or
+the CSA's reset and bias in the free-running sequence.
+
+Not fixed yet. The next step is to run the CSA alone with the channel's bench sensor and then add the
+quadrature matrix and the integrator one at a time.
