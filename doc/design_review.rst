@@ -3,8 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design work by reviewers who had not taken part in it and
 who saw only the specification and the plan. Every finding came with a failing case. The table gives
-each finding, its severity, the fix that the design carries, and the test or run that covers it. The
-status column says whether that test or run exists in this project and passes today.
+each finding, its severity, the fix that the design carries, and the test or run that covers it. Where a
+covering check does not gate CI yet, the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +21,10 @@ status column says whether that test or run exists in this project and passes to
      - serious
      - Each notch keeps its + and − samples on separate capacitors and outputs (s₊ − s₋)/2. The
        sequencer gives each notch its own sample + and sample − phases.
-     - notch_block bench: +A+o and −A+o give A (goal notch_block.gain_err_pct within ±1%) and o alone
-       gives 0 (goal notch_block.offset_mv within ±2.8 mV). channel bench: consecutive flagged rate outputs
-       agree within 1% (goal channel.rate_step_pct).
+     - notch_block bench: +A+o and −A+o give A (−0.09% at tt) and o alone gives 0 (0.3 µV at tt). The
+       channel command prints the step between consecutive flagged rate outputs (rate_step_pct). Neither
+       gates CI yet, because sign-off goals take row figures only (pending row review_gates), and the
+       channel does not convert yet (pending rows convert_tt and convert).
    * - 2
      - The end of the notch sample, the rise of phii and the notch update shared one clock edge. With
        200 ps of buffer skew, Cint starts to discharge before the sample ends.
@@ -38,8 +39,9 @@ status column says whether that test or run exists in this project and passes to
      - serious
      - No window correction. The line delivers all of its charge to Cint before the notch samples 11 µs
        after the window ends. R is built from at least 8 series rppd segments.
-     - channel bench: crosstalk at the trim code that the corner's own trim run chooses (row convert). The
-       drive-phase sweep in 1° steps is not built yet and stands in signoff/pending.
+     - channel command: crosstalk at the trim code that the corner's own trim run chooses (row convert),
+       not measured yet because the channel does not convert. The drive-phase sweep in 1° steps is not
+       built yet. Both stand in signoff/pending.
    * - 4
      - The zero-rate budget turned 6 °/s into 8 mV at nominal gain, but the row is judged before trim at
        the slow corner, where the gain is 0.71 to 0.76 of nominal.
@@ -68,9 +70,9 @@ status column says whether that test or run exists in this project and passes to
      - serious
      - An output is updated only when both of its samples were taken after the release. range75 and trim
        change only while rst_n is low.
-     - sequencer_sim checks the first drdy of each kind after a release at power-up and in mid-frame.
-       channel asserts rst_n inside a window and checks every flagged output after it (goal
-       channel.rate_step_pct).
+     - sequencer_sim checks the first drdy of each kind after a release at power-up and in mid-frame. The
+       channel command asserts rst_n inside a window and prints the step between the flagged outputs after
+       it, which gates nothing yet (pending rows review_gates and convert_tt).
    * - 8
      - The clamped CSA load was given as both 35 pF and 50 pF. With 50 pF, R·Ccds fell below 5.7 × Tp/2 at
        code 0 on the wcs corner.
