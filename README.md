@@ -19,7 +19,40 @@ Rate and quadrature windows alternate, and each output is updated at fs = 2/(3Tp
 
 ## Results
 
-RESULTS_TABLE
+The channel is built as first-cut transistors and its blocks meet their rows, but the whole channel does
+not convert rate correctly yet: at tt it reads −1.71 times the nominal gain (−271% from nominal), so
+convert_tt and convert are not met (see `doc/failures.md` and `signoff/pending`). The table is
+`build/signoff/brace_rate/spec/table.md` from `signoff run signoff/brace_rate.toml` in the CI run of
+commit 5560559, on schematic netlists. No figure comes from an extracted layout or from the model.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0012292 | dps/rtHz | ff_1p32V_90C range75=0 | 0.00043115 | 0.0012292 | met on the schematic |
+| Input-referred noise, stretch | at most 0.03 | 0.0012292 | dps/rtHz | ff_1p32V_90C range75=0 | 0.00043115 | 0.0012292 | met on the schematic (stretch) |
+| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 |  | % |  |  |  | not measured |
+| Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9813 |  | ff_1p32V_90C | 3.9813 | 3.9883 | met on the schematic |
+| Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.9787 |  | ff_1p32V_90C sample 2 | 3.9787 | 3.9888 | met on the schematic |
+| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 |  | dps |  |  |  | not measured |
+| Phase margin of the CSA loop | at least 55 | 79.85 | deg | ss_1p08V_m10C | 79.85 | 118.23 | met on the schematic |
+| Phase margin of the CSA common-mode loop | at least 55 | 64.96 | deg | ss_1p08V_m10C | 64.96 | 78.39 | met on the schematic |
+| Phase margin of the integrator amplifier loop | at least 55 | 61.49 | deg | ss_1p08V_m10C | 61.49 | 92.96 | met on the schematic |
+| Phase margin of the integrator common-mode loop | at least 55 | 93.2 | deg | ff_1p32V_90C | 93.2 | 115.87 | met on the schematic |
+| Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 73.48 | 94.86 | met on the schematic |
+| Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 72.13 | 81.19 | met on the schematic |
+| Supply current, averaged over a frame in a transient | at most 0.9 | 0.32924 | mA | tt | 0.32924 | 0.32924 | met on the schematic |
+| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 |  | % |  |  |  | not measured |
+| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 |  | %FS |  |  |  | not measured |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Rate gain of the real-number model against the transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
+| DC linearity over +-300 dps (model) | at most 0.1 |  | %FS |  |  |  | not measured (stretch) |
+| Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+
+The gain and zero-rate rows have no bench in CI (they run as `make gain_trim` and `make zro`, which
+have not been run yet), and the model and the sequencer's flow are later work.
 
 ## Quick start
 
@@ -143,7 +176,19 @@ in `signoff/pending` until a record shows them met.
 
 ### Run table
 
-RUN_TABLE
+The CPU time of each bench in the same CI run, from ngspice's own analysis time in every log (benches
+whose decks do not print it are missing from the table). A frame of the whole channel was planned at one
+CPU-minute; the trim point of the channel bench (146 clocks, 1.5 frames) took 1,580 CPU-seconds at tt in
+a hand run, about 17 CPU-minutes a frame.
+
+| Bench | ngspice runs | CPU s in all | CPU s a run |
+|---|---|---|---|
+| channel | 3 | 4795 | 1598 |
+| csa_loop | 3 | 2 | 1 |
+| noise | 6 | 1 | 0 |
+| notch_loop | 3 | 109 | 36 |
+| startup | 3 | 1157 | 386 |
+| supply | 1 | 1263 | 1263 |
 
 ## Layout of the repository
 

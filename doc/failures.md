@@ -54,8 +54,10 @@ A frame of the whole channel was planned at one CPU-minute. The first complete c
 `reltol`) and slower clock and bridge edges did not reduce the number of points, and the kit capacitor's
 series resistor was ruled out in a diagnostic run.
 
-Partly fixed: KLU cuts the analysis time by about a third. The rest is open and stands in
-`signoff/pending`.
+Open. KLU cut the analysis time by about a third, but the operating point of the final netlists does not
+converge with it, so it was taken out again. The whole-channel decks now use a 1 µs maximum step. After
+the power-up fixes added devices, a frame takes about 17 CPU-minutes. The gain and zero-rate sweeps run
+outside CI because of it, and the item stands in `signoff/pending`.
 
 ## CSA common mode stuck low after power-up
 
