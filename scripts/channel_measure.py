@@ -118,7 +118,7 @@ def channel_figures(found, reverse_clock):
 
     swing = fits["rate"][0]
     figures["rate_fs_v"] = swing
-    figures["rate_gain_error_pct"] = 100 * (swing / FULL_SCALE_DPS / (FULL_SCALE_V / FULL_SCALE_DPS) - 1)
+    figures["rate_gain_error_pct"] = 100 * (swing / FULL_SCALE_V - 1)
     figures["crosstalk_pct"] = 100 * abs(fits["quad"][0]) / FULL_SCALE_V
     steps = [abs(b[1] - a[1]) for a, b in zip(rate_points, rate_points[1:]) if a[0] == b[0]]
     if not steps:

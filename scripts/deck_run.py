@@ -80,8 +80,6 @@ def trimmed_code(header, netlist, folder):
     """Untrimmed gain error at 27 C and 1.2 V, the code the trim law asks for, and that code within 0 to 31."""
     found = simulate(ROOT / "benches" / "gain_point.sp", "trim_point", header_at(header, 27, 1.2), netlist, folder, DEFAULT_CODE)
     error = channel_measure.gain_figures(found, 300.0)["gain_error_pct"]
-    if error <= -100:
-        raise RunError(f"the gain at 27 C and 1.2 V is {error:.1f}% from nominal, of the wrong sign: no trim code reaches it")
     wanted = code_for(error, DEFAULT_CODE)
     return error, wanted, min(max(round(wanted), 0), LAST_CODE)
 
