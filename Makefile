@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim schematics channel bench gain_trim zro test clean
+.PHONY: all netlists cosim channel bench gain_trim zro test clean
 
 all: netlists cosim
 
@@ -23,10 +23,6 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym xsch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $< </dev/null >/dev/null
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
-
-# Write the leaf schematics again from their generators
-schematics:
-	for block in frontend integrator notch qcomp; do python3 scripts/schematics/$$block.py; done
 
 # Run the whole channel at the typical corner
 channel: all

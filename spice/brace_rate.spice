@@ -60,7 +60,8 @@ xcsa inp inn csa_outp csa_outn csa_outp csa_outn phir1 phir1_b cmfb_control ib_c
 xcmfb csa_outp csa_outn cmfb_control vcm vbp cm1 cm1_b cm2 cm2_b vdd vss cmfb
 
 * Gated integrator
-xintegrator csa_outp csa_outn int_outp int_outn vcm ib_int phir2 phir2_b phii phii_b range75
+* The CSA outputs are crossed here, so a positive rate gives a positive ratep - raten.
+xintegrator csa_outn csa_outp int_outp int_outn vcm ib_int phir2 phir2_b phii phii_b range75
 + trim4 trim3 trim2 trim1 trim0 vdd vss int_sump int_sumn int_sump int_sumn int_cms int_cms integrator
 
 * Notches

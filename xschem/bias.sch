@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Bias and common-mode reference} -400 -560 0 0 0.5 0.5 {}
-T {Written by scripts/schematics/frontend.py. Edit the script and run it again, not this file.} -400 -500 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=ibias}
 C {opin.sym} -400 -270 0 0 {name=p2 lab=vcm}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=ib_csa}

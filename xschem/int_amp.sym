@@ -44,4 +44,3 @@ B 5 117.5 37.5 122.5 42.5 {name=vss dir=inout}
 T {vss} 75 34 0 1 0.2 0.2 {}
 T {@symname} -40 -90 0 0 0.3 0.3 {}
 T {@name} -40 70 0 0 0.2 0.2 {}
-T {Written by scripts/schematics/integrator.py} -80 100 0 0 0.15 0.15 {}

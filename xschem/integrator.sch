@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Gated integrator} -400 -560 0 0 0.5 0.5 {}
-T {Written by scripts/schematics/integrator.py. Edit the script and run it again, not this file.} -400 -500 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=outp}

@@ -44,4 +44,3 @@ B 5 117.5 27.5 122.5 32.5 {name=vss dir=inout}
 T {vss} 75 24 0 1 0.2 0.2 {}
 T {@symname} -40 -100 0 0 0.3 0.3 {}
 T {@name} -40 80 0 0 0.2 0.2 {}
-T {Written by scripts/schematics/notch.py} -80 110 0 0 0.15 0.15 {}

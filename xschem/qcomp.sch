@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Quadrature compensation} -400 -560 0 0 0.5 0.5 {}
-T {Written by scripts/schematics/qcomp.py. Edit the script and run it again, not this file.} -400 -500 0 0 0.2 0.2 {}
 T {(code + 1) x 15.625 fF from the primary pins to the CSA inputs} -400 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=primp}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=primn}
