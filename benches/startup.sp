@@ -25,6 +25,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=0 t0
 
 .control
 set num_threads=1
+set xtrtol=3
 tran 1u 210u uic
 let difference = v(xbench.xdut.csa_outp) - v(xbench.xdut.csa_outn)
 let common = (v(xbench.xdut.csa_outp) + v(xbench.xdut.csa_outn)) / 2

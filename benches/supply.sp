@@ -23,6 +23,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 
 .control
 set num_threads=1
+set xtrtol=3
 tran 1u 650u uic
 * Average from frame clock 2 to 98, one frame
 meas tran supply_avg avg i(v.xbench.vsupply) from=120.61u to=646.93u
