@@ -4,17 +4,30 @@
 * The drive angle is zero at frame clock 0 (t0); the rate charge peaks at rate_angle, the quadrature
 * charge 90 deg earlier. rate_dps holds until t_reverse and then changes sign, and is zero after t_zero.
 .subckt bench_sensor pm inp inn vss params: rate_dps=300 quad_dps=0 t0=0 t_reverse=1 t_zero=1 rate_angle=57.5
++ t_ramp=5u
 .param fd=5.7k full_scale=300 swing=9f
 cp pm inp 1p
 cn pm inn 1p
 cpar_p inp vss 1.5p
 cpar_n inn vss 1.5p
-bp pm inp i = ddt(swing / full_scale * (rate_dps * (time < t_reverse ? 1 : -1) * (time < t_zero ? 1 : 0)
+
+* Reverse or stop the rate over t_ramp, because a step of charge is an impulse of current
+brate_scale rate_scale 0 v = max(-1, min(1, 1 - 2 * (time - t_reverse) / t_ramp)) * max(0, min(1, 1 - (time - t_zero) / t_ramp))
+
+* Moving charge of each electrode as a voltage across 1 pF, copied into the electrode.
+* A capacitor integrates charge exactly under any time step, which a B-source derivative does not.
+bqp qp 0 v = swing / full_scale * (rate_dps * v(rate_scale)
 + * cos(2 * pi * fd * (time - t0) - rate_angle * pi / 180)
-+ + quad_dps * cos(2 * pi * fd * (time - t0) - (rate_angle - 90) * pi / 180)) * (v(pm) - v(inp)))
-bn pm inn i = ddt(-swing / full_scale * (rate_dps * (time < t_reverse ? 1 : -1) * (time < t_zero ? 1 : 0)
++ + quad_dps * cos(2 * pi * fd * (time - t0) - (rate_angle - 90) * pi / 180)) * (v(pm) - v(inp)) / 1p
+bqn qn 0 v = -swing / full_scale * (rate_dps * v(rate_scale)
 + * cos(2 * pi * fd * (time - t0) - rate_angle * pi / 180)
-+ + quad_dps * cos(2 * pi * fd * (time - t0) - (rate_angle - 90) * pi / 180)) * (v(pm) - v(inn)))
++ + quad_dps * cos(2 * pi * fd * (time - t0) - (rate_angle - 90) * pi / 180)) * (v(pm) - v(inn)) / 1p
+vqp qp qp_plate 0
+vqn qn qn_plate 0
+cqp qp_plate 0 1p
+cqn qn_plate 0 1p
+fp pm inp vqp 1
+fn pm inn vqn 1
 .ends bench_sensor
 
 * Primary signal for the quadrature compensation: 0.4 V peak differential, in phase with the displacement

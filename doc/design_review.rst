@@ -91,3 +91,91 @@ covering check does not gate CI yet, the entry says so.
      - open
      - Left to the CSA design, which chooses vcm and the input pair type together.
      - csa_loop and startup rows at ss_1p08V_m10C.
+
+Review of the first whole channel
+---------------------------------
+
+The first whole channel on transistors was run and read at the typical and slow-cold corners: its
+netlists, benches, measurement scripts, a reduced chain with the bench sensor, and the CPU time of a
+frame. Findings 14, 16, 17, 18, 20, 22 and 23 are closed with the corners and mismatch work, and their
+entries say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 11
+     - The bench sensor made its current with ``ddt(C(t)·V)``, which ngspice does not integrate to the
+       right charge under a variable time step. With the channel's clock edges it delivered 1.77 times
+       the full-scale charge, and the channel read −0.767 V for +300 °/s.
+     - serious
+     - Each electrode's moving charge is a voltage across 1 pF, copied into the electrode by an F
+       source. The rate reverses over a 5 µs ramp inside a CSA reset, because a step of charge is an
+       impulse of current.
+     - Row sensor_charge (the sensor bench, with clock edges, at every corner). convert_tt.
+   * - 12
+     - The CDS-referenced window integral is −(2 sin x + π cos x)/ω, and the chain was drawn without the
+       sign, so +300 °/s read −0.40 V.
+     - serious
+     - The integrator takes the CSA outputs crossed. A positive rate gives a positive ratep − raten.
+     - convert_tt, with the rate reversed inside the run, so a sign error reads −200%.
+   * - 13
+     - The startup row could not fail: it judged each signal against its own final mean, from an
+       operating point, with phir1 held, and a record stuck at the rail read 0 µs.
+     - serious
+     - Absolute bands around v(vcm) and zero differential, the CSA and CMFB started from zero, and rst_n
+       released after the ramp.
+     - startup at every corner. tests/test_settle_measure.py, whose stuck-at-rail case must fail.
+   * - 14
+     - The crosstalk figure saw only rate leaking into quadrature, at an exact clock phase, with the
+       quadrature matrix off.
+     - serious
+     - Runs with full-scale quadrature, with clk at both ends of its phase tolerance, and with qc_en high.
+     - Closed with the corners work (row convert). Until then convert gives rate into quadrature only.
+   * - 15
+     - rst_n had no synchronizer, so a release near a rising edge could start the frame a clock late.
+     - serious
+     - A two-flop synchronizer. Frame clock 0 is the third rising clk edge after rst_n rises.
+     - sequencer_sim releases rst_n just before and just after a rising edge and in mid-frame, and
+       checks the first drdy of each kind (row sequencer_bench).
+   * - 16
+     - The integrator's loop bench loaded each output with 2 pF instead of the notch input networks.
+     - serious
+     - Load each configuration with its real next stage.
+     - Closed with the corners work (integrator_loop).
+   * - 17
+     - The CSA loop and noise benches ended the Ccds far plates on an ideal node, without the vcm
+       switches and the bias block's vcm network.
+     - serious
+     - Add the vcm switches and the vcm network to both benches.
+     - Closed with the corners work (csa_loop, noise).
+   * - 18
+     - The noise figure left out the integrator's R, the notch's sampled kT/C and the clamp's kT/C.
+     - minor
+     - Sum every term and print each.
+     - Closed with the corners work (noise).
+   * - 19
+     - A frame of the whole channel took 15 to 24 CPU-minutes, so the gain and zero-rate rows could not
+       run in CI.
+     - serious
+     - gear integration at reltol 1e-3 with xtrtol 3, the notch logic moved into the sequencer, and the
+       CMFB clock switched only on edges where other phases switch.
+     - The README's run table, from the CI run's own ngspice logs.
+   * - 20
+     - The CSA's feedback bias transistor sits across Cf, so the levelling capacitor cannot level its
+       drain-source voltage.
+     - minor
+     - The wording is corrected. The circuit changes only if the hot corner shows an input common-mode
+       shift.
+     - Closed with the corners work (a CSA run at ff_1p32V_90C).
+   * - 21
+     - The leaf cells were written by Python generators, and in xschem they were grids of devices.
+     - minor
+     - The .sch files are the sources. The generators are gone.
+     - tests/test_schematics.py reads every .sch file: every MOS has junction areas and every cell
+       netlists with no missing symbol.

@@ -13,6 +13,8 @@ from wrdata import RecordError, read_columns  # noqa: E402
 FULL_SCALE_DPS = 300.0
 FULL_SCALE_V = 0.4
 COLUMNS = ("time", "rst_n", "clk", "drdy", "rate", "quad")
+# Rising clock edges that the rst_n synchronizer takes; the next one is frame clock 0
+SYNCHRONIZER_EDGES = 2
 
 
 def read_record(path):
@@ -64,7 +66,10 @@ def updates(columns):
         earlier = [release for release in releases if release < flag]
         if not earlier:
             raise RecordError(f"drdy at {flag * 1e6:.2f} us before any release")
-        frame_start = next(edge for edge in clocks if edge > earlier[-1])
+        later = [edge for edge in clocks if edge > earlier[-1]]
+        if len(later) <= SYNCHRONIZER_EDGES:
+            raise RecordError(f"drdy at {flag * 1e6:.2f} us before the frame starts")
+        frame_start = later[SYNCHRONIZER_EDGES]
         clock = round((flag - frame_start) / period)
         if clock % 48 == 28:
             kind = "rate"
@@ -162,7 +167,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("channel", "zro", "gain"))
     parser.add_argument("record", nargs="?", help="wrdata file (default: channel.dat in SIGNOFF_DIR)")
-    parser.add_argument("--reverse-clock", type=float, default=128, help="frame clock, after the last release, at which the rate input reverses")
+    parser.add_argument("--reverse-clock", type=float, default=122, help="frame clock, after the last release, at which the rate input reverses")
     parser.add_argument("--rate-dps", type=float, default=FULL_SCALE_DPS, help="rate input of the zero-rate or gain run")
     options = parser.parse_args(argv[1:])
     record = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.dat")

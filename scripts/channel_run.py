@@ -10,7 +10,7 @@ import channel_measure  # noqa: E402
 import deck_run  # noqa: E402
 
 # Frame clock, after the second release, at which the channel deck reverses the rate
-REVERSE_CLOCK = 128
+REVERSE_CLOCK = 122
 
 
 def main():

@@ -14,7 +14,7 @@ RELEASE = 3.3 * PERIOD
 
 def record(path, outputs, clocks=340, release=RELEASE, vdd=1.2):
     """A record with the real clock, rst_n and drdy timing; outputs maps frame clocks of drdy to (kind, value)."""
-    frame_start = (int(release / PERIOD) + 1) * PERIOD
+    frame_start = (int(release / PERIOD) + 1 + channel_measure.SYNCHRONIZER_EDGES) * PERIOD
     rate = quad = 0.0
     lines = ["time rst_n clk drdy rate quad"]
     steps = 8 * (clocks + 8)
@@ -148,3 +148,13 @@ def test_main_prints_figures(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["rate_gain_error_pct"]) == pytest.approx(0.0, abs=0.01)
     assert float(figures["rate_updates"]) == 4
+
+
+def test_frame_starts_after_the_synchronizer(tmp_path):
+    print("checking that frame clock 0 is the third rising edge after the release")
+    path = record(tmp_path / "channel.dat", {76: ("rate", 0.4), 100: ("quad", 0.01)})
+    columns = channel_measure.read_record(path)
+    assert [(kind, clock) for kind, clock, _ in channel_measure.updates(columns)] == [("rate", 76), ("quad", 100)]
+    shifted = record(tmp_path / "late.dat", {77: ("rate", 0.4)})
+    with pytest.raises(channel_measure.RecordError, match="ends no update"):
+        channel_measure.updates(channel_measure.read_record(shifted))

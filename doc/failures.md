@@ -107,21 +107,34 @@ was. The sequencer's own bench, which drives clean levels, could not see this.
 
 Fix: the bridge has one threshold (0.55 V) and no unknown band.
 
-## Whole channel converts with the wrong sign and too much gain (open)
+## Whole channel converts with the wrong sign and too much gain
 
 The first whole-channel run at tt, at the typical code 14, flagged its outputs at the right frame clocks
 (76, 100 and 124) but read −0.767 V for the first full-scale rate output, against about +0.40 V, and
-−0.58 V on the quadrature output with no quadrature input. The gain measured −271% from nominal, so the
-trim law has no code for it, and the rows convert_tt and convert are not met.
+−0.58 V on the quadrature output with no quadrature input. The CSA's differential output grew to 2.3
+times the sense charge by the end of the window.
 
-A diagnostic run that saved the inner nodes puts the fault ahead of the integrator. In the rate window of
-slot 0 the CSA's differential output reached −644 mV, where the sense charge alone gives about 290 mV.
-It was 1.3 times the expected swing at clock 12 and 2.3 times at clock 24, so it grows through the
-window rather than being a fixed gain error. The integrator then reached −0.71 V per window, against
-±0.42 V. The CSA's own noise bench gives the expected 488 µV per °/s at the drive frequency, so the
-difference lies in what the channel adds around the CSA: the bench sensor's time-varying capacitance,
-the quadrature compensation matrix on the inputs, the integrator's load with its new vcm switches, or
-the CSA's reset and bias in the free-running sequence.
+There were two causes, and neither was in the transistors.
 
-Not fixed yet. The next step is to run the CSA alone with the channel's bench sensor and then add the
-quadrature matrix and the integrator one at a time.
+- The bench sensor made each electrode's current as `ddt(C(t)·V)` in a B source. ngspice divides each
+  step's change by the previous step's length and does not undo it on a rejected step, so the integral
+  of that current is not the charge once the time step collapses at clock edges. With the channel's
+  clock edges it delivered 1.77 times the full-scale charge plus an offset.
+- The CDS-referenced window integral is −(2 sin x + π cos x)/ω times the rate amplitude, and the chain
+  was drawn without that minus sign, so a positive rate gave a negative output.
+
+Fix: the sensor makes each electrode's moving charge a voltage across a 1 pF capacitor and copies that
+capacitor's current into the electrode with an F source, and the integrator takes the CSA outputs
+crossed. The sensor bench (row sensor_charge) reads the full-scale charge within 0.04% of
+18 fF × (8.75 V − v(in)) with clock edges in the run; the old sensor read +8.4% in the same deck. The
+trim point at tt and code 14 then read +398.9 mV for +300 °/s (−0.47% from nominal) and 1.8 mV on the
+quadrature output.
+
+## Rate reversal stopped the run with the new sensor
+
+With the charge on a capacitor, a rate that changes sign in one step is a step of charge, so an impulse
+of current. The trim point, which reversed the rate at frame clock 84 where the rate charge was near
+its peak, stopped with a time step too small at the reversal.
+
+Fix: the sensor ramps the rate to its new value over 5 µs, and every bench reverses or stops the rate at
+slot clock 2, while the CSA is held in reset and no window is open.
