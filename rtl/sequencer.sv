@@ -24,6 +24,19 @@ module sequencer (
     localparam int FrameClocks = 96;
     localparam int SlotClocks = 24;
 
+    // Reset synchronizer
+    // rst_n asserts at once and releases through two flops, so every register below leaves reset
+    // on the same edge even when the release lands close to a rising clock edge.
+    logic [1:0] release_sync;
+    logic       released;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) release_sync <= 2'b00;
+        else release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign released = release_sync[1];
+
     // Frame position
     logic [6:0] count;
     logic [6:0] count_next;
@@ -64,8 +77,8 @@ module sequencer (
     logic [1:0] notch_next;
     assign notch_next = slot_next - 2'd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge released) begin
+        if (!released) begin
             count <= '0;
             running <= 1'b0;
             wrapped <= 1'b0;
@@ -112,8 +125,8 @@ module sequencer (
     logic [3:0] sample_fall_half, update_fall_half;
     logic phii_q;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge released) begin
+        if (!released) begin
             phir1_fall_half <= 1'b1;
             sample_fall_half <= '0;
             update_fall_half <= '0;

@@ -42,6 +42,7 @@ module sequencer_tb;
     // Expected levels for each half clock of a running frame
     logic [Outputs-1:0] expected [HalfSteps];
     int failures = 0;
+    realtime frame_start, first_drdy [2];
 
     function automatic logic [7:0] first_character(input logic [8*16-1:0] word);
         for (int character = 15; character >= 0; character--)
@@ -115,6 +116,7 @@ module sequencer_tb;
         for (int frame = 0; frame < frames; frame++) begin
             for (int step = 0; step < HalfSteps; step++) begin
                 if (step % 2 == 0) @(posedge clk); else @(negedge clk);
+                if (after_release && frame == 0 && step == 0) frame_start = $realtime;
                 #(Period / 4);
                 want = expected[step];
                 if (after_release && frame == 0) want = first_frame(step, want);
@@ -141,8 +143,6 @@ module sequencer_tb;
     endtask
 
     // Record edge times for the half-clock gaps and the first drdy after each release
-    realtime frame_start, first_drdy [2];
-    bit awaiting_start = 1'b0;
     int drdy_seen;
     realtime rate_sample_fall, quad_sample_fall, phii_rise, phii_fall, phir1_fall, phir2_fall, rate_update_rise, quad_update_rise;
     int gap_checks = 0;
@@ -180,11 +180,6 @@ module sequencer_tb;
         if (!near(phir2_fall - phir1_fall, 4 * Period)) fail("phir2 does not fall Tp/8 after phir1");
     end
 
-    always @(posedge clk) begin
-        if (awaiting_start) frame_start = $realtime;
-        awaiting_start = 1'b0;
-    end
-
     always @(posedge drdy) begin
         if (drdy_seen < 2) first_drdy[drdy_seen] = $realtime;
         drdy_seen++;
@@ -193,44 +188,61 @@ module sequencer_tb;
     task automatic check_first_drdy(input string when);
         int clocks [2];
         foreach (clocks[index]) clocks[index] = $rtoi((first_drdy[index] - frame_start) / Period + 0.5);
-        $display("%0s: first drdy at clocks %0d and %0d after the release", when, clocks[0], clocks[1]);
+        $display("%0s: first drdy at frame clocks %0d and %0d", when, clocks[0], clocks[1]);
         if (drdy_seen < 2 || clocks[0] != 76 || clocks[1] != 100)
             fail($sformatf("%0s: first drdy of each kind expected at frame clocks 76 and 100", when));
+    endtask
+
+    // Release rst_n and follow the synchronizer: the resets hold through two rising edges,
+    // and the third rising edge is frame clock 0
+    task automatic follow_release(input string when, input int frames);
+        rst_n = 1'b1;
+        drdy_seen = 0;
+        $display("sequencer_tb: released %0s at %0.3f us", when, $realtime / 1e3);
+        repeat (2) begin
+            @(posedge clk);
+            #(Period / 4);
+            if (!(phir1 === 1'b1 && phir2 === 1'b1 && phii === 1'b1 && drdy === 1'b0))
+                fail($sformatf("%0s: resets released before the synchronizer", when));
+        end
+        check_frames(frames, 1'b1);
+        check_first_drdy(when);
+    endtask
+
+    // Assert rst_n at a point in the frame and check that it acts at once
+    task automatic assert_reset(input int clocks_after_edge, input real fraction);
+        repeat (clocks_after_edge) @(posedge clk);
+        #(fraction * Period);
+        rst_n = 1'b0;
+        #(0.05 * Period);
+        if (!(phir1 === 1'b1 && phir2 === 1'b1 && phii === 1'b1 && drdy === 1'b0)) fail("reset did not act at once");
+        check_reset_state(7);
     endtask
 
     initial begin
         read_table("tests/cases/sequencer_phases.txt");
         $display("sequencer_tb: reference table read");
 
-        // Power-up in reset
+        // Power-up in reset, released 1 ns before a rising edge
         #1 rst_n = 1'b0;
         check_reset_state(12);
-        @(posedge clk);
-        #(0.3 * Period);
-        rst_n = 1'b1;
-        awaiting_start = 1'b1;
-        drdy_seen = 0;
-        $display("sequencer_tb: released at %0.1f us", $realtime / 1e3);
-        check_frames(3, 1'b1);
-        check_first_drdy("power-up release");
+        @(negedge clk);
+        #(Period / 2 - 1.0);
+        follow_release("1 ns before a rising edge", 3);
 
-        // Reset in mid-frame, released after a falling edge
-        repeat (37) @(posedge clk);
-        #(0.2 * Period);
-        rst_n = 1'b0;
-        #(0.05 * Period);
-        if (!(phir1 === 1'b1 && phir2 === 1'b1 && phii === 1'b1 && drdy === 1'b0)) fail("reset did not act at once");
-        check_reset_state(7);
+        // Reset in mid-frame, released 1 ns after a rising edge
+        assert_reset(37, 0.2);
+        @(posedge clk);
+        #1.0;
+        follow_release("1 ns after a rising edge", 2);
+
+        // Reset in mid-frame, released in mid-clock
+        assert_reset(53, 0.6);
         @(negedge clk);
         #(0.1 * Period);
-        rst_n = 1'b1;
-        awaiting_start = 1'b1;
-        drdy_seen = 0;
-        $display("sequencer_tb: released in mid-frame at %0.1f us", $realtime / 1e3);
-        check_frames(2, 1'b1);
-        check_first_drdy("mid-frame release");
+        follow_release("in mid-clock", 2);
 
-        if (gap_checks < 20) fail($sformatf("only %0d half-clock gap checks ran", gap_checks));
+        if (gap_checks < 30) fail($sformatf("only %0d half-clock gap checks ran", gap_checks));
         $display("sequencer_tb: %0d gap checks", gap_checks);
         $display("failures = %0d", failures);
         $finish;
