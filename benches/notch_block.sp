@@ -54,33 +54,47 @@ vinn srcn mid pwl
 rinp srcp inp 1k
 rinn srcn inn 1k
 
-* notch phases, + sample and update in even half frames, - in odd ones
+* Notch phases as the sequencer makes them, + update in even half frames and - update in odd ones.
+* Feedback capacitor a takes the loop at the + update and b at the - update; b holds at the start.
 vsp gsp 0 pulse(0 {vdd} {0.5*tc-1n} 2n 2n {1.5*tc-2n} {96*tc})
 vspb gspb 0 pulse({vdd} 0 {0.5*tc-1n} 2n 2n {1.5*tc-2n} {96*tc})
 vsm gsm 0 pulse(0 {vdd} {48.5*tc-1n} 2n 2n {1.5*tc-2n} {96*tc})
 vsmb gsmb 0 pulse({vdd} 0 {48.5*tc-1n} 2n 2n {1.5*tc-2n} {96*tc})
-vup gup 0 pulse(0 {vdd} {2.5*tc-1n} 2n 2n {1.5*tc-2n} {96*tc})
-vupb gupb 0 pulse({vdd} 0 {2.5*tc-1n} 2n 2n {1.5*tc-2n} {96*tc})
-vum gum 0 pulse(0 {vdd} {50.5*tc-1n} 2n 2n {1.5*tc-2n} {96*tc})
-vumb gumb 0 pulse({vdd} 0 {50.5*tc-1n} 2n 2n {1.5*tc-2n} {96*tc})
+vxp gxp 0 pulse(0 {vdd} {3*tc-1n} 2n 2n {1*tc-2n} {96*tc})
+vxpb gxpb 0 pulse({vdd} 0 {3*tc-1n} 2n 2n {1*tc-2n} {96*tc})
+vxm gxm 0 pulse(0 {vdd} {51*tc-1n} 2n 2n {1*tc-2n} {96*tc})
+vxmb gxmb 0 pulse({vdd} 0 {51*tc-1n} 2n 2n {1*tc-2n} {96*tc})
+vsela gsela 0 pulse(0 {vdd} {2.5*tc-1n} 2n 2n {47.5*tc-2n} {96*tc})
+vselab gselab 0 pulse({vdd} 0 {2.5*tc-1n} 2n 2n {47.5*tc-2n} {96*tc})
+vselb gselb 0 pulse({vdd} 0 {2*tc-1n} 2n 2n {48.5*tc-2n} {96*tc})
+vselbb gselbb 0 pulse(0 {vdd} {2*tc-1n} 2n 2n {48.5*tc-2n} {96*tc})
+vtopa gtopa 0 pulse(0 {vdd} {0.5*tc-1n} 2n 2n {49.5*tc-2n} {96*tc})
+vtopb gtopb 0 pulse({vdd} 0 {2*tc-1n} 2n 2n {46.5*tc-2n} {96*tc})
+vclra gclra 0 pulse({vdd} 0 1n 2n 2n {50.5*tc-3n} {96*tc})
+vclrb gclrb 0 pulse(0 {vdd} {2.5*tc-1n} 2n 2n {45.5*tc-2n} {96*tc})
 rsp gsp sp 200
 rspb gspb sp_b 200
 rsm gsm sm 200
 rsmb gsmb sm_b 200
-rup gup up 200
-rupb gupb up_b 200
-rum gum um 200
-rumb gumb um_b 200
+rxp gxp xp 200
+rxpb gxpb xp_b 200
+rxm gxm xm 200
+rxmb gxmb xm_b 200
+rsela gsela sela 200
+rselab gselab sela_b 200
+rselb gselb selb 200
+rselbb gselbb selb_b 200
+rtopa gtopa topa 200
+rtopb gtopb topb 200
+rclra gclra clra 200
+rclrb gclrb clrb 200
 
-xnotch inp inn outp outn vcm ib sp sp_b sm sm_b up up_b um um_b vdd 0 outp outn sump sumn notch
+xnotch inp inn outp outn vcm ib sp sp_b sm sm_b xp xp_b xm xm_b sela sela_b selb selb_b topa topb clra clrb
++ vdd 0 outp outn sump sumn notch
 
 * output pins
 cloadp outp 0 2p
 cloadn outn 0 2p
-
-* Start with feedback B in the loop, as after a - update. The update latch has no reset,
-* so its operating point is otherwise arbitrary.
-.nodeset v(xnotch.q)=0 v(xnotch.q_b)=1.2
 
 .control
 set num_threads=1

@@ -11,18 +11,27 @@ vmid mid 0 {vdd/2}
 rvcm mid vcm 1k
 iib vdd ib 10u
 
-* notch phases, all low to hold
+* Notch phases: capacitor a holds after a reset, with b cleared
 vsp sp 0 0
 vspb sp_b 0 {vdd}
 vsm sm 0 0
 vsmb sm_b 0 {vdd}
-vup up 0 0
-vupb up_b 0 {vdd}
-vum um 0 0
-vumb um_b 0 {vdd}
+vxp xp 0 0
+vxpb xp_b 0 {vdd}
+vxm xm 0 0
+vxmb xm_b 0 {vdd}
+vsela sela 0 {vdd}
+vselab sela_b 0 0
+vselb selb 0 0
+vselbb selb_b 0 {vdd}
+vtopa topa 0 {vdd}
+vtopb topb 0 0
+vclra clra 0 0
+vclrb clrb 0 {vdd}
 
 * The notch cell with its amplifier outputs (ap, an) broken from its output pins (bp, bn)
-xnotch mid mid bp bn vcm ib sp sp_b sm sm_b up up_b um um_b vdd 0 ap an sump sumn notch
+xnotch mid mid bp bn vcm ib sp sp_b sm sm_b xp xp_b xm xm_b sela sela_b selb selb_b topa topb clra clrb
++ vdd 0 ap an sump sumn notch
 
 * Hold the summing nodes at vcm for DC only, as the reset leaves them. A DC path from the
 * outputs instead allows a second operating point with both outputs low and the input pair off.
@@ -32,10 +41,8 @@ ldcn sumn vcm 1e12
 * Give the open sample capacitors a DC path so that the operating point converges.
 .option rshunt=1e12
 
-* Give the update latch a starting state and allow more DC iterations. The latch
-* has no reset, and without both the hold point at ss falls back to a transient operating
-* point that leaves the summing nodes off vcm.
-.nodeset v(xnotch.q)=1.2 v(xnotch.q_b)=0 v(xnotch.master)=0 v(xnotch.master_b)=1.2
+* Allow more DC iterations, so that the hold point at ss does not fall back to a transient
+* operating point that leaves the summing nodes off vcm
 .option itl1=1000
 
 * output pins
@@ -60,13 +67,17 @@ foreach config 0 1 2
     set name = sample
     alter vsp dc = $supply_volts
     alter vspb dc = 0
+    alter vclrb dc = 0
+    alter vtopb dc = $supply_volts
   end
   if $config = 2
     set name = update
     alter vsp dc = 0
     alter vspb dc = $supply_volts
-    alter vup dc = $supply_volts
-    alter vupb dc = 0
+    alter vtopb dc = 0
+    alter vclrb dc = $supply_volts
+    alter vxp dc = $supply_volts
+    alter vxpb dc = 0
   end
   echo "notch_loop: $name, differential"
 

@@ -12,12 +12,24 @@ module sequencer (
     output logic cm2,
     output logic rate_sp,
     output logic rate_sm,
-    output logic rate_up,
-    output logic rate_um,
+    output logic rate_xp,
+    output logic rate_xm,
+    output logic rate_sela,
+    output logic rate_selb,
+    output logic rate_topa,
+    output logic rate_topb,
+    output logic rate_clra,
+    output logic rate_clrb,
     output logic quad_sp,
     output logic quad_sm,
-    output logic quad_up,
-    output logic quad_um,
+    output logic quad_xp,
+    output logic quad_xm,
+    output logic quad_sela,
+    output logic quad_selb,
+    output logic quad_topa,
+    output logic quad_topb,
+    output logic quad_clra,
+    output logic quad_clrb,
     output logic drdy
 );
 
@@ -54,18 +66,13 @@ module sequencer (
         return 2'(clock / SlotClocks);
     endfunction
 
-    // Samples of each kind taken since the release
-    logic rate_plus_taken, rate_minus_taken, quad_plus_taken, quad_minus_taken;
-
-    // Rising-edge halves of the phases
-    logic phir1_rise_half, phir2_q;
-    logic [3:0] sample_rise_half, update_rise_half;
-    logic       drdy_q;
-
     logic [4:0] pos_next;
     logic [1:0] slot_next;
     assign pos_next  = position(count_next);
     assign slot_next = slot(count_next);
+
+    // Samples of each kind taken since the release
+    logic rate_plus_taken, rate_minus_taken, quad_plus_taken, quad_minus_taken;
 
     // Windows whose notch sample is valid: slot 0 samples the quadrature - window of the frame before
     logic [3:0] sample_enable;
@@ -73,9 +80,27 @@ module sequencer (
     assign sample_enable = {wrapped || (running && count == FrameClocks - 1), 3'b111};
     assign update_enable = {quad_plus_taken, rate_plus_taken, quad_minus_taken, rate_minus_taken};
 
-    // Notch phase index: 0 rate +, 1 quadrature +, 2 rate -, 3 quadrature -, set by the slot that follows each window
+    // Notch phase index: 0 rate +, 1 quadrature +, 2 rate -, 3 quadrature -, set by the slot that follows each window.
+    // Bit 0 names the notch (0 rate, 1 quadrature) and bit 1 the sign.
     logic [1:0] notch_next;
-    assign notch_next = slot_next - 2'd1;
+    logic       kind_next;
+    logic       sign_next;
+    logic       update_next;
+    assign notch_next  = slot_next - 2'd1;
+    assign kind_next   = notch_next[0];
+    assign sign_next   = notch_next[1];
+    assign update_next = running && update_enable[notch_next] && sample_enable[notch_next];
+
+    // Rising-edge halves of the phases
+    logic       phir1_rise_half, phir2_q, drdy_q;
+    logic [3:0] sample_rise_half;
+
+    // Each notch has feedback capacitors a and b. holding names the one in the loop (bit 0 rate,
+    // bit 1 quadrature), top_rise_half the top plates on the summing node ({capacitor, notch}), and
+    // transfer the sample pair being transferred (indexed like the samples).
+    logic [1:0] holding;
+    logic [3:0] top_rise_half;
+    logic [3:0] transfer;
 
     always_ff @(posedge clk or negedge released) begin
         if (!released) begin
@@ -86,9 +111,11 @@ module sequencer (
             phir1_rise_half <= 1'b1;
             phir2_q <= 1'b1;
             sample_rise_half <= '0;
-            update_rise_half <= '0;
             drdy_q <= 1'b0;
             {rate_plus_taken, rate_minus_taken, quad_plus_taken, quad_minus_taken} <= '0;
+            holding <= '0;
+            top_rise_half <= 4'b0011;
+            transfer <= '0;
         end else begin
             count <= count_next;
             running <= 1'b1;
@@ -98,13 +125,10 @@ module sequencer (
             phir1_rise_half <= pos_next < 5'd4;
             phir2_q <= pos_next < 5'd8;
 
-            // Sample 0 to 2 and update 2 to 4 of the slot after the window
+            // Sample 0.5 to 2 of the slot after the window
             sample_rise_half <= '0;
-            update_rise_half <= '0;
             if (pos_next < 5'd2 && sample_enable[notch_next])
                 sample_rise_half[notch_next] <= 1'b1;
-            if (pos_next >= 5'd2 && pos_next < 5'd4 && update_enable[notch_next] && sample_enable[notch_next])
-                update_rise_half[notch_next] <= 1'b1;
 
             // Record samples as they end
             if (pos_next == 5'd2 && sample_enable[notch_next]) begin
@@ -116,26 +140,41 @@ module sequencer (
                 endcase
             end
 
-            drdy_q <= pos_next == 5'd4 && update_rise_half[notch_next];
+            // Swap the feedback capacitors at clock 2 of an update: the idle one joins the summing node
+            // from clock 0.5, the one in the loop leaves at 2 and the idle one takes the output at 2.5
+            if (update_next && pos_next == 5'd2) holding[kind_next] <= !holding[kind_next];
+            if (update_next && pos_next < 5'd2)
+                top_rise_half[{!holding[kind_next], kind_next}] <= 1'b1;
+            if (update_next && pos_next == 5'd2)
+                top_rise_half[{holding[kind_next], kind_next}] <= 1'b0;
+
+            // Transfer the sample pair from clock 3 to 4
+            transfer <= '0;
+            if (update_next && pos_next == 5'd3) transfer[notch_next] <= 1'b1;
+
+            drdy_q <= pos_next == 5'd4 && transfer[notch_next];
         end
     end
 
     // Falling-edge halves: each phase is the AND of a rising-edge and a falling-edge register, so it never glitches
-    logic phir1_fall_half;
-    logic [3:0] sample_fall_half, update_fall_half;
-    logic phii_q;
+    logic       phir1_fall_half, phii_q;
+    logic [3:0] sample_fall_half;
+    logic [1:0] holding_fall_half;
+    logic [3:0] top_fall_half;
 
     always_ff @(negedge clk or negedge released) begin
         if (!released) begin
             phir1_fall_half <= 1'b1;
             sample_fall_half <= '0;
-            update_fall_half <= '0;
             phii_q <= 1'b1;
+            holding_fall_half <= '0;
+            top_fall_half <= 4'b0011;
         end else begin
             phir1_fall_half <= phir1_rise_half;
             sample_fall_half <= sample_rise_half;
-            update_fall_half <= update_rise_half;
             phii_q <= (position(count) >= 5'd2 || fresh) && position(count) < 5'd7;
+            holding_fall_half <= holding;
+            top_fall_half <= top_rise_half;
         end
     end
 
@@ -148,6 +187,14 @@ module sequencer (
     always_ff @(posedge clk) cm_toggle <= !cm_toggle;
     always_ff @(negedge clk) cm_toggle_late <= cm_toggle;
 
+    // Feedback capacitor phases of one notch
+    // A capacitor is selected (bottom plate on the output) from half a clock after it takes the loop,
+    // and its top plate is cleared to vcm from half a clock after it leaves the summing node.
+    logic [3:0] select, top, clear;
+    assign select = {holding & holding_fall_half, ~holding & ~holding_fall_half};
+    assign top = top_rise_half & top_fall_half;
+    assign clear = ~(top_rise_half | top_fall_half);
+
     // Outputs
     assign phir1 = phir1_rise_half && phir1_fall_half;
     assign phir2 = phir2_q;
@@ -155,7 +202,10 @@ module sequencer (
     assign cm1 = cm_toggle && !cm_toggle_late;
     assign cm2 = !cm_toggle && cm_toggle_late;
     assign {quad_sm, rate_sm, quad_sp, rate_sp} = sample_rise_half & sample_fall_half;
-    assign {quad_um, rate_um, quad_up, rate_up} = update_rise_half & update_fall_half;
+    assign {quad_xm, rate_xm, quad_xp, rate_xp} = transfer;
+    assign {quad_selb, rate_selb, quad_sela, rate_sela} = select;
+    assign {quad_topb, rate_topb, quad_topa, rate_topa} = top;
+    assign {quad_clrb, rate_clrb, quad_clra, rate_clra} = clear;
     assign drdy = drdy_q;
 
 endmodule

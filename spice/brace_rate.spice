@@ -13,42 +13,76 @@ aseq_in [clk_rx rst_rx] [clk_d rst_d] seq_in
 .model seq_in adc_bridge in_low=0.55 in_high=0.55
 
 * Phase sequencer
-aseq [clk_d rst_d] [phir1_d phir2_d phii_d cm1_d cm2_d rate_sp_d rate_sm_d rate_up_d rate_um_d
-+ quad_sp_d quad_sm_d quad_up_d quad_um_d drdy_d] seq_logic
+aseq [clk_d rst_d] [phir1_d phir2_d phii_d cm1_d cm2_d rate_sp_d rate_sm_d rate_xp_d rate_xm_d
++ rate_sela_d rate_selb_d rate_topa_d rate_topb_d rate_clra_d rate_clrb_d quad_sp_d quad_sm_d
++ quad_xp_d quad_xm_d quad_sela_d quad_selb_d quad_topa_d quad_topb_d quad_clra_d quad_clrb_d
++ drdy_d] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer.vvp"]
-aseq_out [phir1_d phir2_d phii_d cm1_d cm2_d rate_sp_d rate_sm_d rate_up_d rate_um_d
-+ quad_sp_d quad_sm_d quad_up_d quad_um_d drdy_d] [phir1_a phir2_a phii_a cm1_a cm2_a rate_sp_a rate_sm_a
-+ rate_up_a rate_um_a quad_sp_a quad_sm_a quad_up_a quad_um_a drdy_a] seq_out
-.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
-* Phase drivers, true and complement
-xphir1 phir1 phir1_a vdd vss sg13g2_buf_4
-xphir1_b phir1_b phir1_a vdd vss sg13g2_inv_4
-xphir2 phir2 phir2_a vdd vss sg13g2_buf_4
-xphir2_b phir2_b phir2_a vdd vss sg13g2_inv_4
-xphii phii phii_a vdd vss sg13g2_buf_2
-xphii_b phii_b phii_a vdd vss sg13g2_inv_2
-xcm1 cm1 cm1_a vdd vss sg13g2_buf_2
-xcm1_b cm1_b cm1_a vdd vss sg13g2_inv_2
-xcm2 cm2 cm2_a vdd vss sg13g2_buf_2
-xcm2_b cm2_b cm2_a vdd vss sg13g2_inv_2
-xrate_sp rate_sp rate_sp_a vdd vss sg13g2_buf_1
-xrate_sp_b rate_sp_b rate_sp_a vdd vss sg13g2_inv_1
-xrate_sm rate_sm rate_sm_a vdd vss sg13g2_buf_1
-xrate_sm_b rate_sm_b rate_sm_a vdd vss sg13g2_inv_1
-xrate_up rate_up rate_up_a vdd vss sg13g2_buf_1
-xrate_up_b rate_up_b rate_up_a vdd vss sg13g2_inv_1
-xrate_um rate_um rate_um_a vdd vss sg13g2_buf_1
-xrate_um_b rate_um_b rate_um_a vdd vss sg13g2_inv_1
-xquad_sp quad_sp quad_sp_a vdd vss sg13g2_buf_1
-xquad_sp_b quad_sp_b quad_sp_a vdd vss sg13g2_inv_1
-xquad_sm quad_sm quad_sm_a vdd vss sg13g2_buf_1
-xquad_sm_b quad_sm_b quad_sm_a vdd vss sg13g2_inv_1
-xquad_up quad_up quad_up_a vdd vss sg13g2_buf_1
-xquad_up_b quad_up_b quad_up_a vdd vss sg13g2_inv_1
-xquad_um quad_um quad_um_a vdd vss sg13g2_buf_1
-xquad_um_b quad_um_b quad_um_a vdd vss sg13g2_inv_1
-xdrdy drdy drdy_a vdd vss sg13g2_buf_4
+* Output bridges
+* Each phase leaves the sequencer inverted, as from a flop's QN output, and a kit inverter restores it.
+* Phases that drive transmission gates also leave true, for the inverter that makes their complement.
+aseq_inverted [phir1_d phir2_d phii_d cm1_d cm2_d rate_sp_d rate_sm_d rate_xp_d rate_xm_d
++ rate_sela_d rate_selb_d rate_topa_d rate_topb_d rate_clra_d rate_clrb_d quad_sp_d quad_sm_d
++ quad_xp_d quad_xm_d quad_sela_d quad_selb_d quad_topa_d quad_topb_d quad_clra_d quad_clrb_d
++ drdy_d] [phir1_n phir2_n phii_n cm1_n cm2_n rate_sp_n rate_sm_n rate_xp_n rate_xm_n rate_sela_n
++ rate_selb_n rate_topa_n rate_topb_n rate_clra_n rate_clrb_n quad_sp_n quad_sm_n quad_xp_n
++ quad_xm_n quad_sela_n quad_selb_n quad_topa_n quad_topb_n quad_clra_n quad_clrb_n drdy_n]
++ seq_inverted
+aseq_true [phir1_d phir2_d phii_d cm1_d cm2_d rate_sp_d rate_sm_d rate_xp_d rate_xm_d rate_sela_d
++ rate_selb_d quad_sp_d quad_sm_d quad_xp_d quad_xm_d quad_sela_d quad_selb_d] [phir1_t phir2_t
++ phii_t cm1_t cm2_t rate_sp_t rate_sm_t rate_xp_t rate_xm_t rate_sela_t rate_selb_t quad_sp_t
++ quad_sm_t quad_xp_t quad_xm_t quad_sela_t quad_selb_t] seq_true
+.model seq_inverted dac_bridge out_low={vdd} out_high=0 t_rise=0.2n t_fall=0.2n
+.model seq_true dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+
+* Reset and CMFB drivers, true and complement
+xphir1 phir1 phir1_n vdd vss sg13g2_inv_4
+xphir1_b phir1_b phir1_t vdd vss sg13g2_inv_4
+xphir2 phir2 phir2_n vdd vss sg13g2_inv_4
+xphir2_b phir2_b phir2_t vdd vss sg13g2_inv_4
+xphii phii phii_n vdd vss sg13g2_inv_2
+xphii_b phii_b phii_t vdd vss sg13g2_inv_2
+xcm1 cm1 cm1_n vdd vss sg13g2_inv_2
+xcm1_b cm1_b cm1_t vdd vss sg13g2_inv_2
+xcm2 cm2 cm2_n vdd vss sg13g2_inv_2
+xcm2_b cm2_b cm2_t vdd vss sg13g2_inv_2
+
+* Notch drivers
+* Each phase loads inv_1 with at most 70 fF of switch gates, which settle within a nanosecond at ss.
+xrate_sp rate_sp rate_sp_n vdd vss sg13g2_inv_1
+xrate_sp_b rate_sp_b rate_sp_t vdd vss sg13g2_inv_1
+xrate_sm rate_sm rate_sm_n vdd vss sg13g2_inv_1
+xrate_sm_b rate_sm_b rate_sm_t vdd vss sg13g2_inv_1
+xrate_xp rate_xp rate_xp_n vdd vss sg13g2_inv_1
+xrate_xp_b rate_xp_b rate_xp_t vdd vss sg13g2_inv_1
+xrate_xm rate_xm rate_xm_n vdd vss sg13g2_inv_1
+xrate_xm_b rate_xm_b rate_xm_t vdd vss sg13g2_inv_1
+xrate_sela rate_sela rate_sela_n vdd vss sg13g2_inv_1
+xrate_sela_b rate_sela_b rate_sela_t vdd vss sg13g2_inv_1
+xrate_selb rate_selb rate_selb_n vdd vss sg13g2_inv_1
+xrate_selb_b rate_selb_b rate_selb_t vdd vss sg13g2_inv_1
+xrate_topa rate_topa rate_topa_n vdd vss sg13g2_inv_1
+xrate_topb rate_topb rate_topb_n vdd vss sg13g2_inv_1
+xrate_clra rate_clra rate_clra_n vdd vss sg13g2_inv_1
+xrate_clrb rate_clrb rate_clrb_n vdd vss sg13g2_inv_1
+xquad_sp quad_sp quad_sp_n vdd vss sg13g2_inv_1
+xquad_sp_b quad_sp_b quad_sp_t vdd vss sg13g2_inv_1
+xquad_sm quad_sm quad_sm_n vdd vss sg13g2_inv_1
+xquad_sm_b quad_sm_b quad_sm_t vdd vss sg13g2_inv_1
+xquad_xp quad_xp quad_xp_n vdd vss sg13g2_inv_1
+xquad_xp_b quad_xp_b quad_xp_t vdd vss sg13g2_inv_1
+xquad_xm quad_xm quad_xm_n vdd vss sg13g2_inv_1
+xquad_xm_b quad_xm_b quad_xm_t vdd vss sg13g2_inv_1
+xquad_sela quad_sela quad_sela_n vdd vss sg13g2_inv_1
+xquad_sela_b quad_sela_b quad_sela_t vdd vss sg13g2_inv_1
+xquad_selb quad_selb quad_selb_n vdd vss sg13g2_inv_1
+xquad_selb_b quad_selb_b quad_selb_t vdd vss sg13g2_inv_1
+xquad_topa quad_topa quad_topa_n vdd vss sg13g2_inv_1
+xquad_topb quad_topb quad_topb_n vdd vss sg13g2_inv_1
+xquad_clra quad_clra quad_clra_n vdd vss sg13g2_inv_1
+xquad_clrb quad_clrb quad_clrb_n vdd vss sg13g2_inv_1
+xdrdy drdy drdy_n vdd vss sg13g2_inv_4
 
 * Bias and quadrature compensation
 xbias ibias vcm ib_csa ib_int ib_rate ib_quad vdd vss bias
@@ -65,10 +99,12 @@ xintegrator csa_outn csa_outp int_outp int_outn vcm ib_int phir2 phir2_b phii ph
 + trim4 trim3 trim2 trim1 trim0 vdd vss int_sump int_sumn int_sump int_sumn int_cms int_cms integrator
 
 * Notches
-xrate int_outp int_outn ratep raten vcm ib_rate rate_sp rate_sp_b rate_sm rate_sm_b
-+ rate_up rate_up_b rate_um rate_um_b vdd vss ratep raten rate_sump rate_sumn notch
-xquad int_outp int_outn quadp quadn vcm ib_quad quad_sp quad_sp_b quad_sm quad_sm_b
-+ quad_up quad_up_b quad_um quad_um_b vdd vss quadp quadn quad_sump quad_sumn notch
+xrate int_outp int_outn ratep raten vcm ib_rate rate_sp rate_sp_b rate_sm rate_sm_b rate_xp
++ rate_xp_b rate_xm rate_xm_b rate_sela rate_sela_b rate_selb rate_selb_b rate_topa rate_topb
++ rate_clra rate_clrb vdd vss ratep raten rate_sump rate_sumn notch
+xquad int_outp int_outn quadp quadn vcm ib_quad quad_sp quad_sp_b quad_sm quad_sm_b quad_xp
++ quad_xp_b quad_xm quad_xm_b quad_sela quad_sela_b quad_selb quad_selb_b quad_topa quad_topb
++ quad_clra quad_clrb vdd vss quadp quadn quad_sump quad_sumn notch
 
 * Estimated wire loads between blocks
 xw_csa_p csa_outp vss cparasitic c=30f
@@ -81,4 +117,24 @@ xw_phir2 phir2 vss cparasitic c=20f
 xw_phii phii vss cparasitic c=20f
 xw_cm1 cm1 vss cparasitic c=20f
 xw_cm2 cm2 vss cparasitic c=20f
+xw_rate_sp rate_sp vss cparasitic c=10f
+xw_rate_sm rate_sm vss cparasitic c=10f
+xw_rate_xp rate_xp vss cparasitic c=10f
+xw_rate_xm rate_xm vss cparasitic c=10f
+xw_rate_sela rate_sela vss cparasitic c=10f
+xw_rate_selb rate_selb vss cparasitic c=10f
+xw_rate_topa rate_topa vss cparasitic c=10f
+xw_rate_topb rate_topb vss cparasitic c=10f
+xw_rate_clra rate_clra vss cparasitic c=10f
+xw_rate_clrb rate_clrb vss cparasitic c=10f
+xw_quad_sp quad_sp vss cparasitic c=10f
+xw_quad_sm quad_sm vss cparasitic c=10f
+xw_quad_xp quad_xp vss cparasitic c=10f
+xw_quad_xm quad_xm vss cparasitic c=10f
+xw_quad_sela quad_sela vss cparasitic c=10f
+xw_quad_selb quad_selb vss cparasitic c=10f
+xw_quad_topa quad_topa vss cparasitic c=10f
+xw_quad_topb quad_topb vss cparasitic c=10f
+xw_quad_clra quad_clra vss cparasitic c=10f
+xw_quad_clrb quad_clrb vss cparasitic c=10f
 .ends brace_rate

@@ -9,14 +9,18 @@ module sequencer_reset_tb;
     logic clk = 1'b0;
     logic rst_n = 1'bx;
     logic phir1, phir2, phii, cm1, cm2, drdy;
-    logic rate_sp, rate_sm, rate_up, rate_um, quad_sp, quad_sm, quad_up, quad_um;
-    logic [13:0] outputs;
+    logic rate_sp, rate_sm, rate_xp, rate_xm, rate_sela, rate_selb, rate_topa, rate_topb, rate_clra, rate_clrb;
+    logic quad_sp, quad_sm, quad_xp, quad_xm, quad_sela, quad_selb, quad_topa, quad_topb, quad_clra, quad_clrb;
+    logic [25:0] outputs;
     int unknowns = 0;
     int checks = 0;
 
     sequencer dut (.*);
 
-    assign outputs = {phir1, phir2, phii, cm1, cm2, rate_sp, rate_sm, rate_up, rate_um, quad_sp, quad_sm, quad_up, quad_um, drdy};
+    assign outputs = {phir1, phir2, phii, cm1, cm2,
+                      rate_sp, rate_sm, rate_xp, rate_xm, rate_sela, rate_selb, rate_topa, rate_topb, rate_clra, rate_clrb,
+                      quad_sp, quad_sm, quad_xp, quad_xm, quad_sela, quad_selb, quad_topa, quad_topb, quad_clra, quad_clrb,
+                      drdy};
 
     always #(Period / 2) clk = !clk;
 

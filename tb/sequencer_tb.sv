@@ -5,109 +5,106 @@
 module sequencer_tb;
 
     localparam real Period = 1.0e9 / 182.4e3;
-    localparam int Outputs = 12;
+    localparam int Outputs = 26;
     localparam int HalfSteps = 192;
+    localparam int Pairs = 15;
 
     logic clk = 1'b0;
     logic rst_n = 1'bx;
     logic phir1, phir2, phii, cm1, cm2, drdy;
-    logic rate_sp, rate_sm, rate_up, rate_um, quad_sp, quad_sm, quad_up, quad_um;
+    logic rate_sp, rate_sm, rate_xp, rate_xm, rate_sela, rate_selb, rate_topa, rate_topb, rate_clra, rate_clrb;
+    logic quad_sp, quad_sm, quad_xp, quad_xm, quad_sela, quad_selb, quad_topa, quad_topb, quad_clra, quad_clrb;
 
     sequencer dut (.*);
 
     always #(Period / 2) clk = !clk;
 
-    // Outputs in the order of the reference table's names
+    // Outputs in the order of the names below; index 0 is the last
     logic [Outputs-1:0] observed;
-    assign observed = {phir1, phir2, phii, rate_sp, rate_up, quad_sp, quad_up, rate_sm, rate_um, quad_sm, quad_um, drdy};
+    assign observed = {phir1, phir2, phii, cm1, cm2,
+                       rate_sp, rate_sm, rate_xp, rate_xm, rate_sela, rate_selb, rate_topa, rate_topb, rate_clra, rate_clrb,
+                       quad_sp, quad_sm, quad_xp, quad_xm, quad_sela, quad_selb, quad_topa, quad_topb, quad_clra, quad_clrb,
+                       drdy};
 
-    function automatic int output_index(input logic [8*16-1:0] name);
-        case (name)
-            "phir1": return 11;
-            "phir2": return 10;
-            "phii": return 9;
-            "rate_sp": return 8;
-            "rate_up": return 7;
-            "quad_sp": return 6;
-            "quad_up": return 5;
-            "rate_sm": return 4;
-            "rate_um": return 3;
-            "quad_sm": return 2;
-            "quad_um": return 1;
-            "drdy": return 0;
-            default: return -1;
-        endcase
+    string names [Outputs] = '{"drdy",
+        "quad_clrb", "quad_clra", "quad_topb", "quad_topa", "quad_selb", "quad_sela", "quad_xm", "quad_xp", "quad_sm", "quad_sp",
+        "rate_clrb", "rate_clra", "rate_topb", "rate_topa", "rate_selb", "rate_sela", "rate_xm", "rate_xp", "rate_sm", "rate_sp",
+        "cm2", "cm1", "phii", "phir2", "phir1"};
+
+    function automatic int output_index(input string name);
+        foreach (names[index])
+            if (names[index] == name) return index;
+        return -1;
     endfunction
 
-    // Expected levels for each half clock of a running frame
+    // Phases that must never be high together, and must change half a clock apart
+    string pair_names [Pairs][2] = '{
+        '{"rate_sela", "rate_selb"}, '{"rate_topa", "rate_clra"}, '{"rate_topb", "rate_clrb"},
+        '{"rate_sp", "rate_xp"}, '{"rate_sp", "rate_xm"}, '{"rate_sm", "rate_xp"}, '{"rate_sm", "rate_xm"},
+        '{"quad_sela", "quad_selb"}, '{"quad_topa", "quad_clra"}, '{"quad_topb", "quad_clrb"},
+        '{"quad_sp", "quad_xp"}, '{"quad_sp", "quad_xm"}, '{"quad_sm", "quad_xp"}, '{"quad_sm", "quad_xm"},
+        '{"cm1", "cm2"}};
+    int pairs [Pairs][2];
+
+    // Expected levels for each half clock of a running frame and of the frame after a release
     logic [Outputs-1:0] expected [HalfSteps];
+    logic [Outputs-1:0] expected_first [HalfSteps];
+    logic [Outputs-1:0] listed;
+    logic [Outputs-1:0] unlisted;
     int failures = 0;
     realtime frame_start, first_drdy [2];
 
-    function automatic logic [7:0] first_character(input logic [8*16-1:0] word);
-        for (int character = 15; character >= 0; character--)
-            if (word[8*character +: 8] != 8'd0) return word[8*character +: 8];
-        return 8'd0;
-    endfunction
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 20) $display("FAIL at %0t ns: %0s", $time, what);
+    endtask
 
+    // Read the reference table; running rows wrap into the next frame, first-frame rows stop at its end
     task automatic read_table(input string path);
-        int file, index, slot_index, found, rows = 0;
-        logic [8*16-1:0] name;
-        logic [8*8-1:0] slots;
-        logic [8*200-1:0] line;
+        int file, index, slot_index, found, start, stop, rows = 0;
+        string frame, name, slots, line;
         real rise, fall;
-        foreach (expected[step]) expected[step] = '0;
+        foreach (expected[step]) begin
+            expected[step] = '0;
+            expected_first[step] = '0;
+        end
+        listed = '0;
         file = $fopen(path, "r");
         if (file == 0) begin
             $display("sequencer_tb: cannot open %0s", path);
             $fatal(1);
         end
         while (!$feof(file)) begin
-            line = '0;
             if ($fgets(line, file) == 0) break;
-            found = $sscanf(line, "%s %s %f %f", name, slots, rise, fall);
-            if (found <= 0 || first_character(name) == "#") continue;
+            found = $sscanf(line, "%s %s %s %f %f", frame, name, slots, rise, fall);
+            if (found <= 0 || frame.substr(0, 0) == "#") continue;
             index = output_index(name);
-            if (found != 4 || index < 0) begin
+            if (found != 5 || index < 0 || !(frame == "running" || frame == "first") || fall <= rise) begin
                 $display("sequencer_tb: garbled table line: %0s", line);
                 $fatal(1);
             end
-            for (int character = 0; character < 8; character++) begin
-                if (slots[8*character +: 8] >= "0" && slots[8*character +: 8] <= "3") begin
-                    slot_index = slots[8*character +: 8] - "0";
-                    for (int step = $rtoi(2 * rise); step < $rtoi(2 * fall); step++)
-                        expected[48 * slot_index + step][index] = 1'b1;
+            for (int character = 0; character < slots.len(); character++) begin
+                if (slots[character] < "0" || slots[character] > "3") begin
+                    $display("sequencer_tb: garbled slot list: %0s", line);
+                    $fatal(1);
+                end
+                slot_index = slots[character] - "0";
+                start = 48 * slot_index + $rtoi(2 * rise);
+                stop = 48 * slot_index + $rtoi(2 * fall);
+                for (int step = start; step < stop; step++) begin
+                    if (frame == "running") expected[step % HalfSteps][index] = 1'b1;
+                    else if (step < HalfSteps) expected_first[step][index] = 1'b1;
                 end
             end
+            if (frame == "running") listed[index] = 1'b1;
             rows++;
         end
-        if (rows != Outputs) begin
-            $display("sequencer_tb: table has %0d rows, expected %0d", rows, Outputs);
+        $fclose(file);
+        if ((listed | unlisted) != '1) begin
+            $display("sequencer_tb: outputs without a running row: %b", ~listed);
             $fatal(1);
         end
-        $fclose(file);
-    endtask
-
-    // An update needs both of its samples taken after the release, so the first frame lacks some phases,
-    // and the resets held high through rst_n fall at their usual place in the first slot
-    function automatic logic [Outputs-1:0] first_frame(input int step, input logic [Outputs-1:0] levels);
-        logic [Outputs-1:0] mask = '1;
-        int slot_index = step / 48;
-        if (step < 8) levels[output_index("phir1")] = 1'b1;
-        if (step < 15) levels[output_index("phii")] = 1'b1;
-        if (slot_index == 1) mask[output_index("rate_up")] = 1'b0;
-        if (slot_index == 2) mask[output_index("quad_up")] = 1'b0;
-        if (slot_index == 0) begin
-            mask[output_index("quad_sm")] = 1'b0;
-            mask[output_index("quad_um")] = 1'b0;
-        end
-        if (slot_index != 3) mask[output_index("drdy")] = 1'b0;
-        return levels & mask;
-    endfunction
-
-    task automatic fail(input string what);
-        failures++;
-        if (failures <= 20) $display("FAIL at %0t ns: %0s", $time, what);
+        $display("sequencer_tb: %0d table rows read", rows);
     endtask
 
     // Compare every half clock, a quarter period after each edge
@@ -118,23 +115,27 @@ module sequencer_tb;
                 if (step % 2 == 0) @(posedge clk); else @(negedge clk);
                 if (after_release && frame == 0 && step == 0) frame_start = $realtime;
                 #(Period / 4);
-                want = expected[step];
-                if (after_release && frame == 0) want = first_frame(step, want);
-                if (observed !== want)
+                want = (after_release && frame == 0) ? expected_first[step] : expected[step];
+                if ((observed & listed) !== want)
                     fail($sformatf("frame %0d clock %0.1f: outputs %b, expected %b", frame, step / 2.0, observed, want));
             end
         end
     endtask
 
+    // While rst_n is low the resets are held, the notches hold on capacitor a and the CMFB keeps running
     task automatic check_reset_state(input int clocks);
         int cm1_pulses = 0, cm2_pulses = 0;
+        logic [19:0] notch_phases, holding;
+        holding = {10'b0000101001, 10'b0000101001};
         for (int step = 0; step < 2 * clocks; step++) begin
             if (step % 2 == 0) @(posedge clk); else @(negedge clk);
             #(Period / 4);
+            notch_phases = {rate_sp, rate_sm, rate_xp, rate_xm, rate_sela, rate_selb, rate_topa, rate_topb, rate_clra, rate_clrb,
+                            quad_sp, quad_sm, quad_xp, quad_xm, quad_sela, quad_selb, quad_topa, quad_topb, quad_clra, quad_clrb};
             if (!(phir1 === 1'b1 && phir2 === 1'b1 && phii === 1'b1))
                 fail("resets not held high while rst_n is low");
-            if ({rate_sp, rate_sm, rate_up, rate_um, quad_sp, quad_sm, quad_up, quad_um, drdy} !== '0)
-                fail("notch phase or drdy active while rst_n is low");
+            if (notch_phases !== holding || drdy !== 1'b0)
+                fail($sformatf("notch phases %b or drdy %b while rst_n is low", notch_phases, drdy));
             cm1_pulses += cm1 === 1'b1;
             cm2_pulses += cm2 === 1'b1;
         end
@@ -142,43 +143,71 @@ module sequencer_tb;
             fail($sformatf("CMFB phases stopped in reset (%0d and %0d pulses in %0d clocks)", cm1_pulses, cm2_pulses, clocks));
     endtask
 
-    // Record edge times for the half-clock gaps and the first drdy after each release
-    int drdy_seen;
-    realtime rate_sample_fall, quad_sample_fall, phii_rise, phii_fall, phir1_fall, phir2_fall, rate_update_rise, quad_update_rise;
+    // Check every pair at each change: neither rises while the other is high or within half a clock of its fall
+    realtime fall_time [Outputs];
+    logic [Outputs-1:0] previous = '0;
     int gap_checks = 0;
 
-    always @(negedge rate_sp or negedge rate_sm) rate_sample_fall = $realtime;
-    always @(negedge quad_sp or negedge quad_sm) quad_sample_fall = $realtime;
-    always @(posedge rate_up or posedge rate_um) rate_update_rise = $realtime;
-    always @(posedge quad_up or posedge quad_um) quad_update_rise = $realtime;
-    always @(posedge phii) phii_rise = $realtime;
-    always @(negedge phir1) phir1_fall = $realtime;
+    always @(observed) begin
+        int rising, other;
+        for (int index = 0; index < Outputs; index++)
+            if (previous[index] === 1'b1 && observed[index] !== 1'b1) fall_time[index] = $realtime;
+        for (int pair = 0; pair < Pairs; pair++) begin
+            for (int side = 0; side < 2; side++) begin
+                rising = pairs[pair][side];
+                other = pairs[pair][1 - side];
+                if (rst_n === 1'b1 && previous[rising] !== 1'b1 && observed[rising] === 1'b1) begin
+                    gap_checks++;
+                    if (observed[other] !== 1'b0 || $realtime - fall_time[other] < Period / 2 - 1.0)
+                        fail($sformatf("%0s rises less than half a clock after %0s falls", names[rising], names[other]));
+                end
+            end
+        end
+        previous = observed;
+    end
+
+    // Check the plan's fixed gaps: phii rises half a clock after a sample ends, a transfer waits
+    // half a clock for its new feedback capacitor, and phir2 falls half a clock after phii and Tp/8 after phir1
+    realtime sample_fall, select_rise [2], phii_fall, phir1_fall;
 
     function automatic bit near(input realtime value, input realtime target);
         return value > target - 1.0 && value < target + 1.0;
     endfunction
 
-    always @(posedge rate_up or posedge rate_um) begin
-        #0;
-        gap_checks++;
-        if (!near(rate_update_rise - rate_sample_fall, Period / 2)) fail("rate update does not start half a clock after its sample ends");
-        if (!near(phii_rise - rate_sample_fall, Period / 2)) fail("phii does not rise half a clock after the rate sample ends");
-    end
-
-    always @(posedge quad_up or posedge quad_um) begin
-        #0;
-        gap_checks++;
-        if (!near(quad_update_rise - quad_sample_fall, Period / 2)) fail("quadrature update does not start half a clock after its sample ends");
-    end
-
+    always @(negedge rate_sp or negedge rate_sm or negedge quad_sp or negedge quad_sm) sample_fall = $realtime;
+    always @(posedge rate_sela or posedge rate_selb) select_rise[0] = $realtime;
+    always @(posedge quad_sela or posedge quad_selb) select_rise[1] = $realtime;
+    always @(negedge phir1) phir1_fall = $realtime;
     always @(negedge phii) phii_fall = $realtime;
 
-    always @(negedge phir2) begin
-        phir2_fall = $realtime;
-        gap_checks++;
-        if (!near(phir2_fall - phii_fall, Period / 2)) fail("phii does not fall half a clock before phir2");
-        if (!near(phir2_fall - phir1_fall, 4 * Period)) fail("phir2 does not fall Tp/8 after phir1");
+    always @(posedge phii) begin
+        #0;
+        if (rst_n === 1'b1) begin
+            gap_checks++;
+            if (!near($realtime - sample_fall, Period / 2)) fail("phii does not rise half a clock after a sample ends");
+        end
     end
+
+    always @(posedge rate_xp or posedge rate_xm) begin
+        #0;
+        gap_checks++;
+        if (!near($realtime - select_rise[0], Period / 2)) fail("rate transfer does not start half a clock after its capacitor is selected");
+    end
+
+    always @(posedge quad_xp or posedge quad_xm) begin
+        #0;
+        gap_checks++;
+        if (!near($realtime - select_rise[1], Period / 2)) fail("quadrature transfer does not start half a clock after its capacitor is selected");
+    end
+
+    always @(negedge phir2) begin
+        gap_checks++;
+        if (!near($realtime - phii_fall, Period / 2)) fail("phii does not fall half a clock before phir2");
+        if (!near($realtime - phir1_fall, 4 * Period)) fail("phir2 does not fall Tp/8 after phir1");
+    end
+
+    // Record the first drdy of each kind after a release
+    int drdy_seen;
 
     always @(posedge drdy) begin
         if (drdy_seen < 2) first_drdy[drdy_seen] = $realtime;
@@ -220,8 +249,16 @@ module sequencer_tb;
     endtask
 
     initial begin
+        foreach (pair_names[pair]) begin
+            pairs[pair][0] = output_index(pair_names[pair][0]);
+            pairs[pair][1] = output_index(pair_names[pair][1]);
+        end
+
+        // The free-running CMFB clock has no fixed place in the frame
+        unlisted = '0;
+        unlisted[output_index("cm1")] = 1'b1;
+        unlisted[output_index("cm2")] = 1'b1;
         read_table("tests/cases/sequencer_phases.txt");
-        $display("sequencer_tb: reference table read");
 
         // Power-up in reset, released 1 ns before a rising edge
         #1 rst_n = 1'b0;
@@ -242,7 +279,7 @@ module sequencer_tb;
         #(0.1 * Period);
         follow_release("in mid-clock", 2);
 
-        if (gap_checks < 30) fail($sformatf("only %0d half-clock gap checks ran", gap_checks));
+        if (gap_checks < 300) fail($sformatf("only %0d gap checks ran", gap_checks));
         $display("sequencer_tb: %0d gap checks", gap_checks);
         $display("failures = %0d", failures);
         $finish;
