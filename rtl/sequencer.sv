@@ -91,6 +91,22 @@ module sequencer (
     assign sign_next   = notch_next[1];
     assign update_next = running && update_enable[notch_next] && sample_enable[notch_next];
 
+    // CMFB banks while running: bit 0 is bank b (cm1), bit 1 bank a (cm2)
+    // The banks hand over on every edge from clock 0 to 5 where other phases switch anyway, so each
+    // is refreshed three times a slot, and both share through the integration window, where their
+    // 8 pF per side hold the common mode against the gate leakage of the CSA's PMOS sources.
+    function automatic logic [1:0] bank_share(input logic [4:0] clock, input logic half);
+        logic [5:0] step;
+        step = {clock, half};
+        bank_share[0] = step == 6'd0 || step == 6'd4 || step == 6'd6 || step == 6'd7 || step >= 6'd10;
+        bank_share[1] = (step >= 6'd1 && step <= 6'd3) || step == 6'd5 || step >= 6'd8;
+    endfunction
+
+    // Each bank phase is the XOR of a rising-edge and a falling-edge register, which never change
+    // on the same edge, so it switches on both edges without glitches
+    logic [1:0] share_rise_half, share_fall_half, share;
+    assign share = share_rise_half ^ share_fall_half;
+
     // Rising-edge halves of the phases
     logic       phir1_rise_half, phir2_q, drdy_q;
     logic [3:0] sample_rise_half;
@@ -112,6 +128,7 @@ module sequencer (
             phir2_q <= 1'b1;
             sample_rise_half <= '0;
             drdy_q <= 1'b0;
+            share_rise_half <= 2'b00;
             {rate_plus_taken, rate_minus_taken, quad_plus_taken, quad_minus_taken} <= '0;
             holding <= '0;
             top_rise_half <= 4'b0011;
@@ -124,6 +141,7 @@ module sequencer (
 
             phir1_rise_half <= pos_next < 5'd4;
             phir2_q <= pos_next < 5'd8;
+            share_rise_half <= bank_share(pos_next, 1'b0) ^ share_fall_half;
 
             // Sample 0.5 to 2 of the slot after the window
             sample_rise_half <= '0;
@@ -165,12 +183,14 @@ module sequencer (
     always_ff @(negedge clk or negedge released) begin
         if (!released) begin
             phir1_fall_half <= 1'b1;
+            share_fall_half <= 2'b00;
             sample_fall_half <= '0;
             phii_q <= 1'b1;
             holding_fall_half <= '0;
             top_fall_half <= 4'b0011;
         end else begin
             phir1_fall_half <= phir1_rise_half;
+            share_fall_half <= running ? bank_share(position(count), 1'b1) ^ share_rise_half : 2'b00;
             sample_fall_half <= sample_rise_half;
             phii_q <= (position(count) >= 5'd2 || fresh) && position(count) < 5'd7;
             holding_fall_half <= holding;
@@ -178,14 +198,17 @@ module sequencer (
         end
     end
 
-    // CMFB clock, free running through reset
+    // CMFB clock in reset, every clock
     // These two registers have no reset because the CMFB must keep running while rst_n is low.
     // Any power-up state works; the initial values only keep simulation free of unknowns.
+    // The toggle stops once the release has passed the synchronizer, so its last pulse ends
+    // half a clock before frame clock 0 and the hand-over to the running clock cannot glitch.
     logic cm_toggle = 1'b0;
     logic cm_toggle_late = 1'b0;
 
-    always_ff @(posedge clk) cm_toggle <= !cm_toggle;
+    always_ff @(posedge clk) if (!released) cm_toggle <= !cm_toggle;
     always_ff @(negedge clk) cm_toggle_late <= cm_toggle;
+
 
     // Feedback capacitor phases of one notch
     // A capacitor is selected (bottom plate on the output) from half a clock after it takes the loop,
@@ -199,8 +222,8 @@ module sequencer (
     assign phir1 = phir1_rise_half && phir1_fall_half;
     assign phir2 = phir2_q;
     assign phii = phii_q;
-    assign cm1 = cm_toggle && !cm_toggle_late;
-    assign cm2 = !cm_toggle && cm_toggle_late;
+    assign cm1 = running ? share[0] : cm_toggle && !cm_toggle_late;
+    assign cm2 = running ? share[1] : !cm_toggle && cm_toggle_late;
     assign {quad_sm, rate_sm, quad_sp, rate_sp} = sample_rise_half & sample_fall_half;
     assign {quad_xm, rate_xm, quad_xp, rate_xp} = transfer;
     assign {quad_selb, rate_selb, quad_sela, rate_sela} = select;

@@ -49,7 +49,7 @@ xcm2 cm2 cm2_n vdd vss sg13g2_inv_2
 xcm2_b cm2_b cm2_t vdd vss sg13g2_inv_2
 
 * Notch drivers
-* Each phase loads inv_1 with at most 70 fF of switch gates, which settle within a nanosecond at ss.
+* inv_1 settles the most heavily loaded phase (a sample, with its top-plate resets) within 0.5 ns at ss.
 xrate_sp rate_sp rate_sp_n vdd vss sg13g2_inv_1
 xrate_sp_b rate_sp_b rate_sp_t vdd vss sg13g2_inv_1
 xrate_sm rate_sm rate_sm_n vdd vss sg13g2_inv_1

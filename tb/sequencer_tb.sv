@@ -7,7 +7,7 @@ module sequencer_tb;
     localparam real Period = 1.0e9 / 182.4e3;
     localparam int Outputs = 26;
     localparam int HalfSteps = 192;
-    localparam int Pairs = 15;
+    localparam int Pairs = 14;
 
     logic clk = 1'b0;
     logic rst_n = 1'bx;
@@ -42,15 +42,13 @@ module sequencer_tb;
         '{"rate_sela", "rate_selb"}, '{"rate_topa", "rate_clra"}, '{"rate_topb", "rate_clrb"},
         '{"rate_sp", "rate_xp"}, '{"rate_sp", "rate_xm"}, '{"rate_sm", "rate_xp"}, '{"rate_sm", "rate_xm"},
         '{"quad_sela", "quad_selb"}, '{"quad_topa", "quad_clra"}, '{"quad_topb", "quad_clrb"},
-        '{"quad_sp", "quad_xp"}, '{"quad_sp", "quad_xm"}, '{"quad_sm", "quad_xp"}, '{"quad_sm", "quad_xm"},
-        '{"cm1", "cm2"}};
+        '{"quad_sp", "quad_xp"}, '{"quad_sp", "quad_xm"}, '{"quad_sm", "quad_xp"}, '{"quad_sm", "quad_xm"}};
     int pairs [Pairs][2];
 
     // Expected levels for each half clock of a running frame and of the frame after a release
     logic [Outputs-1:0] expected [HalfSteps];
     logic [Outputs-1:0] expected_first [HalfSteps];
     logic [Outputs-1:0] listed;
-    logic [Outputs-1:0] unlisted;
     int failures = 0;
     realtime frame_start, first_drdy [2];
 
@@ -100,7 +98,7 @@ module sequencer_tb;
             rows++;
         end
         $fclose(file);
-        if ((listed | unlisted) != '1) begin
+        if (listed != '1) begin
             $display("sequencer_tb: outputs without a running row: %b", ~listed);
             $fatal(1);
         end
@@ -116,7 +114,7 @@ module sequencer_tb;
                 if (after_release && frame == 0 && step == 0) frame_start = $realtime;
                 #(Period / 4);
                 want = (after_release && frame == 0) ? expected_first[step] : expected[step];
-                if ((observed & listed) !== want)
+                if (observed !== want)
                     fail($sformatf("frame %0d clock %0.1f: outputs %b, expected %b", frame, step / 2.0, observed, want));
             end
         end
@@ -253,11 +251,6 @@ module sequencer_tb;
             pairs[pair][0] = output_index(pair_names[pair][0]);
             pairs[pair][1] = output_index(pair_names[pair][1]);
         end
-
-        // The free-running CMFB clock has no fixed place in the frame
-        unlisted = '0;
-        unlisted[output_index("cm1")] = 1'b1;
-        unlisted[output_index("cm2")] = 1'b1;
         read_table("tests/cases/sequencer_phases.txt");
 
         // Power-up in reset, released 1 ns before a rising edge
@@ -279,7 +272,7 @@ module sequencer_tb;
         #(0.1 * Period);
         follow_release("in mid-clock", 2);
 
-        if (gap_checks < 300) fail($sformatf("only %0d gap checks ran", gap_checks));
+        if (gap_checks < 200) fail($sformatf("only %0d gap checks ran", gap_checks));
         $display("sequencer_tb: %0d gap checks", gap_checks);
         $display("failures = %0d", failures);
         $finish;
