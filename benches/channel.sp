@@ -18,7 +18,7 @@
 * Reset asserted in the rate - window of the first frame and released in step with the drive, so
 * frame clock 0 moves by two drive periods; the rate reverses at clock 122 after the second release,
 * inside the CSA reset of slot 5, so no window sees the ramp
-.param tclk={1 / (32 * 5.7k)} t0={20 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 63.5 * tclk}
+.param tclk={1 / (32 * 5.7k)} t0={20 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 61.5 * tclk}
 .param t_reverse={t0 + 186 * tclk}
 .param trim_code=14 range75=0
 

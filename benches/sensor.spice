@@ -51,7 +51,8 @@ r1 source pin 1k
 .subckt channel_bench ratep raten quadp quadn drdy rst_n clk pm vdd params: rate_dps=300 quad_dps=0
 + t0=27.4u t_reverse=1 t_zero=1 rate_angle=57.5 trim_code=12 range75=0 t_hold=1 t_rehold=2
 + pm_start=0 pm_ramp_at=1u pm_ramp=40u
-.param tclk={1 / (32 * 5.7k)} t_release={t0 - tclk / 2}
+* Frame clock 0 (t0) is the third rising clk edge after rst_n rises, past the two-flop synchronizer
+.param tclk={1 / (32 * 5.7k)} t_release={t0 - 2.5 * tclk}
 
 * Supply, proof mass and bias current
 vsupply vdd_source 0 {vdd}
