@@ -1,4 +1,4 @@
-* CSA start-up as the proof mass ramps to 8.75 V with both resets held
+* CSA start-up after the proof-mass ramp
 
 .include ../spice/brace_rate.spice
 .include ../build/netlist/bias.spice
@@ -11,27 +11,45 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* Start from power-up without an operating point; the proof mass ramps up while rst_n is held
+* Power up from 0 V
+* The deck sets no initial condition on any node, so the CSA, its CMFB and every other block
+* start from 0 V when the supply steps on under uic. channel_start.spice is left out for that reason.
 .option rshunt=1e12
-.include channel_start.spice
 
-* rst_n stays low; the proof mass ramps from 0 V at 10 us and reaches 8.75 V at 110 us
-.param t0=1
+* Ramp the proof mass under reset, then release rst_n
+* The proof mass ramps from 10 us to 110 us with rst_n low, and rst_n rises half a clock before t0
+* (112.4 us). settle_measure.py takes the ramp and the release from the record.
+.param tclk={1 / (32 * 5.7k)} t0={21 * tclk}
+.csparam clock_high={vdd}
 
-xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=0 t0={t0}
+xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=0 quad_dps=0 t0={t0}
 + pm_start=0 pm_ramp_at=10u pm_ramp=100u
 
-.save v(xbench.xdut.csa_outp) v(xbench.xdut.csa_outn) v(pm)
+.save v(pm) v(rst_n) v(vdd) v(xbench.xdut.vcm) v(xbench.xdut.csa_outp) v(xbench.xdut.csa_outn)
 
 .control
 set num_threads=1
 set xtrtol=3
-tran 1u 210u uic
-let difference = v(xbench.xdut.csa_outp) - v(xbench.xdut.csa_outn)
-let common = (v(xbench.xdut.csa_outp) + v(xbench.xdut.csa_outn)) / 2
+
+* Put the clock period on a 2^-40 s grid
+* ngspice's pulse source loses the end of a rising edge when n periods round below n times the
+* period (edges 14, 15, 28 and 29 of 182.4 kHz). The solver then steps over the edge, and the
+* sequencer's co-simulation stops with "time reversal". This period is 0.25 ps short and divides
+* exactly. The levels and edges copy channel_bench's clock.
+alter @v.xbench.vclk[pulse] = [ 0 $&clock_high 0 1n 1n 2.740227945080027e-06 5.482455890160054e-06 ]
+
+tran 1u 215u uic
+
+* Write the record
+let proof_mass = v(pm)
+let reset_n = v(rst_n)
+let supply = v(vdd)
+let vcm = v(xbench.xdut.vcm)
+let outp = v(xbench.xdut.csa_outp)
+let outn = v(xbench.xdut.csa_outn)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat difference common
+wrdata startup.dat proof_mass reset_n supply vcm outp outn
 rusage time
 .endc
 
