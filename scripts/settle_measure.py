@@ -18,8 +18,8 @@ BAND_DIFFERENCE = 1.5e-3
 # Common-mode band against vcm: 20 mV keeps a full-scale swing (74 mV a side) more than 150 mV
 # inside the 0.25 V output range. The CMFB restores the common mode in the half clock that a
 # reference capacitor is connected and lets it droop in the other half, so the steady error is
-# a clock-rate sawtooth that peaked at 2.9 mV (tt), 5.5 mV (ss_1p08V_m10C) and 11.2 mV
-# (ff_1p32V_90C).
+# a clock-rate sawtooth that peaked at 2.9 mV (tt), 5.5 mV (ss_1p08V_m10C) and 11.8 mV
+# (ff_1p32V_90C) over the last 50 us.
 BAND_COMMON = 20e-3
 
 # Output range per side around vcm
