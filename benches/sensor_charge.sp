@@ -3,14 +3,14 @@
 .include sensor.spice
 
 * Electrodes held at vin, proof mass at 8.75 V
-.param vin=0.6 fd=5.7k tclk={1 / (32 * 5.7k)}
+.param vin=0.6
 vpm pm 0 8.75
 vinp inp 0 {vin}
 vinn inn 0 {vin}
 xsensor pm inp inn 0 bench_sensor rate_dps=300 quad_dps=0 t0=0
 
 * Clock into a receiver and two phase drivers, so the time step collapses at every edge as in the channel
-vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {tclk / 2 - 1n} {tclk})
+vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 2.740227945080027e-06 5.482455890160054e-06)
 rclk clk_source clk 200
 xrx clk_rx clk vdd 0 sg13g2_buf_1
 xdrive phase clk_rx vdd 0 sg13g2_buf_4

@@ -17,10 +17,9 @@
 .option rshunt=1e12
 
 * Ramp the proof mass under reset, then release rst_n
-* The proof mass ramps from 10 us to 110 us with rst_n low, and rst_n rises half a clock before t0
-* (112.4 us). settle_measure.py takes the ramp and the release from the record.
-.param tclk={1 / (32 * 5.7k)} t0={21 * tclk}
-.csparam clock_high={vdd}
+* The proof mass ramps from 10 us to 110 us with rst_n low, and rst_n rises at 112.4 us, two and a
+* half clocks before frame clock 0 (t0). settle_measure.py takes the ramp and the release from the record.
+.param tclk={1 / (32 * 5.7k)} t0={23 * tclk}
 
 xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=0 quad_dps=0 t0={t0}
 + pm_start=0 pm_ramp_at=10u pm_ramp=100u
@@ -30,13 +29,6 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=0 qu
 .control
 set num_threads=1
 set xtrtol=3
-
-* Put the clock period on a 2^-40 s grid
-* ngspice's pulse source loses the end of a rising edge when n periods round below n times the
-* period (edges 14, 15, 28 and 29 of 182.4 kHz). The solver then steps over the edge, and the
-* sequencer's co-simulation stops with "time reversal". This period is 0.25 ps short and divides
-* exactly. The levels and edges copy channel_bench's clock.
-alter @v.xbench.vclk[pulse] = [ 0 $&clock_high 0 1n 1n 2.740227945080027e-06 5.482455890160054e-06 ]
 
 tran 1u 215u uic
 
