@@ -28,6 +28,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=0 qu
 
 .control
 set num_threads=1
+set numdgt=12
 set xtrtol=3
 
 tran 1u 215u uic

@@ -26,6 +26,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 
 .control
 set num_threads=1
+set numdgt=12
 set xtrtol=3
 tran 1u 0.801m uic
 let rate = v(ratep) - v(raten)

@@ -5,12 +5,15 @@
 .subckt brace_rate vdd vss inp inn primp primn clk rst_n ibias range75 trim4 trim3 trim2 trim1 trim0
 + qc_en qc_sign qc4 qc3 qc2 qc1 qc0 ratep raten quadp quadn drdy
 
-* Clock and reset receivers
+* Clock and reset inputs
+* The pins load the bench as the sequencer's input cells do (a kit buffer's input is about 2 fF). Their
+* buffers belong to the logic that Icarus runs, so no transistor receiver is simulated: one switching at
+* every clock edge cost about a quarter of the channel's CPU time.
 * One threshold and no unknown band: Verilog counts 0-x-1 as two rising edges, which doubled every count.
-xclk_rx clk_rx clk vdd vss sg13g2_buf_1
-xrst_rx rst_rx rst_n vdd vss sg13g2_buf_1
-aseq_in [clk_rx rst_rx] [clk_d rst_d] seq_in
-.model seq_in adc_bridge in_low=0.55 in_high=0.55
+cclk_pin clk vss 5f
+crst_pin rst_n vss 5f
+aseq_in [clk rst_n] [clk_d rst_d] seq_in
+.model seq_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
 * Phase sequencer
 aseq [clk_d rst_d] [phir1_d phir2_d phii_d cm1_d cm2_d rate_sp_d rate_sm_d rate_xp_d rate_xm_d
