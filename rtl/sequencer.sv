@@ -1,8 +1,6 @@
 // Brace-Rate phase sequencer
 
-// Whole-nanosecond precision, because the Icarus shim of d_cosim reports an error whenever ngspice
-// backs up by more than one tick after a rejected step, and backups of a fraction of a nanosecond are normal
-`timescale 1ns / 1ns
+`timescale 1ns / 1ps
 
 module sequencer (
     input  logic clk,
