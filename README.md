@@ -84,13 +84,13 @@ in `signoff/pending`.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | analog in | sense electrodes |
 | primp, primn | analog in | primary signal for quadrature compensation, 0.4 V peak differential at the drive frequency |
-| clk | digital in | reference clock, 182.4 kHz (32 times the drive frequency) |
-| rst_n | digital in | sequencer reset, released in step with the drive |
+| clk | digital in | reference clock, 182.4 kHz (32 times the drive frequency), phase locked to the drive as described under Timing |
+| rst_n | digital in | sequencer reset, asserted at once and released through a two-flop synchronizer |
 | ibias | analog in | 10 µA bias current into the pin |
 | range75 | digital in | 0 selects ±300 °/s, 1 selects ±75 °/s |
 | trim[4:0] | digital in | gain trim, R = Rmid (1 + 0.02 (code − 16)); code 14 is the typical one |
 | qc_en, qc_sign, qc[4:0] | digital in | quadrature compensation of (code + 1) × 15.625 fF |
-| ratep, raten | analog out | rate, 0.4 V differential at full scale on either range |
+| ratep, raten | analog out | rate, 0.4 V differential at full scale on either range; a positive rate gives a positive ratep − raten |
 | quadp, quadn | analog out | quadrature, same scale |
 | drdy | digital out | high for one clock after each valid output update |
 
@@ -111,32 +111,44 @@ falling edge after it.
 | phir1 | 0.5 to 4 | CSA reset |
 | phir2 | 0 to 8 | CDS clamp; its fall opens the window of Tp/2 (clocks 8 to 24) |
 | phii | 2.5 to 7.5 | Cint reset |
-| sample + or − | 0.5 to 2 | the notch of the kind whose window just ended takes its sample |
-| update | 2.5 to 4 | that notch updates its output |
+| sp, sm | 0.5 to 2 | the notch of the kind whose window just ended samples onto its + or − capacitors |
+| xp, xm | 3 to 4 | that notch transfers a + and a − sample into its feedback capacitor |
+| sela, selb | 2.5 of one update to 2.5 of the next | feedback capacitor a or b in the loop, alternating on every update of that notch |
+| topa, topb, clra, clrb | with the selects | top plate of the idle feedback capacitor cleared, then joined to the summing node to store the amplifier offset |
 | drdy | 4 to 5 | a valid output update has ended |
-| cm1, cm2 | first half of even and odd clocks | CMFB clock, free running |
+| cm1, cm2 | on edges 0 to 5 of every slot, every clock while rst_n is low | CMFB refresh banks |
 
-The first rising clock edge after rst_n is released is frame clock 0. Release rst_n so that the rate
-charge peaks 57.5° of drive after frame clock 0. While rst_n is low, phir1, phir2 and phii are high, the
-notches hold and drdy is low. An output is updated only when both of its samples were taken after the
-release, so the first rate update is flagged at frame clock 76 and the first quadrature update at 100.
+The CMFB banks hand over only on clock edges where other phases switch anyway and never inside a
+window, so the phase drivers stay quiet for most of each slot. While rst_n is low they refresh on every
+clock for a fast power-up.
+
+The clock must be phase locked to the drive so that the rate charge peaks 57.5° of drive after a rising
+clk edge, within ±2°. Near the quadrature null each degree of error leaks about 1.75% of full scale from
+one output into the other. rst_n only selects which rising edge starts the frame: frame clock 0 is the
+third rising clk edge after rst_n rises, because the release passes two flops. Release it away from a
+rising edge (near a falling edge) so that the edge is known. While rst_n is low, phir1, phir2 and phii
+are high, the notches hold and drdy is low. An output is updated only when both of its samples were taken
+after the release, so the first rate update is flagged at frame clock 76 and the first quadrature update
+at 100.
 
 ## Blocks
 
 Each block is one xschem leaf cell, except where an amplifier has a leaf of its own. The channel top
 (`spice/brace_rate.spice`) connects them, with the sequencer in Icarus through d_cosim and kit
-standard-cell buffers driving every phase and its complement. Currents are from the block benches at tt,
+standard-cell inverters driving every phase and, where a transmission gate needs it, its complement. The
+integrator takes the CSA outputs crossed, because the window integral of the CDS-referenced CSA output
+is −(2 sin x + π cos x)/ω times the rate amplitude. Currents are from the block benches at tt,
 each including the block's 10 µA bias input.
 
 | Block | Cells | Current at tt | Main sizes |
 |---|---|---|---|
 | CSA | csa | 104 µA | NMOS input pair 64/1 µm in 8 fingers at 30 µA each, Cf 1 pF, MOS feedback bias 0.3/10 µm with 1 pF levelling capacitor, reset switches 16/32 µm, 10 pF on each output |
-| CMFB | cmfb | none | switched capacitor, 2 pF sense and two 8 pF refresh banks per side, refreshed every clock |
+| CMFB | cmfb | none | switched capacitor, 2 pF sense and two 8 pF refresh banks per side, refreshed on the reset edges of every slot |
 | Bias | bias | 57.5 µA | four 10 µA PMOS outputs, vcm from 2 × 90 kΩ rppd with 10 pF |
 | Quadrature compensation | qcomp | none | 32 units of 15.63 fF cap_cmim with sign and enable |
 | Integrator | integrator, int_amp | 95.5 µA | Ccds 56 pF, R of 9 rppd segments with Rmid 11.0 MΩ and the 5-bit trim, Cint 4 × 0.835 pF, folded-cascode amplifier with continuous-time CMFB |
-| Notch (two) | notch, notch_amp | 50 µA each | four 0.5 pF sample capacitors and two 1 pF feedback capacitors per side, two-stage Miller amplifier into 2 pF |
-| Sequencer | rtl/sequencer.sv | | frame counter with rising- and falling-edge halves of every phase |
+| Notch (two) | notch, notch_amp | 50 µA each | four 0.5 pF sample capacitors and two 1 pF feedback capacitors per side, switches only (the sequencer makes every switch phase), two-stage Miller amplifier into 2 pF |
+| Sequencer | rtl/sequencer.sv | | two-flop reset synchronizer, frame counter with rising- and falling-edge halves of every phase, and the notches' feedback-capacitor toggles |
 
 The CSA's feedback ends (fbp, fbn) are ports so that its loop bench can break the loop; the channel ties
 them to the outputs.
@@ -151,44 +163,45 @@ real-number model, which is not built yet.
 
 | Bench | Kind | What it shows | Rows |
 |---|---|---|---|
-| channel | command, whole channel | rate gain and rate-to-quadrature crosstalk at the trim code that the corner's own trim run chooses, with rst_n asserted inside a window first | convert_tt, convert |
+| sensor | deck, bench sensor alone | full-scale charge against 18 fF × (8.75 V − v(in)) with clock edges in the run | sensor_charge |
+| channel | command, whole channel | rate gain and rate-to-quadrature crosstalk at the trim code that the corner's own trim run chooses, with rst_n asserted inside a window first and the rate reversed later in the run | convert_tt, convert, rate_consecutive |
 | gain_trim | command, whole channel, outside CI | trim code at 27 °C and 1.2 V, then the gain at the supply and temperature extremes, with the code's margin to the end stops | gain |
 | zro | deck, whole channel, outside CI | zero-rate output at the default code, divided by the sensitivity of the same run | zro |
 | supply | deck, whole channel | supply current averaged over one frame | idd |
-| startup | deck, whole channel | CSA settling after the proof-mass ramp with both resets held | startup |
+| startup | deck, whole channel | CSA settling after the proof-mass ramp with both resets held, from an unpowered start, judged against v(vcm) and zero differential | startup |
+| csa_cm | deck, bias, CSA and CMFB | worst output common-mode error over two frames of the running CMFB clock | none (printed) |
 | range | deck, integrator | gain ratio of the two ranges, also over mismatch | range_ratio, range_ratio_mismatch |
 | noise | deck, .noise | input-referred noise at the drive frequency, both ranges | noise, noise_stretch |
 | csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes | pm_* |
-| notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | goals |
+| notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | notch_rectify, notch_offset |
 | sequencer_sim | command, Icarus | self-checking bench against the reference table in `tests/cases`, and the reset test | sequencer_bench, sequencer_reset |
+
+The rows sensor_charge, rate_consecutive, notch_rectify and notch_offset are the project's own, in
+`signoff/brace_rate.toml`. They hold the checks that the design review asks for.
+
+The bench sensor makes each electrode's moving charge as a voltage across a 1 pF capacitor and copies
+that capacitor's current into the electrode with an F source, because a `ddt()` term in a B source is not
+charge-conserving under a variable time step. The rate reverses or stops over a 5 µs ramp at clock 2 of a
+slot, while the CSA is held in reset, because a step of charge is an impulse of current. The bench clock
+has 1 ns edges through 200 Ω, and its period is 182.4 kHz rounded to a 2^-40 s grid, because ngspice's
+pulse source loses the end of some edges when the period does not divide exactly.
 
 The whole-channel benches start from power-up (`uic`) rather than from an operating point, because
 ngspice's fallback for an operating point that does not converge runs the d_cosim sequencer ahead of
 the analog time. The proof mass ramps to 8.75 V in the first 40 µs while rst_n is held low, and
 `benches/channel_start.spice` starts the large RC nodes (the Ccds plates and the resistor line) at vdd/2.
-Nodes held only by capacitors and open switches get 1 TΩ to ground (`rshunt`), which leaks under 1 pA.
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is
-an estimate from `.noise` and says so.
+The startup bench sets no initial condition at all, so the CSA and its CMFB start from 0 V. Nodes held
+only by capacitors and open switches get 1 TΩ to ground (`rshunt`), which leaks under 1 pA. ngspice has
+no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate
+from `.noise` and says so.
 
-The gain_trim and zro sweeps take several CPU-hours at the present simulation speed, so they run
-outside CI as `make gain_trim` and `make zro`, which record their output in `records/`. Their rows stand
-in `signoff/pending` until a record shows them met.
+The gain_trim and zro sweeps run outside CI as `make gain_trim` and `make zro`, which record their output
+in `records/`, and have not been run at the present speed. Their rows stand in `signoff/pending` until
+they run inside `signoff run` with the corners work.
 
 ### Run table
 
-The CPU time of each bench in the same CI run, from ngspice's own analysis time in every log (benches
-whose decks do not print it are missing from the table). A frame of the whole channel was planned at one
-CPU-minute; the trim point of the channel bench (146 clocks, 1.5 frames) took 1,580 CPU-seconds at tt in
-a hand run, about 17 CPU-minutes a frame.
-
-| Bench | ngspice runs | CPU s in all | CPU s a run |
-|---|---|---|---|
-| channel | 3 | 4795 | 1598 |
-| csa_loop | 3 | 2 | 1 |
-| noise | 6 | 1 | 0 |
-| notch_loop | 3 | 109 | 36 |
-| startup | 3 | 1157 | 386 |
-| supply | 1 | 1263 | 1263 |
+RUN_TABLE_HERE
 
 ## Layout of the repository
 

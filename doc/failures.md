@@ -9,7 +9,8 @@ updates of the same kind came in a row, the second used the capacitor that still
 one output was wrong. This happens at half of all reset releases, because the first rate update after a
 release always follows a − sample.
 
-Fix: a toggle flip-flop swaps the feedback capacitors on every update, whatever its kind. A hand run of
+Fix: a toggle flip-flop swaps the feedback capacitors on every update, whatever its kind. The toggle
+now lives in the sequencer, one for each notch. A hand run of
 update −, no update +, update − gave outputs within 0.5 mV of 0.42 V.
 
 ## Notch gain error at 90 °C from PMOS junction leakage
@@ -49,15 +50,21 @@ point then converges by source stepping. The leakage it adds is under 1 pA.
 ## Whole-channel CPU time far above the plan
 
 A frame of the whole channel was planned at one CPU-minute. The first complete channel took 783 CPU-s for
-1.35 frames, about ten times the plan. Three quarters of the time points fall within 30 ns of a clock edge
-(50 to 70 points an edge), and each point evaluates about 570 PSP transistors. Tolerances (`trtol`,
-`reltol`) and slower clock and bridge edges did not reduce the number of points, and the kit capacitor's
-series resistor was ruled out in a diagnostic run.
+1.35 frames, and after the power-up fixes added devices a frame took about 17 CPU-minutes, so the gain
+and zero-rate sweeps had to run outside CI. Three quarters of the time points fell within 30 ns of a clock
+edge, and each point evaluated about 700 PSP transistors.
 
-Open. KLU cut the analysis time by about a third, but the operating point of the final netlists does not
-converge with it, so it was taken out again. The whole-channel decks now use a 1 µs maximum step. After
-the power-up fixes added devices, a frame takes about 17 CPU-minutes. The gain and zero-rate sweeps run
-outside CI because of it, and the item stands in `signoff/pending`.
+Fixed in three steps, each measured on the trim point or the channel bench at tt:
+
+- gear integration at reltol 1e-3 with `set xtrtol=3`, in place of reltol 1e-4: 6.1 CPU-minutes a frame.
+- The notch's toggle, select and ready logic moved from transistor gates into the sequencer, which now
+  drives every notch switch phase through one kit inverter (the channel went from 698 to about 530
+  transistors), and the CMFB banks hand over only on edges where other phases already switch: 3.4.
+- The transistor receivers on clk and rst_n removed. The pins feed the sequencer's bridge with a 5 fF
+  load, because the receiver switching at every clock edge cost about a quarter of the time: 2.3 to 2.6
+  CPU-minutes a frame at the three corners.
+
+KLU, slower clock edges, a larger maximum step and xtrtol 5 were tried and gave nothing or stopped the run.
 
 ## CSA common mode stuck low after power-up
 
@@ -138,3 +145,32 @@ its peak, stopped with a time step too small at the reversal.
 
 Fix: the sensor ramps the rate to its new value over 5 µs, and every bench reverses or stops the rate at
 slot clock 2, while the CSA is held in reset and no window is open.
+
+## Start-up row could not fail
+
+The startup bench judged each CSA output against its own final mean, started the CSA from its operating
+point and held phir1 for the whole run, so it read 0 µs whatever happened, and a record stuck at a rail
+read 0 µs as well.
+
+Fix: the bench starts every node from 0 V, releases rst_n after the ramp, and judges the output common
+mode against v(vcm) within ±20 mV and the differential output against zero within ±1.5 mV (1% of the
+full-scale swing). Both must hold for the last 50 µs of the record, or the script exits non-zero. The row
+still reads 0 µs at every corner, now as a measurement: the CSA enters both bands 7 to 22 µs after
+power-up, well before the ramp ends. With the CMFB sense capacitors removed in a copy of the netlist, the
+common mode went to −247 mV at ff_1p32V_90C and the script failed.
+
+The common-mode band was first 10 mV and failed at ff_1p32V_90C. The CMFB leaves a steady clock-rate
+sawtooth on the common mode (peaks of 2.9 mV at tt, 5.5 mV at ss and 11.8 mV at ff over the last 50 µs,
+with no trend), so the band is 20 mV, which still leaves more than 150 mV of the output range for a
+full-scale swing.
+
+## Lost clock edges stopped whole-channel runs
+
+With the startup bench releasing rst_n after the ramp, runs stopped with "time reversal" errors from the
+sequencer's co-simulation. ngspice's pulse source loses the end of a rising edge when n periods round to
+less than n times the period (edges 14, 15, 28 and 29 of 182.4 kHz), the solver steps over the whole
+1 ns edge, and d_cosim is left ahead of the analog time. A five-line deck with only the clock showed it.
+
+Fix: the bench clock's period is 182.4 kHz rounded to a 2^-40 s grid, 0.25 ps short, in every bench. No
+run since has reported a time reversal. The channel command still checks every log and fails a run whose
+sequencer ran more than 1 ns ahead of the analog time.
