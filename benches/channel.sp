@@ -18,7 +18,7 @@
 * Reset asserted in the rate - window of the first frame and released in step with the drive, so
 * frame clock 0 moves by two drive periods; the rate reverses at clock 122 after the second release,
 * inside the CSA reset of slot 5, so no window sees the ramp
-.param tclk={1 / (32 * 5.7k)} t0={20 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 61.5 * tclk}
+.param tclk={1 / (32 * 5.7k)} t0={12 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 61.5 * tclk}
 .param t_reverse={t0 + 186 * tclk}
 .param trim_code=14 range75=0
 
@@ -36,7 +36,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 set num_threads=1
 set numdgt=12
 set xtrtol=3
-tran 1u 1.42m uic
+tran 1u 1.376m uic
 let rate = v(ratep) - v(raten)
 let quad = v(quadp) - v(quadn)
 let rst_n = v(rst_n)

@@ -16,7 +16,7 @@
 .include channel_start.spice
 
 * Rate on for the windows behind the first rate output, reversed for the newer window behind the second
-.param tclk={1 / (32 * 5.7k)} t0={20 * tclk} t_reverse={t0 + 98 * tclk}
+.param tclk={1 / (32 * 5.7k)} t0={12 * tclk} t_reverse={t0 + 98 * tclk}
 .param trim_code=14
 
 xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0}
@@ -28,7 +28,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 set num_threads=1
 set numdgt=12
 set xtrtol=3
-tran 1u 0.801m uic
+tran 1u 0.757m uic
 let rate = v(ratep) - v(raten)
 let quad = v(quadp) - v(quadn)
 let rst_n = v(rst_n)

@@ -64,10 +64,11 @@ ibias bias_source ibias 10u
 ribias bias_source ibias 100meg
 
 * Clock and reset with real edges
-* The period is 182.4 kHz rounded to a 2^-40 s grid (0.25 ps short). With a period that does not divide
-* exactly, ngspice's pulse source loses the end of some rising edges, the solver steps over them, and the
-* sequencer's co-simulation falls behind the analog time.
-vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 2.740227945080027e-06 5.482455890160054e-06)
+* 5 ns edges, which a reference clock from the drive loop's PLL easily meets and which cost fewer time
+* points than 1 ns edges. The period is 182.4 kHz rounded to a 2^-40 s grid (0.25 ps short). With a
+* period that does not divide exactly, ngspice's pulse source loses the end of some rising edges, the
+* solver steps over them, and the sequencer's co-simulation falls behind the analog time.
+vclk clk_source 0 pulse(0 {vdd} 0 5n 5n 2.736227945080027e-06 5.482455890160054e-06)
 rclk clk_source clk 200
 vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd} {t_hold} {vdd} {t_hold + 1n} 0
 + {t_rehold} 0 {t_rehold + 1n} {vdd})

@@ -15,7 +15,7 @@
 .option rshunt=1e12
 .include channel_start.spice
 
-.param tclk={1 / (32 * 5.7k)} t0={20 * tclk}
+.param tclk={1 / (32 * 5.7k)} t0={12 * tclk}
 
 xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0}
 
@@ -24,9 +24,9 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 .control
 set num_threads=1
 set xtrtol=3
-tran 1u 650u uic
+tran 1u 606u uic
 * Average from frame clock 2 to 98, one frame
-meas tran supply_avg avg i(v.xbench.vsupply) from=120.61u to=646.93u
+meas tran supply_avg avg i(v.xbench.vsupply) from=76.75u to=603.07u
 let idd_ma = -1e3 * supply_avg
 echo "idd_ma = $&idd_ma"
 rusage time

@@ -183,7 +183,7 @@ The bench sensor makes each electrode's moving charge as a voltage across a 1 pF
 that capacitor's current into the electrode with an F source, because a `ddt()` term in a B source is not
 charge-conserving under a variable time step. The rate reverses or stops over a 5 µs ramp at clock 2 of a
 slot, while the CSA is held in reset, because a step of charge is an impulse of current. The bench clock
-has 1 ns edges through 200 Ω, and its period is 182.4 kHz rounded to a 2^-40 s grid, because ngspice's
+has 5 ns edges through 200 Ω, and its period is 182.4 kHz rounded to a 2^-40 s grid, because ngspice's
 pulse source loses the end of some edges when the period does not divide exactly.
 
 The whole-channel benches start from power-up (`uic`) rather than from an operating point, because
