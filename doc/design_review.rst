@@ -163,9 +163,9 @@ entries say so.
      - A frame of the whole channel took 15 to 24 CPU-minutes, so the gain and zero-rate rows could not
        run in CI.
      - serious
-     - gear integration at reltol 1e-3 with xtrtol 3, the notch logic moved into the sequencer, the
-       CMFB clock switched only on edges where other phases switch, and no transistor receivers on clk
-       and rst_n. A frame takes 2.3 to 2.6 CPU-minutes at the three corners.
+     - gear integration at reltol 1e-3 with xtrtol 3 or 4, the notch logic moved into the sequencer, the
+       CMFB clock switched only on edges where other phases switch, no transistor receivers on clk and
+       rst_n, 5 ns clock edges and a shorter power-up in the benches.
      - The README's run table, from the CI run's own ngspice logs. csa_cm prints the CSA's output
        common-mode error with the new CMFB clock, and startup shows its power-up.
    * - 20

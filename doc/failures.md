@@ -54,7 +54,7 @@ A frame of the whole channel was planned at one CPU-minute. The first complete c
 and zero-rate sweeps had to run outside CI. Three quarters of the time points fell within 30 ns of a clock
 edge, and each point evaluated about 700 PSP transistors.
 
-Fixed in three steps, each measured on the trim point or the channel bench at tt:
+Fixed in these steps, each measured on the trim point or the channel bench at tt:
 
 - gear integration at reltol 1e-3 with `set xtrtol=3`, in place of reltol 1e-4: 6.1 CPU-minutes a frame.
 - The notch's toggle, select and ready logic moved from transistor gates into the sequencer, which now
@@ -62,9 +62,16 @@ Fixed in three steps, each measured on the trim point or the channel bench at tt
   transistors), and the CMFB banks hand over only on edges where other phases already switch: 3.4.
 - The transistor receivers on clk and rst_n removed. The pins feed the sequencer's bridge with a 5 fF
   load, because the receiver switching at every clock edge cost about a quarter of the time: 2.3 to 2.6
-  CPU-minutes a frame at the three corners.
+  CPU-minutes a frame at the three corners in runs of their own.
+- The first CI run with these changes measured 3.4 CPU-minutes a frame at tt, because eight runs shared
+  the machine's cores. The bench clock then got 5 ns edges instead of 1 ns (each quiet clock edge took
+  14 time points instead of 16.5), the whole-channel benches start their frame at clock 12 instead of 20
+  (a reset clock, with the CMFB refreshed on both edges, costs twice a running one), and the
+  whole-channel decks run at xtrtol 4, which took 7% less CPU and moved the first rate output of the
+  trim point by 0.08 mV.
 
-KLU, slower clock edges, a larger maximum step and xtrtol 5 were tried and gave nothing or stopped the run.
+KLU, 20 ns clock edges, a larger maximum step, looser abstol and vntol, and xtrtol 5 were tried and gave
+nothing or stopped the run.
 
 ## CSA common mode stuck low after power-up
 
