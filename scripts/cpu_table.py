@@ -32,31 +32,36 @@ def simulated_time(log):
     return spice_number(found[2]) if found else None
 
 
-def bench_times(spec_folder):
-    """For each bench folder: ngspice runs, summed analysis CPU seconds, and the CPU seconds and
-    simulated clocks of the runs whose transient stop time is known."""
+def bench_times(spec_folder, corners=False):
+    """For each bench folder (or each bench and corner): ngspice runs, summed analysis CPU seconds, and
+    the CPU seconds and simulated clocks of the runs whose transient stop time is known."""
     table = {}
     for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
-        runs, seconds, timed_seconds, clocks = 0, 0.0, 0.0, 0.0
-        for log in sorted(bench.rglob("*.log")):
-            for value in ANALYSIS.findall(log.read_text(errors="replace")):
-                runs += 1
-                seconds += float(value)
-                span = simulated_time(log)
-                if span:
-                    timed_seconds += float(value)
-                    clocks += span / CLOCK_PERIOD
-        if runs:
-            table[bench.name] = {"runs": runs, "seconds": seconds, "timed_seconds": timed_seconds, "clocks": clocks}
+        groups = sorted(path for path in bench.iterdir() if path.is_dir()) if corners else [bench]
+        for group in groups:
+            runs, seconds, timed_seconds, clocks = 0, 0.0, 0.0, 0.0
+            for log in sorted(group.rglob("*.log")):
+                for value in ANALYSIS.findall(log.read_text(errors="replace")):
+                    runs += 1
+                    seconds += float(value)
+                    span = simulated_time(log)
+                    if span:
+                        timed_seconds += float(value)
+                        clocks += span / CLOCK_PERIOD
+            if runs:
+                name = f"{bench.name} {group.name}" if corners else bench.name
+                table[name] = {"runs": runs, "seconds": seconds, "timed_seconds": timed_seconds, "clocks": clocks}
     return table
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else "build/signoff/brace_rate/spec")
+    corners = "--corners" in argv[1:]
+    arguments = [argument for argument in argv[1:] if argument != "--corners"]
+    folder = Path(arguments[0] if arguments else "build/signoff/brace_rate/spec")
     if not folder.is_dir():
         print(f"cpu_table: no folder {folder}", file=sys.stderr)
         return 1
-    table = bench_times(folder)
+    table = bench_times(folder, corners)
     if not table:
         print(f"cpu_table: no ngspice analysis time in the logs under {folder}", file=sys.stderr)
         return 1

@@ -61,3 +61,14 @@ def test_missing_or_empty_folder_fails(tmp_path, capsys):
     assert cpu_table.main(["cpu_table", str(tmp_path / "absent")]) == 1
     assert cpu_table.main(["cpu_table", str(tmp_path)]) == 1
     assert "|" not in capsys.readouterr().out
+
+
+def test_corners_are_split_on_request(tmp_path, capsys):
+    write_run(tmp_path / "channel" / "tt" / "channel", 60, f"tran 1u {FRAME} uic")
+    write_run(tmp_path / "channel" / "ff_1p32V_90C" / "channel", 90, f"tran 1u {FRAME} uic")
+    table = cpu_table.bench_times(tmp_path, corners=True)
+    assert {name: row["seconds"] for name, row in table.items()} == {"channel ff_1p32V_90C": 90, "channel tt": 60}
+    assert cpu_table.main(["cpu_table", "--corners", str(tmp_path)]) == 0
+    rows = {line.split("|")[1].strip(): line for line in capsys.readouterr().out.splitlines()[2:]}
+    assert rows["channel tt"].rstrip(" |").endswith("1.00")
+    assert rows["channel ff_1p32V_90C"].rstrip(" |").endswith("1.50")

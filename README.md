@@ -127,7 +127,8 @@ clk edge, within ±2°. Near the quadrature null each degree of error leaks abou
 one output into the other. rst_n only selects which rising edge starts the frame: frame clock 0 is the
 third rising clk edge after rst_n rises, because the release passes two flops. Release it away from a
 rising edge (near a falling edge) so that the edge is known. While rst_n is low, phir1, phir2 and phii
-are high, the notches hold and drdy is low. An output is updated only when both of its samples were taken
+are high, drdy is low, and the outputs are not held: a reset puts both notches on their first feedback
+capacitor. An output is updated only when both of its samples were taken
 after the release, so the first rate update is flagged at frame clock 76 and the first quadrature update
 at 100.
 

@@ -65,13 +65,13 @@ Fixed in these steps, each measured on the trim point or the channel bench at tt
   CPU-minutes a frame at the three corners in runs of their own.
 - The first CI run with these changes measured 3.4 CPU-minutes a frame at tt, because eight runs shared
   the machine's cores. The bench clock then got 5 ns edges instead of 1 ns (each quiet clock edge took
-  14 time points instead of 16.5), the whole-channel benches start their frame at clock 12 instead of 20
-  (a reset clock, with the CMFB refreshed on both edges, costs twice a running one), and the
-  whole-channel decks run at xtrtol 4, which took 7% less CPU and moved the first rate output of the
-  trim point by 0.08 mV.
+  14 time points instead of 16.5), and the whole-channel benches start their frame at clock 12 instead
+  of 20, because a reset clock, with the CMFB refreshed on both edges, costs twice a running one.
 
-KLU, 20 ns clock edges, a larger maximum step, looser abstol and vntol, and xtrtol 5 were tried and gave
-nothing or stopped the run.
+KLU, 20 ns clock edges, a larger maximum step, looser abstol and vntol were tried and gave little or
+nothing. xtrtol 4 took 7% less CPU at tt and moved the first rate output of the trim point by 0.08 mV,
+but it stopped the supply bench at power-up and the channel at ss_1p08V_m10C and ff_1p32V_90C with a
+time step too small, so the decks stay at xtrtol 3. xtrtol 5 stopped at power-up too.
 
 ## CSA common mode stuck low after power-up
 
@@ -181,3 +181,23 @@ less than n times the period (edges 14, 15, 28 and 29 of 182.4 kHz), the solver 
 Fix: the bench clock's period is 182.4 kHz rounded to a 2^-40 s grid, 0.25 ps short, in every bench. No
 run since has reported a time reversal. The channel command still checks every log and fails a run whose
 sequencer ran more than 1 ns ahead of the analog time.
+
+## Notch transfer switches leaked held charge at 90 °C
+
+With the notch logic moved into the sequencer, the first schedule left the transfer switches on the
+summing nodes through the hold. Their junction leakage at ff_1p32V_90C moved the held output, and
+notch_block read −0.461% of gain and 0.444 mV of settling.
+
+Fix: the transfer pair is on only from clock 3 to 4 of the update slot. notch_block then read −0.440% and
+0.337 mV at ff_1p32V_90C.
+
+## CMFB refreshed once a slot let the common mode drift
+
+The first reduced CMFB clock refreshed each bank once a slot and broke one bank before the other made.
+A bank leaving with no other connected stepped the common mode by about −7 mV, because its switch charge
+landed on the 4 pF of sense capacitance alone, and with one bank holding, gate leakage drifted the common
+mode 0.87 mV a clock. csa_cm read 30.8 mV at ff_1p32V_90C.
+
+Fix: the banks hand over on six edges of every slot where other phases already switch, and both banks
+hold through the window. csa_cm reads 3.5, 5.7 and 11.6 mV at tt, ss_1p08V_m10C and ff_1p32V_90C, against
+2.8, 5.6 and 12.5 mV with the old every-clock refresh.
