@@ -55,7 +55,9 @@ r1 source pin 1k
 .param tclk={1 / (32 * 5.7k)} t_release={t0 - 2.5 * tclk}
 
 * Supply, proof mass and bias current
-vsupply vdd_source 0 {vdd}
+* The supply ramps up over 2 us. A step from 0 V under uic stopped runs at the slow and fast corners with
+* a time step too small at the supply node in the first clocks.
+vsupply vdd_source 0 pwl(0 0 2u {vdd})
 rsupply vdd_source vdd 0.5
 vproof pm_source 0 pwl(0 {pm_start} {pm_ramp_at} {pm_start} {pm_ramp_at + pm_ramp} 8.75)
 rproof pm_source pm 10k
