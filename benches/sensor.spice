@@ -55,9 +55,7 @@ r1 source pin 1k
 .param tclk={1 / (32 * 5.7k)} t_release={t0 - 2.5 * tclk}
 
 * Supply, proof mass and bias current
-* The supply ramps up over 2 us. A step from 0 V under uic stopped runs at the slow and fast corners with
-* a time step too small at the supply node in the first clocks.
-vsupply vdd_source 0 pwl(0 0 2u {vdd})
+vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 vproof pm_source 0 pwl(0 {pm_start} {pm_ramp_at} {pm_start} {pm_ramp_at + pm_ramp} 8.75)
 rproof pm_source pm 10k
@@ -66,11 +64,11 @@ ibias bias_source ibias 10u
 ribias bias_source ibias 100meg
 
 * Clock and reset with real edges
-* 5 ns edges, which a reference clock from the drive loop's PLL easily meets and which cost fewer time
-* points than 1 ns edges. The period is 182.4 kHz rounded to a 2^-40 s grid (0.25 ps short). With a
-* period that does not divide exactly, ngspice's pulse source loses the end of some rising edges, the
-* solver steps over them, and the sequencer's co-simulation falls behind the analog time.
-vclk clk_source 0 pulse(0 {vdd} 0 5n 5n 2.736227945080027e-06 5.482455890160054e-06)
+* The period is 182.4 kHz rounded to a 2^-40 s grid (0.25 ps short). With a period that does not divide
+* exactly, ngspice's pulse source loses the end of some rising edges, the solver steps over them, and the
+* sequencer's co-simulation falls behind the analog time. Keep the 1 ns edges: with 5 ns edges the runs at
+* ss_1p08V_m10C stopped at power-up with a time step too small at the supply node.
+vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 2.740227945080027e-06 5.482455890160054e-06)
 rclk clk_source clk 200
 vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd} {t_hold} {vdd} {t_hold + 1n} 0
 + {t_rehold} 0 {t_rehold + 1n} {vdd})

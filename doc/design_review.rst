@@ -165,7 +165,7 @@ entries say so.
      - serious
      - gear integration at reltol 1e-3 with xtrtol 3 or 4, the notch logic moved into the sequencer, the
        CMFB clock switched only on edges where other phases switch, no transistor receivers on clk and
-       rst_n, 5 ns clock edges and a shorter power-up in the benches.
+       rst_n, and a shorter power-up in the benches.
      - The README's run table, from the CI run's own ngspice logs. csa_cm prints the CSA's output
        common-mode error with the new CMFB clock, and startup shows its power-up.
    * - 20

@@ -184,17 +184,17 @@ The bench sensor makes each electrode's moving charge as a voltage across a 1 pF
 that capacitor's current into the electrode with an F source, because a `ddt()` term in a B source is not
 charge-conserving under a variable time step. The rate reverses or stops over a 5 µs ramp at clock 2 of a
 slot, while the CSA is held in reset, because a step of charge is an impulse of current. The bench clock
-has 5 ns edges through 200 Ω, and its period is 182.4 kHz rounded to a 2^-40 s grid, because ngspice's
+has 1 ns edges through 200 Ω, and its period is 182.4 kHz rounded to a 2^-40 s grid, because ngspice's
 pulse source loses the end of some edges when the period does not divide exactly.
 
 The whole-channel benches start from power-up (`uic`) rather than from an operating point, because
 ngspice's fallback for an operating point that does not converge runs the d_cosim sequencer ahead of
-the analog time. The proof mass ramps to 8.75 V in the first 40 µs while rst_n is held low, and
-`benches/channel_start.spice` starts the large RC nodes (the Ccds plates and the resistor line) at vdd/2.
-The startup bench sets no initial condition at all, so the CSA and its CMFB start from 0 V. Nodes held
-only by capacitors and open switches get 1 TΩ to ground (`rshunt`), which leaks under 1 pA. ngspice has
-no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate
-from `.noise` and says so.
+the analog time. The proof mass ramps to 8.75 V in the first 41 µs while rst_n is held low, and `benches/channel_start.spice` starts the large RC nodes (the Ccds
+plates and the resistor line) at vdd/2. The startup bench sets no initial condition at all, so the CSA
+and its CMFB start from 0 V. Nodes held only by capacitors and open switches get 1 TΩ to ground
+(`rshunt`), which leaks under 1 pA. Every run uses gear integration at reltol 1e-3, and the transients
+`set xtrtol=3`. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+noise figure is an estimate from `.noise` and says so.
 
 The gain_trim and zro sweeps run outside CI as `make gain_trim` and `make zro`, which record their output
 in `records/`, and have not been run at the present speed. Their rows stand in `signoff/pending` until

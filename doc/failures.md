@@ -64,11 +64,11 @@ Fixed in these steps, each measured on the trim point or the channel bench at tt
   load, because the receiver switching at every clock edge cost about a quarter of the time: 2.3 to 2.6
   CPU-minutes a frame at the three corners in runs of their own.
 - The first CI run with these changes measured 3.4 CPU-minutes a frame at tt, because eight runs shared
-  the machine's cores. The bench clock then got 5 ns edges instead of 1 ns (each quiet clock edge took
-  14 time points instead of 16.5), and the whole-channel benches start their frame at clock 12 instead
-  of 20, because a reset clock, with the CMFB refreshed on both edges, costs twice a running one.
+  the machine's cores. The whole-channel benches then started their frame at clock 12 instead of 20,
+  because a reset clock, with the CMFB refreshed on both edges, costs twice a running one. 5 ns clock
+  edges saved another 7% but stopped runs at power-up (see below), so the clock keeps 1 ns edges.
 
-KLU, 20 ns clock edges, a larger maximum step, looser abstol and vntol were tried and gave little or
+KLU, a larger maximum step, looser abstol and vntol were tried and gave little or
 nothing. xtrtol 4 took 7% less CPU at tt and moved the first rate output of the trim point by 0.08 mV,
 but it stopped the supply bench at power-up and the channel at ss_1p08V_m10C and ff_1p32V_90C with a
 time step too small, so the decks stay at xtrtol 3. xtrtol 5 stopped at power-up too.
@@ -201,3 +201,15 @@ mode 0.87 mV a clock. csa_cm read 30.8 mV at ff_1p32V_90C.
 Fix: the banks hand over on six edges of every slot where other phases already switch, and both banks
 hold through the window. csa_cm reads 3.5, 5.7 and 11.6 mV at tt, ss_1p08V_m10C and ff_1p32V_90C, against
 2.8, 5.6 and 12.5 mV with the old every-clock refresh.
+
+## Whole-channel runs stopped at power-up with 5 ns clock edges
+
+With 5 ns edges on the bench clock, the CI run stopped the trim point at ss_1p08V_m10C (at 9.3 µs) and
+the channel at ff_1p32V_90C (at 16.6 µs) with a time step too small at the supply node, in the first
+clocks of the power-up with rst_n held. A 2 µs ramp on the supply let the ff_1p32V_90C case run, but the
+next CI run stopped the trim point at ss_1p08V_m10C at 16.9 µs in the same way. xtrtol 4 and KLU had
+stopped at the same instant before, so the power-up is close to the limit of what the solver converges
+on. The cause inside the channel is not found yet.
+
+Fix: the bench clock is back to 1 ns edges and the supply steps on as before, the setting with which
+every corner ran through in CI. The 5 ns edges had saved about 7% of the CPU time.
