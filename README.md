@@ -19,11 +19,12 @@ Rate and quadrature windows alternate, and each output is updated at fs = 2/(3Tp
 
 ## Results
 
-The channel is built as first-cut transistors and its blocks meet their rows, but the whole channel does
-not convert rate correctly yet: at tt it reads −1.71 times the nominal gain (−271% from nominal), so
-convert_tt and convert are not met (see `doc/failures.md` and `signoff/pending`). The table is
-`build/signoff/brace_rate/spec/table.md` from `signoff run signoff/brace_rate.toml` in the CI run of
-commit 5560559, on schematic netlists. No figure comes from an extracted layout or from the model.
+The whole channel converts rate on first-cut schematic transistors: +300 °/s reads within 1% of the
+nominal 0.4 V at tt, and the rows that have a bench are met at their corners. The gain and zero-rate rows
+still run only outside CI, and the model, the sequencer's flow and the core layout are later work (see
+`signoff/pending`). The table is `build/signoff/brace_rate/spec/table.md` from `signoff run
+signoff/brace_rate.toml` in the CI run of commit 42376e0, on schematic netlists. No figure comes from an
+extracted layout or from the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,9 +40,9 @@ commit 5560559, on schematic netlists. No figure comes from an extracted layout 
 | Phase margin of the integrator common-mode loop | at least 55 | 93.2 | deg | ff_1p32V_90C | 93.2 | 115.87 | met on the schematic |
 | Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 73.48 | 94.86 | met on the schematic |
 | Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 72.13 | 81.19 | met on the schematic |
-| Supply current, averaged over a frame in a transient | at most 0.9 | 0.32924 | mA | tt | 0.32924 | 0.32924 | met on the schematic |
-| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 |  | % |  |  |  | not measured |
-| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 |  | %FS |  |  |  | not measured |
+| Supply current, averaged over a frame in a transient | at most 0.9 | 0.3273 | mA | tt | 0.3273 | 0.3273 | met on the schematic |
+| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.6093 | % | tt | 0.6093 | 0.6093 | met on the schematic |
+| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 1.4641 | %FS | ff_1p32V_90C | 0.76994 | 1.4641 | met on the schematic |
 | CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Rate gain of the real-number model against the transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
 | DC linearity over +-300 dps (model) | at most 0.1 |  | %FS |  |  |  | not measured (stretch) |
@@ -50,9 +51,11 @@ commit 5560559, on schematic netlists. No figure comes from an extracted layout 
 | Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-
-The gain and zero-rate rows have no bench in CI (they run as `make gain_trim` and `make zro`, which
-have not been run yet), and the model and the sequencer's flow are later work.
+| Bench sensor: full-scale charge against 18 fF x (8.75 V - v(in)), with the channel's clock edges | at least -1, at most 1 | -0.034801 | % | tt | -0.034801 | -0.0348 | met on the schematic |
+| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.3546 | %FS | ff_1p32V_90C | 0.19596 | 0.3546 | met on the schematic |
+| Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.44003 | % | ff_1p32V_90C | -0.44003 | -0.057622 | met on the schematic |
+| Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.069636 | mV | ff_1p32V_90C | -0.069636 | 0.000883 | met on the schematic |
+| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 11.612 | mV | ff_1p32V_90C | 3.543 | 11.612 | met on the schematic |
 
 ## Quick start
 
@@ -189,11 +192,11 @@ pulse source loses the end of some edges when the period does not divide exactly
 
 The whole-channel benches start from power-up (`uic`) rather than from an operating point, because
 ngspice's fallback for an operating point that does not converge runs the d_cosim sequencer ahead of
-the analog time. The proof mass ramps to 8.75 V in the first 41 µs while rst_n is held low, and `benches/channel_start.spice` starts the large RC nodes (the Ccds
-plates and the resistor line) at vdd/2. The startup bench sets no initial condition at all, so the CSA
-and its CMFB start from 0 V. Nodes held only by capacitors and open switches get 1 TΩ to ground
-(`rshunt`), which leaks under 1 pA. Every run uses gear integration at reltol 1e-3, and the transients
-`set xtrtol=3`. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+the analog time. The proof mass ramps to 8.75 V in the first 41 µs while rst_n is held low, and
+`benches/channel_start.spice` starts the large RC nodes (the Ccds plates and the resistor line) at
+vdd/2. The startup bench sets no initial condition at all, so the CSA and its CMFB start from 0 V. Nodes
+held only by capacitors and open switches get 1 TΩ to ground (`rshunt`), which leaks under 1 pA. Every
+run uses gear integration at reltol 1e-3, and the transients `set xtrtol=3`. ngspice has no periodic noise analysis and its devices are silent in transient, so the
 noise figure is an estimate from `.noise` and says so.
 
 The gain_trim and zro sweeps run outside CI as `make gain_trim` and `make zro`, which record their output
@@ -202,7 +205,44 @@ they run inside `signoff run` with the corners work.
 
 ### Run table
 
-RUN_TABLE_HERE
+The CPU time of each bench at each corner in the same CI run, from ngspice's own analysis time in every
+log, with the clocks of 182.4 kHz that each transient covers (power-up and reset included). A frame is 96
+clocks. The whole CI run took 15 minutes of wall time on 8 cores, with the benches running side by
+side, which makes each run's CPU time larger than on an idle machine. A frame of the whole channel takes
+2.4 to 2.5 CPU-minutes in the channel bench, against 3 required and 1 planned. The startup bench is
+mostly power-up from 0 V with the CMFB refreshed on every clock, which costs more a clock. The decks of
+integrator_loop and range print no analysis time, so they are missing from the table.
+
+| Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame |
+|---|---|---|---|---|---|---|
+| channel ff_1p32V_90C | 2 | 583 | 292 | 389 | 1.5 | 2.40 |
+| channel ss_1p08V_m10C | 2 | 580 | 290 | 389 | 1.49 | 2.38 |
+| channel tt | 2 | 602 | 301 | 389 | 1.55 | 2.48 |
+| csa_cm ff_1p32V_90C | 1 | 10 | 10 | not a transient of known length | |  |
+| csa_cm ss_1p08V_m10C | 1 | 11 | 11 | not a transient of known length | |  |
+| csa_cm tt | 1 | 11 | 11 | not a transient of known length | |  |
+| csa_loop ff_1p32V_90C | 1 | 0 | 0 | not a transient of known length | |  |
+| csa_loop ss_1p08V_m10C | 1 | 1 | 1 | not a transient of known length | |  |
+| csa_loop tt | 1 | 1 | 1 | not a transient of known length | |  |
+| noise ff_1p32V_90C_range75_0 | 1 | 0 | 0 | not a transient of known length | |  |
+| noise ff_1p32V_90C_range75_1 | 1 | 0 | 0 | not a transient of known length | |  |
+| noise ss_1p08V_m10C_range75_0 | 1 | 0 | 0 | not a transient of known length | |  |
+| noise ss_1p08V_m10C_range75_1 | 1 | 0 | 0 | not a transient of known length | |  |
+| noise tt_range75_0 | 1 | 0 | 0 | not a transient of known length | |  |
+| noise tt_range75_1 | 1 | 0 | 0 | not a transient of known length | |  |
+| notch_block ff_1p32V_90C | 1 | 20 | 20 | not a transient of known length | |  |
+| notch_block ss_1p08V_m10C | 1 | 25 | 25 | not a transient of known length | |  |
+| notch_block tt | 1 | 22 | 22 | not a transient of known length | |  |
+| notch_loop ff_1p32V_90C | 1 | 19 | 19 | not a transient of known length | |  |
+| notch_loop ss_1p08V_m10C | 1 | 15 | 15 | not a transient of known length | |  |
+| notch_loop tt | 1 | 18 | 18 | not a transient of known length | |  |
+| sensor ff_1p32V_90C | 1 | 3 | 3 | 64 | 0.0464 | 0.07 |
+| sensor ss_1p08V_m10C | 1 | 3 | 3 | 64 | 0.0495 | 0.08 |
+| sensor tt | 1 | 3 | 3 | 64 | 0.0488 | 0.08 |
+| startup ff_1p32V_90C | 1 | 92 | 92 | 39 | 2.35 | 3.76 |
+| startup ss_1p08V_m10C | 1 | 92 | 92 | 39 | 2.36 | 3.77 |
+| startup tt | 1 | 88 | 88 | 39 | 2.24 | 3.58 |
+| supply tt | 1 | 174 | 174 | 111 | 1.58 | 2.52 |
 
 ## Layout of the repository
 
