@@ -173,15 +173,15 @@ real-number model, which is not built yet.
 | zro | deck, whole channel, outside CI | zero-rate output at the default code, divided by the sensitivity of the same run | zro |
 | supply | deck, whole channel | supply current averaged over one frame | idd |
 | startup | deck, whole channel | CSA settling after the proof-mass ramp with both resets held, from an unpowered start, judged against v(vcm) and zero differential | startup |
-| csa_cm | deck, bias, CSA and CMFB | worst output common-mode error over two frames of the running CMFB clock | none (printed) |
+| csa_cm | deck, bias, CSA and CMFB | worst output common-mode error over two frames of the running CMFB clock | csa_common_mode |
 | range | deck, integrator | gain ratio of the two ranges, also over mismatch | range_ratio, range_ratio_mismatch |
 | noise | deck, .noise | input-referred noise at the drive frequency, both ranges | noise, noise_stretch |
 | csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes | pm_* |
 | notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | notch_rectify, notch_offset |
 | sequencer_sim | command, Icarus | self-checking bench against the reference table in `tests/cases`, and the reset test | sequencer_bench, sequencer_reset |
 
-The rows sensor_charge, rate_consecutive, notch_rectify and notch_offset are the project's own, in
-`signoff/brace_rate.toml`. They hold the checks that the design review asks for.
+The rows sensor_charge, rate_consecutive, notch_rectify, notch_offset and csa_common_mode are the
+project's own, in `signoff/brace_rate.toml`. They hold the checks that the design review asks for.
 
 The bench sensor makes each electrode's moving charge as a voltage across a 1 pF capacitor and copies
 that capacitor's current into the electrode with an F source, because a `ddt()` term in a B source is not
