@@ -9,7 +9,7 @@ vinp inp 0 {vin}
 vinn inn 0 {vin}
 xsensor pm inp inn 0 bench_sensor rate_dps=300 quad_dps=0 t0=0
 
-* Clock into a receiver and two phase drivers, so the time step collapses at every edge as in the channel
+* Clock into kit cells that switch at every edge, so the time step collapses there as in the channel
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 2.740227945080027e-06 5.482455890160054e-06)
 rclk clk_source clk 200
 xrx clk_rx clk vdd 0 sg13g2_buf_1

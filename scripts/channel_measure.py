@@ -15,6 +15,8 @@ FULL_SCALE_V = 0.4
 COLUMNS = ("time", "rst_n", "clk", "drdy", "rate", "quad")
 # Rising clock edges that the rst_n synchronizer takes; the next one is frame clock 0
 SYNCHRONIZER_EDGES = 2
+# Frame clock, after the last release, at which the channel deck reverses the rate
+REVERSE_CLOCK = 122
 
 
 def read_record(path):
@@ -167,7 +169,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("channel", "zro", "gain"))
     parser.add_argument("record", nargs="?", help="wrdata file (default: channel.dat in SIGNOFF_DIR)")
-    parser.add_argument("--reverse-clock", type=float, default=122, help="frame clock, after the last release, at which the rate input reverses")
+    parser.add_argument("--reverse-clock", type=float, default=REVERSE_CLOCK, help="frame clock, after the last release, at which the rate input reverses")
     parser.add_argument("--rate-dps", type=float, default=FULL_SCALE_DPS, help="rate input of the zero-rate or gain run")
     options = parser.parse_args(argv[1:])
     record = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.dat")

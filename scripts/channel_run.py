@@ -9,10 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_measure  # noqa: E402
 import deck_run  # noqa: E402
 
-# Frame clock, after the second release, at which the channel deck reverses the rate
-REVERSE_CLOCK = 122
-
-
 def main():
     try:
         folder, header, netlist = deck_run.environment()
@@ -20,7 +16,7 @@ def main():
         found = deck_run.simulate(deck_run.ROOT / "benches" / "channel.sp", "channel", header, netlist, folder, code)
         for kind, clock, value in found:
             print(f"  {kind} output flagged at frame clock {clock}: {value * 1e3:.2f} mV", file=sys.stderr)
-        figures = channel_measure.channel_figures(found, REVERSE_CLOCK)
+        figures = channel_measure.channel_figures(found, channel_measure.REVERSE_CLOCK)
         stated = re.search(r"(?m)^drive_error_deg = (\S+)", (folder / "channel" / "run.log").read_text())
         if not stated:
             raise deck_run.RunError("the channel deck did not state its drive phase error")

@@ -18,23 +18,9 @@ LAST_CODE = 31
 GAIN_EXPONENT = 0.93
 
 
-# d_cosim cannot step back when XSPICE backs up a step it has accepted, so Icarus keeps its later time
-REVERSAL = re.compile(r"(?m)^Error: time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI!$")
-LARGEST_REVERSAL = 1e-9
-
 
 class RunError(Exception):
     pass
-
-
-def cosim_reversals(log):
-    """Sizes of the d_cosim time reversals in a log; a reversal longer than 1 ns is a failed run."""
-    sizes = [float(later) - float(earlier) for later, earlier in REVERSAL.findall(log)]
-    if any(size <= 0 for size in sizes):
-        raise RunError("a d_cosim time reversal goes forwards")
-    if sizes and max(sizes) > LARGEST_REVERSAL:
-        raise RunError(f"the sequencer ran {max(sizes) * 1e9:.2f} ns ahead of the analog time")
-    return sizes
 
 
 def code_for(gain_error_pct, code, exponent=GAIN_EXPONENT):
@@ -86,13 +72,8 @@ def simulate(deck, name, header, netlist, folder, code):
     run = subprocess.run(["ngspice", "-b", path.name], cwd=run_folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (run_folder / "run.log").write_text(log)
-    reversals = cosim_reversals(log)
-    if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted",
-                                        REVERSAL.sub("", log)):
+    if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise RunError(f"ngspice failed on {path}; see run.log there")
-    if reversals:
-        print(f"deck_run: {len(reversals)} d_cosim time reversals, the largest {max(reversals) * 1e12:.0f} ps",
-              file=sys.stderr)
     return channel_measure.updates(channel_measure.read_record(run_folder / "channel.dat"))
 
 

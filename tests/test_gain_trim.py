@@ -88,18 +88,3 @@ def test_decks_default_to_the_typical_code():
         text = (deck_run.ROOT / "benches" / name).read_text()
         assert f".param trim_code={deck_run.DEFAULT_CODE}" in text, name
 
-
-def test_cosim_reversals_are_sized():
-    print("checking the d_cosim time reversal sizes")
-    log = ("Error: time reversal (0.000625006527->0.000625006217) in Icarus Shim VPI!\n"
-           "Error: time reversal (0.000630489097->0.0006304888139) in Icarus Shim VPI!\n")
-    sizes = deck_run.cosim_reversals(log)
-    assert sizes == pytest.approx([310e-12, 283.1e-12], rel=1e-3)
-    assert deck_run.cosim_reversals("no reversal\n") == []
-
-
-def test_long_or_forward_cosim_reversals_fail():
-    with pytest.raises(deck_run.RunError, match="ahead"):
-        deck_run.cosim_reversals("Error: time reversal (0.000625007->0.000625005) in Icarus Shim VPI!\n")
-    with pytest.raises(deck_run.RunError, match="forwards"):
-        deck_run.cosim_reversals("Error: time reversal (0.000625005->0.000625006) in Icarus Shim VPI!\n")

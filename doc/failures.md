@@ -179,8 +179,8 @@ less than n times the period (edges 14, 15, 28 and 29 of 182.4 kHz), the solver 
 1 ns edge, and d_cosim is left ahead of the analog time. A five-line deck with only the clock showed it.
 
 Fix: the bench clock's period is 182.4 kHz rounded to a 2^-40 s grid, 0.25 ps short, in every bench. No
-run since has reported a time reversal. The channel command still checks every log and fails a run whose
-sequencer ran more than 1 ns ahead of the analog time.
+run since has reported a time reversal, and the channel command fails a run that does, as it fails on
+every other ngspice error.
 
 ## Notch transfer switches leaked held charge at 90 °C
 
