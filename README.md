@@ -23,7 +23,7 @@ The whole channel converts rate on first-cut schematic transistors: +300 °/s re
 nominal 0.4 V at tt, and the rows that have a bench are met at their corners. The gain and zero-rate rows
 still run only outside CI, and the model, the sequencer's flow and the core layout are later work (see
 `signoff/pending`). The table is `build/signoff/brace_rate/spec/table.md` from `signoff run
-signoff/brace_rate.toml` in the CI run of commit 42376e0, on schematic netlists. No figure comes from an
+signoff/brace_rate.toml` in the CI run of commit 473273b, on schematic netlists. No figure comes from an
 extracted layout or from the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -207,42 +207,43 @@ they run inside `signoff run` with the corners work.
 
 The CPU time of each bench at each corner in the same CI run, from ngspice's own analysis time in every
 log, with the clocks of 182.4 kHz that each transient covers (power-up and reset included). A frame is 96
-clocks. The whole CI run took 15 minutes of wall time on 8 cores, with the benches running side by
+clocks. The whole CI run took 16 minutes of wall time on 8 cores, with the benches running side by
 side, which makes each run's CPU time larger than on an idle machine. A frame of the whole channel takes
-2.4 to 2.5 CPU-minutes in the channel bench, against 3 required and 1 planned. The startup bench is
-mostly power-up from 0 V with the CMFB refreshed on every clock, which costs more a clock. The decks of
-integrator_loop and range print no analysis time, so they are missing from the table.
+2.5 to 2.6 CPU-minutes in the channel bench (the trim point and the channel run at tt took 221 s and
+399 s), against 3 required and 1 planned. The startup bench is mostly power-up from 0 V with the CMFB
+refreshed on every clock, which costs more a clock. The decks of integrator_loop and range print no
+analysis time, so they are missing from the table.
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame |
 |---|---|---|---|---|---|---|
-| channel ff_1p32V_90C | 2 | 583 | 292 | 389 | 1.5 | 2.40 |
-| channel ss_1p08V_m10C | 2 | 580 | 290 | 389 | 1.49 | 2.38 |
-| channel tt | 2 | 602 | 301 | 389 | 1.55 | 2.48 |
-| csa_cm ff_1p32V_90C | 1 | 10 | 10 | not a transient of known length | |  |
-| csa_cm ss_1p08V_m10C | 1 | 11 | 11 | not a transient of known length | |  |
-| csa_cm tt | 1 | 11 | 11 | not a transient of known length | |  |
+| channel ff_1p32V_90C | 2 | 615 | 308 | 389 | 1.58 | 2.53 |
+| channel ss_1p08V_m10C | 2 | 617 | 309 | 389 | 1.59 | 2.54 |
+| channel tt | 2 | 620 | 310 | 389 | 1.59 | 2.55 |
+| csa_cm ff_1p32V_90C | 1 | 11 | 11 | not a transient of known length | |  |
+| csa_cm ss_1p08V_m10C | 1 | 9 | 9 | not a transient of known length | |  |
+| csa_cm tt | 1 | 10 | 10 | not a transient of known length | |  |
 | csa_loop ff_1p32V_90C | 1 | 0 | 0 | not a transient of known length | |  |
 | csa_loop ss_1p08V_m10C | 1 | 1 | 1 | not a transient of known length | |  |
-| csa_loop tt | 1 | 1 | 1 | not a transient of known length | |  |
+| csa_loop tt | 1 | 0 | 0 | not a transient of known length | |  |
 | noise ff_1p32V_90C_range75_0 | 1 | 0 | 0 | not a transient of known length | |  |
 | noise ff_1p32V_90C_range75_1 | 1 | 0 | 0 | not a transient of known length | |  |
 | noise ss_1p08V_m10C_range75_0 | 1 | 0 | 0 | not a transient of known length | |  |
 | noise ss_1p08V_m10C_range75_1 | 1 | 0 | 0 | not a transient of known length | |  |
 | noise tt_range75_0 | 1 | 0 | 0 | not a transient of known length | |  |
 | noise tt_range75_1 | 1 | 0 | 0 | not a transient of known length | |  |
-| notch_block ff_1p32V_90C | 1 | 20 | 20 | not a transient of known length | |  |
-| notch_block ss_1p08V_m10C | 1 | 25 | 25 | not a transient of known length | |  |
-| notch_block tt | 1 | 22 | 22 | not a transient of known length | |  |
-| notch_loop ff_1p32V_90C | 1 | 19 | 19 | not a transient of known length | |  |
-| notch_loop ss_1p08V_m10C | 1 | 15 | 15 | not a transient of known length | |  |
-| notch_loop tt | 1 | 18 | 18 | not a transient of known length | |  |
-| sensor ff_1p32V_90C | 1 | 3 | 3 | 64 | 0.0464 | 0.07 |
-| sensor ss_1p08V_m10C | 1 | 3 | 3 | 64 | 0.0495 | 0.08 |
-| sensor tt | 1 | 3 | 3 | 64 | 0.0488 | 0.08 |
-| startup ff_1p32V_90C | 1 | 92 | 92 | 39 | 2.35 | 3.76 |
-| startup ss_1p08V_m10C | 1 | 92 | 92 | 39 | 2.36 | 3.77 |
-| startup tt | 1 | 88 | 88 | 39 | 2.24 | 3.58 |
-| supply tt | 1 | 174 | 174 | 111 | 1.58 | 2.52 |
+| notch_block ff_1p32V_90C | 1 | 19 | 19 | not a transient of known length | |  |
+| notch_block ss_1p08V_m10C | 1 | 24 | 24 | not a transient of known length | |  |
+| notch_block tt | 1 | 23 | 23 | not a transient of known length | |  |
+| notch_loop ff_1p32V_90C | 1 | 18 | 18 | not a transient of known length | |  |
+| notch_loop ss_1p08V_m10C | 1 | 17 | 17 | not a transient of known length | |  |
+| notch_loop tt | 1 | 17 | 17 | not a transient of known length | |  |
+| sensor ff_1p32V_90C | 1 | 3 | 3 | 64 | 0.0523 | 0.08 |
+| sensor ss_1p08V_m10C | 1 | 3 | 3 | 64 | 0.049 | 0.08 |
+| sensor tt | 1 | 3 | 3 | 64 | 0.0449 | 0.07 |
+| startup ff_1p32V_90C | 1 | 93 | 93 | 39 | 2.38 | 3.81 |
+| startup ss_1p08V_m10C | 1 | 95 | 95 | 39 | 2.42 | 3.88 |
+| startup tt | 1 | 92 | 92 | 39 | 2.36 | 3.77 |
+| supply tt | 1 | 182 | 182 | 111 | 1.65 | 2.64 |
 
 ## Layout of the repository
 
