@@ -17,7 +17,7 @@
 
 * Rate on for the windows behind the first rate output, off for the newer window behind the second
 .param tclk={1 / (32 * 5.7k)} t0={12 * tclk} t_zero={t0 + 98 * tclk}
-.param trim_code=14
+.param trim_code=12
 
 xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 quad_dps=0 t0={t0}
 + t_zero={t_zero} trim_code={trim_code}

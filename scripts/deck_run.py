@@ -1,5 +1,7 @@
 """Whole-channel decks run from a sign-off command"""
 
+import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -10,12 +12,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-DEFAULT_CODE = 14
+DEFAULT_CODE = 12
 CODE_MIDDLE = 16
 TRIM_STEP = 0.02
 LAST_CODE = 31
-# Gain falls slower than 1/R because a shorter R*Ccds droops more (integrator codes 12 and 16 at tt)
-GAIN_EXPONENT = 0.93
+# Gain goes as R to the power of minus these, measured from code 14 to the end codes at 27 C and 1.2 V:
+# up to code 31 at ff_1p32V_90C and down to code 0 at ss_1p08V_m10C. A longer R*Ccds droops more, so
+# the gain falls slower than 1/R as R grows.
+GAIN_EXPONENT_UP = 0.923
+GAIN_EXPONENT_DOWN = 0.979
 
 
 
@@ -23,12 +28,14 @@ class RunError(Exception):
     pass
 
 
-def code_for(gain_error_pct, code, exponent=GAIN_EXPONENT):
+def code_for(gain_error_pct, code, exponent=None):
     """Trim code that brings the gain measured at code to nominal, by the trim law R = Rmid (1 + 0.02 (code - 16))
-    and a gain that goes as R to the power of minus exponent."""
+    and a gain that goes as R to the power of minus exponent (by default the measured one for the direction)."""
     ratio = 1 + gain_error_pct / 100
     if ratio <= 0:
         raise RunError(f"a gain {gain_error_pct:.1f}% from nominal has the wrong sign for the trim law")
+    if exponent is None:
+        exponent = GAIN_EXPONENT_UP if ratio > 1 else GAIN_EXPONENT_DOWN
     resistance = (1 + TRIM_STEP * (code - CODE_MIDDLE)) * ratio ** (1 / exponent)
     return CODE_MIDDLE + (resistance - 1) / TRIM_STEP
 
@@ -46,8 +53,9 @@ def header_at(text, temperature=None, supply=None):
     return text
 
 
-def prepare(deck, header, netlist, folder, code):
-    """A bench deck with the corner's header and netlist in place of its own includes, at a trim code."""
+def prepare(deck, header, netlist, folder, code, params=None):
+    """A bench deck with the corner's header and netlist in place of its own includes, at a trim code,
+    with each of params replacing the value on the deck's own .param line of that name."""
     top = folder / "brace_rate.spice"
     top.write_text((ROOT / "spice" / "brace_rate.spice").read_text().replace("$ROOT", str(ROOT)))
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -57,30 +65,74 @@ def prepare(deck, header, netlist, folder, code):
     text, codes = re.subn(r"(?m)^\.param trim_code=\S+", f".param trim_code={code}", text)
     if cells == 0 or tops != 1 or codes != 1:
         raise RunError(f"{deck.name}: expected its cell and top includes and one .param trim_code line")
+    for name, value in (params or {}).items():
+        text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
+        if count != 1:
+            raise RunError(f"{deck.name}: expected one .param {name} line")
     text = re.sub(r'(?m)^\.include (\w[\w.]*)$', lambda match: f'.include "{deck.parent / match[1]}"', text)
     includes = "\n".join(f'.include "{path}"' for path in (netlist, stdcells, top))
     return f"{title}\n{header}\n{includes}\n{text}"
 
 
-def simulate(deck, name, header, netlist, folder, code):
-    """Run a bench deck at a trim code and return the flagged outputs of its record."""
+def stated(log, name):
+    """The value that a deck printed as 'name = value'."""
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise RunError(f"the log states {name} {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RunError(f"{name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise RunError(f"{name} = {found[0]} is not finite")
+    return value
+
+
+def run_deck(deck, name, header, netlist, folder, code, params=None):
+    """Run a bench deck at a trim code in its own folder and return the folder and the log."""
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     path = run_folder / "run.sp"
-    path.write_text(prepare(deck, header, netlist, run_folder, code))
-    print(f"deck_run: {name} from {deck.name} at code {code}", file=sys.stderr)
+    path.write_text(prepare(deck, header, netlist, run_folder, code, params))
+    settings = "".join(f", {key}={value}" for key, value in (params or {}).items())
+    print(f"deck_run: {name} from {deck.name} at code {code}{settings}", file=sys.stderr)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=run_folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (run_folder / "run.log").write_text(log)
     if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise RunError(f"ngspice failed on {path}; see run.log there")
-    return channel_measure.updates(channel_measure.read_record(run_folder / "channel.dat"))
+    print(f"deck_run: {name} done", file=sys.stderr)
+    return run_folder, log
+
+
+def simulate(deck, name, header, netlist, folder, code, params=None):
+    """Run a whole-channel deck at a trim code and return the columns of its record."""
+    run_folder, _ = run_deck(deck, name, header, netlist, folder, code, params)
+    return channel_measure.read_record(run_folder / "channel.dat")
+
+
+def simulate_together(jobs, header, netlist, folder, code):
+    """Run several decks side by side, one ngspice each, and return their records by name.
+
+    jobs maps a run name to (deck, params). Every run is waited for, and the first failure is raised.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(simulate, deck, name, header, netlist, folder, code, params)
+                   for name, (deck, params) in jobs.items()}
+        concurrent.futures.wait(futures.values())
+    records = {}
+    for name, future in futures.items():
+        error = future.exception()
+        if error is not None:
+            raise error
+        records[name] = future.result()
+    return records
 
 
 def trimmed_code(header, netlist, folder):
     """Untrimmed gain error at 27 C and 1.2 V, the code the trim law asks for, and that code within 0 to 31."""
-    found = simulate(ROOT / "benches" / "gain_point.sp", "trim_point", header_at(header, 27, 1.2), netlist, folder, DEFAULT_CODE)
-    error = channel_measure.gain_figures(found, 300.0)["gain_error_pct"]
+    record = simulate(ROOT / "benches" / "gain_point.sp", "trim_point", header_at(header, 27, 1.2), netlist, folder, DEFAULT_CODE)
+    error = channel_measure.gain_figures(channel_measure.updates(record), 300.0)["gain_error_pct"]
     wanted = code_for(error, DEFAULT_CODE)
     return error, wanted, min(max(round(wanted), 0), LAST_CODE)
 
