@@ -1,4 +1,4 @@
-* Whole channel converting full-scale rate, then its reverse
+* Whole channel converting full-scale rate, then its reverse, under cancelled quadrature
 
 .include ../spice/brace_rate.spice
 .include ../build/netlist/bias.spice
@@ -20,17 +20,18 @@
 * inside the CSA reset of slot 5, so no window sees the ramp
 .param tclk={1 / (32 * 5.7k)} t0={12 * tclk} t_hold={t0 + 60 * tclk} t_rehold={t0 + 61.5 * tclk}
 .param t_reverse={t0 + 186 * tclk}
-.param trim_code=14 range75=0
+.param trim_code=12 range75=0
 
-* Drive phase: 57.5 deg plus a seeded error of the drive loop (sigma 0.3 deg)
-.param drive_error_deg=agauss(0, 0.3, 1)
-vdrive_error drive_error 0 {drive_error_deg}
+* Full-scale quadrature, cancelled at the CSA inputs by the compensation matrix
+.param quad_dps=300
+.param qc_sign=1
+.param qc_code=22
 
-xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0}
-+ t_reverse={t_reverse} t_hold={t_hold} t_rehold={t_rehold} rate_angle={57.5 + drive_error_deg}
-+ trim_code={trim_code} range75={range75}
+xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 quad_dps={quad_dps} t0={t0}
++ t_reverse={t_reverse} t_hold={t_hold} t_rehold={t_rehold} trim_code={trim_code} range75={range75}
++ qc_en=1 qc_sign={qc_sign} qc_code={qc_code}
 
-.save v(ratep) v(raten) v(quadp) v(quadn) v(drdy) v(clk) v(rst_n) v(drive_error)
+.save v(ratep) v(raten) v(quadp) v(quadn) v(drdy) v(clk) v(rst_n)
 
 .control
 set num_threads=1
@@ -45,8 +46,6 @@ let drdy = v(drdy)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat rst_n clk drdy rate quad
-let drive_error_deg = v(drive_error)[0]
-echo "drive_error_deg = $&drive_error_deg"
 rusage time
 .endc
 

@@ -48,8 +48,8 @@ def value_at(time, values, when):
     return values[low] + share * (values[high] - values[low])
 
 
-def updates(columns):
-    """Each flagged output as (kind, frame clock of drdy, value), taken half a clock into drdy."""
+def flags(columns):
+    """Each drdy flag as (kind, frame clock, time of the flag, clock period)."""
     time = columns["time"]
     threshold = 0.5 * max(columns["clk"])
     if threshold <= 0:
@@ -79,9 +79,36 @@ def updates(columns):
             kind = "quad"
         else:
             raise RecordError(f"drdy at frame clock {clock}, which ends no update")
-        sample_time = flag + period / 2
-        found.append((kind, clock, value_at(time, columns[kind], sample_time)))
+        found.append((kind, clock, flag, period))
     return found
+
+
+def updates(columns):
+    """Each flagged output as (kind, frame clock of drdy, value), taken half a clock into drdy."""
+    return [(kind, clock, value_at(columns["time"], columns[kind], flag + period / 2))
+            for kind, clock, flag, period in flags(columns)]
+
+
+def hold_changes(columns):
+    """Change of each held output from half a clock into its drdy to 2.5 clocks before the next drdy of
+    its kind, which is before the notch swaps its feedback capacitors. Holds broken by a reset are left out."""
+    threshold = 0.5 * max(columns["clk"])
+    time = columns["time"]
+    resets = [time[index] for index in range(1, len(time))
+              if columns["rst_n"][index - 1] >= threshold > columns["rst_n"][index]]
+    changes = []
+    found = flags(columns)
+    for kind in ("rate", "quad"):
+        mine = [(clock, flag, period) for name, clock, flag, period in found if name == kind]
+        for (clock, flag, period), (_, following, _) in zip(mine, mine[1:]):
+            if any(flag < reset < following for reset in resets):
+                continue
+            start = value_at(time, columns[kind], flag + period / 2)
+            end = value_at(time, columns[kind], following - 2.5 * period)
+            changes.append((kind, clock, end - start))
+    if not changes:
+        raise RecordError("no output is held from one update to the next of its kind")
+    return changes
 
 
 def window_weight(clock, change):
@@ -127,12 +154,32 @@ def channel_figures(found, reverse_clock):
     figures["rate_fs_v"] = swing
     figures["rate_gain_error_pct"] = 100 * (swing / FULL_SCALE_V - 1)
     figures["crosstalk_pct"] = 100 * abs(fits["quad"][0]) / FULL_SCALE_V
+    figures["quad_left_pct"] = 100 * fits["quad"][1] / FULL_SCALE_V
     steps = [abs(b[1] - a[1]) for a, b in zip(rate_points, rate_points[1:]) if a[0] == b[0]]
     if not steps:
         raise RecordError("no two consecutive rate outputs share a signal weight")
     figures["rate_step_pct"] = 100 * max(steps) / abs(swing) if swing else math.inf
     figures["rate_updates"] = len(rate_points)
     return figures
+
+
+def crosstalk_figures(found, reverse_clock, driven):
+    """Swing of the driven output and the share of it that leaks into the other, both free of offset."""
+    fits = {}
+    for kind in ("rate", "quad"):
+        points = [(window_weight(clock, reverse_clock), value) for name, clock, value in found if name == kind]
+        if len(points) < 2:
+            raise RecordError(f"{kind}: {len(points)} flagged outputs, need two")
+        fits[kind] = fit_line([weight for weight, _ in points], [value for _, value in points])
+    other = "quad" if driven == "rate" else "rate"
+    return {"swing_v": fits[driven][0], "leak_v": fits[other][0], "crosstalk_pct": 100 * abs(fits[other][0]) / FULL_SCALE_V}
+
+
+def worst(cases):
+    """Name of the case of largest magnitude among cases, a mapping of names to values."""
+    if not cases:
+        raise RecordError("no case to choose the worst from")
+    return max(cases, key=lambda name: abs(cases[name]))
 
 
 def zro_figures(found, rate_dps):
@@ -167,10 +214,11 @@ def gain_figures(found, rate_dps):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("channel", "zro", "gain"))
+    parser.add_argument("mode", choices=("channel", "zro", "gain", "crosstalk"))
     parser.add_argument("record", nargs="?", help="wrdata file (default: channel.dat in SIGNOFF_DIR)")
     parser.add_argument("--reverse-clock", type=float, default=REVERSE_CLOCK, help="frame clock, after the last release, at which the rate input reverses")
     parser.add_argument("--rate-dps", type=float, default=FULL_SCALE_DPS, help="rate input of the zero-rate or gain run")
+    parser.add_argument("--driven", choices=("rate", "quad"), default="rate", help="input at full scale in a crosstalk run")
     options = parser.parse_args(argv[1:])
     record = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.dat")
     try:
@@ -180,6 +228,8 @@ def main(argv):
             print(f"  {kind} output flagged at frame clock {clock}: {value * 1e3:.2f} mV", file=sys.stderr)
         if options.mode == "channel":
             figures = channel_figures(found, options.reverse_clock)
+        elif options.mode == "crosstalk":
+            figures = crosstalk_figures(found, options.reverse_clock, options.driven)
         elif options.mode == "zro":
             figures = zro_figures(found, options.rate_dps)
         else:

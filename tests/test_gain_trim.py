@@ -84,7 +84,38 @@ def test_prepare_refuses_a_deck_without_its_code(tmp_path, monkeypatch):
 
 
 def test_decks_default_to_the_typical_code():
-    for name in ("channel.sp", "gain_point.sp", "zro.sp"):
+    for name in ("channel.sp", "gain_point.sp", "zro.sp", "crosstalk.sp", "trim_line.sp"):
         text = (deck_run.ROOT / "benches" / name).read_text()
         assert f".param trim_code={deck_run.DEFAULT_CODE}" in text, name
 
+
+
+def test_prepare_replaces_named_parameters(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(DECK.replace(".param trim_code=12 range75=0\n", ".param trim_code=12\n.param quad_dps=0\n.param phase_error_deg=0\n"))
+    text = deck_run.prepare(deck, HEADER, "/run/cells.spice", tmp_path, 9, {"quad_dps": 300, "phase_error_deg": -2})
+    assert ".param quad_dps=300\n" in text and ".param phase_error_deg=-2\n" in text
+    with pytest.raises(deck_run.RunError, match="rate_dps"):
+        deck_run.prepare(deck, HEADER, "/run/cells.spice", tmp_path, 9, {"rate_dps": 300})
+
+
+def test_stated_figure_known_answer_and_refusals():
+    log = "Circuit: x\nline_r = 1.05968E+07\nccds = 5.60861E-11\n"
+    assert deck_run.stated(log, "line_r") == pytest.approx(1.05968e7)
+    assert deck_run.stated(log, "ccds") == pytest.approx(56.0861e-12)
+    with pytest.raises(deck_run.RunError, match="0 times"):
+        deck_run.stated(log, "gain")
+    with pytest.raises(deck_run.RunError, match="2 times"):
+        deck_run.stated(log + "ccds = 1e-12\n", "ccds")
+    with pytest.raises(deck_run.RunError, match="not a number"):
+        deck_run.stated("line_r = 1.0e7x\n", "line_r")
+    with pytest.raises(deck_run.RunError, match="not finite"):
+        deck_run.stated("line_r = nan\n", "line_r")
+
+
+def test_crosstalk_cases_cover_both_inputs_at_both_phase_ends():
+    import channel_run
+    jobs = channel_run.crosstalk_jobs()
+    settings = sorted((params["rate_dps"], params["quad_dps"], params["phase_error_deg"]) for _, params in jobs.values())
+    assert settings == [(0, 300, -2), (0, 300, 2), (300, 0, -2), (300, 0, 2)]
