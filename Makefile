@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim channel bench gain_trim zro test clean
+.PHONY: all netlists cosim channel bench gain_trim zro crossings test clean
 
 all: netlists cosim
 
@@ -39,6 +39,37 @@ gain_trim zro: all
 	@mkdir -p records
 	{ echo "# Made by make $@, which ran signoff sim sweeps/brace_rate.toml $@"; \
 	  signoff sim sweeps/brace_rate.toml $@ 2>&1; } | tee records/$@.txt
+
+# Block benches for the crossed corners, one a line
+CROSSING_BENCHES += sensor
+CROSSING_BENCHES += csa_loop
+CROSSING_BENCHES += csa_cm
+CROSSING_BENCHES += noise
+CROSSING_BENCHES += integrator_loop
+CROSSING_BENCHES += range
+CROSSING_BENCHES += notch_loop
+CROSSING_BENCHES += notch_block
+CROSSING_CORNERS := ss_1p32V_90C,ff_1p08V_m10C,ff_1p08V_90C,ff_1p32V_90C_rc_wcs,ss_1p08V_m10C_rc_bcs
+
+# Run each block bench once at every crossed corner and record all of it, failures included.
+# Benches run one after another and signoff runs two corners at a time, to keep to two ngspice processes.
+crossings: all
+	@mkdir -p records
+	@set -o pipefail; { \
+	  echo "# Made by make crossings from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')"; \
+	  echo "# signoff sim sweeps/crossings.toml BENCH --corner $(CROSSING_CORNERS) --samples 0 -j 2"; \
+	  failed=""; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo; echo "## $$bench"; \
+	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	      --out build/signoff/crossings/$$bench 2>&1 || failed="$$failed $$bench"; \
+	    cat build/signoff/crossings/$$bench/spec/table.md 2>&1 || failed="$$failed $$bench(table)"; \
+	    python3 scripts/cpu_table.py --corners build/signoff/crossings/$$bench/spec 2>&1 || failed="$$failed $$bench(cpu)"; \
+	  done; \
+	  echo; \
+	  if [ -n "$$failed" ]; then echo "crossings: FAILED:$$failed"; exit 1; fi; \
+	  echo "crossings: every bench ran and every row was met"; \
+	} 2>&1 | tee records/crossings.txt
 
 # Run the measurement tests
 test:
