@@ -68,7 +68,7 @@ crossings: all
 	  done; \
 	  echo; \
 	  if [ -n "$$failed" ]; then echo "crossings: FAILED:$$failed"; exit 1; fi; \
-	  echo "crossings: every bench ran and every row was met"; \
+	  echo "crossings: every bench ran and met every row at every crossed corner"; \
 	} 2>&1 | tee records/crossings.txt
 
 # Run the measurement tests

@@ -54,6 +54,18 @@ def bench_times(spec_folder, corners=False):
     return table
 
 
+def untimed_runs(spec_folder, corners=False):
+    """Bench folders (or bench and corner folders) that hold an ngspice log with no analysis time."""
+    names = []
+    for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
+        groups = sorted(path for path in bench.iterdir() if path.is_dir()) if corners else [bench]
+        for group in groups:
+            logs = list(group.rglob("run.log"))
+            if logs and not any(ANALYSIS.search(log.read_text(errors="replace")) for log in logs):
+                names.append(f"{bench.name} {group.name}" if corners else bench.name)
+    return names
+
+
 def main(argv):
     corners = "--corners" in argv[1:]
     arguments = [argument for argument in argv[1:] if argument != "--corners"]
@@ -62,7 +74,8 @@ def main(argv):
         print(f"cpu_table: no folder {folder}", file=sys.stderr)
         return 1
     table = bench_times(folder, corners)
-    if not table:
+    untimed = untimed_runs(folder, corners)
+    if not table and not untimed:
         print(f"cpu_table: no ngspice analysis time in the logs under {folder}", file=sys.stderr)
         return 1
     print(f"cpu_table: ngspice analysis time under {folder}", file=sys.stderr)
@@ -74,7 +87,9 @@ def main(argv):
             timing = f"{row['clocks']:.0f} | {per_clock:.3g} | {per_clock * FRAME_CLOCKS / 60:.2f}"
         else:
             timing = "not a transient of known length | | "
-        print(f"| {bench} | {row['runs']} | {row['seconds']:.0f} | {row['seconds'] / row['runs']:.0f} | {timing} |")
+        print(f"| {bench} | {row['runs']} | {row['seconds']:.1f} | {row['seconds'] / row['runs']:.1f} | {timing} |")
+    for bench in untimed:
+        print(f"| {bench} | no analysis time in ngspice's log | | | | | |")
     return 0
 
 

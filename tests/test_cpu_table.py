@@ -72,3 +72,22 @@ def test_corners_are_split_on_request(tmp_path, capsys):
     rows = {line.split("|")[1].strip(): line for line in capsys.readouterr().out.splitlines()[2:]}
     assert rows["channel tt"].rstrip(" |").endswith("1.00")
     assert rows["channel ff_1p32V_90C"].rstrip(" |").endswith("1.50")
+
+
+def test_a_run_without_analysis_time_gets_its_own_row(tmp_path, capsys):
+    print("checking that a log with no analysis time is listed, not dropped")
+    write_run(tmp_path / "range" / "ss_1p32V_90C", 2.5)
+    (tmp_path / "range" / "ff_1p08V_90C").mkdir(parents=True)
+    (tmp_path / "range" / "ff_1p08V_90C" / "run.log").write_text("No. of Data Rows : 181\n")
+    assert cpu_table.untimed_runs(tmp_path, corners=True) == ["range ff_1p08V_90C"]
+    assert cpu_table.main(["cpu_table", "--corners", str(tmp_path)]) == 0
+    rows = {line.split("|")[1].strip(): line for line in capsys.readouterr().out.splitlines()[2:]}
+    assert "| 2.5 | 2.5 |" in rows["range ss_1p32V_90C"]
+    assert "no analysis time" in rows["range ff_1p08V_90C"]
+
+
+def test_only_untimed_runs_still_print_a_table(tmp_path, capsys):
+    (tmp_path / "integrator_loop" / "tt").mkdir(parents=True)
+    (tmp_path / "integrator_loop" / "tt" / "run.log").write_text("Note: Simulation executed\n")
+    assert cpu_table.main(["cpu_table", "--corners", str(tmp_path)]) == 0
+    assert "integrator_loop tt | no analysis time" in capsys.readouterr().out
