@@ -4,9 +4,13 @@ Loop gain of the integrator amplifier
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/integrator.spice
 .include ../build/netlist/int_amp.spice
+.include ../build/netlist/notch.spice
+.include ../build/netlist/notch_amp.spice
 
 .param vdd=1.2
 .param closed=1
+.param clamped=0
+.param sample=0
 .param r75=0
 .param code=12
 
@@ -21,9 +25,9 @@ vcsa csa 0 {vdd/2}
 rcsap csa inp 1k
 rcsan csa inn 1k
 
-* Open the clamp as in the window and set phii
-vphir2 phir2s 0 0
-vphir2b phir2bs 0 {vdd}
+* Set the clamp and phii
+vphir2 phir2s 0 {vdd*clamped}
+vphir2b phir2bs 0 {vdd*(1-clamped)}
 vphii phiis 0 {vdd*closed}
 vphiib phiibs 0 {vdd*(1-closed)}
 rphir2 phir2s phir2 200
@@ -53,9 +57,66 @@ xint inp inn outp outn vcm ib phir2 phir2_b phii phii_b range75 t4 t3 t2 t1 t0 v
 lholdp outn sump 1e14
 lholdn outp sumn 1e14
 
-* Load with the notch sample capacitance
-xclp outp 0 cap_cmim w=36.46u l=36.46u
-xcln outn 0 cap_cmim w=36.46u l=36.46u
+* Load with both notches
+* Both hold on capacitor a with b cleared, except that the rate notch samples (with b joined to its
+* summing node) in the sample configurations. Every phase is a static level through 200 ohm.
+vlow level_low 0 0
+vhigh level_high 0 {vdd}
+vsample level_sample 0 {vdd*sample}
+vsampleb level_sample_b 0 {vdd*(1-sample)}
+iibrate vdd ib_rate 10u
+iibquad vdd ib_quad 10u
+xrate outp outn ratep raten vcm ib_rate rate_sp rate_sp_b rate_sm rate_sm_b rate_xp rate_xp_b
++ rate_xm rate_xm_b rate_sela rate_sela_b rate_selb rate_selb_b rate_topa rate_topb rate_clra
++ rate_clrb vdd 0 ratep raten rate_sump rate_sumn notch
+xquad outp outn quadp quadn vcm ib_quad quad_sp quad_sp_b quad_sm quad_sm_b quad_xp quad_xp_b
++ quad_xm quad_xm_b quad_sela quad_sela_b quad_selb quad_selb_b quad_topa quad_topb quad_clra
++ quad_clrb vdd 0 quadp quadn quad_sump quad_sumn notch
+rrate_sp rate_sp level_sample 200
+rrate_sp_b rate_sp_b level_sample_b 200
+rrate_sm rate_sm level_low 200
+rrate_sm_b rate_sm_b level_high 200
+rrate_xp rate_xp level_low 200
+rrate_xp_b rate_xp_b level_high 200
+rrate_xm rate_xm level_low 200
+rrate_xm_b rate_xm_b level_high 200
+rrate_sela rate_sela level_high 200
+rrate_sela_b rate_sela_b level_low 200
+rrate_selb rate_selb level_low 200
+rrate_selb_b rate_selb_b level_high 200
+rrate_topa rate_topa level_high 200
+rrate_topb rate_topb level_sample 200
+rrate_clra rate_clra level_low 200
+rrate_clrb rate_clrb level_sample_b 200
+rquad_sp quad_sp level_low 200
+rquad_sp_b quad_sp_b level_high 200
+rquad_sm quad_sm level_low 200
+rquad_sm_b quad_sm_b level_high 200
+rquad_xp quad_xp level_low 200
+rquad_xp_b quad_xp_b level_high 200
+rquad_xm quad_xm level_low 200
+rquad_xm_b quad_xm_b level_high 200
+rquad_sela quad_sela level_high 200
+rquad_sela_b quad_sela_b level_low 200
+rquad_selb quad_selb level_low 200
+rquad_selb_b quad_selb_b level_high 200
+rquad_topa quad_topa level_high 200
+rquad_topb quad_topb level_low 200
+rquad_clra quad_clra level_low 200
+rquad_clrb quad_clrb level_high 200
+
+* Hold the notch summing nodes at vcm for DC only, as a reset leaves them
+lrate_sump rate_sump vcm 1e12
+lrate_sumn rate_sumn vcm 1e12
+lquad_sump quad_sump vcm 1e12
+lquad_sumn quad_sumn vcm 1e12
+
+* Give the open sample capacitors a DC path so that the operating point converges
+.option rshunt=1e12
+
+* Wire loads between the integrator and the notches
+cwire_p outp 0 40f
+cwire_n outn 0 40f
 
 * Place Tian probes at the amplifier inputs and in the common-mode loop
 vdp sump ainp dc 0 ac 0
@@ -67,173 +128,62 @@ icp 0 cmsense dc 0 ac 0
 
 .control
 set num_threads=1
+let index = 0
+* With the clamp closed, R ends on vcm and the differential loop gain rises through unity below
+* 10 Hz, so the sample configurations start that sweep at 1 kHz, above the crossing.
+foreach conf reset_300 reset_75 window_300 window_75 sample_300 sample_75
+  echo "loop gain, configuration $conf"
+  let closed = index lt 2
+  let sampling = index ge 4
+  let narrow = index - 2*floor(index/2)
+  let start = 1 + 999*sampling
+  alterparam closed = $&closed
+  alterparam clamped = $&sampling
+  alterparam sample = $&sampling
+  alterparam r75 = $&narrow
+  let index = index + 1
+  reset
 
-* Measure configuration reset_300
-echo "loop gain, configuration reset_300"
-alterparam closed=1
-alterparam r75=0
-reset
+  * Inject differentially, voltage then current
+  alter vdp acmag=1
+  alter vdn acmag=1
+  alter vdn acphase=180
+  ac dec 20 $&start 1g
+  let vx1 = (v(sump) - v(sumn))/2
+  let ii1 = (i(vdp) - i(vdn))/2
+  set voltage_run = $curplot
+  alter vdp acmag=0
+  alter vdn acmag=0
+  alter idp acmag=1
+  alter idn acmag=1
+  alter idn acphase=180
+  ac dec 20 $&start 1g
+  let vx2 = (v(sump) - v(sumn))/2
+  let ii2 = (i(vdp) - i(vdn))/2
+  let vx1 = {$voltage_run}.vx1
+  let ii1 = {$voltage_run}.ii1
+  let T = -1/(1-1/(2*(ii1*vx2 - vx1*ii2) + vx1 + ii2))
+  wrdata loop_diff_{$conf}.dat T
+  alter idp acmag=0
+  alter idn acmag=0
 
-* Inject differentially, voltage then current
-alter vdp acmag=1
-alter vdn acmag=1
-alter vdn acphase=180
-ac dec 20 1 1g
-alter vdp acmag=0
-alter vdn acmag=0
-alter idp acmag=1
-alter idn acmag=1
-alter idn acphase=180
-ac dec 20 1 1g
-alter idp acmag=0
-alter idn acmag=0
-
-* Inject in common mode, voltage then current
-alter vcp acmag=1
-ac dec 20 1 1g
-alter vcp acmag=0
-alter icp acmag=1
-ac dec 20 1 1g
-alter icp acmag=0
-
-* Combine the injections and write the loop gains
-let vx1 = (ac1.v(sump) - ac1.v(sumn))/2
-let ii1 = (ac1.i(vdp) - ac1.i(vdn))/2
-let vx2 = (ac2.v(sump) - ac2.v(sumn))/2
-let ii2 = (ac2.i(vdp) - ac2.i(vdn))/2
-let T = -1/(1-1/(2*(ii1*vx2 - vx1*ii2) + vx1 + ii2))
-let cx1 = ac3.v(cmsense)
-let ci1 = ac3.i(vcp)
-let cx2 = ac4.v(cmsense)
-let ci2 = ac4.i(vcp)
-let Tcm = -1/(1-1/(2*(ci1*cx2 - cx1*ci2) + cx1 + ci2))
-wrdata loop_diff_reset_300.dat T
-wrdata loop_cm_reset_300.dat Tcm
-
-* Measure configuration reset_75
-echo "loop gain, configuration reset_75"
-alterparam closed=1
-alterparam r75=1
-reset
-
-* Inject differentially, voltage then current
-alter vdp acmag=1
-alter vdn acmag=1
-alter vdn acphase=180
-ac dec 20 1 1g
-alter vdp acmag=0
-alter vdn acmag=0
-alter idp acmag=1
-alter idn acmag=1
-alter idn acphase=180
-ac dec 20 1 1g
-alter idp acmag=0
-alter idn acmag=0
-
-* Inject in common mode, voltage then current
-alter vcp acmag=1
-ac dec 20 1 1g
-alter vcp acmag=0
-alter icp acmag=1
-ac dec 20 1 1g
-alter icp acmag=0
-
-* Combine the injections and write the loop gains
-let vx1 = (ac5.v(sump) - ac5.v(sumn))/2
-let ii1 = (ac5.i(vdp) - ac5.i(vdn))/2
-let vx2 = (ac6.v(sump) - ac6.v(sumn))/2
-let ii2 = (ac6.i(vdp) - ac6.i(vdn))/2
-let T = -1/(1-1/(2*(ii1*vx2 - vx1*ii2) + vx1 + ii2))
-let cx1 = ac7.v(cmsense)
-let ci1 = ac7.i(vcp)
-let cx2 = ac8.v(cmsense)
-let ci2 = ac8.i(vcp)
-let Tcm = -1/(1-1/(2*(ci1*cx2 - cx1*ci2) + cx1 + ci2))
-wrdata loop_diff_reset_75.dat T
-wrdata loop_cm_reset_75.dat Tcm
-
-* Measure configuration window_300
-echo "loop gain, configuration window_300"
-alterparam closed=0
-alterparam r75=0
-reset
-
-* Inject differentially, voltage then current
-alter vdp acmag=1
-alter vdn acmag=1
-alter vdn acphase=180
-ac dec 20 1 1g
-alter vdp acmag=0
-alter vdn acmag=0
-alter idp acmag=1
-alter idn acmag=1
-alter idn acphase=180
-ac dec 20 1 1g
-alter idp acmag=0
-alter idn acmag=0
-
-* Inject in common mode, voltage then current
-alter vcp acmag=1
-ac dec 20 1 1g
-alter vcp acmag=0
-alter icp acmag=1
-ac dec 20 1 1g
-alter icp acmag=0
-
-* Combine the injections and write the loop gains
-let vx1 = (ac9.v(sump) - ac9.v(sumn))/2
-let ii1 = (ac9.i(vdp) - ac9.i(vdn))/2
-let vx2 = (ac10.v(sump) - ac10.v(sumn))/2
-let ii2 = (ac10.i(vdp) - ac10.i(vdn))/2
-let T = -1/(1-1/(2*(ii1*vx2 - vx1*ii2) + vx1 + ii2))
-let cx1 = ac11.v(cmsense)
-let ci1 = ac11.i(vcp)
-let cx2 = ac12.v(cmsense)
-let ci2 = ac12.i(vcp)
-let Tcm = -1/(1-1/(2*(ci1*cx2 - cx1*ci2) + cx1 + ci2))
-wrdata loop_diff_window_300.dat T
-wrdata loop_cm_window_300.dat Tcm
-
-* Measure configuration window_75
-echo "loop gain, configuration window_75"
-alterparam closed=0
-alterparam r75=1
-reset
-
-* Inject differentially, voltage then current
-alter vdp acmag=1
-alter vdn acmag=1
-alter vdn acphase=180
-ac dec 20 1 1g
-alter vdp acmag=0
-alter vdn acmag=0
-alter idp acmag=1
-alter idn acmag=1
-alter idn acphase=180
-ac dec 20 1 1g
-alter idp acmag=0
-alter idn acmag=0
-
-* Inject in common mode, voltage then current
-alter vcp acmag=1
-ac dec 20 1 1g
-alter vcp acmag=0
-alter icp acmag=1
-ac dec 20 1 1g
-alter icp acmag=0
-
-* Combine the injections and write the loop gains
-let vx1 = (ac13.v(sump) - ac13.v(sumn))/2
-let ii1 = (ac13.i(vdp) - ac13.i(vdn))/2
-let vx2 = (ac14.v(sump) - ac14.v(sumn))/2
-let ii2 = (ac14.i(vdp) - ac14.i(vdn))/2
-let T = -1/(1-1/(2*(ii1*vx2 - vx1*ii2) + vx1 + ii2))
-let cx1 = ac15.v(cmsense)
-let ci1 = ac15.i(vcp)
-let cx2 = ac16.v(cmsense)
-let ci2 = ac16.i(vcp)
-let Tcm = -1/(1-1/(2*(ci1*cx2 - cx1*ci2) + cx1 + ci2))
-wrdata loop_diff_window_75.dat T
-wrdata loop_cm_window_75.dat Tcm
+  * Inject in common mode, voltage then current
+  alter vcp acmag=1
+  ac dec 20 1 1g
+  let cx1 = v(cmsense)
+  let ci1 = i(vcp)
+  set voltage_run = $curplot
+  alter vcp acmag=0
+  alter icp acmag=1
+  ac dec 20 1 1g
+  let cx2 = v(cmsense)
+  let ci2 = i(vcp)
+  let cx1 = {$voltage_run}.cx1
+  let ci1 = {$voltage_run}.ci1
+  let Tcm = -1/(1-1/(2*(ci1*cx2 - cx1*ci2) + cx1 + ci2))
+  wrdata loop_cm_{$conf}.dat Tcm
+  alter icp acmag=0
+end
+rusage time
 .endc
 .end
