@@ -1,15 +1,20 @@
 Brace-Rate CSA loop gain
 .include ../build/netlist/csa.spice
 .include ../build/netlist/cmfb.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/integrator.spice
+.include ../build/netlist/int_amp.spice
 
 .param ph1=1 ph2=1
 
-* Supplies, vcm and bias
+* Supplies and the bias block, which makes vcm
 vdd vdd 0 {vdd}
 vss vss 0 0
-vmid mid 0 {vdd/2}
-rcm mid vcm 1k
-iib vdd ib 10u
+vibias ibias_source 0 {vdd}
+iibias ibias_source ibias 10u
+xbias ibias vcm ib ib_int ib_rate ib_quad vdd vss bias
+vib_rate ib_rate 0 0
+vib_quad ib_quad 0 0
 
 * Static phases through the buffer resistance
 vphir1 phir1_drv 0 {vdd*ph1}
@@ -28,6 +33,10 @@ vcm2 cm2_drv 0 {vdd}
 rcm2 cm2_drv cm2 200
 vcm2b cm2b_drv 0 0
 rcm2b cm2b_drv cm2_b 200
+vphii phii_drv 0 {vdd*ph2}
+rphii phii_drv phii 200
+vphiib phiib_drv 0 {vdd*(1-ph2)}
+rphiib phiib_drv phii_b 200
 
 * Amplifier and common-mode feedback
 xcsa inp inn outp outn fbp fbn phir1 phir1_b cmfb ib vbp vdd vss csa
@@ -42,27 +51,28 @@ cpn inn 0 1.5p
 cqp inp 0 0.5p
 cqn inn 0 0.5p
 
-* Ccds, clamp and R towards the integrator input
-xccdsp outp farp cap_cmim w=96.6u l=96.6u m=4
-xccdsn outn farn cap_cmim w=96.6u l=96.6u m=4
-xclampn farp phir2 farn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xclampp farn phir2_b farp vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrp1 farp rp1 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp2 rp1 rp2 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp3 rp2 rp3 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp4 rp3 rp4 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp5 rp4 rp5 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp6 rp5 rp6 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp7 rp6 rp7 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp8 rp7 mid vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn1 farn rn1 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn2 rn1 rn2 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn3 rn2 rn3 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn4 rn3 rn4 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn5 rn4 rn5 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn6 rn5 rn6 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn7 rn6 rn7 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn8 rn7 mid vss rppd w=0.5u l=2432.5u m=1 b=0
+* Integrator as the load: Ccds, clamp, vcm switches and R, with the CSA outputs crossed as in the channel
+* phii follows phir2, which it does for most of the clamp. Range and trim are static pins at the
+* +-300 dps range and the typical code 14.
+vrange range_drv 0 0
+rrange range_drv range75 1k
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+rt4 trim4 trim_low 1k
+rt3 trim3 trim_high 1k
+rt2 trim2 trim_high 1k
+rt1 trim1 trim_high 1k
+rt0 trim0 trim_low 1k
+xint outn outp int_outp int_outn vcm ib_int phir2 phir2_b phii phii_b range75 trim4 trim3 trim2 trim1
++ trim0 vdd vss int_sump int_sumn int_sump int_sumn int_cms int_cms integrator
+
+* Hold the integrator's DC point while phii is open; the inductors are open circuits above 1 Hz
+lint_holdp int_outn int_sump 1e14
+lint_holdn int_outp int_sumn 1e14
+
+* Notch inputs while both hold, and the wires to them
+cint_loadp int_outp 0 60f
+cint_loadn int_outn 0 60f
 
 * Hold the DC point that the resets leave
 * The inductors short each Cf and close an ideal common-mode loop at DC only, so the
