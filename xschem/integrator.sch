@@ -342,13 +342,13 @@ C {lab_pin.sym} 4220 830 0 0 {name=l221 lab=vcm}
 C {lab_pin.sym} 4180 860 0 0 {name=l222 lab=range75_b}
 C {lab_pin.sym} 4220 890 0 0 {name=l223 lab=xp}
 C {lab_pin.sym} 4220 860 0 0 {name=l224 lab=vdd}
-C {nmos_lv.sym} 4000 1020 0 0 {name=SIPN w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 4000 1020 0 0 {name=SIPN w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 990 0 0 {name=l225 lab=sump}
 C {lab_pin.sym} 3980 1020 0 0 {name=l226 lab=phii}
 C {lab_pin.sym} 4020 1050 0 0 {name=l227 lab=outn}
 C {lab_pin.sym} 4020 1020 0 0 {name=l228 lab=vss}
-T {Cint reset} 4060 1000 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 4200 1020 0 0 {name=SIPP w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u model=sg13_lv_pmos spiceprefix=X}
+T {Cint reset; 16/32 um so that the reset loop keeps 55 deg at ss with the notches as load} 4060 1000 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 4200 1020 0 0 {name=SIPP w=32u l=0.13u ng=1 m=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 990 0 0 {name=l229 lab=outn}
 C {lab_pin.sym} 4180 1020 0 0 {name=l230 lab=phii_b}
 C {lab_pin.sym} 4220 1050 0 0 {name=l231 lab=sump}
@@ -385,12 +385,12 @@ C {lab_pin.sym} 5020 830 0 0 {name=l253 lab=vcm}
 C {lab_pin.sym} 4980 860 0 0 {name=l254 lab=range75_b}
 C {lab_pin.sym} 5020 890 0 0 {name=l255 lab=xn}
 C {lab_pin.sym} 5020 860 0 0 {name=l256 lab=vdd}
-C {nmos_lv.sym} 4800 1020 0 0 {name=SINN w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 4800 1020 0 0 {name=SINN w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 990 0 0 {name=l257 lab=sumn}
 C {lab_pin.sym} 4780 1020 0 0 {name=l258 lab=phii}
 C {lab_pin.sym} 4820 1050 0 0 {name=l259 lab=outp}
 C {lab_pin.sym} 4820 1020 0 0 {name=l260 lab=vss}
-C {pmos_lv.sym} 5000 1020 0 0 {name=SINP w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u model=sg13_lv_pmos spiceprefix=X}
+C {pmos_lv.sym} 5000 1020 0 0 {name=SINP w=32u l=0.13u ng=1 m=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 990 0 0 {name=l261 lab=outp}
 C {lab_pin.sym} 4980 1020 0 0 {name=l262 lab=phii_b}
 C {lab_pin.sym} 5020 1050 0 0 {name=l263 lab=sumn}
