@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim channel bench gain_trim zro crossings test clean
+.PHONY: all netlists cosim channel bench drive_phase crossings test clean
 
 all: netlists cosim
 
@@ -34,11 +34,15 @@ CORNER ?= tt
 bench: all
 	signoff sim signoff/brace_rate.toml $(BENCH) --corner $(CORNER)
 
-# Run a sweep that is too long for CI and record its result in records/
-gain_trim zro: all
+# Sweep the clock phase at tt, too long for CI, and record the quadrature null, failures included
+drive_phase: all
 	@mkdir -p records
-	{ echo "# Made by make $@, which ran signoff sim sweeps/brace_rate.toml $@"; \
-	  signoff sim sweeps/brace_rate.toml $@ 2>&1; } | tee records/$@.txt
+	@set -o pipefail; { \
+	  echo "# Made by make drive_phase from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')"; \
+	  echo "# signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 2, then scripts/phase_null.py"; \
+	  signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 2 --out build/signoff/drive_phase 2>&1 && \
+	  python3 scripts/phase_null.py build/signoff/drive_phase/spec/values.csv 2>&1; \
+	} | tee records/drive_phase.txt
 
 # Block benches for the crossed corners, one a line
 CROSSING_BENCHES += sensor

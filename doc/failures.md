@@ -213,3 +213,36 @@ on. The cause inside the channel is not found yet.
 
 Fix: the bench clock is back to 1 ns edges and the supply steps on as before, the setting with which
 every corner ran through in CI. The 5 ns edges had saved about 7% of the CPU time.
+
+## Whole-channel start conditions missed the MIM capacitor nodes
+
+The gain point at ff_1p32V_90C, 27 °C, 1.2 V and trim code 31 stopped at 7.6 µs with a time step too
+small at the supply node. A run of the same deck saving every node showed vcm at 0.01 V after 10 ps and
+0.29 V after 7 µs, although the start conditions set it to vdd/2. The kit's cap_cmim puts 55 mΩ between
+its top-plate pin and the capacitor's own node, and that inner node started at 0 V and pulled the pin
+down in the first step. Every whole-channel run had therefore started from nearly 0 V on vcm, the CSA
+outputs and the Ccds plates.
+
+Fix: the start conditions also set the inner node of every MIM capacitor whose top plate is on one of
+those nets. The same run then went through power-up. The earlier stops with 5 ns clock edges happened in
+the same first clocks and may have had this cause, but they were not run again.
+
+## Trim range centred low
+
+At 27 °C and 1.2 V with code 14, the gain was +35.65% at ff_1p32V_90C and −23.7% at ss_1p08V_m10C. Code 31
+at ff gave +1.44% and code 0 at ss +6.75%, so the gain goes as R to the power −0.923 on the way up and
+−0.979 on the way down (the longer R·Ccds droops more). The trim law then asked for code 32.4 at ff, past
+the end stop, and 2.2 at ss.
+
+Fix: every segment of the resistor line is 3.7% longer, for Rmid 11.5 MΩ, and the trim law uses the
+measured exponent of each direction. ff then asks for code 30.5 and the typical code becomes 12 (tt asks
+for 12.6 and takes 13).
+
+## Integrator reset loop at 55.7° with the notches as its load
+
+With both notch cells loading the integrator in their phases instead of 2 pF, the reset configuration
+of the ±300 °/s range kept 55.72° of phase margin at ss_1p08V_m10C, and 1.3° less with fast passives at
+the same corner. The Cint reset switches set the feedback factor in reset.
+
+Fix: the Cint reset switches are twice as wide (16 µm NMOS, 32 µm PMOS). integrator_loop reads 60.41° at
+ss_1p08V_m10C.
