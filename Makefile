@@ -39,8 +39,8 @@ drive_phase: all
 	@mkdir -p records
 	@set -o pipefail; { \
 	  echo "# Made by make drive_phase from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')"; \
-	  echo "# signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 2, then scripts/phase_null.py"; \
-	  signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 2 --out build/signoff/drive_phase 2>&1 && \
+	  echo "# signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 4, then scripts/phase_null.py"; \
+	  signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 4 --out build/signoff/drive_phase 2>&1 && \
 	  python3 scripts/phase_null.py build/signoff/drive_phase/spec/values.csv 2>&1; \
 	} | tee records/drive_phase.txt
 

@@ -86,13 +86,13 @@ in `signoff/pending`.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | analog in | sense electrodes |
-| primp, primn | analog in | primary signal for quadrature compensation, 0.4 V peak differential at the drive frequency |
+| primp, primn | analog in | primary signal for quadrature compensation, 0.4 V peak differential at the drive frequency, in phase with the drive displacement: primp − primn peaks 90° of drive before the charge of a positive rate on inp − inn |
 | clk | digital in | reference clock, 182.4 kHz (32 times the drive frequency), phase locked to the drive as described under Timing |
 | rst_n | digital in | sequencer reset, asserted at once and released through a two-flop synchronizer |
 | ibias | analog in | 10 µA bias current into the pin |
 | range75 | digital in | 0 selects ±300 °/s, 1 selects ±75 °/s |
-| trim[4:0] | digital in | gain trim, R = Rmid (1 + 0.02 (code − 16)); code 14 is the typical one |
-| qc_en, qc_sign, qc[4:0] | digital in | quadrature compensation of (code + 1) × 15.625 fF |
+| trim[4:0] | digital in | gain trim, R = Rmid (1 + 0.02 (code − 16)); code 12 is the typical one |
+| qc_en, qc_sign, qc[4:0] | digital in | quadrature compensation: qc_en high couples (code + 1) × 15.625 fF from each primary pin into a CSA input. qc_sign high couples primn into inp and primp into inn, which cancels quadrature charge on inp − inn in phase with primp − primn; qc_sign low cancels the opposite sign. Full-scale quadrature (147 fC) needs code 22 at tt |
 | ratep, raten | analog out | rate, 0.4 V differential at full scale on either range; a positive rate gives a positive ratep − raten |
 | quadp, quadn | analog out | quadrature, same scale |
 | drdy | digital out | high for one clock after each valid output update |
@@ -150,7 +150,7 @@ each including the block's 10 µA bias input.
 | CMFB | cmfb | none | switched capacitor, 2 pF sense and two 8 pF refresh banks per side, refreshed on the reset edges of every slot |
 | Bias | bias | 57.5 µA | four 10 µA PMOS outputs, vcm from 2 × 90 kΩ rppd with 10 pF |
 | Quadrature compensation | qcomp | none | 32 units of 15.63 fF cap_cmim with sign and enable |
-| Integrator | integrator, int_amp | 95.5 µA | Ccds 56 pF, R of 9 rppd segments with Rmid 11.0 MΩ and the 5-bit trim, Cint 4 × 0.835 pF, folded-cascode amplifier with continuous-time CMFB |
+| Integrator | integrator, int_amp | 95.5 µA | Ccds 56 pF, R of 9 rppd segments with Rmid 11.5 MΩ and the 5-bit trim, Cint 4 × 0.835 pF, Cint reset switches 16/32 µm, folded-cascode amplifier with continuous-time CMFB |
 | Notch (two) | notch, notch_amp | 50 µA each | four 0.5 pF sample capacitors and two 1 pF feedback capacitors per side, switches only (the sequencer makes every switch phase), two-stage Miller amplifier into 2 pF |
 | Sequencer | rtl/sequencer.sv | | two-flop reset synchronizer, frame counter with rising- and falling-edge halves of every phase, and the notches' feedback-capacitor toggles |
 
@@ -168,20 +168,25 @@ real-number model, which is not built yet.
 | Bench | Kind | What it shows | Rows |
 |---|---|---|---|
 | sensor | deck, bench sensor alone | full-scale charge against 18 fF × (8.75 V − v(in)) with clock edges in the run | sensor_charge |
-| channel | command, whole channel | rate gain and rate-to-quadrature crosstalk at the trim code that the corner's own trim run chooses, with rst_n asserted inside a window first and the rate reversed later in the run | convert_tt, convert, rate_consecutive |
-| gain_trim | command, whole channel, outside CI | trim code at 27 °C and 1.2 V, then the gain at the supply and temperature extremes, with the code's margin to the end stops | gain |
-| zro | deck, whole channel, outside CI | zero-rate output at the default code, divided by the sensitivity of the same run | zro |
+| channel | command, whole channel | the corner's trim code from a run at 27 °C and 1.2 V, then five runs side by side at that code: the channel deck (rate gain, rst_n asserted inside a window, the rate reversed later, full-scale quadrature cancelled by the matrix at qc_sign 1 and code 22, and the change of each held output between its update and the next), and full-scale rate and full-scale quadrature each with the clock phase 2° early and 2° late, whose leakage into the other output is free of offset. The crosstalk figure is the worst of the five | convert_tt, convert, rate_consecutive |
+| gain_trim | command, whole channel | trim code at 27 °C and 1.2 V, the code the trim law asked for and its margin to codes 0 and 31, R·Ccds at that code from a DC run of the resistor line, then the offset-free gain at each supply and temperature extreme | gain |
+| zro | deck, whole channel | zero-rate output at the typical code over 10 mismatch samples, divided by the sensitivity of the same run | zro |
 | supply | deck, whole channel | supply current averaged over one frame | idd |
 | startup | deck, whole channel | CSA settling after the proof-mass ramp with both resets held, from an unpowered start, judged against v(vcm) and zero differential | startup |
 | csa_cm | deck, bias, CSA and CMFB | worst output common-mode error over two frames of the running CMFB clock | csa_common_mode |
+| csa_input_cm | deck, bias, CSA, CMFB, integrator and bench sensor | CSA input common mode at the end of the window at 0 to 300 °/s, and its largest shift from zero rate | csa_input_common_mode |
+| qcomp | command, bias, CSA, CMFB and qcomp with the bench sensor and primary | charge left at the CSA input, fitted over the window of two slots, with the matrix off, each bit alone with each qc_sign, and at the best code for each sign of full-scale quadrature | qcomp_bits, qcomp_sign, qcomp_off, qcomp_left_pos, qcomp_left_neg |
 | range | deck, integrator | gain ratio of the two ranges, also over mismatch | range_ratio, range_ratio_mismatch |
-| noise | deck, .noise | input-referred noise at the drive frequency, both ranges | noise, noise_stretch |
-| csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes | pm_* |
+| noise | deck, .noise and kT/C | input-referred noise on both ranges, the root-sum-square of the CSA and the integrator's R at the drive frequency from .noise, the sampled kT/C of the notch, Cint reset and the Ccds clamp, and the CSA noise frozen when the clamp opens, each printed | noise, noise_stretch |
+| csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes. The CSA is loaded by the integrator cell with vcm from the bias cell, and the integrator by both notch cells in their phases | pm_* |
 | notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | notch_rectify, notch_offset |
 | sequencer_sim | command, Icarus | self-checking bench against the reference table in `tests/cases`, and the reset test | sequencer_bench, sequencer_reset |
 
-The rows sensor_charge, rate_consecutive, notch_rectify, notch_offset and csa_common_mode are the
-project's own, in `signoff/brace_rate.toml`. They hold the checks that the design review asks for.
+The rows sensor_charge, rate_consecutive, notch_rectify, notch_offset, csa_common_mode,
+csa_input_common_mode and the five qcomp rows are the project's own, in `signoff/brace_rate.toml`. They
+hold the checks that the design review asks for. The planted faults qcomp_bit4_open and qcomp_sign_same
+(an open decode of qc[4], and both qc_sign settings selecting the same primary line) must fail the
+qcomp rows.
 
 The bench sensor makes each electrode's moving charge as a voltage across a 1 pF capacitor and copies
 that capacitor's current into the electrode with an F source, because a `ddt()` term in a B source is not
@@ -194,14 +199,17 @@ The whole-channel benches start from power-up (`uic`) rather than from an operat
 ngspice's fallback for an operating point that does not converge runs the d_cosim sequencer ahead of
 the analog time. The proof mass ramps to 8.75 V in the first 41 µs while rst_n is held low, and
 `benches/channel_start.spice` starts the large RC nodes (the Ccds plates and the resistor line) at
-vdd/2. The startup bench sets no initial condition at all, so the CSA and its CMFB start from 0 V. Nodes
+vdd/2, together with the inner node that the kit's cap_cmim has behind its 55 mΩ series resistor. The startup bench sets no initial condition at all, so the CSA and its CMFB start from 0 V. Nodes
 held only by capacitors and open switches get 1 TΩ to ground (`rshunt`), which leaks under 1 pA. Every
 run uses gear integration at reltol 1e-3, and the transients `set xtrtol=3`. ngspice has no periodic noise analysis and its devices are silent in transient, so the
 noise figure is an estimate from `.noise` and says so.
 
-The gain_trim and zro sweeps run outside CI as `make gain_trim` and `make zro`, which record their output
-in `records/`, and have not been run at the present speed. Their rows stand in `signoff/pending` until
-they run inside `signoff run` with the corners work.
+Two longer runs are make targets that record their output, failures included, in `records/`.
+`make crossings` runs every block bench once at five corners that cross the locked ones (slow
+transistors at 1.32 V and 90 °C, fast at 1.08 V and −10 °C, fast at 1.08 V and 90 °C, fast transistors
+with slow passives, slow transistors with fast passives), judged against the same rows, in
+`records/crossings.txt`. `make drive_phase` runs full-scale rate at tt with the clock phase moved from
+−3° to +3° in 1° steps and interpolates the quadrature null, in `records/drive_phase.txt`.
 
 ### Run table
 
