@@ -9,7 +9,8 @@ import channel_measure  # noqa: E402
 import deck_run  # noqa: E402
 
 BENCHES = deck_run.ROOT / "benches"
-# Clock phase tolerance that the channel is specified for, in degrees of drive
+# Rate charge peak after a rising clk edge, and its tolerance, in degrees of drive
+RATE_ANGLE = 57.5
 PHASE_TOLERANCE = 2
 CROSSTALK_REVERSE_CLOCK = 74
 
@@ -20,7 +21,7 @@ def crosstalk_jobs():
     for driven in ("rate", "quad"):
         for sign, label in ((1, "plus"), (-1, "minus")):
             params = {"rate_dps": 300 if driven == "rate" else 0, "quad_dps": 300 if driven == "quad" else 0,
-                      "phase_error_deg": sign * PHASE_TOLERANCE}
+                      "rate_angle": RATE_ANGLE + sign * PHASE_TOLERANCE}
             jobs[f"{driven}_{label}{PHASE_TOLERANCE}"] = (BENCHES / "crosstalk.sp", params)
     return jobs
 

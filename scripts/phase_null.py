@@ -6,15 +6,12 @@ import csv
 import re
 import sys
 
-NOMINAL_ANGLE = 57.5
-
-
 class SweepError(Exception):
     pass
 
 
 def leak_by_phase(path, row="drive_phase_leak"):
-    """Leakage of full-scale rate into the quadrature output, by clock phase error in degrees."""
+    """Leakage of full-scale rate into the quadrature output, by the rate angle after a rising clk edge in degrees."""
     points = {}
     with open(path, newline="") as table:
         reader = csv.DictReader(table)
@@ -23,7 +20,7 @@ def leak_by_phase(path, row="drive_phase_leak"):
         for line in reader:
             if line["row"] != row:
                 continue
-            found = re.search(r"\bphase_error_deg=(\S+)", line["where"])
+            found = re.search(r"\brate_angle=(\S+)", line["where"])
             if not found:
                 raise SweepError(f"{path}: no phase in '{line['where']}'")
             try:
@@ -36,7 +33,7 @@ def leak_by_phase(path, row="drive_phase_leak"):
 
 
 def null_phase(points):
-    """Phase error at which the leakage changes sign, by linear interpolation; exactly one crossing."""
+    """Angle at which the leakage changes sign, by linear interpolation; exactly one crossing."""
     phases = list(points)
     crossings = []
     for low, high in zip(phases, phases[1:]):
@@ -62,13 +59,12 @@ def main(argv):
     except (OSError, SweepError) as error:
         print(f"phase_null: {error}", file=sys.stderr)
         return 1
-    print("| Clock phase error (deg) | Rate charge peak after clk (deg) | Rate in quadrature (mV) | (%FS) |")
-    print("|---|---|---|---|")
-    for phase, leak in points.items():
-        print(f"| {phase:+.1f} | {NOMINAL_ANGLE + phase:.1f} | {1e3 * leak:.2f} | {100 * leak / 0.4:.2f} |")
+    print("| Rate charge peak after clk (deg) | Rate in quadrature (mV) | (%FS) |")
+    print("|---|---|---|")
+    for angle, leak in points.items():
+        print(f"| {angle:.1f} | {1e3 * leak:.2f} | {100 * leak / 0.4:.2f} |")
     print()
-    print(f"null_phase_error_deg = {null:.3f}")
-    print(f"null_angle_deg = {NOMINAL_ANGLE + null:.3f}")
+    print(f"null_angle_deg = {null:.3f}")
     return 0
 
 

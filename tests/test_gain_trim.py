@@ -93,9 +93,9 @@ def test_decks_default_to_the_typical_code():
 def test_prepare_replaces_named_parameters(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     deck = tmp_path / "bench.sp"
-    deck.write_text(DECK.replace(".param trim_code=12 range75=0\n", ".param trim_code=12\n.param quad_dps=0\n.param phase_error_deg=0\n"))
-    text = deck_run.prepare(deck, HEADER, "/run/cells.spice", tmp_path, 9, {"quad_dps": 300, "phase_error_deg": -2})
-    assert ".param quad_dps=300\n" in text and ".param phase_error_deg=-2\n" in text
+    deck.write_text(DECK.replace(".param trim_code=12 range75=0\n", ".param trim_code=12\n.param quad_dps=0\n.param rate_angle=57.5\n"))
+    text = deck_run.prepare(deck, HEADER, "/run/cells.spice", tmp_path, 9, {"quad_dps": 300, "rate_angle": 55.5})
+    assert ".param quad_dps=300\n" in text and ".param rate_angle=55.5\n" in text
     with pytest.raises(deck_run.RunError, match="rate_dps"):
         deck_run.prepare(deck, HEADER, "/run/cells.spice", tmp_path, 9, {"rate_dps": 300})
 
@@ -117,5 +117,5 @@ def test_stated_figure_known_answer_and_refusals():
 def test_crosstalk_cases_cover_both_inputs_at_both_phase_ends():
     import channel_run
     jobs = channel_run.crosstalk_jobs()
-    settings = sorted((params["rate_dps"], params["quad_dps"], params["phase_error_deg"]) for _, params in jobs.values())
-    assert settings == [(0, 300, -2), (0, 300, 2), (300, 0, -2), (300, 0, 2)]
+    settings = sorted((params["rate_dps"], params["quad_dps"], params["rate_angle"]) for _, params in jobs.values())
+    assert settings == [(0, 300, 55.5), (0, 300, 59.5), (300, 0, 55.5), (300, 0, 59.5)]

@@ -12,21 +12,21 @@ HEADER = "row,where,value,unit,netlist\n"
 
 
 def table(tmp_path, points, name="values.csv"):
-    lines = [f"drive_phase_leak,tt phase_error_deg={phase:.1f},{value},V,schematic" for phase, value in points]
+    lines = [f"drive_phase_leak,tt rate_angle={angle:.1f},{value},V,schematic" for angle, value in points]
     path = tmp_path / name
     path.write_text(HEADER + "\n".join(lines) + "\n")
     return path
 
 
 def test_null_known_answer(tmp_path):
-    print("leakage of 7 mV a degree, zero at -0.4 deg")
-    points = [(phase, 0.007 * (phase + 0.4)) for phase in (-3, -2, -1, 0, 1, 2, 3)]
-    assert phase_null.null_phase(phase_null.leak_by_phase(table(tmp_path, points))) == pytest.approx(-0.4, abs=1e-6)
+    print("leakage of 7 mV a degree, zero at 57.1 deg")
+    points = [(angle, 0.007 * (angle - 57.1)) for angle in (54.5, 55.5, 56.5, 57.5, 58.5, 59.5, 60.5)]
+    assert phase_null.null_phase(phase_null.leak_by_phase(table(tmp_path, points))) == pytest.approx(57.1, abs=1e-6)
 
 
 def test_null_in_either_order_and_sign(tmp_path):
-    points = [(phase, -0.007 * (phase - 1.3)) for phase in (3, 1, 2, -1, 0)]
-    assert phase_null.null_phase(phase_null.leak_by_phase(table(tmp_path, points))) == pytest.approx(1.3, abs=1e-6)
+    points = [(angle, -0.007 * (angle - 58.8)) for angle in (60.5, 58.5, 59.5, 56.5, 57.5)]
+    assert phase_null.null_phase(phase_null.leak_by_phase(table(tmp_path, points))) == pytest.approx(58.8, abs=1e-6)
 
 
 def test_no_crossing_or_two_crossings_fail(tmp_path):
@@ -39,15 +39,15 @@ def test_no_crossing_or_two_crossings_fail(tmp_path):
 def test_missing_and_garbled_tables_fail(tmp_path, capsys):
     assert phase_null.main(["phase_null", str(tmp_path / "absent.csv")]) == 1
     garbled = tmp_path / "garbled.csv"
-    garbled.write_text(HEADER + "drive_phase_leak,tt phase_error_deg=1.0,x,V,schematic\n")
+    garbled.write_text(HEADER + "drive_phase_leak,tt rate_angle=57.5,x,V,schematic\n")
     assert phase_null.main(["phase_null", str(garbled)]) == 1
-    single = table(tmp_path, [(0, 0.001)], "single.csv")
+    single = table(tmp_path, [(57.5, 0.001)], "single.csv")
     assert phase_null.main(["phase_null", str(single)]) == 1
     assert "null_angle_deg" not in capsys.readouterr().out
 
 
 def test_main_prints_the_null_angle(tmp_path, capsys):
-    path = table(tmp_path, [(-1, -0.004), (0, 0.001), (1, 0.006)])
+    path = table(tmp_path, [(56.5, -0.004), (57.5, 0.001), (58.5, 0.006)])
     assert phase_null.main(["phase_null", str(path)]) == 0
     out = capsys.readouterr().out
     assert "null_angle_deg = 57.300" in out
