@@ -21,10 +21,9 @@ covering check does not gate CI yet, the entry says so.
      - serious
      - Each notch keeps its + and − samples on separate capacitors and outputs (s₊ − s₋)/2. The
        sequencer gives each notch its own sample + and sample − phases.
-     - notch_block bench: +A+o and −A+o give A (−0.09% at tt) and o alone gives 0 (0.3 µV at tt). The
-       channel command prints the step between consecutive flagged rate outputs (rate_step_pct). Neither
-       gates CI yet, because sign-off goals take row figures only (pending row review_gates), and the
-       channel does not convert yet (pending rows convert_tt and convert).
+     - notch_block bench: +A+o and −A+o give A and o alone gives 0 (project rows notch_rectify and
+       notch_offset). The channel command holds consecutive flagged rate outputs within 1% of full scale
+       (project row rate_consecutive).
    * - 2
      - The end of the notch sample, the rise of phii and the notch update shared one clock edge. With
        200 ps of buffer skew, Cint starts to discharge before the sample ends.
@@ -39,9 +38,9 @@ covering check does not gate CI yet, the entry says so.
      - serious
      - No window correction. The line delivers all of its charge to Cint before the notch samples 11 µs
        after the window ends. R is built from at least 8 series rppd segments.
-     - channel command: crosstalk at the trim code that the corner's own trim run chooses (row convert),
-       not measured yet because the channel does not convert. The drive-phase sweep in 1° steps is not
-       built yet. Both stand in signoff/pending.
+     - channel command: crosstalk at the trim code that the corner's own trim run chooses, at both ends
+       of the clock phase tolerance (row convert, every corner). ``make drive_phase`` sweeps the rate
+       angle in 1° steps at tt and records the quadrature null in ``records/drive_phase.txt``.
    * - 4
      - The zero-rate budget turned 6 °/s into 8 mV at nominal gain, but the row is judged before trim at
        the slow corner, where the gain is 0.71 to 0.76 of nominal.
@@ -71,14 +70,15 @@ covering check does not gate CI yet, the entry says so.
      - An output is updated only when both of its samples were taken after the release. range75 and trim
        change only while rst_n is low.
      - sequencer_sim checks the first drdy of each kind after a release at power-up and in mid-frame. The
-       channel command asserts rst_n inside a window and prints the step between the flagged outputs after
-       it, which gates nothing yet (pending rows review_gates and convert_tt).
+       channel command asserts rst_n inside a window, and the project row rate_consecutive holds the step
+       between consecutive flagged rate outputs within 1% of full scale at every corner.
    * - 8
      - The clamped CSA load was given as both 35 pF and 50 pF. With 50 pF, R·Ccds fell below 5.7 × Tp/2 at
        code 0 on the wcs corner.
      - minor
      - Ccds is 56 pF per side.
-     - gain_trim prints the chosen code and its margin to codes 0 and 31 at each corner.
+     - gain_trim prints R·Ccds in half drive periods at the chosen code, the code, and its margin to codes
+       0 and 31 at every point of the gain row.
    * - 9
      - The full-scale charge was taken as 157.5 fC, but the electrodes sit at vcm, so it is
        18 fF × (8.75 V − vcm).
@@ -97,8 +97,7 @@ Review of the first whole channel
 
 The first whole channel on transistors was run and read at the typical and slow-cold corners: its
 netlists, benches, measurement scripts, a reduced chain with the bench sensor, and the CPU time of a
-frame. Findings 14, 16, 17, 18, 20, 22 and 23 are closed with the corners and mismatch work, and their
-entries say so.
+frame.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +135,10 @@ entries say so.
        quadrature matrix off.
      - serious
      - Runs with full-scale quadrature, with clk at both ends of its phase tolerance, and with qc_en high.
-     - Closed with the corners work (row convert). Until then convert gives rate into quadrature only.
+     - convert at every corner: the worst of the channel deck and full-scale rate and full-scale
+       quadrature with the rate charge at 55.5° and 59.5° after the clock edge. The channel deck carries
+       full-scale quadrature with qc_en high (qc_sign 1, code 22) and prints the quadrature left. The
+       qcomp bench and its rows check each bit and the sign of the matrix.
    * - 15
      - rst_n had no synchronizer, so a release near a rising edge could start the frame a clock late.
      - serious
@@ -146,19 +148,23 @@ entries say so.
    * - 16
      - The integrator's loop bench loaded each output with 2 pF instead of the notch input networks.
      - serious
-     - Load each configuration with its real next stage.
-     - Closed with the corners work (integrator_loop).
+     - Load each configuration with both notch cells in their phases, sample phase included. With
+       that load the reset loop kept 55.7° at ss_1p08V_m10C, so the Cint reset switches were doubled.
+     - integrator_loop (pm_integrator, pm_integrator_cm) at every corner and at the crossed corners.
    * - 17
      - The CSA loop and noise benches ended the Ccds far plates on an ideal node, without the vcm
        switches and the bias block's vcm network.
      - serious
-     - Add the vcm switches and the vcm network to both benches.
-     - Closed with the corners work (csa_loop, noise).
+     - Both benches load the CSA with the integrator cell (vcm switches, clamp and resistor line) and take
+       vcm from the bias cell.
+     - csa_loop (pm_csa, pm_csa_cm) and noise at every corner.
    * - 18
      - The noise figure left out the integrator's R, the notch's sampled kT/C and the clamp's kT/C.
      - minor
-     - Sum every term and print each.
-     - Closed with the corners work (noise).
+     - The figure is the root-sum-square of the CSA and the integrator's R from .noise and the sampled
+       kT/C of the notch, Cint reset and the clamp, with the CSA noise frozen by the clamp, each printed,
+       with each range's own notch term.
+     - noise on both ranges at every corner.
    * - 19
      - A frame of the whole channel took 15 to 24 CPU-minutes, so the gain and zero-rate rows could not
        run in CI.
@@ -174,10 +180,73 @@ entries say so.
      - minor
      - The wording is corrected. The circuit changes only if the hot corner shows an input common-mode
        shift.
-     - Closed with the corners work (a CSA run at ff_1p32V_90C).
+     - csa_input_cm at every corner prints the input common mode against 0 to 300 °/s (project row
+       csa_input_common_mode, at most 10 mV). The shift is a fraction of a millivolt, because the bias
+       transistor is cut off, so the circuit is unchanged.
    * - 21
      - The leaf cells were written by Python generators, and in xschem they were grids of devices.
      - minor
      - The .sch files are the sources. The generators are gone.
      - tests/test_schematics.py reads every .sch file: every MOS has junction areas and every cell
        netlists with no missing symbol.
+   * - 22
+     - The trim covered the locked corners with about one code of slack and was centred low: on a reduced
+       chain ff_1p32V_90C asked for code 32.2, past the end stop. The trim law's exponent of 0.93 also
+       understated the gain's sensitivity to R at the ends.
+     - serious
+     - Rmid is 3.7% higher (11.5 MΩ), so ss_1p08V_m10C and ff_1p32V_90C ask for codes near 1 and 30.
+       The law uses the exponent measured from code 14 to each end code (0.923 up, 0.979 down). The
+       typical code is 12.
+     - gain at every corner and at both supply and temperature extremes, with the wanted code and its
+       margin to codes 0 and 31 printed by gain_trim.
+   * - 23
+     - Quadrature leaks into rate at about 1.75% of full scale a degree of clock phase, so the clock
+       phase that the design states must stay within about ±2°.
+     - minor
+     - The README states the clock phase: the rate charge peaks 57.5° after a rising clk edge, within
+       ±2°.
+     - convert at every corner with full-scale rate and full-scale quadrature at both ends of the
+       tolerance. ``make drive_phase`` records the null at tt.
+
+Review of the plan against the specification
+--------------------------------------------
+
+A second reading of the plan and the specification found the cases below. Nothing was simulated for it.
+Each case was then run on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 24
+     - The user releases rst_n to set the demodulation angle, but frame clock 0 is a rising clk edge, so
+       the release moves the angle only in steps of 11.25°. The remainder is the phase of clk against
+       the drive, which was specified nowhere. A clock whose nearest edge is 5.6° off leaks 9.8% of the
+       quadrature into rate, while the benches place their ideal clock exactly.
+     - serious
+     - The README specifies the phase of the rising clk edges against the rate charge with a ±2°
+       tolerance, and says that rst_n only selects the edge and should be released near a falling edge.
+     - convert at every corner with the clock at both ends of the tolerance.
+   * - 25
+     - No bench enabled the quadrature matrix with quadrature present, so a qc_sign wired to one polarity
+       or an open qc[4] passed every row. The phase of the primary signal and the polarity of qc_sign
+       were not given.
+     - serious
+     - The primary signal is in phase with the drive displacement, 90° before the rate charge. qc_sign
+       high couples primn into inp and primp into inn and cancels positive quadrature.
+     - qcomp at every corner (rows qcomp_bits, qcomp_sign, qcomp_off, qcomp_left_pos and
+       qcomp_left_neg), with the planted faults qcomp_bit4_open and qcomp_sign_same. The channel deck
+       runs with full-scale quadrature and qc_en high.
+   * - 26
+     - The CSA's feedback bias transistor sits across Cf, so the levelling capacitor cannot hold its
+       drain-source voltage small, and uneven conduction at full-scale swing would move the input common
+       mode with amplitude.
+     - minor
+     - None. The bias transistor's gate sits 0.32 to 0.55 V below the input, so it is cut off over the
+       whole swing, and the input common mode moves by a fraction of a millivolt.
+     - csa_input_cm at every corner (project row csa_input_common_mode).
