@@ -21,7 +21,7 @@
 .param trim_code=12
 .param rate_dps=300
 .param quad_dps=0
-.param rate_angle=57.5
+.param rate_angle=57.1
 
 xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps={rate_dps} quad_dps={quad_dps}
 + t0={t0} t_reverse={t_reverse} t_quad_reverse={t_reverse} rate_angle={rate_angle}

@@ -48,10 +48,11 @@ r1 source pin 1k
 .ends bench_level
 
 * Whole channel with its bench: supply, proof mass, bias, clock, reset, static pins, sensor and loads.
+* The rate charge peaks 57.1 deg after frame clock 0 by default, the quadrature null at tt.
 * rst_n is released at t_release and asserted again from t_hold to t_rehold; the proof mass ramps from
 * pm_start to 8.75 V over pm_ramp, starting at pm_ramp_at.
 .subckt channel_bench ratep raten quadp quadn drdy rst_n clk pm vdd params: rate_dps=300 quad_dps=0
-+ t0=27.4u t_reverse=1 t_zero=1 t_quad_reverse=1 rate_angle=57.5 trim_code=12 range75=0 t_hold=1 t_rehold=2
++ t0=27.4u t_reverse=1 t_zero=1 t_quad_reverse=1 rate_angle=57.1 trim_code=12 range75=0 t_hold=1 t_rehold=2
 + pm_start=0 pm_ramp_at=1u pm_ramp=40u qc_en=0 qc_sign=0 qc_code=0
 * Frame clock 0 (t0) is the third rising clk edge after rst_n rises, past the two-flop synchronizer
 .param tclk={1 / (32 * 5.7k)} t_release={t0 - 2.5 * tclk}

@@ -203,8 +203,8 @@ frame.
      - Quadrature leaks into rate at about 1.75% of full scale a degree of clock phase, so the clock
        phase that the design states must stay within about ±2°.
      - minor
-     - The README states the clock phase: the rate charge peaks 57.5° after a rising clk edge, within
-       ±2°.
+     - The README states the clock phase: the rate charge peaks 57.1° after a rising clk edge, within
+       ±2°, centred on the quadrature null that the drive-phase sweep finds at tt (57.17°).
      - convert at every corner with full-scale rate and full-scale quadrature at both ends of the
        tolerance. ``make drive_phase`` records the null at tt.
 

@@ -10,7 +10,7 @@ import deck_run  # noqa: E402
 
 BENCHES = deck_run.ROOT / "benches"
 # Rate charge peak after a rising clk edge, and its tolerance, in degrees of drive
-RATE_ANGLE = 57.5
+RATE_ANGLE = 57.1
 PHASE_TOLERANCE = 2
 CROSSTALK_REVERSE_CLOCK = 74
 

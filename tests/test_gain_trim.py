@@ -118,4 +118,4 @@ def test_crosstalk_cases_cover_both_inputs_at_both_phase_ends():
     import channel_run
     jobs = channel_run.crosstalk_jobs()
     settings = sorted((params["rate_dps"], params["quad_dps"], params["rate_angle"]) for _, params in jobs.values())
-    assert settings == [(0, 300, 55.5), (0, 300, 59.5), (300, 0, 55.5), (300, 0, 59.5)]
+    assert settings == [(0, 300, 55.1), (0, 300, 59.1), (300, 0, 55.1), (300, 0, 59.1)]

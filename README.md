@@ -125,9 +125,11 @@ The CMFB banks hand over only on clock edges where other phases switch anyway an
 window, so the phase drivers stay quiet for most of each slot. While rst_n is low they refresh on every
 clock for a fast power-up.
 
-The clock must be phase locked to the drive so that the rate charge peaks 57.5° of drive after a rising
-clk edge, within ±2°. Near the quadrature null each degree of error leaks about 1.75% of full scale from
-one output into the other. rst_n only selects which rising edge starts the frame: frame clock 0 is the
+The clock must be phase locked to the drive so that the rate charge peaks 57.1° of drive after a rising
+clk edge, within ±2°. That angle is the quadrature null at tt (57.17° in `records/drive_phase.txt`, from
+the schematic), and near it each degree of error leaks about 1.77% of full scale from one output into the
+other. The channel windows are placed for 57.5°, and the null sits 0.3° earlier because of the delays
+in the chain. rst_n only selects which rising edge starts the frame: frame clock 0 is the
 third rising clk edge after rst_n rises, because the release passes two flops. Release it away from a
 rising edge (near a falling edge) so that the edge is known. While rst_n is low, phir1, phir2 and phii
 are high, drdy is low, and the outputs are not held: a reset puts both notches on their first feedback
