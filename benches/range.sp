@@ -93,5 +93,6 @@ let ratio = (out75/75)/(out300/300)
 echo "out300_v = $&out300"
 echo "out75_v = $&out75"
 echo "ratio = $&ratio"
+rusage time
 .endc
 .end

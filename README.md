@@ -128,8 +128,7 @@ clock for a fast power-up.
 The clock must be phase locked to the drive so that the rate charge peaks 57.1° of drive after a rising
 clk edge, within ±2°. That angle is the quadrature null at tt (57.17° in `records/drive_phase.txt`, from
 the schematic), and near it each degree of error leaks about 1.77% of full scale from one output into the
-other. The channel windows are placed for 57.5°, and the null sits 0.3° earlier because of the delays
-in the chain. rst_n only selects which rising edge starts the frame: frame clock 0 is the
+other. The windows are placed for 57.5°, and the null found on the schematic sits 0.3° earlier. rst_n only selects which rising edge starts the frame: frame clock 0 is the
 third rising clk edge after rst_n rises, because the release passes two flops. Release it away from a
 rising edge (near a falling edge) so that the edge is known. While rst_n is low, phir1, phir2 and phii
 are high, drdy is low, and the outputs are not held: a reset puts both notches on their first feedback
