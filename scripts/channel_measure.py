@@ -138,17 +138,22 @@ def fit_line(weights, values):
     return slope, mean_value - slope * mean_weight
 
 
+def weighted_outputs(found, reverse_clock):
+    """Flagged outputs of each kind as (signal weight, value), with their line fit (slope, intercept)."""
+    points, fits = {}, {}
+    for kind in ("rate", "quad"):
+        points[kind] = [(window_weight(clock, reverse_clock), value) for name, clock, value in found if name == kind]
+        if len(points[kind]) < 2:
+            raise RecordError(f"{kind}: {len(points[kind])} flagged outputs, need two")
+        fits[kind] = fit_line([weight for weight, _ in points[kind]], [value for _, value in points[kind]])
+    return points, fits
+
+
 def channel_figures(found, reverse_clock):
     """Gain, rate-to-quadrature crosstalk and agreement of consecutive outputs, free of offset."""
     figures = {}
-    fits = {}
-    for kind in ("rate", "quad"):
-        points = [(window_weight(clock, reverse_clock), value) for name, clock, value in found if name == kind]
-        if len(points) < 2:
-            raise RecordError(f"{kind}: {len(points)} flagged outputs, need two")
-        fits[kind] = fit_line([weight for weight, _ in points], [value for _, value in points])
-        if kind == "rate":
-            rate_points = points
+    points, fits = weighted_outputs(found, reverse_clock)
+    rate_points = points["rate"]
 
     swing = fits["rate"][0]
     figures["rate_fs_v"] = swing
@@ -165,12 +170,7 @@ def channel_figures(found, reverse_clock):
 
 def crosstalk_figures(found, reverse_clock, driven):
     """Swing of the driven output and the share of it that leaks into the other, both free of offset."""
-    fits = {}
-    for kind in ("rate", "quad"):
-        points = [(window_weight(clock, reverse_clock), value) for name, clock, value in found if name == kind]
-        if len(points) < 2:
-            raise RecordError(f"{kind}: {len(points)} flagged outputs, need two")
-        fits[kind] = fit_line([weight for weight, _ in points], [value for _, value in points])
+    _, fits = weighted_outputs(found, reverse_clock)
     other = "quad" if driven == "rate" else "rate"
     return {"swing_v": fits[driven][0], "leak_v": fits[other][0], "crosstalk_pct": 100 * abs(fits[other][0]) / FULL_SCALE_V}
 
