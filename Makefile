@@ -53,6 +53,7 @@ CROSSING_BENCHES += integrator_loop
 CROSSING_BENCHES += range
 CROSSING_BENCHES += notch_loop
 CROSSING_BENCHES += notch_block
+CROSSING_BENCHES += qcomp
 CROSSING_CORNERS := ss_1p32V_90C,ff_1p08V_m10C,ff_1p08V_90C,ff_1p32V_90C_rc_wcs,ss_1p08V_m10C_rc_bcs
 
 # Run each block bench once at every crossed corner and record all of it, failures included.
