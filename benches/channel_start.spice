@@ -1,8 +1,11 @@
-* Whole-channel start: initial conditions for the uic start-up
+* Whole-channel start: nodes held for the operating point
 
-* The whole channel starts without an operating point, because the transient fallback for a failed
-* operating point runs the d_cosim sequencer ahead of the analog time. These nodes start at their
-* operating values; every other node starts at 0 V and charges within the first microseconds.
+* The operating point is taken with rst_n low and these nodes held at their usual values, which lets it
+* converge; the transient then starts from it with the nodes released. Starting from these nodes alone
+* under uic left the rest of the channel at 0 V, and the power-up that followed stopped some runs at
+* ff_1p32V_90C with a time step too small. The channel commands refuse a run whose operating point falls
+* back to ngspice's transient operating point, because that fallback runs the d_cosim sequencer ahead of
+* the analog time.
 .param start_cm={vdd / 2}
 .ic v(pm)=0 v(xbench.xdut.vcm)={start_cm}
 .ic v(xbench.inp)={start_cm} v(xbench.inn)={start_cm}

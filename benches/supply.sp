@@ -11,7 +11,7 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* Start from power-up without an operating point; the proof mass ramps up while rst_n is held
+* Start from the operating point with rst_n held; the proof mass then ramps up
 .option rshunt=1e12
 .include channel_start.spice
 
@@ -24,7 +24,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 .control
 set num_threads=1
 set xtrtol=3
-tran 1u 606u uic
+tran 1u 606u
 * Average from frame clock 2 to 98, one frame
 meas tran supply_avg avg i(v.xbench.vsupply) from=76.75u to=603.07u
 let idd_ma = -1e3 * supply_avg

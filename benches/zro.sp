@@ -11,7 +11,7 @@
 .include ../build/netlist/notch_amp.spice
 .include sensor.spice
 
-* Start from power-up without an operating point; the proof mass ramps up while rst_n is held
+* Start from the operating point with rst_n held; the proof mass then ramps up
 .option rshunt=1e12
 .include channel_start.spice
 
@@ -28,7 +28,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 set num_threads=1
 set numdgt=12
 set xtrtol=3
-tran 1u 0.757m uic
+tran 1u 0.757m
 let rate = v(ratep) - v(raten)
 let quad = v(quadp) - v(quadn)
 let rst_n = v(rst_n)

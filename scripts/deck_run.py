@@ -101,6 +101,8 @@ def run_deck(deck, name, header, netlist, folder, code, params=None):
     (run_folder / "run.log").write_text(log)
     if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise RunError(f"ngspice failed on {path}; see run.log there")
+    if "Transient op started" in log:
+        raise RunError(f"the operating point of {path} fell back to a transient one, which runs the sequencer ahead")
     print(f"deck_run: {name} done", file=sys.stderr)
     return run_folder, log
 

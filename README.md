@@ -196,11 +196,11 @@ slot, while the CSA is held in reset, because a step of charge is an impulse of 
 has 1 ns edges through 200 Ω, and its period is 182.4 kHz rounded to a 2^-40 s grid, because ngspice's
 pulse source loses the end of some edges when the period does not divide exactly.
 
-The whole-channel benches start from power-up (`uic`) rather than from an operating point, because
-ngspice's fallback for an operating point that does not converge runs the d_cosim sequencer ahead of
-the analog time. The proof mass ramps to 8.75 V in the first 41 µs while rst_n is held low, and
-`benches/channel_start.spice` starts the large RC nodes (the Ccds plates and the resistor line) at
-vdd/2, together with the inner node that the kit's cap_cmim has behind its 55 mΩ series resistor. The startup bench sets no initial condition at all, so the CSA and its CMFB start from 0 V. Nodes
+The whole-channel benches start from an operating point taken with rst_n low and a few large nodes
+(vcm, the CSA outputs, the Ccds plates and the resistor line) held at vdd/2 by `benches/channel_start.spice`.
+The proof mass then ramps to 8.75 V in the first 41 µs while rst_n is still low. The channel commands
+refuse a run whose operating point falls back to ngspice's transient operating point, because that
+fallback runs the d_cosim sequencer ahead of the analog time. The startup bench sets no initial condition at all, so the CSA and its CMFB start from 0 V. Nodes
 held only by capacitors and open switches get 1 TΩ to ground (`rshunt`), which leaks under 1 pA. Every
 run uses gear integration at reltol 1e-3, and the transients `set xtrtol=3`. ngspice has no periodic noise analysis and its devices are silent in transient, so the
 noise figure is an estimate from `.noise` and says so.

@@ -246,3 +246,17 @@ the same corner. The Cint reset switches set the feedback factor in reset.
 
 Fix: the Cint reset switches are twice as wide (16 µm NMOS, 32 µm PMOS). integrator_loop reads 60.41° at
 ss_1p08V_m10C.
+
+## Whole-channel power-up stopped at ff_1p32V_90C, −10 °C
+
+In the first CI run with the gain row in sign-off, the gain point at ff_1p32V_90C, −10 °C, 1.32 V and code
+30 stopped at 4.45 µs with a time step too small at the supply node. The runs started under `uic` from
+the start conditions alone, so the CSA's folding nodes and bias started at 0 V. vcm, dragged through the
+Ccds and their vcm switches by the CSA outputs, sagged from 0.76 to 0.44 V, the folding nodes sat at 0 V
+for 3 µs and then rose by 0.8 V in 0.4 µs, and the solver gave up in that step. The same run with a
+smaller maximum step went through.
+
+Fix: the whole-channel decks other than startup take an operating point with rst_n low and the start
+nodes held, and start the transient from it. The operating point converged by gmin stepping, and the same
+point, the earlier ff_1p32V_90C case at code 31 and a mismatch sample of zro at ss_1p08V_m10C ran through
+power-up. The channel commands refuse a run whose operating point falls back to the transient one.
