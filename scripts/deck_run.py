@@ -88,14 +88,11 @@ def stated(log, name):
     return value
 
 
-def run_deck(deck, name, header, netlist, folder, code, params=None):
-    """Run a bench deck at a trim code in its own folder and return the folder and the log."""
-    run_folder = folder / name
+def run_ngspice(run_folder, text):
+    """Write text as run.sp in run_folder, run ngspice on it and return its log; any error fails."""
     run_folder.mkdir(parents=True, exist_ok=True)
     path = run_folder / "run.sp"
-    path.write_text(prepare(deck, header, netlist, run_folder, code, params))
-    settings = "".join(f", {key}={value}" for key, value in (params or {}).items())
-    print(f"deck_run: {name} from {deck.name} at code {code}{settings}", file=sys.stderr)
+    path.write_text(text)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=run_folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (run_folder / "run.log").write_text(log)
@@ -103,6 +100,16 @@ def run_deck(deck, name, header, netlist, folder, code, params=None):
         raise RunError(f"ngspice failed on {path}; see run.log there")
     if "Transient op started" in log:
         raise RunError(f"the operating point of {path} fell back to a transient one, which runs the sequencer ahead")
+    return log
+
+
+def run_deck(deck, name, header, netlist, folder, code, params=None):
+    """Run a bench deck at a trim code in its own folder and return the folder and the log."""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    settings = "".join(f", {key}={value}" for key, value in (params or {}).items())
+    print(f"deck_run: {name} from {deck.name} at code {code}{settings}", file=sys.stderr)
+    log = run_ngspice(run_folder, prepare(deck, header, netlist, run_folder, code, params))
     print(f"deck_run: {name} done", file=sys.stderr)
     return run_folder, log
 

@@ -2,7 +2,6 @@
 """Quadrature compensation matrix: bits, sign and the best codes against full-scale quadrature"""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -34,14 +33,8 @@ def prepare(text, header, netlist, cases=None):
 
 def simulate(text, folder):
     """Run one deck in folder and return the CPU seconds that ngspice reports."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
     print(f"qcomp_run: running {folder / 'run.sp'}", file=sys.stderr)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
-        raise deck_run.RunError(f"ngspice failed on {folder / 'run.sp'}; see run.log there")
+    log = deck_run.run_ngspice(folder, text)
     times = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", log)]
     if not times:
         raise deck_run.RunError(f"{folder / 'run.log'} reports no analysis time")

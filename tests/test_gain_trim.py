@@ -119,3 +119,27 @@ def test_crosstalk_cases_cover_both_inputs_at_both_phase_ends():
     jobs = channel_run.crosstalk_jobs()
     settings = sorted((params["rate_dps"], params["quad_dps"], params["rate_angle"]) for _, params in jobs.values())
     assert settings == [(0, 300, 55.1), (0, 300, 59.1), (300, 0, 55.1), (300, 0, 59.1)]
+
+
+def test_run_ngspice_returns_the_log_of_a_good_deck(tmp_path):
+    print("running a two-resistor divider in ngspice")
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet out = v(b)\necho \"out = $&out\"\n.endc\n.end\n"
+    log = deck_run.run_ngspice(tmp_path / "good", deck)
+    assert deck_run.stated(log, "out") == pytest.approx(0.75, abs=1e-6)
+    assert (tmp_path / "good" / "run.log").exists()
+
+
+def test_run_ngspice_refuses_a_failed_deck(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a b 1k\nxmissing b 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(deck_run.RunError, match="ngspice failed"):
+        deck_run.run_ngspice(tmp_path / "bad", deck)
+
+
+def test_run_ngspice_refuses_a_transient_operating_point(tmp_path, monkeypatch):
+    class Finished:
+        returncode = 0
+        stdout = "Note: Transient op started\nTransient op finished successfully\n"
+        stderr = ""
+    monkeypatch.setattr(deck_run.subprocess, "run", lambda *arguments, **options: Finished())
+    with pytest.raises(deck_run.RunError, match="fell back to a transient one"):
+        deck_run.run_ngspice(tmp_path / "fallback", "* any\n.end\n")

@@ -19,43 +19,77 @@ Rate and quadrature windows alternate, and each output is updated at fs = 2/(3Tp
 
 ## Results
 
-The whole channel converts rate on first-cut schematic transistors: +300 °/s reads within 1% of the
-nominal 0.4 V at tt, and the rows that have a bench are met at their corners. The gain and zero-rate rows
-still run only outside CI, and the model, the sequencer's flow and the core layout are later work (see
-`signoff/pending`). The table is `build/signoff/brace_rate/spec/table.md` from `signoff run
-signoff/brace_rate.toml` in the CI run of commit 473273b, on schematic netlists. No figure comes from an
-extracted layout or from the model.
+Every transistor row of the specification that has a bench is met at its corners on first-cut schematic
+transistors, and so are the project's own rows. After one trim code chosen at 27 °C and 1.2 V for each
+process corner, the gain stays within −3.1% and +1.5% of nominal at both ends of the supply and
+temperature range. The model, the sequencer's flow and the core layout are later work, and their rows
+stand in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+The table is `build/signoff/brace_rate/spec/table.md` from `signoff run signoff/brace_rate.toml` in the
+CI run of commit 2460f79, on schematic netlists, with a margin column added here: the distance from the
+least or greatest figure to the nearer limit, in the row's unit. No figure comes from an extracted layout
+or from the model.
+
+| Row | Limit | Worst | Unit | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0039478 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0361 | met on the schematic |
+| Input-referred noise, stretch | at most 0.03 | 0.0039478 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0261 | met on the schematic (stretch) |
+| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | -3.128 | % | tt temp=90 vdd=1.32 | 1.87 | met on the schematic |
+| Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9816 |  | ff_1p32V_90C | 0.0216 | met on the schematic |
+| Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.979 |  | ff_1p32V_90C sample 2 | 0.019 | met on the schematic |
+| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 1.8632 | dps | ss_1p08V_m10C sample 3 | 4.14 | met on the schematic |
+| Phase margin of the CSA loop | at least 55 | 79.88 | deg | ss_1p08V_m10C | 24.9 | met on the schematic |
+| Phase margin of the CSA common-mode loop | at least 55 | 65.01 | deg | ss_1p08V_m10C | 10 | met on the schematic |
+| Phase margin of the integrator amplifier loop | at least 55 | 60.41 | deg | ss_1p08V_m10C | 5.41 | met on the schematic |
+| Phase margin of the integrator common-mode loop | at least 55 | 93.07 | deg | ff_1p32V_90C | 38.1 | met on the schematic |
+| Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 18.5 | met on the schematic |
+| Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 17.1 | met on the schematic |
+| Supply current, averaged over a frame in a transient | at most 0.9 | 0.32735 | mA | tt | 0.573 | met on the schematic |
+| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | -0.91611 | % | tt | 4.08 | met on the schematic |
+| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 3.9673 | %FS | ss_1p08V_m10C | 1.03 | met on the schematic |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | 0 | us | tt | 50 | met on the schematic |
+| Rate gain of the real-number model against the transistors | at least -2, at most 2 |  | % |  |  | not measured |
+| DC linearity over +-300 dps (model) | at most 0.1 |  | %FS |  |  | not measured (stretch) |
+| Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | met |
+| Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | met |
+| Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  | not measured |
+| Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  | not measured |
+| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  | not measured |
+| Bench sensor: full-scale charge against 18 fF x (8.75 V - v(in)), with the channel's clock edges | at least -1, at most 1 | -0.034801 | % | tt | 0.965 | met on the schematic |
+| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.37674 | %FS | ff_1p32V_90C | 0.623 | met on the schematic |
+| Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.44003 | % | ff_1p32V_90C | 0.56 | met on the schematic |
+| Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.069636 | mV | ff_1p32V_90C | 0.43 | met on the schematic |
+| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 11.612 | mV | ff_1p32V_90C | 8.39 | met on the schematic |
+| CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.281 | mV | tt | 9.72 | met on the schematic |
+| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V | at least -0.5, at most 0.5 | 0.074844 | LSB | ss_1p08V_m10C | 0.425 | met on the schematic |
+| Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -1 |  | tt | 0.015 | met on the schematic |
+| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | 2.8333e-05 | LSB | ff_1p32V_90C | 0.5 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0696 | %FS | ss_1p08V_m10C | 0.93 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0697 | %FS | ss_1p08V_m10C | 0.93 | met on the schematic |
+
+The gain row's 12 points in the same run, each trimmed at 27 °C and 1.2 V by the gain_trim command:
+
+| Corner | Code (law asked) | Margin to code 0 / 31 | R·Ccds (Tp/2) | −10 °C 1.08 V | −10 °C 1.32 V | 90 °C 1.08 V | 90 °C 1.32 V |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0012292 | dps/rtHz | ff_1p32V_90C range75=0 | 0.00043115 | 0.0012292 | met on the schematic |
-| Input-referred noise, stretch | at most 0.03 | 0.0012292 | dps/rtHz | ff_1p32V_90C range75=0 | 0.00043115 | 0.0012292 | met on the schematic (stretch) |
-| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 |  | % |  |  |  | not measured |
-| Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9813 |  | ff_1p32V_90C | 3.9813 | 3.9883 | met on the schematic |
-| Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.9787 |  | ff_1p32V_90C sample 2 | 3.9787 | 3.9888 | met on the schematic |
-| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 |  | dps |  |  |  | not measured |
-| Phase margin of the CSA loop | at least 55 | 79.85 | deg | ss_1p08V_m10C | 79.85 | 118.23 | met on the schematic |
-| Phase margin of the CSA common-mode loop | at least 55 | 64.96 | deg | ss_1p08V_m10C | 64.96 | 78.39 | met on the schematic |
-| Phase margin of the integrator amplifier loop | at least 55 | 61.49 | deg | ss_1p08V_m10C | 61.49 | 92.96 | met on the schematic |
-| Phase margin of the integrator common-mode loop | at least 55 | 93.2 | deg | ff_1p32V_90C | 93.2 | 115.87 | met on the schematic |
-| Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 73.48 | 94.86 | met on the schematic |
-| Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 72.13 | 81.19 | met on the schematic |
-| Supply current, averaged over a frame in a transient | at most 0.9 | 0.3273 | mA | tt | 0.3273 | 0.3273 | met on the schematic |
-| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.6093 | % | tt | 0.6093 | 0.6093 | met on the schematic |
-| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 1.4641 | %FS | ff_1p32V_90C | 0.76994 | 1.4641 | met on the schematic |
-| CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Rate gain of the real-number model against the transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
-| DC linearity over +-300 dps (model) | at most 0.1 |  | %FS |  |  |  | not measured (stretch) |
-| Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Bench sensor: full-scale charge against 18 fF x (8.75 V - v(in)), with the channel's clock edges | at least -1, at most 1 | -0.034801 | % | tt | -0.034801 | -0.0348 | met on the schematic |
-| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.3546 | %FS | ff_1p32V_90C | 0.19596 | 0.3546 | met on the schematic |
-| Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.44003 | % | ff_1p32V_90C | -0.44003 | -0.057622 | met on the schematic |
-| Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.069636 | mV | ff_1p32V_90C | -0.069636 | 0.000883 | met on the schematic |
-| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 11.612 | mV | ff_1p32V_90C | 3.543 | 11.612 | met on the schematic |
+| tt | 13 (12.6) | 12.6 / 18.4 | 6.8 to 6.9 | +0.29% | −1.09% | −1.86% | −3.13% |
+| ss_1p08V_m10C | 1 (1.14) | 1.14 / 29.9 | 6.1 to 6.2 | +1.50% | +0.22% | −0.36% | −1.66% |
+| ff_1p32V_90C | 30 (30.4) | 30.4 / 0.56 | 7.5 to 7.6 | +0.61% | −0.75% | −1.81% | −3.04% |
+
+The channel command in the same run, at each corner's trim code:
+
+| Figure | tt | ss_1p08V_m10C | ff_1p32V_90C |
+|---|---|---|---|
+| Rate gain error | −0.92% | +1.60% | −2.86% |
+| Crosstalk at 57.1° (channel deck) | 0.03% FS | 0.43% FS | 0.41% FS |
+| Rate into quadrature at 55.1° / 59.1° | 3.50 / 3.44% FS | 3.97 / 3.14% FS | 3.02 / 3.77% FS |
+| Quadrature into rate at 55.1° / 59.1° | 3.49 / 3.42% FS | 3.96 / 3.13% FS | 3.01 / 3.76% FS |
+| Quadrature left with qc_en high, qc_sign 1, code 22 | 1.9% FS | −6.8% FS | 10.5% FS |
+| Largest change of a held output over one hold | −0.29 mV | −0.27 mV | −0.79 mV |
+| Consecutive rate outputs | 0.22% FS | 0.26% FS | 0.38% FS |
+
+The matrix's units are cap_cmim and the bench sensor's capacitance is fixed, so the code that cancels
+full-scale quadrature follows the capacitor corner: the qcomp bench finds 22 at tt, 21 at
+ss_1p08V_m10C and 25 at ff_1p32V_90C. Choose it for each part.
 
 ## Quick start
 
@@ -214,45 +248,104 @@ with slow passives, slow transistors with fast passives), judged against the sam
 
 ### Run table
 
-The CPU time of each bench at each corner in the same CI run, from ngspice's own analysis time in every
-log, with the clocks of 182.4 kHz that each transient covers (power-up and reset included). A frame is 96
-clocks. The whole CI run took 16 minutes of wall time on 8 cores, with the benches running side by
-side, which makes each run's CPU time larger than on an idle machine. A frame of the whole channel takes
-2.5 to 2.6 CPU-minutes in the channel bench (the trim point and the channel run at tt took 221 s and
-399 s), against 3 required and 1 planned. The startup bench is mostly power-up from 0 V with the CMFB
-refreshed on every clock, which costs more a clock. The decks of integrator_loop and range print no
-analysis time, so they are missing from the table.
+The CPU time of each bench at each corner in the CI run of commit 2460f79, from ngspice's own analysis
+time in every log, with the clocks of 182.4 kHz that each transient covers (power-up and reset included;
+a frame is 96 clocks). The whole CI run took 37 minutes of wall time on 8 cores, against the 30 that it
+aims at: `signoff run` spent 31 minutes on the rows and 5.5 on the planted faults. The benches ran side
+by side, and the channel command runs five decks at once, so more ngspice processes than cores ran
+together and each run's CPU time is larger than on an idle machine. A frame of the whole channel took 2.2
+to 2.4 CPU-minutes in the gain_trim and zro runs and 3.5 to 3.7 in the channel command. The rows took
+293 CPU-minutes in all, 117 of them in the channel command, 82 in gain_trim and 31 in zro. qcomp counts
+its 16 short transients together, and the noise runs and the loop benches are not transients.
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame |
 |---|---|---|---|---|---|---|
-| channel ff_1p32V_90C | 2 | 615 | 308 | 389 | 1.58 | 2.53 |
-| channel ss_1p08V_m10C | 2 | 617 | 309 | 389 | 1.59 | 2.54 |
-| channel tt | 2 | 620 | 310 | 389 | 1.59 | 2.55 |
-| csa_cm ff_1p32V_90C | 1 | 11 | 11 | not a transient of known length | |  |
-| csa_cm ss_1p08V_m10C | 1 | 9 | 9 | not a transient of known length | |  |
-| csa_cm tt | 1 | 10 | 10 | not a transient of known length | |  |
-| csa_loop ff_1p32V_90C | 1 | 0 | 0 | not a transient of known length | |  |
-| csa_loop ss_1p08V_m10C | 1 | 1 | 1 | not a transient of known length | |  |
-| csa_loop tt | 1 | 0 | 0 | not a transient of known length | |  |
-| noise ff_1p32V_90C_range75_0 | 1 | 0 | 0 | not a transient of known length | |  |
-| noise ff_1p32V_90C_range75_1 | 1 | 0 | 0 | not a transient of known length | |  |
-| noise ss_1p08V_m10C_range75_0 | 1 | 0 | 0 | not a transient of known length | |  |
-| noise ss_1p08V_m10C_range75_1 | 1 | 0 | 0 | not a transient of known length | |  |
-| noise tt_range75_0 | 1 | 0 | 0 | not a transient of known length | |  |
-| noise tt_range75_1 | 1 | 0 | 0 | not a transient of known length | |  |
-| notch_block ff_1p32V_90C | 1 | 19 | 19 | not a transient of known length | |  |
-| notch_block ss_1p08V_m10C | 1 | 24 | 24 | not a transient of known length | |  |
-| notch_block tt | 1 | 23 | 23 | not a transient of known length | |  |
-| notch_loop ff_1p32V_90C | 1 | 18 | 18 | not a transient of known length | |  |
-| notch_loop ss_1p08V_m10C | 1 | 17 | 17 | not a transient of known length | |  |
-| notch_loop tt | 1 | 17 | 17 | not a transient of known length | |  |
-| sensor ff_1p32V_90C | 1 | 3 | 3 | 64 | 0.0523 | 0.08 |
-| sensor ss_1p08V_m10C | 1 | 3 | 3 | 64 | 0.049 | 0.08 |
-| sensor tt | 1 | 3 | 3 | 64 | 0.0449 | 0.07 |
-| startup ff_1p32V_90C | 1 | 93 | 93 | 39 | 2.38 | 3.81 |
-| startup ss_1p08V_m10C | 1 | 95 | 95 | 39 | 2.42 | 3.88 |
-| startup tt | 1 | 92 | 92 | 39 | 2.36 | 3.77 |
-| supply tt | 1 | 182 | 182 | 111 | 1.65 | 2.64 |
+| channel ff_1p32V_90C | 6 | 2260.0 | 376.7 | 1037 | 2.18 | 3.49 |
+| channel ss_1p08V_m10C | 6 | 2375.4 | 395.9 | 1037 | 2.29 | 3.66 |
+| channel tt | 6 | 2356.2 | 392.7 | 1037 | 2.27 | 3.63 |
+| csa_cm ff_1p32V_90C | 1 | 7.5 | 7.5 | not a transient of known length | |  |
+| csa_cm ss_1p08V_m10C | 1 | 5.7 | 5.7 | not a transient of known length | |  |
+| csa_cm tt | 1 | 6.9 | 6.9 | not a transient of known length | |  |
+| csa_input_cm ff_1p32V_90C | 1 | 48.9 | 48.9 | not a transient of known length | |  |
+| csa_input_cm ss_1p08V_m10C | 1 | 57.3 | 57.3 | not a transient of known length | |  |
+| csa_input_cm tt | 1 | 51.7 | 51.7 | not a transient of known length | |  |
+| csa_loop ff_1p32V_90C | 1 | 2.2 | 2.2 | not a transient of known length | |  |
+| csa_loop ss_1p08V_m10C | 1 | 5.4 | 5.4 | not a transient of known length | |  |
+| csa_loop tt | 1 | 2.0 | 2.0 | not a transient of known length | |  |
+| gain_trim ff_1p32V_90C_temp_-10_vdd_1.08 | 2 | 424.3 | 212.1 | 276 | 1.54 | 2.46 |
+| gain_trim ff_1p32V_90C_temp_-10_vdd_1.32 | 2 | 440.9 | 220.5 | 276 | 1.6 | 2.55 |
+| gain_trim ff_1p32V_90C_temp_90_vdd_1.08 | 2 | 426.2 | 213.1 | 276 | 1.54 | 2.47 |
+| gain_trim ff_1p32V_90C_temp_90_vdd_1.32 | 2 | 421.1 | 210.5 | 276 | 1.52 | 2.44 |
+| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.08 | 2 | 406.8 | 203.4 | 276 | 1.47 | 2.36 |
+| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.32 | 2 | 402.9 | 201.5 | 276 | 1.46 | 2.33 |
+| gain_trim ss_1p08V_m10C_temp_90_vdd_1.08 | 2 | 384.2 | 192.1 | 276 | 1.39 | 2.23 |
+| gain_trim ss_1p08V_m10C_temp_90_vdd_1.32 | 2 | 394.7 | 197.4 | 276 | 1.43 | 2.29 |
+| gain_trim tt_temp_-10_vdd_1.08 | 2 | 396.9 | 198.5 | 276 | 1.44 | 2.30 |
+| gain_trim tt_temp_-10_vdd_1.32 | 2 | 405.2 | 202.6 | 276 | 1.47 | 2.35 |
+| gain_trim tt_temp_90_vdd_1.08 | 2 | 386.2 | 193.1 | 276 | 1.4 | 2.24 |
+| gain_trim tt_temp_90_vdd_1.32 | 2 | 407.0 | 203.5 | 276 | 1.47 | 2.36 |
+| integrator_loop ff_1p32V_90C | 1 | 5.8 | 5.8 | not a transient of known length | |  |
+| integrator_loop ss_1p08V_m10C | 1 | 7.3 | 7.3 | not a transient of known length | |  |
+| integrator_loop tt | 1 | 5.8 | 5.8 | not a transient of known length | |  |
+| noise ff_1p32V_90C_range75_0 | 1 | 1.0 | 1.0 | not a transient of known length | |  |
+| noise ff_1p32V_90C_range75_1 | 1 | 0.7 | 0.7 | not a transient of known length | |  |
+| noise ss_1p08V_m10C_range75_0 | 1 | 0.6 | 0.6 | not a transient of known length | |  |
+| noise ss_1p08V_m10C_range75_1 | 1 | 0.8 | 0.8 | not a transient of known length | |  |
+| noise tt_range75_0 | 1 | 0.9 | 0.9 | not a transient of known length | |  |
+| noise tt_range75_1 | 1 | 0.8 | 0.8 | not a transient of known length | |  |
+| notch_block ff_1p32V_90C | 1 | 14.2 | 14.2 | not a transient of known length | |  |
+| notch_block ss_1p08V_m10C | 1 | 16.5 | 16.5 | not a transient of known length | |  |
+| notch_block tt | 1 | 14.5 | 14.5 | not a transient of known length | |  |
+| notch_loop ff_1p32V_90C | 1 | 17.7 | 17.7 | not a transient of known length | |  |
+| notch_loop ss_1p08V_m10C | 1 | 17.3 | 17.3 | not a transient of known length | |  |
+| notch_loop tt | 1 | 14.4 | 14.4 | not a transient of known length | |  |
+| qcomp ff_1p32V_90C | 16 | 305.7 | 19.1 | not a transient of known length | |  |
+| qcomp ss_1p08V_m10C | 16 | 286.3 | 17.9 | not a transient of known length | |  |
+| qcomp tt | 16 | 256.5 | 16.0 | not a transient of known length | |  |
+| range ff_1p32V_90C | 1 | 84.6 | 84.6 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_1 | 1 | 86.7 | 86.7 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_2 | 1 | 88.2 | 88.2 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_3 | 1 | 86.6 | 86.6 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_4 | 1 | 81.3 | 81.3 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_5 | 1 | 79.0 | 79.0 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_6 | 1 | 83.8 | 83.8 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_7 | 1 | 76.9 | 76.9 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_8 | 1 | 76.2 | 76.2 | not a transient of known length | |  |
+| range ss_1p08V_m10C | 1 | 82.1 | 82.1 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_1 | 1 | 92.3 | 92.3 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_2 | 1 | 69.7 | 69.7 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_3 | 1 | 71.3 | 71.3 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_4 | 1 | 71.5 | 71.5 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_5 | 1 | 72.7 | 72.7 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_6 | 1 | 77.7 | 77.7 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_7 | 1 | 83.4 | 83.4 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_8 | 1 | 83.4 | 83.4 | not a transient of known length | |  |
+| range tt | 1 | 88.3 | 88.3 | not a transient of known length | |  |
+| range tt_sample_1 | 1 | 90.2 | 90.2 | not a transient of known length | |  |
+| range tt_sample_2 | 1 | 91.6 | 91.6 | not a transient of known length | |  |
+| range tt_sample_3 | 1 | 94.5 | 94.5 | not a transient of known length | |  |
+| range tt_sample_4 | 1 | 94.9 | 94.9 | not a transient of known length | |  |
+| range tt_sample_5 | 1 | 97.0 | 97.0 | not a transient of known length | |  |
+| range tt_sample_6 | 1 | 97.7 | 97.7 | not a transient of known length | |  |
+| range tt_sample_7 | 1 | 93.7 | 93.7 | not a transient of known length | |  |
+| range tt_sample_8 | 1 | 92.2 | 92.2 | not a transient of known length | |  |
+| sensor ff_1p32V_90C | 1 | 2.5 | 2.5 | 64 | 0.0396 | 0.06 |
+| sensor ss_1p08V_m10C | 1 | 2.2 | 2.2 | 64 | 0.0342 | 0.05 |
+| sensor tt | 1 | 3.2 | 3.2 | 64 | 0.05 | 0.08 |
+| startup ff_1p32V_90C | 1 | 67.5 | 67.5 | 39 | 1.72 | 2.75 |
+| startup ss_1p08V_m10C | 1 | 82.0 | 82.0 | 39 | 2.09 | 3.34 |
+| startup tt | 1 | 80.1 | 80.1 | 39 | 2.04 | 3.27 |
+| supply tt | 1 | 148.4 | 148.4 | 111 | 1.34 | 2.15 |
+| zro ss_1p08V_m10C_sample_1 | 1 | 173.5 | 173.5 | 138 | 1.26 | 2.01 |
+| zro ss_1p08V_m10C_sample_10 | 1 | 179.3 | 179.3 | 138 | 1.3 | 2.08 |
+| zro ss_1p08V_m10C_sample_2 | 1 | 192.2 | 192.2 | 138 | 1.39 | 2.23 |
+| zro ss_1p08V_m10C_sample_3 | 1 | 180.7 | 180.7 | 138 | 1.31 | 2.09 |
+| zro ss_1p08V_m10C_sample_4 | 1 | 185.1 | 185.1 | 138 | 1.34 | 2.14 |
+| zro ss_1p08V_m10C_sample_5 | 1 | 175.0 | 175.0 | 138 | 1.27 | 2.03 |
+| zro ss_1p08V_m10C_sample_6 | 1 | 188.9 | 188.9 | 138 | 1.37 | 2.19 |
+| zro ss_1p08V_m10C_sample_7 | 1 | 191.9 | 191.9 | 138 | 1.39 | 2.22 |
+| zro ss_1p08V_m10C_sample_8 | 1 | 187.8 | 187.8 | 138 | 1.36 | 2.18 |
+| zro ss_1p08V_m10C_sample_9 | 1 | 193.7 | 193.7 | 138 | 1.4 | 2.24 |
 
 ## Layout of the repository
 
