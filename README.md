@@ -243,7 +243,10 @@ Two longer runs are make targets that record their output, failures included, in
 `make crossings` runs every block bench once at five corners that cross the locked ones (slow
 transistors at 1.32 V and 90 °C, fast at 1.08 V and −10 °C, fast at 1.08 V and 90 °C, fast transistors
 with slow passives, slow transistors with fast passives), judged against the same rows, in
-`records/crossings.txt`. `make drive_phase` runs full-scale rate at tt with the clock phase moved from
+`records/crossings.txt`. In the record made at commit 3c87304 every row is met at every crossed corner.
+Several worst figures sit at a crossing rather than at a locked corner: slow transistors with fast
+passives give the least phase margins (pm_integrator 59.93°, pm_csa_cm 64.0°, pm_notch 69.73°), and fast
+transistors at 1.08 V and 90 °C the worst range ratio (3.9755) and CSA common mode (12.0 mV). `make drive_phase` runs full-scale rate at tt with the clock phase moved from
 −3° to +3° in 1° steps and interpolates the quadrature null, in `records/drive_phase.txt`.
 
 ### Run table
