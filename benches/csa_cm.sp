@@ -2,17 +2,18 @@ Brace-Rate CSA output common mode with the running CMFB clock
 .include ../build/netlist/bias.spice
 .include ../build/netlist/csa.spice
 .include ../build/netlist/cmfb.spice
+.include ../build/netlist/integrator.spice
+.include ../build/netlist/int_amp.spice
+.include integrator_load.spice
 
 .param tc={1/182.4k} t_run={16*tc} t_stop={t_run + 192*tc}
 
 * Supply and bias
 vdd vdd 0 {vdd}
 vss vss 0 0
-vmid mid 0 {vdd/2}
 vibias ibias_source 0 {vdd}
 iibias ibias_source ibias 10u
 xbias ibias vcm ib_csa ib_int ib_rate ib_quad vdd vss bias
-vib_int ib_int 0 0
 vib_rate ib_rate 0 0
 vib_quad ib_quad 0 0
 
@@ -29,91 +30,22 @@ cpn inn 0 1.5p
 cqp inp 0 0.5p
 cqn inn 0 0.5p
 
-* Ccds, clamp and R towards the integrator input
-xccdsp outp farp cap_cmim w=96.6u l=96.6u m=4
-xccdsn outn farn cap_cmim w=96.6u l=96.6u m=4
-xclampn farp phir2 farn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xclampp farn phir2_b farp vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrp1 farp rp1 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp2 rp1 rp2 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp3 rp2 rp3 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp4 rp3 rp4 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp5 rp4 rp5 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp6 rp5 rp6 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp7 rp6 rp7 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrp8 rp7 mid vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn1 farn rn1 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn2 rn1 rn2 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn3 rn2 rn3 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn4 rn3 rn4 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn5 rn4 rn5 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn6 rn5 rn6 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn7 rn6 rn7 vss rppd w=0.5u l=2432.5u m=1 b=0
-xrn8 rn7 mid vss rppd w=0.5u l=2432.5u m=1 b=0
+* Integrator as the load at the +-300 dps range and the typical code
+xload outp outn vcm ib_int phir2 phir2_b phii phii_b int_outp int_outn int_sump int_sumn vdd vss
++ integrator_load
 
 * Wire loads
 cw_outp outp 0 30f
 cw_outn outn 0 30f
 cw_vcm vcm 0 60f
 
-* Reset phases: phir1 and phir2 high until frame clock 0 at t_run, then high 0.5 to 4 and 0 to 8 of each slot
-vphir1 phir1_drv 0 pulse({vdd} 0 {t_run+4*tc-1n} 2n 2n {20.5*tc-2n} {24*tc})
-vphir1b phir1b_drv 0 pulse(0 {vdd} {t_run+4*tc-1n} 2n 2n {20.5*tc-2n} {24*tc})
-vphir2 phir2_drv 0 pulse({vdd} 0 {t_run+8*tc-1n} 2n 2n {16*tc-2n} {24*tc})
-vphir2b phir2b_drv 0 pulse(0 {vdd} {t_run+8*tc-1n} 2n 2n {16*tc-2n} {24*tc})
-rphir1 phir1_drv phir1 200
-rphir1b phir1b_drv phir1_b 200
-rphir2 phir2_drv phir2 200
-rphir2b phir2b_drv phir2_b 200
-
-* CMFB clock: every clock while in reset, then the running sequence. Bank b (cm1) shares at 2 to 2.5,
-* 3 to 4 and 5 to 24.5, bank a (cm2) at 0.5 to 2, 2.5 to 3 and 4 to 24 of each slot. Each source
-* repeats the slot from clock 0.5 on.
-vcm1 cm1_drv 0 pwl(0 0 {2*tc-1n} 0 {2*tc+1n} {vdd} {2.5*tc-1n} {vdd} {2.5*tc+1n} 0 {4*tc-1n} 0
-+ {4*tc+1n} {vdd} {4.5*tc-1n} {vdd} {4.5*tc+1n} 0 {6*tc-1n} 0 {6*tc+1n} {vdd} {6.5*tc-1n} {vdd}
-+ {6.5*tc+1n} 0 {8*tc-1n} 0 {8*tc+1n} {vdd} {8.5*tc-1n} {vdd} {8.5*tc+1n} 0 {10*tc-1n} 0
-+ {10*tc+1n} {vdd} {10.5*tc-1n} {vdd} {10.5*tc+1n} 0 {12*tc-1n} 0 {12*tc+1n} {vdd}
-+ {12.5*tc-1n} {vdd} {12.5*tc+1n} 0 {14*tc-1n} 0 {14*tc+1n} {vdd} {14.5*tc-1n} {vdd}
-+ {14.5*tc+1n} 0 {t_run+0*tc-1n} 0 {t_run+0*tc+1n} {vdd} {t_run+0.5*tc-1n} {vdd}
-+ {t_run+0.5*tc+1n} 0 {t_run+2*tc-1n} 0 {t_run+2*tc+1n} {vdd} {t_run+2.5*tc-1n} {vdd}
-+ {t_run+2.5*tc+1n} 0 {t_run+3*tc-1n} 0 {t_run+3*tc+1n} {vdd} {t_run+4*tc-1n} {vdd}
-+ {t_run+4*tc+1n} 0 {t_run+5*tc-1n} 0 {t_run+5*tc+1n} {vdd} {t_run+24.5*tc-1n} {vdd}) r={t_run+0.5*tc-1n}
-vcm1b cm1b_drv 0 pwl(0 {vdd} {2*tc-1n} {vdd} {2*tc+1n} 0 {2.5*tc-1n} 0 {2.5*tc+1n} {vdd}
-+ {4*tc-1n} {vdd} {4*tc+1n} 0 {4.5*tc-1n} 0 {4.5*tc+1n} {vdd} {6*tc-1n} {vdd} {6*tc+1n} 0
-+ {6.5*tc-1n} 0 {6.5*tc+1n} {vdd} {8*tc-1n} {vdd} {8*tc+1n} 0 {8.5*tc-1n} 0 {8.5*tc+1n} {vdd}
-+ {10*tc-1n} {vdd} {10*tc+1n} 0 {10.5*tc-1n} 0 {10.5*tc+1n} {vdd} {12*tc-1n} {vdd} {12*tc+1n} 0
-+ {12.5*tc-1n} 0 {12.5*tc+1n} {vdd} {14*tc-1n} {vdd} {14*tc+1n} 0 {14.5*tc-1n} 0
-+ {14.5*tc+1n} {vdd} {t_run+0*tc-1n} {vdd} {t_run+0*tc+1n} 0 {t_run+0.5*tc-1n} 0
-+ {t_run+0.5*tc+1n} {vdd} {t_run+2*tc-1n} {vdd} {t_run+2*tc+1n} 0 {t_run+2.5*tc-1n} 0
-+ {t_run+2.5*tc+1n} {vdd} {t_run+3*tc-1n} {vdd} {t_run+3*tc+1n} 0 {t_run+4*tc-1n} 0
-+ {t_run+4*tc+1n} {vdd} {t_run+5*tc-1n} {vdd} {t_run+5*tc+1n} 0 {t_run+24.5*tc-1n} 0) r={t_run+0.5*tc-1n}
-vcm2 cm2_drv 0 pwl(0 0 {1*tc-1n} 0 {1*tc+1n} {vdd} {1.5*tc-1n} {vdd} {1.5*tc+1n} 0 {3*tc-1n} 0
-+ {3*tc+1n} {vdd} {3.5*tc-1n} {vdd} {3.5*tc+1n} 0 {5*tc-1n} 0 {5*tc+1n} {vdd} {5.5*tc-1n} {vdd}
-+ {5.5*tc+1n} 0 {7*tc-1n} 0 {7*tc+1n} {vdd} {7.5*tc-1n} {vdd} {7.5*tc+1n} 0 {9*tc-1n} 0
-+ {9*tc+1n} {vdd} {9.5*tc-1n} {vdd} {9.5*tc+1n} 0 {11*tc-1n} 0 {11*tc+1n} {vdd}
-+ {11.5*tc-1n} {vdd} {11.5*tc+1n} 0 {13*tc-1n} 0 {13*tc+1n} {vdd} {13.5*tc-1n} {vdd}
-+ {13.5*tc+1n} 0 {15*tc-1n} 0 {15*tc+1n} {vdd} {15.5*tc-1n} {vdd} {15.5*tc+1n} 0
-+ {t_run+0.5*tc-1n} 0 {t_run+0.5*tc+1n} {vdd} {t_run+2*tc-1n} {vdd} {t_run+2*tc+1n} 0
-+ {t_run+2.5*tc-1n} 0 {t_run+2.5*tc+1n} {vdd} {t_run+3*tc-1n} {vdd} {t_run+3*tc+1n} 0
-+ {t_run+4*tc-1n} 0 {t_run+4*tc+1n} {vdd} {t_run+24*tc-1n} {vdd} {t_run+24*tc+1n} 0
-+ {t_run+24.5*tc-1n} 0) r={t_run+0.5*tc-1n}
-vcm2b cm2b_drv 0 pwl(0 {vdd} {1*tc-1n} {vdd} {1*tc+1n} 0 {1.5*tc-1n} 0 {1.5*tc+1n} {vdd}
-+ {3*tc-1n} {vdd} {3*tc+1n} 0 {3.5*tc-1n} 0 {3.5*tc+1n} {vdd} {5*tc-1n} {vdd} {5*tc+1n} 0
-+ {5.5*tc-1n} 0 {5.5*tc+1n} {vdd} {7*tc-1n} {vdd} {7*tc+1n} 0 {7.5*tc-1n} 0 {7.5*tc+1n} {vdd}
-+ {9*tc-1n} {vdd} {9*tc+1n} 0 {9.5*tc-1n} 0 {9.5*tc+1n} {vdd} {11*tc-1n} {vdd} {11*tc+1n} 0
-+ {11.5*tc-1n} 0 {11.5*tc+1n} {vdd} {13*tc-1n} {vdd} {13*tc+1n} 0 {13.5*tc-1n} 0
-+ {13.5*tc+1n} {vdd} {15*tc-1n} {vdd} {15*tc+1n} 0 {15.5*tc-1n} 0 {15.5*tc+1n} {vdd}
-+ {t_run+0.5*tc-1n} {vdd} {t_run+0.5*tc+1n} 0 {t_run+2*tc-1n} 0 {t_run+2*tc+1n} {vdd}
-+ {t_run+2.5*tc-1n} {vdd} {t_run+2.5*tc+1n} 0 {t_run+3*tc-1n} 0 {t_run+3*tc+1n} {vdd}
-+ {t_run+4*tc-1n} {vdd} {t_run+4*tc+1n} 0 {t_run+24*tc-1n} 0 {t_run+24*tc+1n} {vdd}
-+ {t_run+24.5*tc-1n} {vdd}) r={t_run+0.5*tc-1n}
-rcm1 cm1_drv cm1 200
-rcm1b cm1b_drv cm1_b 200
-rcm2 cm2_drv cm2 200
-rcm2b cm2b_drv cm2_b 200
+.include slot_phases.spice
 
 * Start the common-mode control near its operating value; the reset clocks settle the rest
 .ic v(cmfb)={vdd-0.52}
+
+* Give the open integrator nodes a DC path so that the operating point converges
+.option rshunt=1e12
 
 .control
 set num_threads=1

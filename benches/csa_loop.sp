@@ -4,6 +4,7 @@ Brace-Rate CSA loop gain
 .include ../build/netlist/bias.spice
 .include ../build/netlist/integrator.spice
 .include ../build/netlist/int_amp.spice
+.include integrator_load.spice
 
 .param ph1=1 ph2=1
 
@@ -51,28 +52,14 @@ cpn inn 0 1.5p
 cqp inp 0 0.5p
 cqn inn 0 0.5p
 
-* Integrator as the load: Ccds, clamp, vcm switches and R, with the CSA outputs crossed as in the channel
-* phii follows phir2, which it does for most of the clamp. Range and trim are static pins at the
-* +-300 dps range and the typical code 14.
-vrange range_drv 0 0
-rrange range_drv range75 1k
-vtrim_high trim_high 0 {vdd}
-vtrim_low trim_low 0 0
-rt4 trim4 trim_low 1k
-rt3 trim3 trim_high 1k
-rt2 trim2 trim_high 1k
-rt1 trim1 trim_high 1k
-rt0 trim0 trim_low 1k
-xint outn outp int_outp int_outn vcm ib_int phir2 phir2_b phii phii_b range75 trim4 trim3 trim2 trim1
-+ trim0 vdd vss int_sump int_sumn int_sump int_sumn int_cms int_cms integrator
+* Integrator as the load at the +-300 dps range and the typical code; phii follows phir2, which it
+* does for most of the clamp
+xload outp outn vcm ib_int phir2 phir2_b phii phii_b int_outp int_outn int_sump int_sumn vdd vss
++ integrator_load
 
 * Hold the integrator's DC point while phii is open; the inductors are open circuits above 1 Hz
 lint_holdp int_outn int_sump 1e14
 lint_holdn int_outp int_sumn 1e14
-
-* Notch inputs while both hold, and the wires to them
-cint_loadp int_outp 0 60f
-cint_loadn int_outn 0 60f
 
 * Hold the DC point that the resets leave
 * The inductors short each Cf and close an ideal common-mode loop at DC only, so the

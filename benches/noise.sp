@@ -4,6 +4,7 @@ Brace-Rate input-referred noise
 .include ../build/netlist/bias.spice
 .include ../build/netlist/integrator.spice
 .include ../build/netlist/int_amp.spice
+.include integrator_load.spice
 
 .param range75=0
 .param ph2=0
@@ -64,26 +65,13 @@ esig sign 0 sigp 0 -1
 csigp sigp inp 1f
 csign sign inn 1f
 
-* Integrator with the CSA outputs crossed, at the range under test and the typical code 14
-vrange range_drv 0 {vdd*range75}
-rrange range_drv range75 1k
-vtrim_high trim_high 0 {vdd}
-vtrim_low trim_low 0 0
-rt4 trim4 trim_low 1k
-rt3 trim3 trim_high 1k
-rt2 trim2 trim_high 1k
-rt1 trim1 trim_high 1k
-rt0 trim0 trim_low 1k
-xint outn outp int_outp int_outn vcm ib_int phir2 phir2_b phii phii_b range75 trim4 trim3 trim2 trim1
-+ trim0 vdd vss int_sump int_sumn int_sump int_sumn int_cms int_cms integrator
+* Integrator as the load, at the range under test and the typical code
+xload outp outn vcm ib_int phir2 phir2_b phii phii_b int_outp int_outn int_sump int_sumn vdd vss
++ integrator_load range75={range75}
 
 * Hold the integrator's DC point while phii is open; the inductors are open circuits above 1 Hz
 lint_holdp int_outn int_sump 1e14
 lint_holdn int_outp int_sumn 1e14
-
-* Notch inputs while both hold, and the wires to them
-cint_loadp int_outp 0 60f
-cint_loadn int_outn 0 60f
 
 * Hold the DC point that the resets leave
 * The inductors short each Cf and close an ideal common-mode loop at DC only, so the
@@ -146,7 +134,7 @@ echo "noise: integrator R at f_d, window"
 noise v(int_outp,int_outn) vsig lin 1 5.7k 5.7k 1
 let r_var = 0
 foreach segment fp1 fp2 fp3 fp4 tp4 tp3 tp2 tp1 tp0 fn1 fn2 fn3 fn4 tn4 tn3 tn2 tn1 tn0
-  let r_var = r_var + onoise_n.xint.xr{$segment}.nr1^2
+  let r_var = r_var + onoise_n.xload.xint.xr{$segment}.nr1^2
 end
 let integrator_dps = sqrt(r_var)*sqrt(2)/{$gains}.int_per_dps
 print integrator_dps

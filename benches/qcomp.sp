@@ -43,6 +43,8 @@ xcsa inp inn outp outn outp outn phir1 phir1_b cmfb ib_csa vbp vdd vss csa
 xcmfb outp outn cmfb vcm vbp cm1 cm1_b cm2 cm2_b vdd vss cmfb
 
 * Ccds, clamp and R towards the integrator input
+* The integrator cell as this load stopped the run at ff_1p32V_90C with a time step too small at ibias in
+* the power-up of one case, so the bench keeps this network of the same devices.
 xccdsp outp farp cap_cmim w=96.6u l=96.6u m=4
 xccdsn outn farn cap_cmim w=96.6u l=96.6u m=4
 xclampn farp phir2 farn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -71,61 +73,7 @@ cw_vcm vcm 0 60f
 cw_primp primp 0 20f
 cw_primn primn 0 20f
 
-* Reset phases: phir1 and phir2 high until frame clock 0 at t_run, then high 0.5 to 4 and 0 to 8 of each slot
-vphir1 phir1_drv 0 pulse({vdd} 0 {t_run+4*tc-1n} 2n 2n {20.5*tc-2n} {24*tc})
-vphir1b phir1b_drv 0 pulse(0 {vdd} {t_run+4*tc-1n} 2n 2n {20.5*tc-2n} {24*tc})
-vphir2 phir2_drv 0 pulse({vdd} 0 {t_run+8*tc-1n} 2n 2n {16*tc-2n} {24*tc})
-vphir2b phir2b_drv 0 pulse(0 {vdd} {t_run+8*tc-1n} 2n 2n {16*tc-2n} {24*tc})
-rphir1 phir1_drv phir1 200
-rphir1b phir1b_drv phir1_b 200
-rphir2 phir2_drv phir2 200
-rphir2b phir2b_drv phir2_b 200
-
-* CMFB clock: every clock while in reset, then the running sequence. Bank b (cm1) shares at 2 to 2.5,
-* 3 to 4 and 5 to 24.5, bank a (cm2) at 0.5 to 2, 2.5 to 3 and 4 to 24 of each slot. Each source
-* repeats the slot from clock 0.5 on.
-vcm1 cm1_drv 0 pwl(0 0 {2*tc-1n} 0 {2*tc+1n} {vdd} {2.5*tc-1n} {vdd} {2.5*tc+1n} 0 {4*tc-1n} 0
-+ {4*tc+1n} {vdd} {4.5*tc-1n} {vdd} {4.5*tc+1n} 0 {6*tc-1n} 0 {6*tc+1n} {vdd} {6.5*tc-1n} {vdd}
-+ {6.5*tc+1n} 0 {8*tc-1n} 0 {8*tc+1n} {vdd} {8.5*tc-1n} {vdd} {8.5*tc+1n} 0 {10*tc-1n} 0
-+ {10*tc+1n} {vdd} {10.5*tc-1n} {vdd} {10.5*tc+1n} 0 {12*tc-1n} 0 {12*tc+1n} {vdd}
-+ {12.5*tc-1n} {vdd} {12.5*tc+1n} 0 {14*tc-1n} 0 {14*tc+1n} {vdd} {14.5*tc-1n} {vdd}
-+ {14.5*tc+1n} 0 {t_run+0*tc-1n} 0 {t_run+0*tc+1n} {vdd} {t_run+0.5*tc-1n} {vdd}
-+ {t_run+0.5*tc+1n} 0 {t_run+2*tc-1n} 0 {t_run+2*tc+1n} {vdd} {t_run+2.5*tc-1n} {vdd}
-+ {t_run+2.5*tc+1n} 0 {t_run+3*tc-1n} 0 {t_run+3*tc+1n} {vdd} {t_run+4*tc-1n} {vdd}
-+ {t_run+4*tc+1n} 0 {t_run+5*tc-1n} 0 {t_run+5*tc+1n} {vdd} {t_run+24.5*tc-1n} {vdd}) r={t_run+0.5*tc-1n}
-vcm1b cm1b_drv 0 pwl(0 {vdd} {2*tc-1n} {vdd} {2*tc+1n} 0 {2.5*tc-1n} 0 {2.5*tc+1n} {vdd}
-+ {4*tc-1n} {vdd} {4*tc+1n} 0 {4.5*tc-1n} 0 {4.5*tc+1n} {vdd} {6*tc-1n} {vdd} {6*tc+1n} 0
-+ {6.5*tc-1n} 0 {6.5*tc+1n} {vdd} {8*tc-1n} {vdd} {8*tc+1n} 0 {8.5*tc-1n} 0 {8.5*tc+1n} {vdd}
-+ {10*tc-1n} {vdd} {10*tc+1n} 0 {10.5*tc-1n} 0 {10.5*tc+1n} {vdd} {12*tc-1n} {vdd} {12*tc+1n} 0
-+ {12.5*tc-1n} 0 {12.5*tc+1n} {vdd} {14*tc-1n} {vdd} {14*tc+1n} 0 {14.5*tc-1n} 0
-+ {14.5*tc+1n} {vdd} {t_run+0*tc-1n} {vdd} {t_run+0*tc+1n} 0 {t_run+0.5*tc-1n} 0
-+ {t_run+0.5*tc+1n} {vdd} {t_run+2*tc-1n} {vdd} {t_run+2*tc+1n} 0 {t_run+2.5*tc-1n} 0
-+ {t_run+2.5*tc+1n} {vdd} {t_run+3*tc-1n} {vdd} {t_run+3*tc+1n} 0 {t_run+4*tc-1n} 0
-+ {t_run+4*tc+1n} {vdd} {t_run+5*tc-1n} {vdd} {t_run+5*tc+1n} 0 {t_run+24.5*tc-1n} 0) r={t_run+0.5*tc-1n}
-vcm2 cm2_drv 0 pwl(0 0 {1*tc-1n} 0 {1*tc+1n} {vdd} {1.5*tc-1n} {vdd} {1.5*tc+1n} 0 {3*tc-1n} 0
-+ {3*tc+1n} {vdd} {3.5*tc-1n} {vdd} {3.5*tc+1n} 0 {5*tc-1n} 0 {5*tc+1n} {vdd} {5.5*tc-1n} {vdd}
-+ {5.5*tc+1n} 0 {7*tc-1n} 0 {7*tc+1n} {vdd} {7.5*tc-1n} {vdd} {7.5*tc+1n} 0 {9*tc-1n} 0
-+ {9*tc+1n} {vdd} {9.5*tc-1n} {vdd} {9.5*tc+1n} 0 {11*tc-1n} 0 {11*tc+1n} {vdd}
-+ {11.5*tc-1n} {vdd} {11.5*tc+1n} 0 {13*tc-1n} 0 {13*tc+1n} {vdd} {13.5*tc-1n} {vdd}
-+ {13.5*tc+1n} 0 {15*tc-1n} 0 {15*tc+1n} {vdd} {15.5*tc-1n} {vdd} {15.5*tc+1n} 0
-+ {t_run+0.5*tc-1n} 0 {t_run+0.5*tc+1n} {vdd} {t_run+2*tc-1n} {vdd} {t_run+2*tc+1n} 0
-+ {t_run+2.5*tc-1n} 0 {t_run+2.5*tc+1n} {vdd} {t_run+3*tc-1n} {vdd} {t_run+3*tc+1n} 0
-+ {t_run+4*tc-1n} 0 {t_run+4*tc+1n} {vdd} {t_run+24*tc-1n} {vdd} {t_run+24*tc+1n} 0
-+ {t_run+24.5*tc-1n} 0) r={t_run+0.5*tc-1n}
-vcm2b cm2b_drv 0 pwl(0 {vdd} {1*tc-1n} {vdd} {1*tc+1n} 0 {1.5*tc-1n} 0 {1.5*tc+1n} {vdd}
-+ {3*tc-1n} {vdd} {3*tc+1n} 0 {3.5*tc-1n} 0 {3.5*tc+1n} {vdd} {5*tc-1n} {vdd} {5*tc+1n} 0
-+ {5.5*tc-1n} 0 {5.5*tc+1n} {vdd} {7*tc-1n} {vdd} {7*tc+1n} 0 {7.5*tc-1n} 0 {7.5*tc+1n} {vdd}
-+ {9*tc-1n} {vdd} {9*tc+1n} 0 {9.5*tc-1n} 0 {9.5*tc+1n} {vdd} {11*tc-1n} {vdd} {11*tc+1n} 0
-+ {11.5*tc-1n} 0 {11.5*tc+1n} {vdd} {13*tc-1n} {vdd} {13*tc+1n} 0 {13.5*tc-1n} 0
-+ {13.5*tc+1n} {vdd} {15*tc-1n} {vdd} {15*tc+1n} 0 {15.5*tc-1n} 0 {15.5*tc+1n} {vdd}
-+ {t_run+0.5*tc-1n} {vdd} {t_run+0.5*tc+1n} 0 {t_run+2*tc-1n} 0 {t_run+2*tc+1n} {vdd}
-+ {t_run+2.5*tc-1n} {vdd} {t_run+2.5*tc+1n} 0 {t_run+3*tc-1n} 0 {t_run+3*tc+1n} {vdd}
-+ {t_run+4*tc-1n} {vdd} {t_run+4*tc+1n} 0 {t_run+24*tc-1n} 0 {t_run+24*tc+1n} {vdd}
-+ {t_run+24.5*tc-1n} {vdd}) r={t_run+0.5*tc-1n}
-rcm1 cm1_drv cm1 200
-rcm1b cm1b_drv cm1_b 200
-rcm2 cm2_drv cm2 200
-rcm2b cm2b_drv cm2_b 200
+.include slot_phases.spice
 
 * Start the common-mode control near its operating value; the reset clocks settle the rest
 .ic v(cmfb)={vdd-0.52}

@@ -22,6 +22,7 @@ def prepare(text, header, netlist, cases=None):
     body, sensors = re.subn(r"(?m)^\.include sensor\.spice$", f'.include "{DECK.parent / "sensor.spice"}"', body)
     if cells == 0 or sensors != 1:
         raise deck_run.RunError(f"{DECK.name}: expected its cell includes and one sensor include")
+    body = re.sub(r'(?m)^\.include (\w[\w.]*)$', lambda match: f'.include "{DECK.parent / match[1]}"', body)
     if cases is not None:
         for index, key in enumerate(CASE_LISTS):
             values = " ".join(str(case[index]) for case in cases)

@@ -208,12 +208,12 @@ real-number model, which is not built yet.
 | zro | deck, whole channel | zero-rate output at the typical code over 10 mismatch samples, divided by the sensitivity of the same run | zro |
 | supply | deck, whole channel | supply current averaged over one frame | idd |
 | startup | deck, whole channel | CSA settling after the proof-mass ramp with both resets held, from an unpowered start, judged against v(vcm) and zero differential | startup |
-| csa_cm | deck, bias, CSA and CMFB | worst output common-mode error over two frames of the running CMFB clock | csa_common_mode |
+| csa_cm | deck, bias, CSA and CMFB with the integrator cell as load | worst output common-mode error over two frames of the running CMFB clock | csa_common_mode |
 | csa_input_cm | deck, bias, CSA, CMFB, integrator and bench sensor | CSA input common mode at the end of the window at 0 to 300 °/s, and its largest shift from zero rate | csa_input_common_mode |
 | qcomp | command, bias, CSA, CMFB and qcomp with the bench sensor and primary | charge left at the CSA input, fitted over the window of two slots, with the matrix off, each bit alone with each qc_sign, and at the best code for each sign of full-scale quadrature | qcomp_bits, qcomp_sign, qcomp_off, qcomp_left_pos, qcomp_left_neg |
 | range | deck, integrator | gain ratio of the two ranges, also over mismatch | range_ratio, range_ratio_mismatch |
 | noise | deck, .noise and kT/C | input-referred noise on both ranges, the root-sum-square of the CSA and the integrator's R at the drive frequency from .noise, the sampled kT/C of the notch, Cint reset and the Ccds clamp, and the CSA noise frozen when the clamp opens, each printed | noise, noise_stretch |
-| csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes. The CSA is loaded by the integrator cell with vcm from the bias cell, and the integrator by both notch cells in their phases | pm_* |
+| csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes. The CSA is loaded by the integrator cell at the typical code with vcm from the bias cell, and the integrator by both notch cells in their phases | pm_* |
 | notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | notch_rectify, notch_offset |
 | sequencer_sim | command, Icarus | self-checking bench against the reference table in `tests/cases`, and the reset test | sequencer_bench, sequencer_reset |
 
