@@ -34,11 +34,14 @@ CORNER ?= tt
 bench: all
 	signoff sim signoff/brace_rate.toml $(BENCH) --corner $(CORNER)
 
+# Commit that a record comes from, for its first line
+RECORD_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!records' || echo ' with uncommitted changes')
+
 # Sweep the clock phase at tt, too long for CI, and record the quadrature null, failures included
 drive_phase: all
 	@mkdir -p records
 	@set -o pipefail; { \
-	  echo "# Made by make drive_phase from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!records' || echo ' with uncommitted changes')"; \
+	  echo "# Made by make drive_phase from commit $(RECORD_COMMIT)"; \
 	  echo "# signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 4, then scripts/phase_null.py"; \
 	  signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 4 --out build/signoff/drive_phase 2>&1 && \
 	  python3 scripts/phase_null.py build/signoff/drive_phase/spec/values.csv 2>&1; \
@@ -61,7 +64,7 @@ CROSSING_CORNERS := ss_1p32V_90C,ff_1p08V_m10C,ff_1p08V_90C,ff_1p32V_90C_rc_wcs,
 crossings: all
 	@mkdir -p records
 	@set -o pipefail; { \
-	  echo "# Made by make crossings from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!records' || echo ' with uncommitted changes')"; \
+	  echo "# Made by make crossings from commit $(RECORD_COMMIT)"; \
 	  echo "# signoff sim sweeps/crossings.toml BENCH --corner $(CROSSING_CORNERS) --samples 0 -j 2"; \
 	  failed=""; \
 	  for bench in $(CROSSING_BENCHES); do \

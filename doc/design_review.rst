@@ -155,9 +155,9 @@ frame.
      - The CSA loop and noise benches ended the Ccds far plates on an ideal node, without the vcm
        switches and the bias block's vcm network.
      - serious
-     - Both benches load the CSA with the integrator cell (vcm switches, clamp and resistor line) and take
-       vcm from the bias cell.
-     - csa_loop (pm_csa, pm_csa_cm) and noise at every corner.
+     - Both benches, and csa_cm and csa_input_cm too, load the CSA with the integrator cell (vcm
+       switches, clamp and resistor line) at the typical code and take vcm from the bias cell.
+     - csa_loop (pm_csa, pm_csa_cm), noise and csa_cm (csa_common_mode) at every corner.
    * - 18
      - The noise figure left out the integrator's R, the notch's sampled kT/C and the clamp's kT/C.
      - minor
