@@ -26,14 +26,14 @@ temperature range. The model, the sequencer's flow and the core layout are later
 stand in `signoff/pending`.
 
 The table is `build/signoff/brace_rate/spec/table.md` from `signoff run signoff/brace_rate.toml` in the
-CI run of commit 2460f79, on schematic netlists, with a margin column added here: the distance from the
+CI run of commit 905fbd8, on schematic netlists, with a margin column added here: the distance from the
 least or greatest figure to the nearer limit, in the row's unit. No figure comes from an extracted layout
 or from the model.
 
 | Row | Limit | Worst | Unit | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0039478 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0361 | met on the schematic |
-| Input-referred noise, stretch | at most 0.03 | 0.0039478 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0261 | met on the schematic (stretch) |
+| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0038294 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0362 | met on the schematic |
+| Input-referred noise, stretch | at most 0.03 | 0.0038294 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0262 | met on the schematic (stretch) |
 | Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | -3.128 | % | tt temp=90 vdd=1.32 | 1.87 | met on the schematic |
 | Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9816 |  | ff_1p32V_90C | 0.0216 | met on the schematic |
 | Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.979 |  | ff_1p32V_90C sample 2 | 0.019 | met on the schematic |
@@ -59,13 +59,13 @@ or from the model.
 | Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.37674 | %FS | ff_1p32V_90C | 0.623 | met on the schematic |
 | Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.44003 | % | ff_1p32V_90C | 0.56 | met on the schematic |
 | Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.069636 | mV | ff_1p32V_90C | 0.43 | met on the schematic |
-| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 11.612 | mV | ff_1p32V_90C | 8.39 | met on the schematic |
-| CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.281 | mV | tt | 9.72 | met on the schematic |
-| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V | at least -0.5, at most 0.5 | 0.074844 | LSB | ss_1p08V_m10C | 0.425 | met on the schematic |
+| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 11.274 | mV | ff_1p32V_90C | 8.73 | met on the schematic |
+| CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.267 | mV | tt | 9.73 | met on the schematic |
+| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V | at least -0.5, at most 0.5 | 0.074825 | LSB | ss_1p08V_m10C | 0.425 | met on the schematic |
 | Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -1 |  | tt | 0.015 | met on the schematic |
-| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | 2.8333e-05 | LSB | ff_1p32V_90C | 0.5 | met on the schematic |
+| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | 2.9505e-05 | LSB | ff_1p32V_90C | 0.5 | met on the schematic |
 | Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0696 | %FS | ss_1p08V_m10C | 0.93 | met on the schematic |
-| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0697 | %FS | ss_1p08V_m10C | 0.93 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0696 | %FS | ss_1p08V_m10C | 0.93 | met on the schematic |
 
 The gain row's 12 points in the same run, each trimmed at 27 °C and 1.2 V by the gain_trim command:
 
@@ -243,112 +243,113 @@ Two longer runs are make targets that record their output, failures included, in
 `make crossings` runs every block bench once at five corners that cross the locked ones (slow
 transistors at 1.32 V and 90 °C, fast at 1.08 V and −10 °C, fast at 1.08 V and 90 °C, fast transistors
 with slow passives, slow transistors with fast passives), judged against the same rows, in
-`records/crossings.txt`. In the record made at commit 3c87304 every row is met at every crossed corner.
+`records/crossings.txt`. In the record made at commit 905fbd8 every row is met at every crossed corner.
 Several worst figures sit at a crossing rather than at a locked corner: slow transistors with fast
 passives give the least phase margins (pm_integrator 59.93°, pm_csa_cm 64.0°, pm_notch 69.73°), and fast
-transistors at 1.08 V and 90 °C the worst range ratio (3.9755) and CSA common mode (12.0 mV). `make drive_phase` runs full-scale rate at tt with the clock phase moved from
+transistors at 1.08 V and 90 °C the worst range ratio (3.9755) and CSA common mode (11.2 mV). `make drive_phase` runs full-scale rate at tt with the clock phase moved from
 −3° to +3° in 1° steps and interpolates the quadrature null, in `records/drive_phase.txt`.
 
 ### Run table
 
-The CPU time of each bench at each corner in the CI run of commit 2460f79, from ngspice's own analysis
+The CPU time of each bench at each corner in the CI run of commit 905fbd8, from ngspice's own analysis
 time in every log, with the clocks of 182.4 kHz that each transient covers (power-up and reset included;
-a frame is 96 clocks). The whole CI run took 37 minutes of wall time on 8 cores, against the 30 that it
-aims at: `signoff run` spent 31 minutes on the rows and 5.5 on the planted faults. The benches ran side
-by side, and the channel command runs five decks at once, so more ngspice processes than cores ran
-together and each run's CPU time is larger than on an idle machine. A frame of the whole channel took 2.2
-to 2.4 CPU-minutes in the gain_trim and zro runs and 3.5 to 3.7 in the channel command. The rows took
-293 CPU-minutes in all, 117 of them in the channel command, 82 in gain_trim and 31 in zro. qcomp counts
-its 16 short transients together, and the noise runs and the loop benches are not transients.
+a frame is 96 clocks). The whole CI run took 42 minutes of wall time on 8 cores, against the 30 that it
+aims at: `signoff run` spent 37 minutes on the rows and 4 on the planted faults, and `make crossings`
+ran beside it. The benches ran side by side, and the channel command runs five decks at once, so more
+ngspice processes than cores ran together and each run's CPU time is larger than on an idle machine. A
+frame of the whole channel took 2.1 to 3.2 CPU-minutes in the gain_trim and zro runs and 4.5 to 4.6 in
+the channel command. The rows took 359 CPU-minutes in all, 147 of them in the channel command, 96 in
+gain_trim and 37 in zro. qcomp counts its 16 short transients together, and the noise runs and the loop
+benches are not transients.
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame |
 |---|---|---|---|---|---|---|
-| channel ff_1p32V_90C | 6 | 2260.0 | 376.7 | 1037 | 2.18 | 3.49 |
-| channel ss_1p08V_m10C | 6 | 2375.4 | 395.9 | 1037 | 2.29 | 3.66 |
-| channel tt | 6 | 2356.2 | 392.7 | 1037 | 2.27 | 3.63 |
-| csa_cm ff_1p32V_90C | 1 | 7.5 | 7.5 | not a transient of known length | |  |
-| csa_cm ss_1p08V_m10C | 1 | 5.7 | 5.7 | not a transient of known length | |  |
-| csa_cm tt | 1 | 6.9 | 6.9 | not a transient of known length | |  |
-| csa_input_cm ff_1p32V_90C | 1 | 48.9 | 48.9 | not a transient of known length | |  |
-| csa_input_cm ss_1p08V_m10C | 1 | 57.3 | 57.3 | not a transient of known length | |  |
-| csa_input_cm tt | 1 | 51.7 | 51.7 | not a transient of known length | |  |
-| csa_loop ff_1p32V_90C | 1 | 2.2 | 2.2 | not a transient of known length | |  |
-| csa_loop ss_1p08V_m10C | 1 | 5.4 | 5.4 | not a transient of known length | |  |
-| csa_loop tt | 1 | 2.0 | 2.0 | not a transient of known length | |  |
-| gain_trim ff_1p32V_90C_temp_-10_vdd_1.08 | 2 | 424.3 | 212.1 | 276 | 1.54 | 2.46 |
-| gain_trim ff_1p32V_90C_temp_-10_vdd_1.32 | 2 | 440.9 | 220.5 | 276 | 1.6 | 2.55 |
-| gain_trim ff_1p32V_90C_temp_90_vdd_1.08 | 2 | 426.2 | 213.1 | 276 | 1.54 | 2.47 |
-| gain_trim ff_1p32V_90C_temp_90_vdd_1.32 | 2 | 421.1 | 210.5 | 276 | 1.52 | 2.44 |
-| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.08 | 2 | 406.8 | 203.4 | 276 | 1.47 | 2.36 |
-| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.32 | 2 | 402.9 | 201.5 | 276 | 1.46 | 2.33 |
-| gain_trim ss_1p08V_m10C_temp_90_vdd_1.08 | 2 | 384.2 | 192.1 | 276 | 1.39 | 2.23 |
-| gain_trim ss_1p08V_m10C_temp_90_vdd_1.32 | 2 | 394.7 | 197.4 | 276 | 1.43 | 2.29 |
-| gain_trim tt_temp_-10_vdd_1.08 | 2 | 396.9 | 198.5 | 276 | 1.44 | 2.30 |
-| gain_trim tt_temp_-10_vdd_1.32 | 2 | 405.2 | 202.6 | 276 | 1.47 | 2.35 |
-| gain_trim tt_temp_90_vdd_1.08 | 2 | 386.2 | 193.1 | 276 | 1.4 | 2.24 |
-| gain_trim tt_temp_90_vdd_1.32 | 2 | 407.0 | 203.5 | 276 | 1.47 | 2.36 |
-| integrator_loop ff_1p32V_90C | 1 | 5.8 | 5.8 | not a transient of known length | |  |
-| integrator_loop ss_1p08V_m10C | 1 | 7.3 | 7.3 | not a transient of known length | |  |
-| integrator_loop tt | 1 | 5.8 | 5.8 | not a transient of known length | |  |
+| channel ff_1p32V_90C | 6 | 2899.4 | 483.2 | 1037 | 2.8 | 4.47 |
+| channel ss_1p08V_m10C | 6 | 2976.3 | 496.1 | 1037 | 2.87 | 4.59 |
+| channel tt | 6 | 2971.3 | 495.2 | 1037 | 2.86 | 4.58 |
+| csa_cm ff_1p32V_90C | 1 | 29.8 | 29.8 | not a transient of known length | |  |
+| csa_cm ss_1p08V_m10C | 1 | 27.3 | 27.3 | not a transient of known length | |  |
+| csa_cm tt | 1 | 28.2 | 28.2 | not a transient of known length | |  |
+| csa_input_cm ff_1p32V_90C | 1 | 65.5 | 65.5 | not a transient of known length | |  |
+| csa_input_cm ss_1p08V_m10C | 1 | 66.7 | 66.7 | not a transient of known length | |  |
+| csa_input_cm tt | 1 | 57.6 | 57.6 | not a transient of known length | |  |
+| csa_loop ff_1p32V_90C | 1 | 1.8 | 1.8 | not a transient of known length | |  |
+| csa_loop ss_1p08V_m10C | 1 | 1.5 | 1.5 | not a transient of known length | |  |
+| csa_loop tt | 1 | 2.5 | 2.5 | not a transient of known length | |  |
+| gain_trim ff_1p32V_90C_temp_-10_vdd_1.08 | 2 | 520.3 | 260.2 | 276 | 1.88 | 3.01 |
+| gain_trim ff_1p32V_90C_temp_-10_vdd_1.32 | 2 | 544.7 | 272.4 | 276 | 1.97 | 3.16 |
+| gain_trim ff_1p32V_90C_temp_90_vdd_1.08 | 2 | 536.2 | 268.1 | 276 | 1.94 | 3.11 |
+| gain_trim ff_1p32V_90C_temp_90_vdd_1.32 | 2 | 529.9 | 265.0 | 276 | 1.92 | 3.07 |
+| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.08 | 2 | 454.0 | 227.0 | 276 | 1.64 | 2.63 |
+| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.32 | 2 | 456.7 | 228.3 | 276 | 1.65 | 2.65 |
+| gain_trim ss_1p08V_m10C_temp_90_vdd_1.08 | 2 | 447.1 | 223.6 | 276 | 1.62 | 2.59 |
+| gain_trim ss_1p08V_m10C_temp_90_vdd_1.32 | 2 | 439.1 | 219.5 | 276 | 1.59 | 2.54 |
+| gain_trim tt_temp_-10_vdd_1.08 | 2 | 469.9 | 234.9 | 276 | 1.7 | 2.72 |
+| gain_trim tt_temp_-10_vdd_1.32 | 2 | 463.7 | 231.8 | 276 | 1.68 | 2.69 |
+| gain_trim tt_temp_90_vdd_1.08 | 2 | 454.5 | 227.3 | 276 | 1.65 | 2.63 |
+| gain_trim tt_temp_90_vdd_1.32 | 2 | 451.3 | 225.7 | 276 | 1.63 | 2.61 |
+| integrator_loop ff_1p32V_90C | 1 | 6.0 | 6.0 | not a transient of known length | |  |
+| integrator_loop ss_1p08V_m10C | 1 | 8.1 | 8.1 | not a transient of known length | |  |
+| integrator_loop tt | 1 | 8.6 | 8.6 | not a transient of known length | |  |
 | noise ff_1p32V_90C_range75_0 | 1 | 1.0 | 1.0 | not a transient of known length | |  |
-| noise ff_1p32V_90C_range75_1 | 1 | 0.7 | 0.7 | not a transient of known length | |  |
-| noise ss_1p08V_m10C_range75_0 | 1 | 0.6 | 0.6 | not a transient of known length | |  |
-| noise ss_1p08V_m10C_range75_1 | 1 | 0.8 | 0.8 | not a transient of known length | |  |
-| noise tt_range75_0 | 1 | 0.9 | 0.9 | not a transient of known length | |  |
-| noise tt_range75_1 | 1 | 0.8 | 0.8 | not a transient of known length | |  |
-| notch_block ff_1p32V_90C | 1 | 14.2 | 14.2 | not a transient of known length | |  |
-| notch_block ss_1p08V_m10C | 1 | 16.5 | 16.5 | not a transient of known length | |  |
-| notch_block tt | 1 | 14.5 | 14.5 | not a transient of known length | |  |
-| notch_loop ff_1p32V_90C | 1 | 17.7 | 17.7 | not a transient of known length | |  |
-| notch_loop ss_1p08V_m10C | 1 | 17.3 | 17.3 | not a transient of known length | |  |
-| notch_loop tt | 1 | 14.4 | 14.4 | not a transient of known length | |  |
-| qcomp ff_1p32V_90C | 16 | 305.7 | 19.1 | not a transient of known length | |  |
-| qcomp ss_1p08V_m10C | 16 | 286.3 | 17.9 | not a transient of known length | |  |
-| qcomp tt | 16 | 256.5 | 16.0 | not a transient of known length | |  |
-| range ff_1p32V_90C | 1 | 84.6 | 84.6 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_1 | 1 | 86.7 | 86.7 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_2 | 1 | 88.2 | 88.2 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_3 | 1 | 86.6 | 86.6 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_4 | 1 | 81.3 | 81.3 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_5 | 1 | 79.0 | 79.0 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_6 | 1 | 83.8 | 83.8 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_7 | 1 | 76.9 | 76.9 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_8 | 1 | 76.2 | 76.2 | not a transient of known length | |  |
-| range ss_1p08V_m10C | 1 | 82.1 | 82.1 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_1 | 1 | 92.3 | 92.3 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_2 | 1 | 69.7 | 69.7 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_3 | 1 | 71.3 | 71.3 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_4 | 1 | 71.5 | 71.5 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_5 | 1 | 72.7 | 72.7 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_6 | 1 | 77.7 | 77.7 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_7 | 1 | 83.4 | 83.4 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_8 | 1 | 83.4 | 83.4 | not a transient of known length | |  |
-| range tt | 1 | 88.3 | 88.3 | not a transient of known length | |  |
-| range tt_sample_1 | 1 | 90.2 | 90.2 | not a transient of known length | |  |
-| range tt_sample_2 | 1 | 91.6 | 91.6 | not a transient of known length | |  |
-| range tt_sample_3 | 1 | 94.5 | 94.5 | not a transient of known length | |  |
-| range tt_sample_4 | 1 | 94.9 | 94.9 | not a transient of known length | |  |
-| range tt_sample_5 | 1 | 97.0 | 97.0 | not a transient of known length | |  |
-| range tt_sample_6 | 1 | 97.7 | 97.7 | not a transient of known length | |  |
-| range tt_sample_7 | 1 | 93.7 | 93.7 | not a transient of known length | |  |
-| range tt_sample_8 | 1 | 92.2 | 92.2 | not a transient of known length | |  |
-| sensor ff_1p32V_90C | 1 | 2.5 | 2.5 | 64 | 0.0396 | 0.06 |
-| sensor ss_1p08V_m10C | 1 | 2.2 | 2.2 | 64 | 0.0342 | 0.05 |
-| sensor tt | 1 | 3.2 | 3.2 | 64 | 0.05 | 0.08 |
-| startup ff_1p32V_90C | 1 | 67.5 | 67.5 | 39 | 1.72 | 2.75 |
-| startup ss_1p08V_m10C | 1 | 82.0 | 82.0 | 39 | 2.09 | 3.34 |
-| startup tt | 1 | 80.1 | 80.1 | 39 | 2.04 | 3.27 |
-| supply tt | 1 | 148.4 | 148.4 | 111 | 1.34 | 2.15 |
-| zro ss_1p08V_m10C_sample_1 | 1 | 173.5 | 173.5 | 138 | 1.26 | 2.01 |
-| zro ss_1p08V_m10C_sample_10 | 1 | 179.3 | 179.3 | 138 | 1.3 | 2.08 |
-| zro ss_1p08V_m10C_sample_2 | 1 | 192.2 | 192.2 | 138 | 1.39 | 2.23 |
-| zro ss_1p08V_m10C_sample_3 | 1 | 180.7 | 180.7 | 138 | 1.31 | 2.09 |
-| zro ss_1p08V_m10C_sample_4 | 1 | 185.1 | 185.1 | 138 | 1.34 | 2.14 |
-| zro ss_1p08V_m10C_sample_5 | 1 | 175.0 | 175.0 | 138 | 1.27 | 2.03 |
-| zro ss_1p08V_m10C_sample_6 | 1 | 188.9 | 188.9 | 138 | 1.37 | 2.19 |
-| zro ss_1p08V_m10C_sample_7 | 1 | 191.9 | 191.9 | 138 | 1.39 | 2.22 |
-| zro ss_1p08V_m10C_sample_8 | 1 | 187.8 | 187.8 | 138 | 1.36 | 2.18 |
-| zro ss_1p08V_m10C_sample_9 | 1 | 193.7 | 193.7 | 138 | 1.4 | 2.24 |
+| noise ff_1p32V_90C_range75_1 | 1 | 1.3 | 1.3 | not a transient of known length | |  |
+| noise ss_1p08V_m10C_range75_0 | 1 | 0.5 | 0.5 | not a transient of known length | |  |
+| noise ss_1p08V_m10C_range75_1 | 1 | 0.9 | 0.9 | not a transient of known length | |  |
+| noise tt_range75_0 | 1 | 0.7 | 0.7 | not a transient of known length | |  |
+| noise tt_range75_1 | 1 | 0.9 | 0.9 | not a transient of known length | |  |
+| notch_block ff_1p32V_90C | 1 | 20.9 | 20.9 | not a transient of known length | |  |
+| notch_block ss_1p08V_m10C | 1 | 25.8 | 25.8 | not a transient of known length | |  |
+| notch_block tt | 1 | 24.0 | 24.0 | not a transient of known length | |  |
+| notch_loop ff_1p32V_90C | 1 | 13.7 | 13.7 | not a transient of known length | |  |
+| notch_loop ss_1p08V_m10C | 1 | 14.0 | 14.0 | not a transient of known length | |  |
+| notch_loop tt | 1 | 14.3 | 14.3 | not a transient of known length | |  |
+| qcomp ff_1p32V_90C | 16 | 380.8 | 23.8 | not a transient of known length | |  |
+| qcomp ss_1p08V_m10C | 16 | 369.7 | 23.1 | not a transient of known length | |  |
+| qcomp tt | 16 | 376.0 | 23.5 | not a transient of known length | |  |
+| range ff_1p32V_90C | 1 | 86.5 | 86.5 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_1 | 1 | 92.4 | 92.4 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_2 | 1 | 105.7 | 105.7 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_3 | 1 | 104.5 | 104.5 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_4 | 1 | 98.3 | 98.3 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_5 | 1 | 103.6 | 103.6 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_6 | 1 | 113.5 | 113.5 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_7 | 1 | 102.0 | 102.0 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_8 | 1 | 104.0 | 104.0 | not a transient of known length | |  |
+| range ss_1p08V_m10C | 1 | 94.1 | 94.1 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_1 | 1 | 106.3 | 106.3 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_2 | 1 | 88.9 | 88.9 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_3 | 1 | 108.0 | 108.0 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_4 | 1 | 90.1 | 90.1 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_5 | 1 | 85.3 | 85.3 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_6 | 1 | 95.0 | 95.0 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_7 | 1 | 106.5 | 106.5 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_8 | 1 | 95.3 | 95.3 | not a transient of known length | |  |
+| range tt | 1 | 90.9 | 90.9 | not a transient of known length | |  |
+| range tt_sample_1 | 1 | 92.0 | 92.0 | not a transient of known length | |  |
+| range tt_sample_2 | 1 | 99.0 | 99.0 | not a transient of known length | |  |
+| range tt_sample_3 | 1 | 106.6 | 106.6 | not a transient of known length | |  |
+| range tt_sample_4 | 1 | 106.1 | 106.1 | not a transient of known length | |  |
+| range tt_sample_5 | 1 | 109.2 | 109.2 | not a transient of known length | |  |
+| range tt_sample_6 | 1 | 113.6 | 113.6 | not a transient of known length | |  |
+| range tt_sample_7 | 1 | 108.5 | 108.5 | not a transient of known length | |  |
+| range tt_sample_8 | 1 | 109.1 | 109.1 | not a transient of known length | |  |
+| sensor ff_1p32V_90C | 1 | 2.4 | 2.4 | 64 | 0.0371 | 0.06 |
+| sensor ss_1p08V_m10C | 1 | 3.3 | 3.3 | 64 | 0.051 | 0.08 |
+| sensor tt | 1 | 3.1 | 3.1 | 64 | 0.049 | 0.08 |
+| startup ff_1p32V_90C | 1 | 101.3 | 101.3 | 39 | 2.58 | 4.13 |
+| startup ss_1p08V_m10C | 1 | 89.3 | 89.3 | 39 | 2.28 | 3.64 |
+| startup tt | 1 | 91.7 | 91.7 | 39 | 2.34 | 3.74 |
+| supply tt | 1 | 169.2 | 169.2 | 111 | 1.53 | 2.45 |
+| zro ss_1p08V_m10C_sample_1 | 1 | 243.8 | 243.8 | 138 | 1.77 | 2.83 |
+| zro ss_1p08V_m10C_sample_10 | 1 | 197.0 | 197.0 | 138 | 1.43 | 2.28 |
+| zro ss_1p08V_m10C_sample_2 | 1 | 232.4 | 232.4 | 138 | 1.68 | 2.69 |
+| zro ss_1p08V_m10C_sample_3 | 1 | 223.5 | 223.5 | 138 | 1.62 | 2.59 |
+| zro ss_1p08V_m10C_sample_4 | 1 | 227.7 | 227.7 | 138 | 1.65 | 2.64 |
+| zro ss_1p08V_m10C_sample_5 | 1 | 228.0 | 228.0 | 138 | 1.65 | 2.64 |
+| zro ss_1p08V_m10C_sample_6 | 1 | 222.5 | 222.5 | 138 | 1.61 | 2.58 |
+| zro ss_1p08V_m10C_sample_7 | 1 | 221.8 | 221.8 | 138 | 1.61 | 2.57 |
+| zro ss_1p08V_m10C_sample_8 | 1 | 216.7 | 216.7 | 138 | 1.57 | 2.51 |
+| zro ss_1p08V_m10C_sample_9 | 1 | 184.8 | 184.8 | 138 | 1.34 | 2.14 |
 
 ## Layout of the repository
 
