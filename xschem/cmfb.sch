@@ -235,13 +235,3 @@ C {lab_pin.sym} 820 2160 0 0 {name=l138 lab=cm1_b}
 C {lab_pin.sym} 860 2190 0 0 {name=l139 lab=cmfb}
 C {lab_pin.sym} 860 2160 0 0 {name=l140 lab=vdd}
 T {PMOS half} 900 2140 0 0 0.2 0.2 {}
-T {Wire loads} -200 2460 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2580 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 2550 0 0 {name=l141 lab=vcm}
-C {lab_pin.sym} 0 2610 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 2580 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 420 2550 0 0 {name=l143 lab=vbp}
-C {lab_pin.sym} 420 2610 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 2580 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 2550 0 0 {name=l145 lab=cmfb}
-C {lab_pin.sym} 840 2610 0 0 {name=l146 lab=vss}

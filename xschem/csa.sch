@@ -237,30 +237,3 @@ C {sg13g2_pr/cap_cmim.sym} 420 2780 0 0 {name=CCN model=cap_cmim w=81.6u l=81.6u
 C {lab_pin.sym} 420 2750 0 0 {name=l135 lab=outn}
 C {lab_pin.sym} 420 2810 0 0 {name=l136 lab=vss}
 T {10 pF, matches CCP} 480 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2780 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 2750 0 0 {name=l137 lab=inp}
-C {lab_pin.sym} 840 2810 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 2780 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1260 2750 0 0 {name=l139 lab=inn}
-C {lab_pin.sym} 1260 2810 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 2780 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1680 2750 0 0 {name=l141 lab=outp}
-C {lab_pin.sym} 1680 2810 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 3000 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2970 0 0 {name=l143 lab=outn}
-C {lab_pin.sym} 0 3030 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 3000 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 2970 0 0 {name=l145 lab=fbp}
-C {lab_pin.sym} 420 3030 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 3000 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 2970 0 0 {name=l147 lab=fbn}
-C {lab_pin.sym} 840 3030 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 3000 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 2970 0 0 {name=l149 lab=ib}
-C {lab_pin.sym} 1260 3030 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 3000 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1680 2970 0 0 {name=l151 lab=cmfb}
-C {lab_pin.sym} 1680 3030 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 3220 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 3190 0 0 {name=l153 lab=vbp}
-C {lab_pin.sym} 0 3250 0 0 {name=l154 lab=vss}

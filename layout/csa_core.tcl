@@ -1,0 +1,390 @@
+# Brace-Rate CSA core layout
+
+# Output folder, the project's build/layout unless given
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+
+# Grid and shapes
+proc snap {value} { return [expr {round($value / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# Draw a via stack from metal level lower to level upper, centred at x y
+proc via {lower upper x y} {
+    for {set level $lower} {$level < $upper} {incr level} {
+        set next [expr {$level + 1}]
+        if {$next == 6} {
+            rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+            rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+            rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        } else {
+            rect metal$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            rect metal$next [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+}
+
+# Tracks
+set track_pitch 0.6
+
+# Declare a routing channel whose tracks, bottom up, carry the listed nets; returns its top
+proc channel {name ybase nets} {
+    global track track_left track_right track_pitch channel_nets
+    set channel_nets($name) $nets
+    set index 0
+    foreach net $nets {
+        set track($name,$net) [expr {$ybase + 0.3 + $index * $track_pitch}]
+        incr index
+    }
+    return [expr {$ybase + 0.3 + $index * $track_pitch}]
+}
+
+# Note a point that a track must reach
+proc reach {ch net x} {
+    global track track_left track_right
+    if {![info exists track($ch,$net)]} { error "net $net has no track in channel $ch" }
+    if {![info exists track_left($ch,$net)] || $x < $track_left($ch,$net)} { set track_left($ch,$net) $x }
+    if {![info exists track_right($ch,$net)] || $x > $track_right($ch,$net)} { set track_right($ch,$net) $x }
+}
+
+# Drop a vertical strap on metal level from x y to its net's track, with the via stack to metal3
+proc strap {level ch net x y} {
+    global straps
+    lappend straps [list $level $ch $net $x $y]
+}
+
+proc draw_strap {level ch net x y} {
+    global track
+    reach $ch $net $x
+    set ty $track($ch,$net)
+    set y1 [expr {min($y, $ty) - 0.1}]
+    set y2 [expr {max($y, $ty) + 0.1}]
+    rect metal$level [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    if {$level < 3} { via $level 3 $x $ty } elseif {$level > 3} { via 3 $level $x $ty }
+}
+
+# Place a generated cell with its own origin at x y under the instance name
+proc put {def name x y} {
+    box values 0 0 0 0
+    getcell $def child 0 0 parent $x $y
+    identify $name
+}
+
+# Generate a device and return its cell, own bounding box and the height of one label
+proc generate {name generator params label} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$params
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    put $def $name 0 0
+    select cell $name
+    set bbox [box values]
+    edit
+    findlabel $label
+    set label_y [lindex [box values] 1]
+    select top cell
+    edit
+    select cell $name
+    delete
+    return [concat $def $bbox $label_y]
+}
+
+# Place a MOS with its lower-left corner at x y and strap it; stripes alternate drain and source from the left
+proc mos {name kind w l nf x y sd_channel gate_channel d g s} {
+    set params [list w $w l $l nf $nf conn_gates 1 topc 1 botc 0 viagate 0 guard 0]
+
+    # Move the gate contact of a narrow device away from its source and drain pads, which the generator crowds
+    if {$w < 1} { lappend params gate_to_polycont 0.5 }
+    lassign [generate $name sg13_lv_$kind $params G] def llx lly urx ury gate_y
+    set ox [expr {$x - $llx}]
+    set oy [expr {$y - $lly}]
+    put $def $name $ox $oy
+    set pitch [expr {$l + 0.38}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$ox + ($i - $nf / 2.0) * $pitch}]
+        rect metal1 [expr {$sx - 0.15}] [expr {$oy - 0.5}] [expr {$sx + 0.15}] [expr {$oy + 0.05}]
+        strap 2 $sd_channel [expr {$i % 2 ? $s : $d}] $sx $oy
+    }
+    set gy [expr {$oy + $gate_y}]
+    rect metal1 [expr {$ox - 0.15}] [expr {$gy - 0.08}] [expr {$ox + 0.15}] [expr {$gy + 0.6}]
+    via 1 2 $ox [expr {$gy + 0.45}]
+    strap 2 $gate_channel $g $ox [expr {$gy + 0.45}]
+    return [list [expr {$x + $urx - $llx}] [expr {$y + $ury - $lly}]]
+}
+
+# Draw the straps and tracks, a metal4 spine for each net that several channels carry, and the port labels
+proc finish_wiring {ports} {
+    global straps track track_left track_right
+    foreach item $straps { draw_strap {*}$item }
+
+    # Spines from x = -1.5 leftwards
+    set channels_of [dict create]
+    foreach key [lsort [array names track_left]] {
+        lassign [split $key ,] ch net
+        dict lappend channels_of $net $ch
+    }
+    set spine_x -1.5
+    foreach net [dict keys $channels_of] {
+        set channels [dict get $channels_of $net]
+        if {[llength $channels] > 1} {
+            set heights {}
+            foreach ch $channels {
+                set track_left($ch,$net) $spine_x
+                via 3 4 $spine_x $track($ch,$net)
+                lappend heights $track($ch,$net)
+            }
+            set top [expr {[tcl::mathfunc::max {*}$heights] + 0.6}]
+            rect metal4 [expr {$spine_x - 0.15}] [expr {[tcl::mathfunc::min {*}$heights] - 0.15}] [expr {$spine_x + 0.15}] $top
+            set anchor($net) [list $spine_x [expr {$top - 0.2}] metal4]
+            set spine_x [expr {$spine_x - 0.6}]
+        } else {
+            set ch [lindex $channels 0]
+            set anchor($net) [list [expr {$track_left($ch,$net) - 0.45}] $track($ch,$net) metal3]
+            set track_left($ch,$net) [expr {$track_left($ch,$net) - 0.6}]
+        }
+    }
+    foreach key [array names track_left] {
+        rect metal3 [expr {$track_left($key) - 0.15}] [expr {$track($key) - 0.15}] [expr {$track_right($key) + 0.15}] [expr {$track($key) + 0.15}]
+    }
+
+    # Port labels in the schematic's order
+    foreach net $ports {
+        lassign $anchor($net) x y layer
+        box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
+        label $net FreeSans 0.3 0 0 0 c $layer
+        port make
+    }
+    unset straps track track_left track_right
+}
+
+# Place a MIM capacitor with its lower-left corner at x y; both plates strap down on metal4 to the channel below
+proc mim {name side x y channel top bottom} {
+    set params [list w $side l $side wmax 100 lmax 100]
+    lassign [generate $name cap_cmim $params C1] def llx lly urx ury
+    set ox [expr {$x - $llx}]
+    set oy [expr {$y - $lly}]
+    put $def $name $ox $oy
+    set height [expr {$ury - $lly}]
+
+    # Bottom plate tab below the cap
+    set bx [expr {$x + 1.0}]
+    set by [expr {$y - 0.6}]
+    rect metal5 [expr {$bx - 0.3}] [expr {$by - 0.3}] [expr {$bx + 0.3}] [expr {$y + 0.6}]
+    via 4 5 $bx $by
+    strap 4 $channel $bottom $bx $by
+
+    # Top plate tab above the cap, down through TopVia1
+    set tx [expr {$x + 3.0}]
+    set ty [expr {$y + $height + 1.6}]
+    rect metal6 [expr {$tx - 0.82}] [expr {$y + $height - 1.6}] [expr {$tx + 0.82}] [expr {$ty + 0.82}]
+    via 4 6 $tx $ty
+    strap 4 $channel $top $tx $ty
+    return [list [expr {$x + $urx - $llx}] [expr {$ty + 0.82}]]
+}
+
+# Place an rppd resistor with its lower-left corner at x y; its ends strap to the channels below and above
+proc resistor {name w l x y bottom_channel top_channel bottom top} {
+    set params [list w $w l $l bar 0 guard 0]
+    lassign [generate $name rppd $params R1] def llx lly urx ury
+
+    # Magic leaves EXTBlock out of an rppd, so add it as a mask hint 0.18 um around the poly
+    set half_length [expr {$l / 2.0 + 0.43 + 0.18}]
+    set half_width [expr {$w / 2.0 + 0.18}]
+    cellname property $def MASKHINTS_EXTBLOCK "-$half_width -$half_length $half_width $half_length"
+    set ox [expr {$x - $llx}]
+    set oy [expr {$y - $lly}]
+    put $def $name $ox $oy
+    strap 2 $bottom_channel $bottom $ox [expr {$y + 0.37}]
+    strap 2 $top_channel $top $ox [expr {$y + $ury - $lly - 0.37}]
+    return [list [expr {$x + $urx - $llx}] [expr {$y + $ury - $lly}]]
+}
+
+# Tap diffusion with its contacts and metal1
+proc tap_box {kind x1 y1 x2 y2} {
+    rect $kind $x1 $y1 $x2 $y2
+    rect ${kind}c [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
+    rect metal1 [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+}
+
+# Substrate or well tie strip from x1 to x2 at y, strapped at its left end
+proc tie {kind x1 x2 y channel net} {
+    tap_box $kind $x1 $y $x2 [expr {$y + 0.5}]
+    via 1 2 [expr {$x1 + 0.4}] [expr {$y + 0.25}]
+    strap 2 $channel $net [expr {$x1 + 0.4}] [expr {$y + 0.25}]
+}
+
+# Substrate guard ring, strapped at its lower-left corner
+proc guard_ring {x1 y1 x2 y2 channel net} {
+    tap_box ptap $x1 $y1 $x2 [expr {$y1 + 0.5}]
+    tap_box ptap $x1 [expr {$y2 - 0.5}] $x2 $y2
+    tap_box ptap $x1 $y1 [expr {$x1 + 0.5}] $y2
+    tap_box ptap [expr {$x2 - 0.5}] $y1 $x2 $y2
+    via 1 2 [expr {$x1 + 0.4}] [expr {$y1 + 0.25}]
+    strap 2 $channel $net [expr {$x1 + 0.4}] [expr {$y1 + 0.25}]
+}
+
+# Place MOS devices left to right from x with their bottoms at y; returns the right end and the highest top.
+# A well tie between neighbours, from tie_y up to tie_top, keeps every PMOS within the latch-up distance.
+proc mos_row {x y sd_channel gate_channel devices {tie_y ""} {tie_top ""}} {
+    set top $y
+    set gap [expr {$tie_y eq "" ? 1.0 : 1.6}]
+    foreach device $devices {
+        lassign $device name kind w l nf d g s
+        lassign [mos $name $kind $w $l $nf $x $y $sd_channel $gate_channel $d $g $s] right device_top
+        if {$tie_y ne "" && $device ne [lindex $devices end]} {
+            tap_box ntap [expr {$right + 0.55}] $tie_y [expr {$right + 1.05}] $tie_top
+        }
+        set x [expr {$right + $gap}]
+        set top [expr {max($top, $device_top)}]
+    }
+    return [list [expr {$x - $gap}] $top]
+}
+
+# Start an empty top cell
+proc start_cell {name} {
+    global straps
+    set straps {}
+    load $name
+    box values 0 0 0 0
+}
+
+# CSA
+start_cell csa
+
+# Bias, tail and sinks, all 8 um long; each sink is two units, interleaved
+set top [channel sd_a 0 {vss ib vbn vbp pb_low pcas pcas_low tail sink_n sink_p pcas_src}]
+set tie_y [expr {$top + 0.2}]
+set y [expr {$top + 1.5}]
+lassign [mos_row 1.5 $y sd_a gate_a {
+    {MNB2 nmos 54 8 2 ib ib vbn}
+    {MNB nmos 54 8 2 vbn vbn vss}
+    {MNPBC nmos 54 8 2 vbp ib pb_low}
+    {MNPB nmos 54 8 2 pb_low vbn vss}
+    {MNPCC nmos 54 8 1 pcas ib pcas_low}
+    {MNPC nmos 54 8 1 pcas_low vbn vss}
+    {MT nmos 54 8 12 tail vbn vss}
+    {MNSN1 nmos 27 8 1 sink_n vbn vss}
+    {MNSP1 nmos 27 8 1 sink_p vbn vss}
+    {MNSP2 nmos 27 8 1 sink_p vbn vss}
+    {MNSN2 nmos 27 8 1 sink_n vbn vss}
+}] x top
+tie ptap 0 [expr {$x + 1.5}] $tie_y sd_a vss
+lassign [resistor XRNC 1 68.2 [expr {$x + 2}] $y sd_a gate_a vss ncas_src] x top_r
+lassign [resistor XRPC 1 82.5 [expr {$x + 2}] $y sd_a gate_a pcas_src vdd] x top_r
+set top [expr {max($top, $top_r)}]
+
+# Input pair as ABBAABBA in 16 um units, with a shorted dummy at each end, inside a guard ring
+set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src vdd tail fold_n fold_p vss}]
+set y [expr {$top + 1.5}]
+lassign [mos_row 1.5 $y gate_a gate_b {
+    {DUMMYL nmos 8 1 2 vss vss vss}
+    {MIP1 nmos 8 1 2 fold_n inp tail}
+    {MIN1 nmos 8 1 2 fold_p inn tail}
+    {MIN2 nmos 8 1 2 fold_p inn tail}
+    {MIP2 nmos 8 1 2 fold_n inp tail}
+    {MIP3 nmos 8 1 2 fold_n inp tail}
+    {MIN3 nmos 8 1 2 fold_p inn tail}
+    {MIN4 nmos 8 1 2 fold_p inn tail}
+    {MIP4 nmos 8 1 2 fold_n inp tail}
+    {DUMMYR nmos 8 1 2 vss vss vss}
+}] x top
+guard_ring 0 [expr {$y - 1.3}] [expr {$x + 1.5}] [expr {$top + 1.5}] gate_a vss
+
+# NMOS cascodes as ABBAABBA in 30 um units, and the cascode bias diode
+set top [channel gate_b [expr {$top + 1.8}] {inp inn vss outn outp sink_n sink_p ncas ncas_src}]
+set tie_y [expr {$top + 0.2}]
+set y [expr {$top + 1.5}]
+lassign [mos_row 1.5 $y gate_b gate_c {
+    {MNCN1 nmos 15 1.5 2 outn ncas sink_n}
+    {MNCP1 nmos 15 1.5 2 outp ncas sink_p}
+    {MNCP2 nmos 15 1.5 2 outp ncas sink_p}
+    {MNCN2 nmos 15 1.5 2 outn ncas sink_n}
+    {MNCN3 nmos 15 1.5 2 outn ncas sink_n}
+    {MNCP3 nmos 15 1.5 2 outp ncas sink_p}
+    {MNCP4 nmos 15 1.5 2 outp ncas sink_p}
+    {MNCN4 nmos 15 1.5 2 outn ncas sink_n}
+    {MNNC nmos 15 1.5 1 ncas ncas ncas_src}
+}] x top
+tie ptap 0 [expr {$x + 1.5}] $tie_y gate_b vss
+
+# Reset switches and the feedback bias devices of both sides
+set top [channel gate_c [expr {$top + 1.2}] {ncas vss inp fbn inn fbp bias_gate_p bias_gate_n vbn}]
+set tie_y [expr {$top + 0.2}]
+set y [expr {$top + 1.5}]
+lassign [mos_row 1.5 $y gate_c gate_d {
+    {MRNP nmos 8 0.13 2 inp phir1 fbn}
+    {MRNN nmos 8 0.13 2 inn phir1 fbp}
+    {MBP nmos 0.3 10 1 fbn bias_gate_p inp}
+    {MBN nmos 0.3 10 1 fbp bias_gate_n inn}
+    {MGP nmos 0.15 10 1 bias_gate_p vbn vbn}
+    {MGN nmos 0.15 10 1 bias_gate_n vbn vbn}
+}] x top
+tie ptap 0 [expr {$x + 1.5}] $tie_y gate_c vss
+
+# PMOS fold sources as ABBAABBA in 80 um units, and the PMOS bias devices
+set top [channel gate_d [expr {$top + 1.2}] {phir1 bias_gate_p bias_gate_n vbn vdd fold_n fold_p vbp ncas}]
+set tie_y [expr {$top + 0.4}]
+set y [expr {$top + 1.7}]
+lassign [mos_row 1.5 $y gate_d gate_e {
+    {MPFN1 pmos 40 2 2 fold_n cmfb vdd}
+    {MPFP1 pmos 40 2 2 fold_p cmfb vdd}
+    {MPFP2 pmos 40 2 2 fold_p cmfb vdd}
+    {MPFN2 pmos 40 2 2 fold_n cmfb vdd}
+    {MPFN3 pmos 40 2 2 fold_n cmfb vdd}
+    {MPFP3 pmos 40 2 2 fold_p cmfb vdd}
+    {MPFP4 pmos 40 2 2 fold_p cmfb vdd}
+    {MPFN4 pmos 40 2 2 fold_n cmfb vdd}
+    {MPB pmos 40 2 2 vbp vbp vdd}
+    {MPNC pmos 40 2 1 ncas vbp vdd}
+} $tie_y [expr {$y + 40}]] x top
+tie ntap 0 [expr {$x + 1.5}] $tie_y gate_d vdd
+rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
+
+# PMOS cascodes as ABBAABBA in 60 um units, their bias diode and the PMOS reset switches
+set top [channel gate_e [expr {$top + 1.2}] {cmfb vbp vdd outn outp fold_n fold_p pcas pcas_src inp fbn inn fbp}]
+set tie_y [expr {$top + 0.4}]
+set y [expr {$top + 1.7}]
+lassign [mos_row 1.5 $y gate_e gate_f {
+    {MPCN1 pmos 20 1.5 3 outn pcas fold_n}
+    {MPCP1 pmos 20 1.5 3 outp pcas fold_p}
+    {MPCP2 pmos 20 1.5 3 outp pcas fold_p}
+    {MPCN2 pmos 20 1.5 3 outn pcas fold_n}
+    {MPCN3 pmos 20 1.5 3 outn pcas fold_n}
+    {MPCP3 pmos 20 1.5 3 outp pcas fold_p}
+    {MPCP4 pmos 20 1.5 3 outp pcas fold_p}
+    {MPCN4 pmos 20 1.5 3 outn pcas fold_n}
+    {MPPC pmos 20 1.5 2 pcas pcas pcas_src}
+    {MRPP pmos 16 0.13 2 inp phir1_b fbn}
+    {MRPN pmos 16 0.13 2 inn phir1_b fbp}
+} $tie_y [expr {$y + 20}]] x top
+tie ntap 0 [expr {$x + 1.5}] $tie_y gate_e vdd
+rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
+
+# Feedback and levelling capacitors of both sides side by side, then the compensation caps in two units each
+set top [channel gate_f [expr {$top + 1.2}] {pcas phir1_b fbn inp bias_gate_p vss fbp inn bias_gate_n outp outn}]
+set y [expr {$top + 2.0}]
+set x 1.5
+foreach {name side top_plate bottom_plate} {
+    XCFP 25.77 fbn inp
+    XCLP 25.77 fbn bias_gate_p
+    XCLN 25.77 fbp bias_gate_n
+    XCFN 25.77 fbp inn
+    XCGP 18.2 bias_gate_p vss
+    XCGN 18.2 bias_gate_n vss
+    XCCP1 57.7 outp vss
+    XCCN1 57.7 outn vss
+    XCCN2 57.7 outn vss
+    XCCP2 57.7 outp vss
+} {
+    lassign [mim $name $side $x $y gate_f $top_plate $bottom_plate] right
+    set x [expr {$right + 1.5}]
+}
+
+finish_wiring {inp inn outp outn fbp fbn phir1 phir1_b cmfb ib vbp vdd vss}
+gds write $out_dir/csa.gds
+quit -noprompt
