@@ -387,4 +387,82 @@ foreach {name side top_plate bottom_plate} {
 
 finish_wiring {inp inn outp outn fbp fbn phir1 phir1_b cmfb ib vbp vdd vss}
 gds write $out_dir/csa.gds
+
+# Common-mode feedback
+start_cell cmfb
+
+# NMOS halves of the switches, group by group
+set top [channel sd_n 0 {vss vcm vbp outp outn cmfb top_ap bottom_ap top_an bottom_an top_bp bottom_bp top_bn bottom_bn}]
+set tie_y [expr {$top + 0.2}]
+set y [expr {$top + 1.5}]
+lassign [mos_row 1.5 $y sd_n gate_n {
+    {MATCP nmos 1 0.13 1 top_ap cm2_b vcm}
+    {MABCP nmos 1 0.13 1 bottom_ap cm2_b vbp}
+    {MATSP nmos 8 0.13 1 top_ap cm2 outp}
+    {MABSP nmos 8 0.13 1 bottom_ap cm2 cmfb}
+    {MATCN nmos 1 0.13 1 top_an cm2_b vcm}
+    {MABCN nmos 1 0.13 1 bottom_an cm2_b vbp}
+    {MATSN nmos 8 0.13 1 top_an cm2 outn}
+    {MABSN nmos 8 0.13 1 bottom_an cm2 cmfb}
+    {MBTCP nmos 1 0.13 1 top_bp cm1_b vcm}
+    {MBBCP nmos 1 0.13 1 bottom_bp cm1_b vbp}
+    {MBTSP nmos 8 0.13 1 top_bp cm1 outp}
+    {MBBSP nmos 8 0.13 1 bottom_bp cm1 cmfb}
+    {MBTCN nmos 1 0.13 1 top_bn cm1_b vcm}
+    {MBBCN nmos 1 0.13 1 bottom_bn cm1_b vbp}
+    {MBTSN nmos 8 0.13 1 top_bn cm1 outn}
+    {MBBSN nmos 8 0.13 1 bottom_bn cm1 cmfb}
+}] x top
+tie ptap 0 [expr {$x + 1.5}] $tie_y sd_n vss
+
+# PMOS halves in the same order
+set top [channel gate_n [expr {$top + 1.2}] {cm2_b cm2 cm1_b cm1 vdd vcm vbp outp outn cmfb top_ap bottom_ap top_an bottom_an top_bp bottom_bp top_bn bottom_bn}]
+set tie_y [expr {$top + 0.4}]
+set y [expr {$top + 1.7}]
+lassign [mos_row 1.5 $y gate_n gate_p {
+    {MATCPP pmos 2 0.13 1 vcm cm2 top_ap}
+    {MABCPP pmos 2 0.13 1 vbp cm2 bottom_ap}
+    {MATSPP pmos 16 0.13 1 outp cm2_b top_ap}
+    {MABSPP pmos 16 0.13 1 cmfb cm2_b bottom_ap}
+    {MATCPN pmos 2 0.13 1 vcm cm2 top_an}
+    {MABCPN pmos 2 0.13 1 vbp cm2 bottom_an}
+    {MATSPN pmos 16 0.13 1 outn cm2_b top_an}
+    {MABSPN pmos 16 0.13 1 cmfb cm2_b bottom_an}
+    {MBTCPP pmos 2 0.13 1 vcm cm1 top_bp}
+    {MBBCPP pmos 2 0.13 1 vbp cm1 bottom_bp}
+    {MBTSPP pmos 16 0.13 1 outp cm1_b top_bp}
+    {MBBSPP pmos 16 0.13 1 cmfb cm1_b bottom_bp}
+    {MBTCPN pmos 2 0.13 1 vcm cm1 top_bn}
+    {MBBCPN pmos 2 0.13 1 vbp cm1 bottom_bn}
+    {MBTSPN pmos 16 0.13 1 outn cm1_b top_bn}
+    {MBBSPN pmos 16 0.13 1 cmfb cm1_b bottom_bn}
+} $tie_y [expr {$y + 16}]] x top
+tie ntap 0 [expr {$x + 1.5}] $tie_y gate_n vdd
+rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
+
+# Sense capacitors, then the four refresh capacitors side by side
+set top [channel gate_p [expr {$top + 1.2}] {cm2 cm2_b cm1 cm1_b outp outn cmfb top_ap bottom_ap top_bp bottom_bp top_bn bottom_bn top_an bottom_an}]
+set y [expr {$top + 2.0}]
+set x 1.5
+foreach {name side top_plate bottom_plate} {
+    XCSP 36.46 outp cmfb
+    XCSN 36.46 outn cmfb
+    XCRAP 72.98 top_ap bottom_ap
+    XCRBP 72.98 top_bp bottom_bp
+    XCRBN 72.98 top_bn bottom_bn
+    XCRAN 72.98 top_an bottom_an
+} {
+    lassign [mim $name $side $x $y gate_p $top_plate $bottom_plate] right
+    set x [expr {$right + 1.5}]
+}
+
+finish_wiring {outp outn cmfb vcm vbp cm1 cm1_b cm2 cm2_b vdd vss}
+gds write $out_dir/cmfb.gds
+
+# Both cells side by side, for the picture
+start_cell csa_core
+box values 0 0 0 0
+getcell csa child 0 0 parent 0 0
+getcell cmfb child 0 0 parent 460 0
+gds write $out_dir/csa_core.gds
 quit -noprompt
