@@ -5,9 +5,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim channel bench drive_phase crossings test clean
+.PHONY: all netlists cosim layout layout_plot channel bench drive_phase crossings test clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 cosim: build/sequencer/sequencer.vvp
 
@@ -23,6 +23,27 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym xsch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $< </dev/null >/dev/null
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+
+# Draw the CSA core in one Magic run; a Tcl error there still exits 0, so check that every GDS was written
+LAYOUTS := build/layout/csa.gds build/layout/cmfb.gds build/layout/csa_core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/csa_core.tcl
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	$(MAGIC) layout/csa_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@for gds in $(LAYOUTS); do \
+	  if [ ! -s $$gds ]; then tail -20 build/layout/magic.log; echo "layout: $$gds was not written"; exit 1; fi; \
+	done
+
+# Picture of the drawn core for the documents
+layout_plot: doc/plots/csa_core.png
+
+doc/plots/csa_core.png: build/layout/csa_core.gds scripts/plot_layout.py
+	@mkdir -p doc/plots
+	/usr/bin/python3 scripts/plot_layout.py $< $@
 
 # Run the whole channel at the typical corner
 channel: all
