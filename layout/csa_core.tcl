@@ -1,12 +1,16 @@
 # Brace-Rate CSA core layout
 
-# Output folder, the project's build/layout unless given
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out_dir
+# Sources and drains strap down on metal2 to the channel below their row, and gates strap up to the
+# channel above. A channel holds one metal3 track for each net it carries, and a net that several
+# channels carry joins them on a metal4 spine left of the cells. Straps are only collected while the
+# devices are placed, because a channel's height is known only once the row below it is placed.
 
-# Grid and shapes
+file mkdir build/layout
+
+# Snap to the 5 nm grid
 proc snap {value} { return [expr {round($value / 0.005) * 0.005}] }
 
+# Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     paint $layer
@@ -28,43 +32,38 @@ proc via {lower upper x y} {
     }
 }
 
-# Tracks
-set track_pitch 0.6
-
-# Declare a routing channel whose tracks, bottom up, carry the listed nets; returns its top
+# Declare a channel whose tracks, bottom up, carry the listed nets; returns its top
 proc channel {name ybase nets} {
-    global track track_left track_right track_pitch channel_nets
-    set channel_nets($name) $nets
+    global track
     set index 0
     foreach net $nets {
-        set track($name,$net) [expr {$ybase + 0.3 + $index * $track_pitch}]
+        set track($name,$net) [expr {$ybase + 0.3 + $index * 0.6}]
         incr index
     }
-    return [expr {$ybase + 0.3 + $index * $track_pitch}]
+    return [expr {$ybase + 0.3 + $index * 0.6}]
 }
 
-# Note a point that a track must reach
-proc reach {ch net x} {
+# Widen a track so that it reaches x
+proc reach {channel net x} {
     global track track_left track_right
-    if {![info exists track($ch,$net)]} { error "net $net has no track in channel $ch" }
-    if {![info exists track_left($ch,$net)] || $x < $track_left($ch,$net)} { set track_left($ch,$net) $x }
-    if {![info exists track_right($ch,$net)] || $x > $track_right($ch,$net)} { set track_right($ch,$net) $x }
+    if {![info exists track($channel,$net)]} { error "net $net has no track in channel $channel" }
+    if {![info exists track_left($channel,$net)] || $x < $track_left($channel,$net)} { set track_left($channel,$net) $x }
+    if {![info exists track_right($channel,$net)] || $x > $track_right($channel,$net)} { set track_right($channel,$net) $x }
 }
 
-# Drop a vertical strap on metal level from x y to its net's track, with the via stack to metal3
-proc strap {level ch net x y} {
+# Collect a vertical strap on a metal level from x y to a net's track
+proc strap {level channel net x y} {
     global straps
-    lappend straps [list $level $ch $net $x $y]
+    lappend straps [list $level $channel $net $x $y]
 }
 
-proc draw_strap {level ch net x y} {
+# Draw a strap with its via stack to metal3
+proc draw_strap {level channel net x y} {
     global track
-    reach $ch $net $x
-    set ty $track($ch,$net)
-    set y1 [expr {min($y, $ty) - 0.1}]
-    set y2 [expr {max($y, $ty) + 0.1}]
-    rect metal$level [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    if {$level < 3} { via $level 3 $x $ty } elseif {$level > 3} { via 3 $level $x $ty }
+    reach $channel $net $x
+    set track_y $track($channel,$net)
+    rect metal$level [expr {$x - 0.1}] [expr {min($y, $track_y) - 0.1}] [expr {$x + 0.1}] [expr {max($y, $track_y) + 0.1}]
+    if {$level < 3} { via $level 3 $x $track_y } elseif {$level > 3} { via 3 $level $x $track_y }
 }
 
 # Place a generated cell with its own origin at x y under the instance name
@@ -122,37 +121,39 @@ proc finish_wiring {ports} {
     global straps track track_left track_right
     foreach item $straps { draw_strap {*}$item }
 
-    # Spines from x = -1.5 leftwards
+    # Place the spines from x = -1.5 leftwards
     set channels_of [dict create]
     foreach key [lsort [array names track_left]] {
-        lassign [split $key ,] ch net
-        dict lappend channels_of $net $ch
+        lassign [split $key ,] channel net
+        dict lappend channels_of $net $channel
     }
     set spine_x -1.5
     foreach net [dict keys $channels_of] {
         set channels [dict get $channels_of $net]
         if {[llength $channels] > 1} {
             set heights {}
-            foreach ch $channels {
-                set track_left($ch,$net) $spine_x
-                via 3 4 $spine_x $track($ch,$net)
-                lappend heights $track($ch,$net)
+            foreach channel $channels {
+                set track_left($channel,$net) $spine_x
+                via 3 4 $spine_x $track($channel,$net)
+                lappend heights $track($channel,$net)
             }
             set top [expr {[tcl::mathfunc::max {*}$heights] + 0.6}]
             rect metal4 [expr {$spine_x - 0.15}] [expr {[tcl::mathfunc::min {*}$heights] - 0.15}] [expr {$spine_x + 0.15}] $top
             set anchor($net) [list $spine_x [expr {$top - 0.2}] metal4]
             set spine_x [expr {$spine_x - 0.6}]
         } else {
-            set ch [lindex $channels 0]
-            set anchor($net) [list [expr {$track_left($ch,$net) - 0.45}] $track($ch,$net) metal3]
-            set track_left($ch,$net) [expr {$track_left($ch,$net) - 0.6}]
+            set channel [lindex $channels 0]
+            set anchor($net) [list [expr {$track_left($channel,$net) - 0.45}] $track($channel,$net) metal3]
+            set track_left($channel,$net) [expr {$track_left($channel,$net) - 0.6}]
         }
     }
+
+    # Draw the tracks
     foreach key [array names track_left] {
         rect metal3 [expr {$track_left($key) - 0.15}] [expr {$track($key) - 0.15}] [expr {$track_right($key) + 0.15}] [expr {$track($key) + 0.15}]
     }
 
-    # Port labels in the schematic's order
+    # Label the ports in the schematic's order
     foreach net $ports {
         lassign $anchor($net) x y layer
         box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
@@ -171,14 +172,14 @@ proc mim {name side x y channel top bottom} {
     put $def $name $ox $oy
     set height [expr {$ury - $lly}]
 
-    # Bottom plate tab below the cap
+    # Take the bottom plate out below the cap
     set bx [expr {$x + 1.0}]
     set by [expr {$y - 0.6}]
     rect metal5 [expr {$bx - 0.3}] [expr {$by - 0.3}] [expr {$bx + 0.3}] [expr {$y + 0.6}]
     via 4 5 $bx $by
     strap 4 $channel $bottom $bx $by
 
-    # Top plate tab above the cap, down through TopVia1
+    # Take the top plate out above the cap and down through TopVia1
     set tx [expr {$x + 3.0}]
     set ty [expr {$y + $height + 1.6}]
     rect metal6 [expr {$tx - 0.82}] [expr {$y + $height - 1.6}] [expr {$tx + 0.82}] [expr {$ty + 0.82}]
@@ -204,21 +205,21 @@ proc resistor {name w l x y bottom_channel top_channel bottom top} {
     return [list [expr {$x + $urx - $llx}] [expr {$y + $ury - $lly}]]
 }
 
-# Tap diffusion with its contacts and metal1
+# Draw tap diffusion with its contacts and metal1
 proc tap_box {kind x1 y1 x2 y2} {
     rect $kind $x1 $y1 $x2 $y2
     rect ${kind}c [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
     rect metal1 [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
 }
 
-# Substrate or well tie strip from x1 to x2 at y, strapped at its left end
+# Draw a substrate or well tie from x1 to x2 at y, strapped at its left end
 proc tie {kind x1 x2 y channel net} {
     tap_box $kind $x1 $y $x2 [expr {$y + 0.5}]
     via 1 2 [expr {$x1 + 0.4}] [expr {$y + 0.25}]
     strap 2 $channel $net [expr {$x1 + 0.4}] [expr {$y + 0.25}]
 }
 
-# Substrate guard ring, strapped at its lower-left corner
+# Draw a substrate guard ring, strapped at its lower-left corner
 proc guard_ring {x1 y1 x2 y2 channel net} {
     tap_box ptap $x1 $y1 $x2 [expr {$y1 + 0.5}]
     tap_box ptap $x1 [expr {$y2 - 0.5}] $x2 $y2
@@ -253,10 +254,10 @@ proc start_cell {name} {
     box values 0 0 0 0
 }
 
-# CSA
+# Draw the CSA
 start_cell csa
 
-# Bias, tail and sinks, all 8 um long; each sink is two units, interleaved
+# Place the bias stack, tail and sinks, all 8 um long; each sink is two interleaved units
 set top [channel sd_a 0 {vss ib vbn vbp pb_low pcas pcas_low tail sink_n sink_p pcas_src}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
@@ -278,7 +279,7 @@ lassign [resistor XRNC 1 68.2 [expr {$x + 2}] $y sd_a gate_a vss ncas_src] x top
 lassign [resistor XRPC 1 82.5 [expr {$x + 2}] $y sd_a gate_a pcas_src vdd] x top_r
 set top [expr {max($top, $top_r)}]
 
-# Input pair as ABBAABBA in 16 um units, with a shorted dummy at each end, inside a guard ring
+# Place the input pair as ABBAABBA in 16 um units, a shorted dummy at each end, inside a guard ring
 set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src vdd tail fold_n fold_p vss}]
 set y [expr {$top + 1.5}]
 lassign [mos_row 1.5 $y gate_a gate_b {
@@ -295,7 +296,7 @@ lassign [mos_row 1.5 $y gate_a gate_b {
 }] x top
 guard_ring 0 [expr {$y - 1.3}] [expr {$x + 1.5}] [expr {$top + 1.5}] gate_a vss
 
-# NMOS cascodes as ABBAABBA in 30 um units, and the cascode bias diode
+# Place the NMOS cascodes as ABBAABBA in 30 um units, and their bias diode
 set top [channel gate_b [expr {$top + 1.8}] {inp inn vss outn outp sink_n sink_p ncas ncas_src}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
@@ -312,7 +313,7 @@ lassign [mos_row 1.5 $y gate_b gate_c {
 }] x top
 tie ptap 0 [expr {$x + 1.5}] $tie_y gate_b vss
 
-# Reset switches and the feedback bias devices of both sides
+# Place the NMOS reset switches and the feedback bias devices of both sides
 set top [channel gate_c [expr {$top + 1.2}] {ncas vss inp fbn inn fbp bias_gate_p bias_gate_n vbn}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
@@ -326,7 +327,7 @@ lassign [mos_row 1.5 $y gate_c gate_d {
 }] x top
 tie ptap 0 [expr {$x + 1.5}] $tie_y gate_c vss
 
-# PMOS fold sources as ABBAABBA in 80 um units, and the PMOS bias devices
+# Place the PMOS fold sources as ABBAABBA in 80 um units, and the PMOS bias devices
 set top [channel gate_d [expr {$top + 1.2}] {phir1 bias_gate_p bias_gate_n vbn vdd fold_n fold_p vbp ncas}]
 set tie_y [expr {$top + 0.4}]
 set y [expr {$top + 1.7}]
@@ -345,7 +346,7 @@ lassign [mos_row 1.5 $y gate_d gate_e {
 tie ntap 0 [expr {$x + 1.5}] $tie_y gate_d vdd
 rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
 
-# PMOS cascodes as ABBAABBA in 60 um units, their bias diode and the PMOS reset switches
+# Place the PMOS cascodes as ABBAABBA in 60 um units, their bias diode and the PMOS reset switches
 set top [channel gate_e [expr {$top + 1.2}] {cmfb vbp vdd outn outp fold_n fold_p pcas pcas_src inp fbn inn fbp}]
 set tie_y [expr {$top + 0.4}]
 set y [expr {$top + 1.7}]
@@ -365,7 +366,8 @@ lassign [mos_row 1.5 $y gate_e gate_f {
 tie ntap 0 [expr {$x + 1.5}] $tie_y gate_e vdd
 rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
 
-# Feedback and levelling capacitors of both sides side by side, then the compensation caps in two units each
+# Place the feedback and levelling caps of both sides side by side, then the compensation caps as ABBA units.
+# A single 10 pF cap would break the kit's largest MIM area (MIM.g, 5625 um2).
 set top [channel gate_f [expr {$top + 1.2}] {pcas phir1_b fbn inp bias_gate_p vss fbp inn bias_gate_n outp outn}]
 set y [expr {$top + 2.0}]
 set x 1.5
@@ -386,12 +388,12 @@ foreach {name side top_plate bottom_plate} {
 }
 
 finish_wiring {inp inn outp outn fbp fbn phir1 phir1_b cmfb ib vbp vdd vss}
-gds write $out_dir/csa.gds
+gds write build/layout/csa.gds
 
-# Common-mode feedback
+# Draw the common-mode feedback
 start_cell cmfb
 
-# NMOS halves of the switches, group by group
+# Place the NMOS halves of the switches, group by group
 set top [channel sd_n 0 {vss vcm vbp outp outn cmfb top_ap bottom_ap top_an bottom_an top_bp bottom_bp top_bn bottom_bn}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
@@ -415,7 +417,7 @@ lassign [mos_row 1.5 $y sd_n gate_n {
 }] x top
 tie ptap 0 [expr {$x + 1.5}] $tie_y sd_n vss
 
-# PMOS halves in the same order
+# Place the PMOS halves in the same order
 set top [channel gate_n [expr {$top + 1.2}] {cm2_b cm2 cm1_b cm1 vdd vcm vbp outp outn cmfb top_ap bottom_ap top_an bottom_an top_bp bottom_bp top_bn bottom_bn}]
 set tie_y [expr {$top + 0.4}]
 set y [expr {$top + 1.7}]
@@ -440,7 +442,7 @@ lassign [mos_row 1.5 $y gate_n gate_p {
 tie ntap 0 [expr {$x + 1.5}] $tie_y gate_n vdd
 rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
 
-# Sense capacitors, then the four refresh capacitors side by side
+# Place the sense caps, then the four refresh caps side by side
 set top [channel gate_p [expr {$top + 1.2}] {cm2 cm2_b cm1 cm1_b outp outn cmfb top_ap bottom_ap top_bp bottom_bp top_bn bottom_bn top_an bottom_an}]
 set y [expr {$top + 2.0}]
 set x 1.5
@@ -457,12 +459,12 @@ foreach {name side top_plate bottom_plate} {
 }
 
 finish_wiring {outp outn cmfb vcm vbp cm1 cm1_b cm2 cm2_b vdd vss}
-gds write $out_dir/cmfb.gds
+gds write build/layout/cmfb.gds
 
-# Both cells side by side, for the picture
+# Put both cells side by side for the picture
 start_cell csa_core
 box values 0 0 0 0
 getcell csa child 0 0 parent 0 0
 getcell cmfb child 0 0 parent 460 0
-gds write $out_dir/csa_core.gds
+gds write build/layout/csa_core.gds
 quit -noprompt
