@@ -22,12 +22,9 @@
 .ic v(xbench.xdut.quad_sump)={start_cm} v(xbench.xdut.quad_sumn)={start_cm}
 
 * The kit's cap_cmim puts 55 mohm in series with its top plate, so a top-plate node set alone is pulled
-* back to the capacitor's own node at 0 V in the first step. Set those inner nodes too.
+* back to the capacitor's own node at 0 V in the first step. Set those inner nodes too. Extraction
+* renumbers the capacitors of the drawn CSA and CMFB, so their inner nodes can't be named here.
 .ic v(xbench.xdut.xbias.xcd.1)={start_cm}
-.ic v(xbench.xdut.xcsa.xccp.1)={start_cm} v(xbench.xdut.xcsa.xccn.1)={start_cm}
-.ic v(xbench.xdut.xcsa.xcfp.1)={start_cm} v(xbench.xdut.xcsa.xcfn.1)={start_cm}
-.ic v(xbench.xdut.xcsa.xclp.1)={start_cm} v(xbench.xdut.xcsa.xcln.1)={start_cm}
-.ic v(xbench.xdut.xcmfb.xcsp.1)={start_cm} v(xbench.xdut.xcmfb.xcsn.1)={start_cm}
 .ic v(xbench.xdut.xintegrator.xccp.1)={start_cm} v(xbench.xdut.xintegrator.xccn.1)={start_cm}
 .ic v(xbench.xdut.xintegrator.xcip0.1)={start_cm} v(xbench.xdut.xintegrator.xcin0.1)={start_cm}
 .ic v(xbench.xdut.xintegrator.xcip1.1)={start_cm} v(xbench.xdut.xintegrator.xcin1.1)={start_cm}

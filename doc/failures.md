@@ -260,3 +260,27 @@ Fix: the whole-channel decks other than startup take an operating point with rst
 nodes held, and start the transient from it. The operating point converged by gmin stepping, and the same
 point, the earlier ff_1p32V_90C case at code 31 and a mismatch sample of zro at ss_1p08V_m10C ran through
 power-up. The channel commands refuse a run whose operating point falls back to the transient one.
+
+## CSA compensation capacitors too large for one MIM
+
+The schematic's 10 pF compensation capacitors (81.6 µm square) break the kit's largest MIM area of
+5625 µm² (MIM.g), which the first drawn CSA failed in DRC.
+
+Fix: each is drawn as two 57.7 µm units, placed ABBA with the other side's units. LVS adds parallel MIM
+areas, so the schematic keeps one device.
+
+## PMOS rows of the CSA past the latch-up distance
+
+The PMOS fold sources have 40 µm fingers and the cascodes 20 µm fingers. With one well tie below each row,
+the top of each finger lay more than 20 µm from a tie, and DRC flagged LU.a.
+
+Fix: an ntap strip stands between neighbouring units in every PMOS row, joined to the tie below.
+
+## Narrow long devices crowded by the MOS generator
+
+The feedback bias devices (0.3 and 0.15 µm wide, 10 µm long) came out of the kit's Magic generator with
+their gate contact's metal1 0.08 µm from the source and drain pads (M1.b), and with pads under the metal1
+area rule (M1.d).
+
+Fix: the layout script moves the gate contact of devices narrower than 1 µm out to 0.5 µm from the gate,
+and lengthens every source and drain pad on metal1 by 0.5 µm.
