@@ -16,6 +16,7 @@ DEFAULT_CODE = 12
 CODE_MIDDLE = 16
 TRIM_STEP = 0.02
 LAST_CODE = 31
+SIDE_BY_SIDE = 3
 # Gain goes as R to the power of minus these, measured from code 14 to the end codes at 27 C and 1.2 V:
 # up to code 31 at ff_1p32V_90C and down to code 0 at ss_1p08V_m10C. A longer R*Ccds droops more, so
 # the gain falls slower than 1/R as R grows.
@@ -124,8 +125,9 @@ def simulate_together(jobs, header, netlist, folder, code):
     """Run several decks side by side, one ngspice each, and return their records by name.
 
     jobs maps a run name to (deck, params). Every run is waited for, and the first failure is raised.
+    At most SIDE_BY_SIDE run at once, because sign-off runs other benches beside this one.
     """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), SIDE_BY_SIDE)) as pool:
         futures = {name: pool.submit(simulate, deck, name, header, netlist, folder, code, params)
                    for name, (deck, params) in jobs.items()}
         concurrent.futures.wait(futures.values())
