@@ -1,0 +1,52 @@
+"""Tests of the datasheet plots' record readers"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import datasheet_plots  # noqa: E402
+
+
+def test_printed_figures_take_the_last_value(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("csa_dps = 1.0e-03\nnoise note\ncsa_dps = 5.0833914838e-04\ndps = 3.4e-03\n")
+    figures = datasheet_plots.printed(log, ["csa_dps", "dps"])
+    print(figures)
+    assert figures == {"csa_dps": pytest.approx(5.0833914838e-04), "dps": pytest.approx(3.4e-3)}
+
+
+def test_a_name_is_not_matched_by_its_suffix(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("csa_dps = 1.0e-03\n")
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.printed(log, ["dps"])
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.printed(tmp_path / "run.log", ["dps"])
+
+
+def test_row_values_by_place(tmp_path):
+    (tmp_path / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "gain,tt temp=-10 vdd=1.08,0.29,%,schematic\n"
+        "gain,tt temp=90 vdd=1.32,-3.13,%,schematic\n"
+        "idd,tt,0.327,mA,schematic\n")
+    rows = datasheet_plots.read_values(tmp_path)
+    assert datasheet_plots.row_values(rows, "gain") == {"tt temp=-10 vdd=1.08": 0.29, "tt temp=90 vdd=1.32": -3.13}
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.row_values(rows, "pm_csa")
+
+
+def test_a_missing_values_file_fails(tmp_path):
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.read_values(tmp_path)
+
+
+def test_a_gain_point_missing_fails(tmp_path):
+    rows = [{"row": "gain", "where": "tt temp=-10 vdd=1.08", "value": "0.3"}]
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.gain_plot(rows, tmp_path / "gain.png")
