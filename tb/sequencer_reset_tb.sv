@@ -24,6 +24,22 @@ module sequencer_reset_tb;
 
     always #(Period / 2) clk = !clk;
 
+`ifdef GATE_LEVEL
+    // Give the registers without reset one of their power-up states, as silicon would
+    `include "power_up.svh"
+    logic [PowerUpRegisters-1:0] power_up_state;
+
+    initial begin
+        if (!$value$plusargs("power_up=%b", power_up_state)) begin
+            $display("sequencer_reset_tb: no +power_up state given");
+            $fatal(1);
+        end
+        #0.2 power_up(power_up_state);
+        foreach (power_up_names[index])
+            $display("sequencer_reset_tb: %0s powers up at %b", power_up_names[index], power_up_state[index]);
+    end
+`endif
+
     // Count unknown outputs four times a clock
     task automatic watch(input int clocks);
         repeat (4 * clocks) begin
