@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(pwd)
-work=$(realpath -m "${SIGNOFF_DIR:-build/sequencer_flow}")
+work=$(realpath -m "${SEQUENCER_FLOW_DIR:-${SIGNOFF_DIR:-build/sequencer_flow}}")
 target=${1:-route}
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/sequencer/base
@@ -48,11 +48,12 @@ done
 # Read the figures before anything else can fail
 python3 "$root/flow/flow_figures.py" "$work/sta_slow.log" "$work/sta_fast.log" "$logs/5_2_route.log" "$results/6_final.v" > "$work/figures.txt"
 
-# Icarus reads only && in a COND and ignores timing checks
+# Icarus reads only && in a COND, and no min::max pair in the header, so rewrite both
 glitch=$work/glitch
 mkdir -p "$glitch"
 for corner in slow fast; do
-    sed -E '/\(COND/ s/ & / \&\& /g' "$work/sequencer_$corner.sdf" > "$glitch/sequencer_$corner.sdf"
+    sed -E '/^ *\((VOLTAGE|PROCESS|TEMPERATURE) /d; /\(COND/ s/ & / \&\& /g' \
+        "$work/sequencer_$corner.sdf" > "$glitch/sequencer_$corner.sdf"
 done
 
 # Release rst_n across the hand-over with the routed delays
