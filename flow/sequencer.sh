@@ -88,5 +88,6 @@ done
 # Figures, with the CPU time of everything run here
 cat "$work/figures.txt"
 echo "glitches = $glitches"
-cpu=$(times | tail -n 1 | awk '{ split($1, user, /[ms]/); split($2, system, /[ms]/); print 60 * (user[1] + system[1]) + user[2] + system[2] }')
+times > "$work/times.txt"
+cpu=$(tail -n 1 "$work/times.txt" | awk '{ split($1, user, /[ms]/); split($2, kernel, /[ms]/); print 60 * (user[1] + kernel[1]) + user[2] + kernel[2] }')
 echo "sequencer_flow: $cpu s of CPU time" >&2
