@@ -21,7 +21,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 $phase_outputs
 set_max_fanout 8 [current_design]
 
-# Phase outputs are taken by the channel's switch drivers within a tenth of a clock
+# Leave a tenth of a clock outside the block for the phase drivers
 set_output_delay -clock clk -max [expr {0.1 * $clk_period}] $phase_outputs
 set_output_delay -clock clk -min 0 $phase_outputs
 
