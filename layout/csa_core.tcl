@@ -163,8 +163,9 @@ proc finish_wiring {ports} {
     unset straps track track_left track_right
 }
 
-# Place a MIM capacitor with its lower-left corner at x y; both plates strap down on metal4 to the channel below
-proc mim {name side x y channel top bottom} {
+# Place a MIM capacitor with its lower-left corner at x y; both plates strap down on metal4 to the channel below.
+# A cap stacked over another takes a shift of 4 um, so that its straps pass the lower cap's take-outs.
+proc mim {name side x y channel top bottom {shift 0}} {
     set params [list w $side l $side wmax 100 lmax 100]
     lassign [generate $name cap_cmim $params C1] def llx lly urx ury
     set ox [expr {$x - $llx}]
@@ -173,14 +174,14 @@ proc mim {name side x y channel top bottom} {
     set height [expr {$ury - $lly}]
 
     # Take the bottom plate out below the cap
-    set bx [expr {$x + 1.0}]
+    set bx [expr {$x + 1.0 + $shift}]
     set by [expr {$y - 0.6}]
     rect metal5 [expr {$bx - 0.3}] [expr {$by - 0.3}] [expr {$bx + 0.3}] [expr {$y + 0.6}]
     via 4 5 $bx $by
     strap 4 $channel $bottom $bx $by
 
     # Take the top plate out above the cap and down through TopVia1
-    set tx [expr {$x + 3.0}]
+    set tx [expr {$x + 3.0 + $shift}]
     set ty [expr {$y + $height + 1.6}]
     rect metal6 [expr {$tx - 0.82}] [expr {$y + $height - 1.6}] [expr {$tx + 0.82}] [expr {$ty + 0.82}]
     via 4 6 $tx $ty
@@ -257,7 +258,7 @@ proc start_cell {name} {
 # Draw the CSA
 start_cell csa
 
-# Place the bias stack, tail and sinks, all 8 um long; each sink is two interleaved units
+# Place the bias stack, tail and sinks, all 8 um long; each sink is two interleaved units between dummies
 set top [channel sd_a 0 {vss ib vbn vbp pb_low pcas pcas_low tail sink_n sink_p pcas_src}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
@@ -269,10 +270,12 @@ lassign [mos_row 1.5 $y sd_a gate_a {
     {MNPCC nmos 54 8 1 pcas ib pcas_low}
     {MNPC nmos 54 8 1 pcas_low vbn vss}
     {MT nmos 54 8 12 tail vbn vss}
+    {DUMMYSL nmos 27 8 1 vss vss vss}
     {MNSN1 nmos 27 8 1 sink_n vbn vss}
     {MNSP1 nmos 27 8 1 sink_p vbn vss}
     {MNSP2 nmos 27 8 1 sink_p vbn vss}
     {MNSN2 nmos 27 8 1 sink_n vbn vss}
+    {DUMMYSR nmos 27 8 1 vss vss vss}
 }] x top
 tie ptap 0 [expr {$x + 1.5}] $tie_y sd_a vss
 lassign [resistor XRNC 1 68.2 [expr {$x + 2}] $y sd_a gate_a vss ncas_src] x top_r
@@ -280,7 +283,8 @@ lassign [resistor XRPC 1 82.5 [expr {$x + 2}] $y sd_a gate_a pcas_src vdd] x top
 set top [expr {max($top, $top_r)}]
 
 # Place the input pair as ABBAABBA in 16 um units, a shorted dummy at each end, inside a guard ring
-set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src vdd tail fold_n fold_p vss}]
+set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src vdd tail fold_n fold_p vss outn outp}]
+set compensation_y [expr {$top + 2.0}]
 set y [expr {$top + 1.5}]
 lassign [mos_row 1.5 $y gate_a gate_b {
     {DUMMYL nmos 8 1 2 vss vss vss}
@@ -295,12 +299,17 @@ lassign [mos_row 1.5 $y gate_a gate_b {
     {DUMMYR nmos 8 1 2 vss vss vss}
 }] x top
 guard_ring 0 [expr {$y - 1.3}] [expr {$x + 1.5}] [expr {$top + 1.5}] gate_a vss
+set column_right [expr {$x + 1.5}]
 
-# Place the NMOS cascodes as ABBAABBA in 30 um units, and their bias diode
+# Place the NMOS cascodes as ABBAABBA in 30 um units between dummies, and their bias diode
 set top [channel gate_b [expr {$top + 1.8}] {inp inn vss outn outp sink_n sink_p ncas ncas_src}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
-lassign [mos_row 1.5 $y gate_b gate_c {
+
+# Start the row 0.5 um in, because the dummy's middle stripe would otherwise land 0.2 um from the pair dummy's
+# gate strap on the vss track (M2.b)
+lassign [mos_row 2.0 $y gate_b gate_c {
+    {DUMMYNCL nmos 15 1.5 2 vss vss vss}
     {MNCN1 nmos 15 1.5 2 outn ncas sink_n}
     {MNCP1 nmos 15 1.5 2 outp ncas sink_p}
     {MNCP2 nmos 15 1.5 2 outp ncas sink_p}
@@ -309,9 +318,11 @@ lassign [mos_row 1.5 $y gate_b gate_c {
     {MNCP3 nmos 15 1.5 2 outp ncas sink_p}
     {MNCP4 nmos 15 1.5 2 outp ncas sink_p}
     {MNCN4 nmos 15 1.5 2 outn ncas sink_n}
+    {DUMMYNCR nmos 15 1.5 2 vss vss vss}
     {MNNC nmos 15 1.5 1 ncas ncas ncas_src}
 }] x top
 tie ptap 0 [expr {$x + 1.5}] $tie_y gate_b vss
+set column_right [expr {max($column_right, $x + 1.5)}]
 
 # Place the NMOS reset switches and the feedback bias devices of both sides
 set top [channel gate_c [expr {$top + 1.2}] {ncas vss inp fbn inn fbp bias_gate_p bias_gate_n vbn}]
@@ -326,12 +337,14 @@ lassign [mos_row 1.5 $y gate_c gate_d {
     {MGN nmos 0.15 10 1 bias_gate_n vbn vbn}
 }] x top
 tie ptap 0 [expr {$x + 1.5}] $tie_y gate_c vss
+set column_right [expr {max($column_right, $x + 1.5)}]
 
-# Place the PMOS fold sources as ABBAABBA in 80 um units, and the PMOS bias devices
+# Place the PMOS fold sources as ABBAABBA in 80 um units between dummies, and the PMOS bias devices
 set top [channel gate_d [expr {$top + 1.2}] {phir1 bias_gate_p bias_gate_n vbn vdd fold_n fold_p vbp ncas}]
 set tie_y [expr {$top + 0.4}]
 set y [expr {$top + 1.7}]
 lassign [mos_row 1.5 $y gate_d gate_e {
+    {DUMMYPFL pmos 40 2 2 vdd vdd vdd}
     {MPFN1 pmos 40 2 2 fold_n cmfb vdd}
     {MPFP1 pmos 40 2 2 fold_p cmfb vdd}
     {MPFP2 pmos 40 2 2 fold_p cmfb vdd}
@@ -340,17 +353,22 @@ lassign [mos_row 1.5 $y gate_d gate_e {
     {MPFP3 pmos 40 2 2 fold_p cmfb vdd}
     {MPFP4 pmos 40 2 2 fold_p cmfb vdd}
     {MPFN4 pmos 40 2 2 fold_n cmfb vdd}
+    {DUMMYPFR pmos 40 2 2 vdd vdd vdd}
     {MPB pmos 40 2 2 vbp vbp vdd}
     {MPNC pmos 40 2 1 ncas vbp vdd}
 } $tie_y [expr {$y + 40}]] x top
 tie ntap 0 [expr {$x + 1.5}] $tie_y gate_d vdd
 rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
+set column_right [expr {max($column_right, $x + 1.9)}]
 
-# Place the PMOS cascodes as ABBAABBA in 60 um units, their bias diode and the PMOS reset switches
+# Place the PMOS cascodes as ABBAABBA in 60 um units between dummies, their bias diode and the PMOS reset switches
 set top [channel gate_e [expr {$top + 1.2}] {cmfb vbp vdd outn outp fold_n fold_p pcas pcas_src inp fbn inn fbp}]
 set tie_y [expr {$top + 0.4}]
 set y [expr {$top + 1.7}]
-lassign [mos_row 1.5 $y gate_e gate_f {
+
+# Start the row 0.5 um in, clear of the fold dummy's gate strap on the vdd track (M2.b)
+lassign [mos_row 2.0 $y gate_e gate_f {
+    {DUMMYPCL pmos 20 1.5 3 vdd vdd vdd}
     {MPCN1 pmos 20 1.5 3 outn pcas fold_n}
     {MPCP1 pmos 20 1.5 3 outp pcas fold_p}
     {MPCP2 pmos 20 1.5 3 outp pcas fold_p}
@@ -359,29 +377,39 @@ lassign [mos_row 1.5 $y gate_e gate_f {
     {MPCP3 pmos 20 1.5 3 outp pcas fold_p}
     {MPCP4 pmos 20 1.5 3 outp pcas fold_p}
     {MPCN4 pmos 20 1.5 3 outn pcas fold_n}
+    {DUMMYPCR pmos 20 1.5 3 vdd vdd vdd}
     {MPPC pmos 20 1.5 2 pcas pcas pcas_src}
     {MRPP pmos 16 0.13 2 inp phir1_b fbn}
     {MRPN pmos 16 0.13 2 inn phir1_b fbp}
 } $tie_y [expr {$y + 20}]] x top
 tie ntap 0 [expr {$x + 1.5}] $tie_y gate_e vdd
 rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
+set column_right [expr {max($column_right, $x + 1.9)}]
 
-# Place the feedback and levelling caps of both sides side by side, then the compensation caps as ABBA units.
-# A single 10 pF cap would break the kit's largest MIM area (MIM.g, 5625 um2).
-set top [channel gate_f [expr {$top + 1.2}] {pcas phir1_b fbn inp bias_gate_p vss fbp inn bias_gate_n outp outn}]
+# Place the compensation caps as a square of ABBA units right of the cascodes, which drive outp and outn.
+# A single 10 pF cap would break the kit's largest MIM area (MIM.g, 5625 um2). The square strap down to the
+# channel under the pair, so that the two outputs take tracks of the same length.
+set x [expr {$column_right + 3.0}]
+set y $compensation_y
+lassign [mim XCCP1 57.7 $x $y gate_a outp vss] right top_c
+set x_right [expr {$right + 1.5}]
+mim XCCN1 57.7 $x_right $y gate_a outn vss
+set y [expr {$top_c + 2.0}]
+mim XCCN2 57.7 $x $y gate_a outn vss 4
+mim XCCP2 57.7 $x_right $y gate_a outp vss 4
+
+# Place the feedback, levelling and gate caps over the PMOS reset switches, mirrored about the middle.
+# They sit next to the switches that share their plates, and the inputs stay one channel from the pair's spine.
+set top [channel gate_f [expr {$top + 1.2}] {pcas phir1_b vdd fbn inp bias_gate_p vss fbp inn bias_gate_n}]
 set y [expr {$top + 2.0}]
 set x 1.5
 foreach {name side top_plate bottom_plate} {
-    XCFP 25.77 fbn inp
-    XCLP 25.77 fbn bias_gate_p
-    XCLN 25.77 fbp bias_gate_n
-    XCFN 25.77 fbp inn
     XCGP 18.2 bias_gate_p vss
+    XCLP 25.77 fbn bias_gate_p
+    XCFP 25.77 fbn inp
+    XCFN 25.77 fbp inn
+    XCLN 25.77 fbp bias_gate_n
     XCGN 18.2 bias_gate_n vss
-    XCCP1 57.7 outp vss
-    XCCN1 57.7 outn vss
-    XCCN2 57.7 outn vss
-    XCCP2 57.7 outp vss
 } {
     lassign [mim $name $side $x $y gate_f $top_plate $bottom_plate] right
     set x [expr {$right + 1.5}]
@@ -395,6 +423,7 @@ start_cell cmfb
 
 # Place the NMOS halves of the switches, group by group
 set top [channel sd_n 0 {vss vcm vbp outp outn cmfb top_ap bottom_ap top_an bottom_an top_bp bottom_bp top_bn bottom_bn}]
+set sense_y [expr {$top + 2.0}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
 lassign [mos_row 1.5 $y sd_n gate_n {
@@ -442,21 +471,22 @@ lassign [mos_row 1.5 $y gate_n gate_p {
 tie ntap 0 [expr {$x + 1.5}] $tie_y gate_n vdd
 rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
 
-# Place the sense caps, then the four refresh caps side by side
-set top [channel gate_p [expr {$top + 1.2}] {cm2 cm2_b cm1 cm1_b outp outn cmfb top_ap bottom_ap top_bp bottom_bp top_bn bottom_bn top_an bottom_an}]
-set y [expr {$top + 2.0}]
+# Place the sense caps side by side right of the switches, on the bottom channel that carries outp, outn and cmfb
+set x [expr {$x + 4.0}]
+lassign [mim XCSP 36.46 $x $sense_y sd_n outp cmfb] right
+mim XCSN 36.46 [expr {$right + 1.5}] $sense_y sd_n outn cmfb
+
+# Place the refresh caps as a square over the switches that they hang on.
+# Each group's two sides sit on a diagonal, so groups A and B share one centroid.
+set top [channel gate_p [expr {$top + 1.2}] {cm2 cm2_b cm1 cm1_b top_ap bottom_ap top_bp bottom_bp top_bn bottom_bn top_an bottom_an}]
 set x 1.5
-foreach {name side top_plate bottom_plate} {
-    XCSP 36.46 outp cmfb
-    XCSN 36.46 outn cmfb
-    XCRAP 72.98 top_ap bottom_ap
-    XCRBP 72.98 top_bp bottom_bp
-    XCRBN 72.98 top_bn bottom_bn
-    XCRAN 72.98 top_an bottom_an
-} {
-    lassign [mim $name $side $x $y gate_p $top_plate $bottom_plate] right
-    set x [expr {$right + 1.5}]
-}
+set y [expr {$top + 2.0}]
+lassign [mim XCRAP 72.98 $x $y gate_p top_ap bottom_ap] right top_r
+set x_right [expr {$right + 1.5}]
+mim XCRBP 72.98 $x_right $y gate_p top_bp bottom_bp
+set y [expr {$top_r + 2.0}]
+mim XCRBN 72.98 $x $y gate_p top_bn bottom_bn 4
+mim XCRAN 72.98 $x_right $y gate_p top_an bottom_an 4
 
 finish_wiring {outp outn cmfb vcm vbp cm1 cm1_b cm2 cm2_b vdd vss}
 gds write build/layout/cmfb.gds
@@ -465,6 +495,6 @@ gds write build/layout/cmfb.gds
 start_cell csa_core
 box values 0 0 0 0
 getcell csa child 0 0 parent 0 0
-getcell cmfb child 0 0 parent 460 0
+getcell cmfb child 0 0 parent 300 0
 gds write build/layout/csa_core.gds
 quit -noprompt
