@@ -283,7 +283,7 @@ lassign [resistor XRPC 1 82.5 [expr {$x + 2}] $y sd_a gate_a pcas_src vdd] x top
 set top [expr {max($top, $top_r)}]
 
 # Place the input pair as ABBAABBA in 16 um units, a shorted dummy at each end, inside a guard ring
-set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src vdd tail fold_n fold_p vss outn outp}]
+set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src vdd tail fold_n outn vss outp fold_p}]
 set compensation_y [expr {$top + 2.0}]
 set y [expr {$top + 1.5}]
 lassign [mos_row 1.5 $y gate_a gate_b {
@@ -398,17 +398,17 @@ set y [expr {$top_c + 2.0}]
 mim XCCN2 57.7 $x $y gate_a outn vss 4
 mim XCCP2 57.7 $x_right $y gate_a outp vss 4
 
-# Place the feedback, levelling and gate caps over the PMOS reset switches, mirrored about the middle.
-# They sit next to the switches that share their plates, and the inputs stay one channel from the pair's spine.
-set top [channel gate_f [expr {$top + 1.2}] {pcas phir1_b vdd fbn inp bias_gate_p vss fbp inn bias_gate_n}]
+# Place the feedback, levelling and gate caps over the PMOS reset switches, which share their plates.
+# The two sides alternate, so that each net's track is only one cap longer than its partner's.
+set top [channel gate_f [expr {$top + 1.2}] {pcas vdd phir1_b bias_gate_p inp fbn vss fbp inn bias_gate_n}]
 set y [expr {$top + 2.0}]
 set x 1.5
 foreach {name side top_plate bottom_plate} {
-    XCGP 18.2 bias_gate_p vss
-    XCLP 25.77 fbn bias_gate_p
     XCFP 25.77 fbn inp
     XCFN 25.77 fbp inn
+    XCLP 25.77 fbn bias_gate_p
     XCLN 25.77 fbp bias_gate_n
+    XCGP 18.2 bias_gate_p vss
     XCGN 18.2 bias_gate_n vss
 } {
     lassign [mim $name $side $x $y gate_f $top_plate $bottom_plate] right
