@@ -266,8 +266,8 @@ power-up. The channel commands refuse a run whose operating point falls back to 
 The schematic's 10 pF compensation capacitors (81.6 µm square) break the kit's largest MIM area of
 5625 µm² (MIM.g), which the first drawn CSA failed in DRC.
 
-Fix: each is drawn as two 57.7 µm units, placed ABBA with the other side's units. LVS adds parallel MIM
-areas, so the schematic keeps one device.
+Fix: each is drawn as two 57.7 µm units, placed in a square of two rows with each side's units on a
+diagonal. LVS adds parallel MIM areas, so the schematic keeps one device.
 
 ## PMOS rows of the CSA past the latch-up distance
 
@@ -284,3 +284,13 @@ area rule (M1.d).
 
 Fix: the layout script moves the gate contact of devices narrower than 1 µm out to 0.5 µm from the gate,
 and lengthens every source and drain pad on metal1 by 0.5 µm.
+
+## Dummy straps too close on a shared supply track
+
+When the CSA's cascode rows were given shorted dummies, DRC flagged two Metal2 notches of 0.2 µm against
+the 0.21 µm of M2.b. The left dummy of each cascode row straps its middle stripe down to the supply track
+of the channel below, and the left dummy of the row below straps its gate up to the same track 0.5 µm
+away. The two via pads came 0.2 µm apart (vss under the NMOS cascodes, vdd under the PMOS cascodes).
+
+Fix: both cascode rows start 0.5 µm further right. The pads now lie 0.7 µm apart under the NMOS cascodes,
+and on top of each other under the PMOS cascodes.
