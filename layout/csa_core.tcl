@@ -283,7 +283,7 @@ lassign [resistor XRPC 1 82.5 [expr {$x + 2}] $y sd_a gate_a pcas_src vdd] x top
 set top [expr {max($top, $top_r)}]
 
 # Place the input pair as ABBAABBA in 16 um units, a shorted dummy at each end, inside a guard ring
-set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src vdd tail fold_n outn vss outp fold_p}]
+set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src tail fold_n outn vss outp fold_p vdd}]
 set compensation_y [expr {$top + 2.0}]
 set y [expr {$top + 1.5}]
 lassign [mos_row 1.5 $y gate_a gate_b {
@@ -302,7 +302,7 @@ guard_ring 0 [expr {$y - 1.3}] [expr {$x + 1.5}] [expr {$top + 1.5}] gate_a vss
 set column_right [expr {$x + 1.5}]
 
 # Place the NMOS cascodes as ABBAABBA in 30 um units between dummies, and their bias diode
-set top [channel gate_b [expr {$top + 1.8}] {inp inn vss outn outp sink_n sink_p ncas ncas_src}]
+set top [channel gate_b [expr {$top + 1.8}] {inp inn vss sink_n outn ncas ncas_src outp sink_p}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
 
@@ -325,7 +325,7 @@ tie ptap 0 [expr {$x + 1.5}] $tie_y gate_b vss
 set column_right [expr {max($column_right, $x + 1.5)}]
 
 # Place the NMOS reset switches and the feedback bias devices of both sides
-set top [channel gate_c [expr {$top + 1.2}] {ncas vss inp fbn inn fbp bias_gate_p bias_gate_n vbn}]
+set top [channel gate_c [expr {$top + 1.2}] {ncas vss inp fbn bias_gate_p vbn bias_gate_n fbp inn}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
 lassign [mos_row 1.5 $y gate_c gate_d {
@@ -340,7 +340,7 @@ tie ptap 0 [expr {$x + 1.5}] $tie_y gate_c vss
 set column_right [expr {max($column_right, $x + 1.5)}]
 
 # Place the PMOS fold sources as ABBAABBA in 80 um units between dummies, and the PMOS bias devices
-set top [channel gate_d [expr {$top + 1.2}] {phir1 bias_gate_p bias_gate_n vbn vdd fold_n fold_p vbp ncas}]
+set top [channel gate_d [expr {$top + 1.2}] {vbn bias_gate_p phir1 bias_gate_n vdd fold_n vbp fold_p ncas}]
 set tie_y [expr {$top + 0.4}]
 set y [expr {$top + 1.7}]
 lassign [mos_row 1.5 $y gate_d gate_e {
@@ -362,7 +362,7 @@ rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
 set column_right [expr {max($column_right, $x + 1.9)}]
 
 # Place the PMOS cascodes as ABBAABBA in 60 um units between dummies, their bias diode and the PMOS reset switches
-set top [channel gate_e [expr {$top + 1.2}] {cmfb vbp vdd outn outp fold_n fold_p pcas pcas_src inp fbn inn fbp}]
+set top [channel gate_e [expr {$top + 1.2}] {cmfb vbp vdd fbn inp pcas_src inn fbp pcas fold_n outn outp fold_p}]
 set tie_y [expr {$top + 0.4}]
 set y [expr {$top + 1.7}]
 
@@ -422,7 +422,7 @@ gds write build/layout/csa.gds
 start_cell cmfb
 
 # Place the NMOS halves of the switches, group by group
-set top [channel sd_n 0 {vss vcm vbp outp outn cmfb top_ap bottom_ap top_an bottom_an top_bp bottom_bp top_bn bottom_bn}]
+set top [channel sd_n 0 {vss vcm outp cmfb outn vbp top_ap bottom_ap top_an bottom_an top_bp bottom_bp top_bn bottom_bn}]
 set sense_y [expr {$top + 2.0}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
@@ -447,7 +447,7 @@ lassign [mos_row 1.5 $y sd_n gate_n {
 tie ptap 0 [expr {$x + 1.5}] $tie_y sd_n vss
 
 # Place the PMOS halves in the same order
-set top [channel gate_n [expr {$top + 1.2}] {cm2_b cm2 cm1_b cm1 vdd vcm vbp outp outn cmfb top_ap bottom_ap top_an bottom_an top_bp bottom_bp top_bn bottom_bn}]
+set top [channel gate_n [expr {$top + 1.2}] {cm2_b cm2 cm1_b cm1 vdd vcm outp cmfb outn vbp top_ap bottom_ap top_an bottom_an top_bp bottom_bp top_bn bottom_bn}]
 set tie_y [expr {$top + 0.4}]
 set y [expr {$top + 1.7}]
 lassign [mos_row 1.5 $y gate_n gate_p {
