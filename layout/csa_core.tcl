@@ -258,24 +258,25 @@ proc start_cell {name} {
 # Draw the CSA
 start_cell csa
 
-# Place the bias stack, tail and sinks, all 8 um long; each sink is two interleaved units between dummies
-set top [channel sd_a 0 {vss ib vbn vbp pb_low pcas pcas_low tail sink_n sink_p pcas_src}]
+# Place the sinks, tail and bias stack, all 8 um long; each sink is two interleaved units between dummies.
+# The sinks and the tail come first, under the cascodes and the pair that they feed.
+set top [channel sd_a 0 {vss sink_n tail sink_p ib vbn vbp pb_low pcas pcas_low pcas_src}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
 lassign [mos_row 1.5 $y sd_a gate_a {
-    {MNB2 nmos 54 8 2 ib ib vbn}
-    {MNB nmos 54 8 2 vbn vbn vss}
-    {MNPBC nmos 54 8 2 vbp ib pb_low}
-    {MNPB nmos 54 8 2 pb_low vbn vss}
-    {MNPCC nmos 54 8 1 pcas ib pcas_low}
-    {MNPC nmos 54 8 1 pcas_low vbn vss}
-    {MT nmos 54 8 12 tail vbn vss}
     {DUMMYSL nmos 27 8 1 vss vss vss}
     {MNSN1 nmos 27 8 1 sink_n vbn vss}
     {MNSP1 nmos 27 8 1 sink_p vbn vss}
     {MNSP2 nmos 27 8 1 sink_p vbn vss}
     {MNSN2 nmos 27 8 1 sink_n vbn vss}
     {DUMMYSR nmos 27 8 1 vss vss vss}
+    {MT nmos 54 8 12 tail vbn vss}
+    {MNB2 nmos 54 8 2 ib ib vbn}
+    {MNB nmos 54 8 2 vbn vbn vss}
+    {MNPBC nmos 54 8 2 vbp ib pb_low}
+    {MNPB nmos 54 8 2 pb_low vbn vss}
+    {MNPCC nmos 54 8 1 pcas ib pcas_low}
+    {MNPC nmos 54 8 1 pcas_low vbn vss}
 }] x top
 tie ptap 0 [expr {$x + 1.5}] $tie_y sd_a vss
 lassign [resistor XRNC 1 68.2 [expr {$x + 2}] $y sd_a gate_a vss ncas_src] x top_r
@@ -283,7 +284,7 @@ lassign [resistor XRPC 1 82.5 [expr {$x + 2}] $y sd_a gate_a pcas_src vdd] x top
 set top [expr {max($top, $top_r)}]
 
 # Place the input pair as ABBAABBA in 16 um units, a shorted dummy at each end, inside a guard ring
-set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src tail fold_n outn vss outp fold_p vdd}]
+set top [channel gate_a [expr {$top + 1.2}] {ib vbn ncas_src vdd vss fold_n outn tail outp fold_p}]
 set compensation_y [expr {$top + 2.0}]
 set y [expr {$top + 1.5}]
 lassign [mos_row 1.5 $y gate_a gate_b {
@@ -386,9 +387,9 @@ tie ntap 0 [expr {$x + 1.5}] $tie_y gate_e vdd
 rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
 set column_right [expr {max($column_right, $x + 1.9)}]
 
-# Place the compensation caps as a square of ABBA units right of the cascodes, which drive outp and outn.
-# A single 10 pF cap would break the kit's largest MIM area (MIM.g, 5625 um2). The square strap down to the
-# channel under the pair, so that the two outputs take tracks of the same length.
+# Place the compensation caps as a square right of the cascodes, which drive outp and outn, with each side's
+# two units on a diagonal. A single 10 pF cap would break the kit's largest MIM area (MIM.g, 5625 um2). The
+# square straps down to the channel under the pair, where both outputs take tracks of nearly one length.
 set x [expr {$column_right + 3.0}]
 set y $compensation_y
 lassign [mim XCCP1 57.7 $x $y gate_a outp vss] right top_c
