@@ -7,6 +7,8 @@ module channel_model #(
     parameter real rate_angle = 57.1,
     parameter real input_cm = 0.6,
     parameter real csa_v_per_fc = 1.0e-3,
+    parameter real csa_square = 0.0,
+    parameter real csa_cube = 0.0,
     parameter real r_mid = 11.5e6,
     parameter real ccds = 56.0e-12,
     parameter real cint_300 = 3.34e-12,
@@ -94,7 +96,9 @@ module channel_model #(
     real csa_charge, csa_out;
     assign csa_charge = sensor_charge + matrix_charge;
 
-    csa_model #(.v_per_fc(csa_v_per_fc)) csa (.phir1, .charge(csa_charge), .out(csa_out));
+    csa_model #(.v_per_fc(csa_v_per_fc), .square(csa_square), .cube(csa_cube)) csa (
+        .phir1, .charge(csa_charge), .out(csa_out)
+    );
 
     // Integrator, with the CSA outputs crossed
     real integrator_in, integrator_out;
