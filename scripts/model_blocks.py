@@ -37,9 +37,20 @@ def prepare_block(deck, header, netlist, params=None):
 
 
 def run_block(deck, folder, header, netlist, params=None):
-    """Run one block deck in its own folder and return its log."""
+    """Run one block deck in its own folder and return its log; any error fails.
+
+    A block deck has no sequencer, so an operating point that falls back to a transient one is let pass.
+    """
     print(f"model_blocks: {deck.name}", file=sys.stderr)
-    return deck_run.run_ngspice(folder / deck.stem, prepare_block(deck, header, netlist, params))
+    run_folder = folder / deck.stem
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "run.sp").write_text(prepare_block(deck, header, netlist, params))
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (run_folder / "run.log").write_text(log)
+    if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+        raise ModelError(f"ngspice failed on {run_folder / 'run.sp'}; see run.log there")
+    return log
 
 
 def cpu_seconds(log):
@@ -128,6 +139,10 @@ def run_blocks(folder, header, netlist, code):
     resistance, ccds = deck_run.stated(log, "line_r"), deck_run.stated(log, "ccds")
     params["r_mid"] = resistance / (1 + deck_run.TRIM_STEP * (code - deck_run.CODE_MIDDLE))
     params["ccds"] = ccds
+
+    # Capacitance that the line and the clamp put on the far plate, from the divider with Ccds
+    log = run_block(BENCHES / "model_far_plate.sp", folder, header, netlist, {"trim_code": code})
+    params["far_cap"] = deck_run.stated(log, "far_over_ccds") * ccds
 
     # Notch gain, the worse of its + and - updates
     log = run_block(BENCHES / "notch_block.sp", folder, header, netlist)

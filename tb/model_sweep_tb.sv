@@ -11,6 +11,7 @@ module model_sweep_tb #(
     parameter real csa_cube = 0.0,
     parameter real r_mid = 11.5e6,
     parameter real ccds = 56.0e-12,
+    parameter real far_cap = 0.0,
     parameter real cint_300 = 3.34e-12,
     parameter real cint_75 = 0.835e-12,
     parameter real int_square_300 = 0.0,
@@ -41,7 +42,7 @@ module model_sweep_tb #(
     channel_model #(
         .drive_hz(drive_hz), .rate_angle(rate_angle), .input_cm(input_cm), .csa_v_per_fc(csa_v_per_fc),
         .csa_square(csa_square), .csa_cube(csa_cube),
-        .r_mid(r_mid), .ccds(ccds), .cint_300(cint_300), .cint_75(cint_75),
+        .r_mid(r_mid), .ccds(ccds), .far_cap(far_cap), .cint_300(cint_300), .cint_75(cint_75),
         .int_square_300(int_square_300), .int_cube_300(int_cube_300),
         .int_square_75(int_square_75), .int_cube_75(int_cube_75),
         .notch_gain(notch_gain), .qc_unit(qc_unit), .primary_v(primary_v)

@@ -11,6 +11,7 @@ module channel_model #(
     parameter real csa_cube = 0.0,
     parameter real r_mid = 11.5e6,
     parameter real ccds = 56.0e-12,
+    parameter real far_cap = 0.0,
     parameter real cint_300 = 3.34e-12,
     parameter real cint_75 = 0.835e-12,
     parameter real int_square_300 = 0.0,
@@ -105,7 +106,8 @@ module channel_model #(
     assign integrator_in = -csa_out;
 
     integrator_model #(
-        .step_s(StepSeconds), .r_mid(r_mid), .ccds(ccds), .cint_300(cint_300), .cint_75(cint_75),
+        .step_s(StepSeconds), .r_mid(r_mid), .ccds(ccds), .far_cap(far_cap),
+        .cint_300(cint_300), .cint_75(cint_75),
         .square_300(int_square_300), .cube_300(int_cube_300), .square_75(int_square_75), .cube_75(int_cube_75)
     ) integrator (
         .strobe, .phir2, .phii, .range75, .trim, .in(integrator_in), .out(integrator_out)

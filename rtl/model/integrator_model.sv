@@ -6,6 +6,7 @@ module integrator_model #(
     parameter real step_s = 1.0 / (32 * 16 * 5.7e3),
     parameter real r_mid = 11.5e6,
     parameter real ccds = 56.0e-12,
+    parameter real far_cap = 0.0,
     parameter real cint_300 = 3.34e-12,
     parameter real cint_75 = 0.835e-12,
     parameter real square_300 = 0.0,
@@ -23,12 +24,17 @@ module integrator_model #(
 );
 
     // Trim law and range
-    real resistance, cint, square, cube, half_droop;
+    real resistance, cint, square, cube, half_droop, coupling;
     assign resistance = r_mid * (1.0 + 0.02 * (trim - 16.0));
     assign cint = range75 ? cint_75 : cint_300;
     assign square = range75 ? square_75 : square_300;
     assign cube = range75 ? cube_75 : cube_300;
-    assign half_droop = step_s / (2.0 * resistance * ccds);
+
+    // The resistor line's own capacitance loads the far plate, which divides the input with Ccds
+    // and lengthens the droop. The charge that the line holds at the end of the window still reaches
+    // Cint once the clamp closes, so the integral takes R alone.
+    assign coupling = ccds / (ccds + far_cap);
+    assign half_droop = step_s / (2.0 * resistance * (ccds + far_cap));
 
     // Far plate of Ccds against the summing node, and the integrated charge as a voltage
     real far = 0.0;
@@ -44,7 +50,7 @@ module integrator_model #(
         if (clamped) begin
             far = 0.0;
         end else begin
-            next_far = ((1.0 - half_droop) * far + in - last_in) / (1.0 + half_droop);
+            next_far = ((1.0 - half_droop) * far + coupling * (in - last_in)) / (1.0 + half_droop);
             state = state + step_s * (far + next_far) / (2.0 * resistance * cint);
             far = next_far;
         end
