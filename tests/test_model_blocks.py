@@ -139,8 +139,9 @@ def window_output(rate_dps, params, code, steps=20000):
 
 
 def test_model_matches_the_window_integral(tmp_path):
-    params = {"input_cm": 0.6, "csa_v_per_fc": 1.0e-3, "r_mid": 11.5e6, "ccds": 56e-12, "far_cap": 0.8e-12,
-              "cint_300": 3.34e-12, "notch_gain": 0.99}
+    params = {"input_cm": 0.6, "csa_v_per_fc": 1.0e-3, "csa_square": 0.0, "csa_cube": 0.0, "r_mid": 11.5e6,
+              "ccds": 56e-12, "far_cap": 0.8e-12, "cint_300": 3.34e-12, "int_square_300": 0.0,
+              "int_cube_300": 0.0, "notch_gain": 0.99}
     rows = model_blocks.simulate_model(tmp_path, params, [(300.0, 0.0), (-150.0, 0.0)], code=12)
     wanted = window_output(300.0, params, 12)
     assert 0.3 < wanted < 0.5
@@ -149,9 +150,12 @@ def test_model_matches_the_window_integral(tmp_path):
 
 
 def test_model_gain_follows_the_trim_law_and_the_range(tmp_path):
-    rows = model_blocks.simulate_model(tmp_path / "code16", {}, [(300.0, 0.0)], code=16)
-    low = model_blocks.simulate_model(tmp_path / "code6", {}, [(300.0, 0.0)], code=6)
-    narrow = model_blocks.simulate_model(tmp_path / "range75", {}, [(75.0, 0.0)], code=16, range75=1)
+    params = {"cint_300": 3.34e-12, "cint_75": 0.835e-12, "csa_square": 0.0, "csa_cube": 0.0,
+              "int_square_300": 0.0, "int_cube_300": 0.0,
+              "int_square_75": 0.0, "int_cube_75": 0.0}
+    rows = model_blocks.simulate_model(tmp_path / "code16", params, [(300.0, 0.0)], code=16)
+    low = model_blocks.simulate_model(tmp_path / "code6", params, [(300.0, 0.0)], code=6)
+    narrow = model_blocks.simulate_model(tmp_path / "range75", params, [(75.0, 0.0)], code=16, range75=1)
     # R is 20% lower at code 6, so the gain rises by a little less than 1 / 0.8 with the droop
     assert 1.15 < low[0][2] / rows[0][2] < 1.25
     assert narrow[0][2] == pytest.approx(rows[0][2], rel=1e-6)

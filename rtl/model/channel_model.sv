@@ -2,23 +2,24 @@
 
 `timescale 1ns / 1ps
 
+// Block parameters default to the model bench's block runs at tt
 module channel_model #(
     parameter real drive_hz = 5.7e3,
     parameter real rate_angle = 57.1,
-    parameter real input_cm = 0.6,
-    parameter real csa_v_per_fc = 1.0e-3,
-    parameter real csa_square = 0.0,
-    parameter real csa_cube = 0.0,
-    parameter real r_mid = 11.5e6,
-    parameter real ccds = 56.0e-12,
-    parameter real far_cap = 0.0,
-    parameter real cint_300 = 3.34e-12,
-    parameter real cint_75 = 0.835e-12,
-    parameter real int_square_300 = 0.0,
-    parameter real int_cube_300 = 0.0,
-    parameter real int_square_75 = 0.0,
-    parameter real int_cube_75 = 0.0,
-    parameter real notch_gain = 1.0,
+    parameter real input_cm = 0.604,
+    parameter real csa_v_per_fc = 0.99833e-3,
+    parameter real csa_square = -1.52e-5,
+    parameter real csa_cube = -2.14e-4,
+    parameter real r_mid = 11.403e6,
+    parameter real ccds = 56.086e-12,
+    parameter real far_cap = 0.7626e-12,
+    parameter real cint_300 = 3.3457e-12,
+    parameter real cint_75 = 0.84282e-12,
+    parameter real int_square_300 = -2.16e-4,
+    parameter real int_cube_300 = 6.15e-4,
+    parameter real int_square_75 = -3.94e-3,
+    parameter real int_cube_75 = 1.369e-2,
+    parameter real notch_gain = 0.99942,
     parameter real qc_unit = 15.625e-15,
     parameter real primary_v = 0.4
 ) (
