@@ -260,3 +260,18 @@ Fix: the whole-channel decks other than startup take an operating point with rst
 nodes held, and start the transient from it. The operating point converged by gmin stepping, and the same
 point, the earlier ff_1p32V_90C case at code 31 and a mismatch sample of zro at ss_1p08V_m10C ran through
 power-up. The channel commands refuse a run whose operating point falls back to the transient one.
+
+## Channel model 1.7% above the transistors at tt
+
+The first channel model took R from a DC run of the resistor line, Ccds, Cint and the CSA's charge gain
+from block runs, and read 1.73% above the whole channel's rate gain at tt and code 12. The range deck
+showed the same gap on the integrator alone: 0.4046 V on transistors against 0.4127 V from the model's
+window integral. A small-signal run of the integrator at the drive frequency gave the cause. The rppd
+line carries about 2.3 pF of distributed capacitance, and a third of it loads the far plate of Ccds
+(0.76 pF with the clamp switches, 1.36% of Ccds), so Ccds divides the CSA output before R sees it and the
+droop is slower by the same share.
+
+Fix: the model's integrator carries that far-plate capacitance, which the model bench measures at each
+corner with the model_far_plate deck. The charge that the line still holds at the end of the window
+reaches Cint after the clamp closes, so the integral keeps R alone. The model then read 0.37% above the
+transistors at tt.
