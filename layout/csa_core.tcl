@@ -325,8 +325,10 @@ lassign [mos_row 2.0 $y gate_b gate_c {
 tie ptap 0 [expr {$x + 1.5}] $tie_y gate_b vss
 set column_right [expr {max($column_right, $x + 1.5)}]
 
-# Place the NMOS reset switches and the feedback bias devices of both sides
-set top [channel gate_c [expr {$top + 1.2}] {ncas vss inp fbn bias_gate_p vbn bias_gate_n fbp inn}]
+# Place the NMOS reset switches and the feedback bias devices of both sides.
+# No inp or inn track lies next to an fbn or fbp track here or in the channels above, because coupling
+# between them adds to Cf and lowers the gain.
+set top [channel gate_c [expr {$top + 1.2}] {ncas vss inp bias_gate_p fbn vbn fbp bias_gate_n inn}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
 lassign [mos_row 1.5 $y gate_c gate_d {
@@ -363,7 +365,7 @@ rect nwell -0.4 [expr {$tie_y - 0.4}] [expr {$x + 1.9}] $top
 set column_right [expr {max($column_right, $x + 1.9)}]
 
 # Place the PMOS cascodes as ABBAABBA in 60 um units between dummies, their bias diode and the PMOS reset switches
-set top [channel gate_e [expr {$top + 1.2}] {cmfb vbp vdd fbn inp pcas_src inn fbp pcas fold_n outn outp fold_p}]
+set top [channel gate_e [expr {$top + 1.2}] {cmfb vbp vdd fbn pcas_src inp inn pcas fbp fold_n outn outp fold_p}]
 set tie_y [expr {$top + 0.4}]
 set y [expr {$top + 1.7}]
 
@@ -401,7 +403,7 @@ mim XCCP2 57.7 $x_right $y gate_a outp vss 4
 
 # Place the feedback, levelling and gate caps over the PMOS reset switches, which share their plates.
 # The two sides alternate, so that each net's track is only one cap longer than its partner's.
-set top [channel gate_f [expr {$top + 1.2}] {pcas vdd phir1_b bias_gate_p inp fbn vss fbp inn bias_gate_n}]
+set top [channel gate_f [expr {$top + 1.2}] {phir1_b pcas fbn bias_gate_p inp vdd inn bias_gate_n fbp vss}]
 set y [expr {$top + 2.0}]
 set x 1.5
 foreach {name side top_plate bottom_plate} {

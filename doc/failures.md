@@ -309,3 +309,15 @@ Fix: the model's integrator carries that far-plate capacitance, which the model 
 corner with the model_far_plate deck. The charge that the line still holds at the end of the window
 reaches Cint after the clamp closes, so the integral keeps R alone. The model then read 0.37% above the
 transistors at tt.
+
+## Output tracks beside the CSA inputs
+
+With the drawn core in the channel, the gain at 27 °C and 1.2 V came out about 4% below the schematic's,
+so ff_1p32V_90C asked for trim code 27 instead of 30 and ss_1p08V_m10C for code −0.3, past the end stop.
+The extracted csa had 43 fF between fbn and inp and 47 fF between fbp and inn. That coupling is in
+parallel with Cf (1 pF). Three metal3 channels carried an input track right beside its feedback track.
+
+Fix: the tracks of those channels were reordered so that a supply or bias track stands between every
+input track and every feedback track. The coupling fell to 24 fF and 23 fF, and DRC, LVS and pm_core
+still pass. What is left lies mostly in the reset switches, whose source and drain stripes alternate
+between the two nets.
