@@ -319,5 +319,5 @@ parallel with Cf (1 pF). Three metal3 channels carried an input track right besi
 
 Fix: the tracks of those channels were reordered so that a supply or bias track stands between every
 input track and every feedback track. The coupling fell to 24 fF and 23 fF, and DRC, LVS and pm_core
-still pass. Where the remaining coupling lies was not traced, and it still lowers the gain by about 2.4%,
+still pass. Where the remaining coupling lies was not traced, and it still adds about 2.4% to Cf,
 which the trim takes up.
