@@ -89,8 +89,11 @@ def stated(log, name):
     return value
 
 
-def run_ngspice(run_folder, text):
-    """Write text as run.sp in run_folder, run ngspice on it and return its log; any error fails."""
+def run_ngspice(run_folder, text, sequencer=True):
+    """Write text as run.sp in run_folder, run ngspice on it and return its log; any error fails.
+
+    A deck without the sequencer (sequencer=False) may take ngspice's transient operating point.
+    """
     run_folder.mkdir(parents=True, exist_ok=True)
     path = run_folder / "run.sp"
     path.write_text(text)
@@ -99,7 +102,7 @@ def run_ngspice(run_folder, text):
     (run_folder / "run.log").write_text(log)
     if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise RunError(f"ngspice failed on {path}; see run.log there")
-    if "Transient op started" in log:
+    if sequencer and "Transient op started" in log:
         raise RunError(f"the operating point of {path} fell back to a transient one, which runs the sequencer ahead")
     return log
 

@@ -37,20 +37,9 @@ def prepare_block(deck, header, netlist, params=None):
 
 
 def run_block(deck, folder, header, netlist, params=None):
-    """Run one block deck in its own folder and return its log; any error fails.
-
-    A block deck has no sequencer, so an operating point that falls back to a transient one is let pass.
-    """
+    """Run one block deck in its own folder and return its log; any error fails."""
     print(f"model_blocks: {deck.name}", file=sys.stderr)
-    run_folder = folder / deck.stem
-    run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "run.sp").write_text(prepare_block(deck, header, netlist, params))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (run_folder / "run.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
-        raise ModelError(f"ngspice failed on {run_folder / 'run.sp'}; see run.log there")
-    return log
+    return deck_run.run_ngspice(folder / deck.stem, prepare_block(deck, header, netlist, params), sequencer=False)
 
 
 def cpu_seconds(log):
@@ -156,7 +145,9 @@ def simulate_model(folder, params, points, code=deck_run.DEFAULT_CODE, range75=0
     """Run the model at each (rate, quadrature) point and return the (rate, quad, rate_v, quad_v) rows."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "points.txt").write_text("".join(f"{rate:.6g} {quad:.6g}\n" for rate, quad in points))
-    overrides = [f"-Pmodel_sweep_tb.{name}={value:.10g}" for name, value in params.items()]
+    parameters = folder / "parameters.svh"
+    parameters.write_text("".join(f"defparam dut.{name} = {value:.10g};\n" for name, value in params.items()))
+    overrides = [f'-DMODEL_PARAMETERS="{parameters}"']
     compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(folder / "model.vvp"), *overrides,
                                   *map(str, MODEL_SOURCES)], capture_output=True, text=True)
     (folder / "compile.log").write_text(compile_run.stdout + compile_run.stderr)

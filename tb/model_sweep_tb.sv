@@ -2,28 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module model_sweep_tb #(
-    parameter real drive_hz = 5.7e3,
-    parameter real rate_angle = 57.1,
-    parameter real input_cm = 0.604,
-    parameter real csa_v_per_fc = 0.99833e-3,
-    parameter real csa_square = -1.52e-5,
-    parameter real csa_cube = -2.14e-4,
-    parameter real r_mid = 11.403e6,
-    parameter real ccds = 56.086e-12,
-    parameter real far_cap = 0.7626e-12,
-    parameter real cint_300 = 3.3457e-12,
-    parameter real cint_75 = 0.84282e-12,
-    parameter real int_square_300 = -2.16e-4,
-    parameter real int_cube_300 = 6.15e-4,
-    parameter real int_square_75 = -3.94e-3,
-    parameter real int_cube_75 = 1.369e-2,
-    parameter real notch_gain = 0.99942,
-    parameter real qc_unit = 15.625e-15,
-    parameter real primary_v = 0.4
-);
+module model_sweep_tb;
 
-    localparam real Period = 1.0e9 / (32 * drive_hz);
+    localparam real Period = 1.0e9 / (32 * 5.7e3);
     // Three rate updates after a change: both windows behind the last one see the new input
     localparam int SettleFlags = 6;
 
@@ -39,14 +20,12 @@ module model_sweep_tb #(
     real rate_v, quad_v;
     logic drdy;
 
-    channel_model #(
-        .drive_hz(drive_hz), .rate_angle(rate_angle), .input_cm(input_cm), .csa_v_per_fc(csa_v_per_fc),
-        .csa_square(csa_square), .csa_cube(csa_cube),
-        .r_mid(r_mid), .ccds(ccds), .far_cap(far_cap), .cint_300(cint_300), .cint_75(cint_75),
-        .int_square_300(int_square_300), .int_cube_300(int_cube_300),
-        .int_square_75(int_square_75), .int_cube_75(int_cube_75),
-        .notch_gain(notch_gain), .qc_unit(qc_unit), .primary_v(primary_v)
-    ) dut (.*);
+    channel_model dut (.*);
+
+    // Block parameters that the model bench took at the corner
+`ifdef MODEL_PARAMETERS
+    `include `MODEL_PARAMETERS
+`endif
 
     always #(Period / 2) clk = !clk;
 

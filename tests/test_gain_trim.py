@@ -143,3 +143,13 @@ def test_run_ngspice_refuses_a_transient_operating_point(tmp_path, monkeypatch):
     monkeypatch.setattr(deck_run.subprocess, "run", lambda *arguments, **options: Finished())
     with pytest.raises(deck_run.RunError, match="fell back to a transient one"):
         deck_run.run_ngspice(tmp_path / "fallback", "* any\n.end\n")
+
+
+def test_run_ngspice_lets_a_block_deck_take_a_transient_operating_point(tmp_path, monkeypatch):
+    class Finished:
+        returncode = 0
+        stdout = "Note: Transient op started\nTransient op finished successfully\n"
+        stderr = ""
+    monkeypatch.setattr(deck_run.subprocess, "run", lambda *arguments, **options: Finished())
+    log = deck_run.run_ngspice(tmp_path / "block", "* any\n.end\n", sequencer=False)
+    assert "Transient op started" in log
