@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim layout layout_plot channel bench drive_phase crossings test clean
+.PHONY: all netlists cosim layout layout_plot plots channel bench drive_phase crossings test clean
 
 all: netlists cosim layout
 
@@ -44,6 +44,11 @@ layout_plot: doc/plots/csa_core.png
 doc/plots/csa_core.png: build/layout/csa_core.gds scripts/plot_layout.py
 	@mkdir -p doc/plots
 	/usr/bin/python3 scripts/plot_layout.py $< $@
+
+# Datasheet plots from the records of a sign-off run, for example a clone's after .ci/run
+SIGNOFF_RUN ?= build/signoff
+plots: layout_plot
+	/usr/bin/python3 scripts/datasheet_plots.py $(SIGNOFF_RUN)/brace_rate/spec doc/plots $(SIGNOFF_RUN)/csa_core/spec
 
 # Run the whole channel at the typical corner
 channel: all

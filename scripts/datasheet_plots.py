@@ -133,6 +133,40 @@ def margin_plot(rows, out, core_rows=None):
     plt.close(figure)
 
 
+def read_curve(path):
+    """Rate, output and deviation columns of the model's linearity record."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from None
+    try:
+        curve = [(float(row["rate_dps"]), float(row["rate_v"]), float(row["deviation_pct_fs"])) for row in rows]
+    except (KeyError, TypeError, ValueError):
+        raise RecordError(f"{path}: not a linearity record") from None
+    if len(curve) < 21:
+        raise RecordError(f"{path}: {len(curve)} points, fewer than 21")
+    return curve
+
+
+def transfer_plot(spec, out):
+    figure, (transfer, deviation) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    for corner in CORNERS:
+        curve = read_curve(Path(spec) / "linearity" / corner / "linearity.csv")
+        rates = [rate for rate, _, _ in curve]
+        transfer.plot(rates, [output for _, output, _ in curve], ".-", ms=3, label=corner)
+        deviation.plot(rates, [error for _, _, error in curve], ".-", ms=3, label=corner)
+    transfer.set_ylabel("ratep − raten (V)")
+    transfer.legend(fontsize=6)
+    transfer.grid(alpha=0.3)
+    deviation.set_xlabel("rate (°/s)")
+    deviation.set_ylabel("deviation (% FS)")
+    deviation.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) not in (3, 4):
         print("usage: datasheet_plots.py BRACE_RATE_SPEC_DIR OUT_DIR [CSA_CORE_SPEC_DIR]", file=sys.stderr)
@@ -148,6 +182,8 @@ def main(argv):
         noise_plot(spec, out / "noise_terms.png")
         print("datasheet_plots: loop margins", file=sys.stderr)
         margin_plot(rows, out / "loop_margins.png", core_rows)
+        print("datasheet_plots: transfer curve and linearity of the model", file=sys.stderr)
+        transfer_plot(spec, out / "transfer.png")
     except RecordError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

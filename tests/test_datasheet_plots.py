@@ -50,3 +50,27 @@ def test_a_gain_point_missing_fails(tmp_path):
     rows = [{"row": "gain", "where": "tt temp=-10 vdd=1.08", "value": "0.3"}]
     with pytest.raises(datasheet_plots.RecordError):
         datasheet_plots.gain_plot(rows, tmp_path / "gain.png")
+
+
+def test_a_linearity_record_is_read_by_column(tmp_path):
+    record = tmp_path / "linearity.csv"
+    lines = ["rate_dps,rate_v,line_v,deviation_pct_fs"]
+    lines += [f"{rate},{rate * 1.35e-3:.6g},{rate * 1.35e-3:.6g},{0.001 * (rate / 300) ** 3:.6g}"
+              for rate in range(-300, 301, 25)]
+    record.write_text("\n".join(lines) + "\n")
+    curve = datasheet_plots.read_curve(record)
+    assert len(curve) == 25
+    assert curve[0] == (-300.0, pytest.approx(-0.405), pytest.approx(-0.001))
+    assert curve[-1] == (300.0, pytest.approx(0.405), pytest.approx(0.001))
+
+
+def test_a_short_or_garbled_linearity_record_fails(tmp_path):
+    record = tmp_path / "linearity.csv"
+    record.write_text("rate_dps,rate_v,line_v,deviation_pct_fs\n-300,-0.4,-0.4,0\n300,0.4,0.4,0\n")
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.read_curve(record)
+    record.write_text("rate,output\n" + "1,2\n" * 25)
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.read_curve(record)
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.read_curve(tmp_path / "missing.csv")
