@@ -37,7 +37,8 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 set num_threads=1
 set numdgt=12
 set xtrtol=3
-tran 1u 1.376m
+* Cap the step at 0.1 us; with the drawn core some power-ups stopped with a time step too small at 0.25 us and more
+tran 1u 1.376m 0 0.1u
 let rate = v(ratep) - v(raten)
 let quad = v(quadp) - v(quadn)
 let rst_n = v(rst_n)

@@ -55,7 +55,8 @@ foreach rate 0 75 150 300
   alterparam rate = $rate
   reset
   save inp inn outp outn vcm
-  tran 0.25u $stop_time
+  * Cap the step at 0.1 us; with the drawn core one rate stopped with a time step too small at 0.25 us
+  tran 0.25u $stop_time 0 0.1u
   echo "csa_input_cm: rate $rate dps"
 
   * Average the input common mode over 0.4 clock before the window ends in slots 1 to 4

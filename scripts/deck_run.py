@@ -108,12 +108,31 @@ def run_ngspice(run_folder, text, sequencer=True):
 
 
 def run_deck(deck, name, header, netlist, folder, code, params=None):
-    """Run a bench deck at a trim code in its own folder and return the folder and the log."""
+    """Run a bench deck at a trim code in its own folder and return the folder and the log.
+
+    A run that stops with a time step too small is run once more with xtrtol 1, in a folder of its own,
+    and the stopped run's folder is kept. Any other failure, or a second stop, fails.
+    """
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     settings = "".join(f", {key}={value}" for key, value in (params or {}).items())
     print(f"deck_run: {name} from {deck.name} at code {code}{settings}", file=sys.stderr)
-    log = run_ngspice(run_folder, prepare(deck, header, netlist, run_folder, code, params))
+    try:
+        log = run_ngspice(run_folder, prepare(deck, header, netlist, run_folder, code, params))
+    except RunError:
+        stopped = (run_folder / "run.log").read_text() if (run_folder / "run.log").exists() else ""
+        when = re.search(r"Timestep too small; time = (\S+)", stopped)
+        if when is None:
+            raise
+        print(f"deck_run: {name} stopped with a time step too small at {when[1]} s; running it again with xtrtol 1",
+              file=sys.stderr)
+        run_folder = folder / f"{name}_xtrtol1"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        tight, count = re.subn(r"(?m)^set xtrtol=\S+$", "set xtrtol=1",
+                               prepare(deck, header, netlist, run_folder, code, params))
+        if count != 1:
+            raise
+        log = run_ngspice(run_folder, tight)
     print(f"deck_run: {name} done", file=sys.stderr)
     return run_folder, log
 

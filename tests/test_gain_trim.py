@@ -153,3 +153,55 @@ def test_run_ngspice_lets_a_block_deck_take_a_transient_operating_point(tmp_path
     monkeypatch.setattr(deck_run.subprocess, "run", lambda *arguments, **options: Finished())
     log = deck_run.run_ngspice(tmp_path / "block", "* any\n.end\n", sequencer=False)
     assert "Transient op started" in log
+
+
+def fake_ngspice(monkeypatch, logs):
+    """Replace ngspice by a stub that prints the given logs in turn and records the decks it was given."""
+    decks = []
+
+    def run(arguments, cwd, **options):
+        decks.append((Path(cwd) / arguments[-1]).read_text())
+
+        class Finished:
+            returncode = 0
+            stdout = logs[len(decks) - 1]
+            stderr = ""
+        return Finished()
+    monkeypatch.setattr(deck_run.subprocess, "run", run)
+    return decks
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 4.40388e-06, timestep = 3.125e-19: trouble with node \"vdd\"\n"
+
+
+def test_a_stopped_run_is_run_again_with_xtrtol_1(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(DECK.replace(".end\n", ".control\nset xtrtol=3\ntran 1u 1m\n.endc\n.end\n"))
+    decks = fake_ngspice(monkeypatch, [STOPPED, "Total analysis time (seconds) = 1\n"])
+    run_folder, log = deck_run.run_deck(deck, "point", HEADER, "/run/cells.spice", tmp_path, 12)
+    print(f"ran {len(decks)} decks, kept {run_folder.name}")
+    assert len(decks) == 2
+    assert "set xtrtol=3\n" in decks[0] and "set xtrtol=1\n" in decks[1]
+    assert run_folder == tmp_path / "point_xtrtol1"
+    assert str(run_folder / "brace_rate.spice") in decks[1]
+    assert (tmp_path / "point" / "run.log").read_text() == STOPPED
+
+
+def test_a_second_stop_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(DECK.replace(".end\n", ".control\nset xtrtol=3\ntran 1u 1m\n.endc\n.end\n"))
+    fake_ngspice(monkeypatch, [STOPPED, STOPPED])
+    with pytest.raises(deck_run.RunError):
+        deck_run.run_deck(deck, "point", HEADER, "/run/cells.spice", tmp_path, 12)
+
+
+def test_another_failure_is_not_run_again(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(DECK.replace(".end\n", ".control\nset xtrtol=3\ntran 1u 1m\n.endc\n.end\n"))
+    decks = fake_ngspice(monkeypatch, ["Error: unknown subckt: channel_bench\n", "Total analysis time (seconds) = 1\n"])
+    with pytest.raises(deck_run.RunError):
+        deck_run.run_deck(deck, "point", HEADER, "/run/cells.spice", tmp_path, 12)
+    assert len(decks) == 1

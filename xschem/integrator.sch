@@ -83,21 +83,21 @@ C {lab_pin.sym} 700 730 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 850 700 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 850 670 0 0 {name=l35 lab=an}
 C {lab_pin.sym} 850 730 0 0 {name=l36 lab=vss}
-T {Input resistors, R = Rmid (0.68 + 0.02 code), Rmid 11.5 Mohm at tt; centred so that ss and ff trim near codes 1 and 30} 900 -250 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RFP1 w=0.5u l=211.45u b=17 m=1 model=rppd body=vss spiceprefix=X}
+T {Input resistors, R = Rmid (0.68 + 0.02 code), Rmid 11.24 Mohm at tt; centred so that ss and ff trim about one code inside 0 and 31} 900 -250 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RFP1 w=0.5u l=206.71u b=17 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l37 lab=ap}
 C {lab_pin.sym} 900 30 0 0 {name=l38 lab=pf1}
 T {fixed 0.17 Rmid; eight or more segments so the line is distributed} 960 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 160 0 0 {name=RFP2 w=0.5u l=211.45u b=17 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 160 0 0 {name=RFP2 w=0.5u l=206.71u b=17 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 900 130 0 0 {name=l39 lab=pf1}
 C {lab_pin.sym} 900 190 0 0 {name=l40 lab=pf2}
-C {sg13g2_pr/rppd.sym} 900 320 0 0 {name=RFP3 w=0.5u l=211.45u b=17 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 320 0 0 {name=RFP3 w=0.5u l=206.71u b=17 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 900 290 0 0 {name=l41 lab=pf2}
 C {lab_pin.sym} 900 350 0 0 {name=l42 lab=pf3}
-C {sg13g2_pr/rppd.sym} 900 480 0 0 {name=RFP4 w=0.5u l=211.45u b=17 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 480 0 0 {name=RFP4 w=0.5u l=206.71u b=17 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 900 450 0 0 {name=l43 lab=pf3}
 C {lab_pin.sym} 900 510 0 0 {name=l44 lab=pf4}
-C {sg13g2_pr/rppd.sym} 900 640 0 0 {name=RTP4 w=0.5u l=204.67u b=34 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 640 0 0 {name=RTP4 w=0.5u l=200.09u b=34 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 900 610 0 0 {name=l45 lab=pf4}
 C {lab_pin.sym} 900 670 0 0 {name=l46 lab=pt4}
 T {trim 32% of Rmid} 960 620 0 0 0.2 0.2 {}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1370 610 0 0 {name=l51 lab=pt4}
 C {lab_pin.sym} 1330 640 0 0 {name=l52 lab=trim4}
 C {lab_pin.sym} 1370 670 0 0 {name=l53 lab=pf4}
 C {lab_pin.sym} 1370 640 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RTP3 w=0.5u l=210.72u b=16 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RTP3 w=0.5u l=206.00u b=16 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 900 770 0 0 {name=l55 lab=pt4}
 C {lab_pin.sym} 900 830 0 0 {name=l56 lab=pt3}
 T {trim 16% of Rmid} 960 780 0 0 0.2 0.2 {}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1370 770 0 0 {name=l61 lab=pt3}
 C {lab_pin.sym} 1330 800 0 0 {name=l62 lab=trim3}
 C {lab_pin.sym} 1370 830 0 0 {name=l63 lab=pt4}
 C {lab_pin.sym} 1370 800 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/rppd.sym} 900 960 0 0 {name=RTP2 w=0.5u l=198.99u b=8 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 960 0 0 {name=RTP2 w=0.5u l=194.53u b=8 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 900 930 0 0 {name=l65 lab=pt3}
 C {lab_pin.sym} 900 990 0 0 {name=l66 lab=pt2}
 T {trim 8% of Rmid} 960 940 0 0 0.2 0.2 {}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1370 930 0 0 {name=l71 lab=pt2}
 C {lab_pin.sym} 1330 960 0 0 {name=l72 lab=trim2}
 C {lab_pin.sym} 1370 990 0 0 {name=l73 lab=pt3}
 C {lab_pin.sym} 1370 960 0 0 {name=l74 lab=vdd}
-C {sg13g2_pr/rppd.sym} 900 1120 0 0 {name=RTP1 w=0.5u l=224.02u b=3 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 1120 0 0 {name=RTP1 w=0.5u l=219.00u b=3 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 900 1090 0 0 {name=l75 lab=pt2}
 C {lab_pin.sym} 900 1150 0 0 {name=l76 lab=pt1}
 T {trim 4% of Rmid} 960 1100 0 0 0.2 0.2 {}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1370 1090 0 0 {name=l81 lab=pt1}
 C {lab_pin.sym} 1330 1120 0 0 {name=l82 lab=trim1}
 C {lab_pin.sym} 1370 1150 0 0 {name=l83 lab=pt2}
 C {lab_pin.sym} 1370 1120 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/rppd.sym} 900 1280 0 0 {name=RTP0 w=0.5u l=224.13u b=1 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 1280 0 0 {name=RTP0 w=0.5u l=219.11u b=1 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 900 1250 0 0 {name=l85 lab=pt1}
 C {lab_pin.sym} 900 1310 0 0 {name=l86 lab=sump}
 T {trim 2% of Rmid} 960 1260 0 0 0.2 0.2 {}
@@ -168,19 +168,19 @@ C {lab_pin.sym} 1370 1250 0 0 {name=l91 lab=sump}
 C {lab_pin.sym} 1330 1280 0 0 {name=l92 lab=trim0}
 C {lab_pin.sym} 1370 1310 0 0 {name=l93 lab=pt1}
 C {lab_pin.sym} 1370 1280 0 0 {name=l94 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RFN1 w=0.5u l=211.45u b=17 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RFN1 w=0.5u l=206.71u b=17 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l95 lab=an}
 C {lab_pin.sym} 2100 30 0 0 {name=l96 lab=nf1}
-C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=RFN2 w=0.5u l=211.45u b=17 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=RFN2 w=0.5u l=206.71u b=17 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 130 0 0 {name=l97 lab=nf1}
 C {lab_pin.sym} 2100 190 0 0 {name=l98 lab=nf2}
-C {sg13g2_pr/rppd.sym} 2100 320 0 0 {name=RFN3 w=0.5u l=211.45u b=17 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 320 0 0 {name=RFN3 w=0.5u l=206.71u b=17 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 290 0 0 {name=l99 lab=nf2}
 C {lab_pin.sym} 2100 350 0 0 {name=l100 lab=nf3}
-C {sg13g2_pr/rppd.sym} 2100 480 0 0 {name=RFN4 w=0.5u l=211.45u b=17 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 480 0 0 {name=RFN4 w=0.5u l=206.71u b=17 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 450 0 0 {name=l101 lab=nf3}
 C {lab_pin.sym} 2100 510 0 0 {name=l102 lab=nf4}
-C {sg13g2_pr/rppd.sym} 2100 640 0 0 {name=RTN4 w=0.5u l=204.67u b=34 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 640 0 0 {name=RTN4 w=0.5u l=200.09u b=34 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 610 0 0 {name=l103 lab=nf4}
 C {lab_pin.sym} 2100 670 0 0 {name=l104 lab=nt4}
 C {nmos_lv.sym} 2350 640 0 0 {name=STN4N w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_lv_nmos spiceprefix=X}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 2570 610 0 0 {name=l109 lab=nt4}
 C {lab_pin.sym} 2530 640 0 0 {name=l110 lab=trim4}
 C {lab_pin.sym} 2570 670 0 0 {name=l111 lab=nf4}
 C {lab_pin.sym} 2570 640 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2100 800 0 0 {name=RTN3 w=0.5u l=210.72u b=16 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 800 0 0 {name=RTN3 w=0.5u l=206.00u b=16 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 770 0 0 {name=l113 lab=nt4}
 C {lab_pin.sym} 2100 830 0 0 {name=l114 lab=nt3}
 C {nmos_lv.sym} 2350 800 0 0 {name=STN3N w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_lv_nmos spiceprefix=X}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 2570 770 0 0 {name=l119 lab=nt3}
 C {lab_pin.sym} 2530 800 0 0 {name=l120 lab=trim3}
 C {lab_pin.sym} 2570 830 0 0 {name=l121 lab=nt4}
 C {lab_pin.sym} 2570 800 0 0 {name=l122 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2100 960 0 0 {name=RTN2 w=0.5u l=198.99u b=8 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 960 0 0 {name=RTN2 w=0.5u l=194.53u b=8 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 930 0 0 {name=l123 lab=nt3}
 C {lab_pin.sym} 2100 990 0 0 {name=l124 lab=nt2}
 C {nmos_lv.sym} 2350 960 0 0 {name=STN2N w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_lv_nmos spiceprefix=X}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 2570 930 0 0 {name=l129 lab=nt2}
 C {lab_pin.sym} 2530 960 0 0 {name=l130 lab=trim2}
 C {lab_pin.sym} 2570 990 0 0 {name=l131 lab=nt3}
 C {lab_pin.sym} 2570 960 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2100 1120 0 0 {name=RTN1 w=0.5u l=224.02u b=3 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 1120 0 0 {name=RTN1 w=0.5u l=219.00u b=3 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 1090 0 0 {name=l133 lab=nt2}
 C {lab_pin.sym} 2100 1150 0 0 {name=l134 lab=nt1}
 C {nmos_lv.sym} 2350 1120 0 0 {name=STN1N w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_lv_nmos spiceprefix=X}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 2570 1090 0 0 {name=l139 lab=nt1}
 C {lab_pin.sym} 2530 1120 0 0 {name=l140 lab=trim1}
 C {lab_pin.sym} 2570 1150 0 0 {name=l141 lab=nt2}
 C {lab_pin.sym} 2570 1120 0 0 {name=l142 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2100 1280 0 0 {name=RTN0 w=0.5u l=224.13u b=1 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 1280 0 0 {name=RTN0 w=0.5u l=219.11u b=1 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 1250 0 0 {name=l143 lab=nt1}
 C {lab_pin.sym} 2100 1310 0 0 {name=l144 lab=sumn}
 C {nmos_lv.sym} 2350 1280 0 0 {name=STN0N w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_lv_nmos spiceprefix=X}

@@ -10,7 +10,7 @@ module channel_model #(
     parameter real csa_v_per_fc = 0.99833e-3,
     parameter real csa_square = -1.52e-5,
     parameter real csa_cube = -2.14e-4,
-    parameter real r_mid = 11.403e6,
+    parameter real r_mid = 11.148e6,
     parameter real ccds = 56.086e-12,
     parameter real far_cap = 0.7626e-12,
     parameter real cint_300 = 3.3457e-12,

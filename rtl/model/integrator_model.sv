@@ -4,7 +4,7 @@
 
 module integrator_model #(
     parameter real step_s = 1.0 / (32 * 16 * 5.7e3),
-    parameter real r_mid = 11.5e6,
+    parameter real r_mid = 11.24e6,
     parameter real ccds = 56.0e-12,
     parameter real far_cap = 0.0,
     parameter real cint_300 = 3.34e-12,

@@ -321,3 +321,29 @@ Fix: the tracks of those channels were reordered so that a supply or bias track 
 input track and every feedback track. The coupling fell to 24 fF and 23 fF, and DRC, LVS and pm_core
 still pass. Where the remaining coupling lies was not traced, and it still adds about 2.4% to Cf,
 which the trim takes up.
+
+## Time step too small with the drawn core
+
+The first CI run with the extracted CSA and CMFB stopped twice with a time step too small: the gain point
+at ss_1p08V_m10C, 90 °C, 1.08 V, 4.37 µs into its power-up (at node vdd), and the csa_input_cm run at
+150 °/s at tt, at 6.73 µs (at node ibias). Both had run on the schematic. Every stop seen came in the
+first 7 µs after the held operating point is let go. A run of the gain point with 10 ns steps showed no
+fast event there (the proof-mass ramp and the notch amplifiers' start-up circuits move smoothly), and
+which settings got through its first 40 µs was not predictable: with a 0.25 µs step cap it stopped at
+4.40 µs, with xtrtol 1 it went through, and with both it stopped at 4.29 µs.
+
+Fix: the whole-channel decks cap the time step at 0.1 µs (it could grow to 1 µs before), and
+csa_input_cm too. Both stopped runs went through with the cap. A whole-channel run made by a command
+bench that still stops with a time step too small is run once more with xtrtol 1 in a folder of its own,
+and the command's log says so; a second stop fails.
+
+## Trim off centre with the drawn core
+
+With the extracted core the gain at 27 °C and 1.2 V fell by about 2.4%, because the layout adds about
+24 fF between each CSA input and its feedback node, in parallel with Cf. The trim law then asked for code
+11.3 at tt, 0.28 at ss_1p08V_m10C and 28.5 at ff_1p32V_90C, so the slow corner sat 0.28 code from the
+end stop while the fast one had 2.5 codes to spare.
+
+Fix: every segment of the integrator's resistor line was shortened by the same 2.24%, which takes Rmid
+from 11.5 to 11.24 MΩ. By the trim law that moves the three wanted codes to about 12.3, 1.1 and 29.9,
+about one code inside each end stop, and code 12 stays the typical one.
