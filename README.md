@@ -101,18 +101,23 @@ and the tests, with every sign-off configuration, with
 
     bash .ci/run
 
-`make channel` builds the netlists and the sequencer and runs the channel bench through
+`make channel` builds the netlists, the sequencer and the drawn core and runs the channel bench through
 `signoff sim`. `.ci/run` installs the Debian packages that it uses, builds everything from source, runs
 the measurement tests, runs `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
+`signoff/pending`. Other targets: `make layout` draws the CSA core, `make layout_plot` and
+`make plots SIGNOFF_RUN=<folder>` remake the pictures in `doc/plots/` from a sign-off run's records,
+`make bench BENCH=<name> CORNER=<corner>` runs one bench, and `make crossings` and `make drive_phase`
+run the long sweeps that are recorded in `records/`.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs
-the benches at the specification's corners and holds each figure to its row. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
-in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout (its Python module
+draws the layout picture, and the flow merges its GDS with it), Yosys with its built-in slang front end,
+OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+with matplotlib, and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs the
+benches at the specification's corners, checks the drawn core's DRC, LVS and extraction, and holds each
+figure to its row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`.
 
 ## Pins
 
@@ -181,11 +186,11 @@ each including the block's 10 µA bias input.
 
 | Block | Cells | Current at tt | Main sizes |
 |---|---|---|---|
-| CSA | csa | 104 µA | NMOS input pair 64/1 µm in 8 fingers at 30 µA each, Cf 1 pF, MOS feedback bias 0.3/10 µm with 1 pF levelling capacitor, reset switches 16/32 µm, 10 pF on each output |
-| CMFB | cmfb | none | switched capacitor, 2 pF sense and two 8 pF refresh banks per side, refreshed on the reset edges of every slot |
+| CSA | csa (drawn) | 104 µA | NMOS input pair 64/1 µm in 8 fingers at 30 µA each, Cf 1 pF, MOS feedback bias 0.3/10 µm with 1 pF levelling capacitor, reset switches 16/32 µm, 10 pF on each output |
+| CMFB | cmfb (drawn) | none | switched capacitor, 2 pF sense and two 8 pF refresh banks per side, refreshed on the reset edges of every slot |
 | Bias | bias | 57.5 µA | four 10 µA PMOS outputs, vcm from 2 × 90 kΩ rppd with 10 pF |
 | Quadrature compensation | qcomp | none | 32 units of 15.63 fF cap_cmim with sign and enable |
-| Integrator | integrator, int_amp | 95.5 µA | Ccds 56 pF, R of 9 rppd segments with Rmid 11.5 MΩ and the 5-bit trim, Cint 4 × 0.835 pF, Cint reset switches 16/32 µm, folded-cascode amplifier with continuous-time CMFB |
+| Integrator | integrator, int_amp | 95.5 µA | Ccds 56 pF, R of 9 rppd segments with Rmid 11.24 MΩ and the 5-bit trim, Cint 4 × 0.835 pF, Cint reset switches 16/32 µm, folded-cascode amplifier with continuous-time CMFB |
 | Notch (two) | notch, notch_amp | 50 µA each | four 0.5 pF sample capacitors and two 1 pF feedback capacitors per side, switches only (the sequencer makes every switch phase), two-stage Miller amplifier into 2 pF |
 | Sequencer | rtl/sequencer.sv | | two-flop reset synchronizer, frame counter with rising- and falling-edge halves of every phase, and the notches' feedback-capacitor toggles |
 
@@ -194,9 +199,10 @@ them to the outputs.
 
 ## Verification
 
-Every figure below names the run that made it. All come from schematic netlists (xschem leaf cells with
-junction areas and estimated wire loads); no block is drawn or extracted yet, and no figure comes from the
-real-number model, which is not built yet.
+Every figure below names the run that made it. The CSA and CMFB come from their extracted layout
+(capacitance only) wherever a bench contains them, and the other blocks from schematic netlists (xschem
+leaf cells with junction areas and estimated wire loads). The model and linearity rows come from the
+real-number model with parameters from block runs at the same corner.
 
 ### Benches
 
@@ -215,13 +221,28 @@ real-number model, which is not built yet.
 | noise | deck, .noise and kT/C | input-referred noise on both ranges, the root-sum-square of the CSA and the integrator's R at the drive frequency from .noise, the sampled kT/C of the notch, Cint reset and the Ccds clamp, and the CSA noise frozen when the clamp opens, each printed | noise, noise_stretch |
 | csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes. The CSA is loaded by the integrator cell at the typical code with vcm from the bias cell, and the integrator by both notch cells in their phases | pm_* |
 | notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | notch_rectify, notch_offset |
-| sequencer_sim | command, Icarus | self-checking bench against the reference table in `tests/cases`, and the reset test | sequencer_bench, sequencer_reset |
+| model | command, block runs, Icarus and the whole channel | the model's parameters from block runs at the corner (CSA charge gain and curvature, input common mode, R and Ccds at the code, the far-plate capacitance of the resistor line, Cint and its curvature on both ranges, the notch gain), the model's full-scale rate gain in Icarus, and the whole channel's at the same corner and code 12 | model |
+| linearity | command, block runs and Icarus | the model's DC transfer over ±300 °/s in 25 points, and its largest deviation from the best straight line | linearity |
+| sequencer_sim | command, Icarus | self-checking bench against the reference table in `tests/cases`; the bench around the channel model, with full-scale rate of both signs and three releases of rst_n, checking every flagged output; the reset test on the RTL and on the synthesized netlist, once for each power-up state of the two CMFB toggle registers that have no reset | sequencer_bench, sequencer_reset |
+| sequencer_flow | command, OpenROAD flow | the sequencer through the kit's stock flow to sg13g2_stdcell, timed after routing at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5% derate, the router's and the flow's violations, and a glitch test of the routed netlist with its slow and fast delays across 160 releases of rst_n | sequencer_setup, sequencer_hold, sequencer_route, sequencer_glitches |
+| core_loop (csa_core) | deck, .ac | the CSA loop bench on the extracted core alone | pm_core |
 
 The rows sensor_charge, rate_consecutive, notch_rectify, notch_offset, csa_common_mode,
 csa_input_common_mode and the five qcomp rows are the project's own, in `signoff/brace_rate.toml`. They
-hold the checks that the design review asks for. The planted faults qcomp_bit4_open and qcomp_sign_same
-(an open decode of qc[4], and both qc_sign settings selecting the same primary line) must fail the
-qcomp rows.
+hold the checks that the design review asks for, and sequencer_glitches is the project's row for the
+hand-over from the reset CMFB clock to the running one.
+
+Seven planted faults are patches that signoff applies to a copy, each of which must fail its row:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| phii_overlaps_sample | the Cint reset rises while a notch still samples | sequencer_bench |
+| cm_toggle_stops_late | the reset CMFB clock stops on the running flag instead of the synchronized release, so its last pulse starts on frame clock 0, where the running banks take over | sequencer_glitches |
+| notch_miller_decimal | the notch amplifier's Miller capacitors drawn 4.1 µm square instead of 41 µm | pm_notch |
+| qcomp_bit4_open | the decode of qc[4] left open | qcomp_bits |
+| qcomp_sign_same | both qc_sign settings select the same primary line | qcomp_sign |
+| cint_unit_shorted | one Cint unit of the ±300 °/s bank shorted by a wrong label; it also moves the model's cint_300 | range_ratio |
+| pair_unit_wrong_side (csa_core) | one unit of the drawn input pair drained into the other side of the fold | LVS of csa |
 
 The bench sensor makes each electrode's moving charge as a voltage across a 1 pF capacitor and copies
 that capacitor's current into the electrode with an F source, because a `ddt()` term in a B source is not
@@ -356,10 +377,13 @@ benches are not transients.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, and the project's MOS symbols with junction areas |
+| `layout/` | the Magic Tcl script that draws the CSA core (csa and cmfb) |
 | `spice/` | the channel top above the leaf cells |
-| `rtl/`, `tb/` | the sequencer in SystemVerilog, its self-checking bench and its reset test |
+| `rtl/`, `tb/` | the sequencer in SystemVerilog, the real-number channel model (`rtl/model/`), and their benches and reset tests |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration, constraints and timing script |
 | `benches/` | ngspice decks of every bench |
 | `scripts/` | measurements that the benches' commands and post-processing use |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements (`tests/cases` holds inputs written here, `tests/faults` the planted faults) |
-| `doc/` | the design review table and the record of design failures |
+| `doc/` | the datasheet, the design review table, the record of design failures, and the plots (`doc/plots/`) |
+| `records/` | output of the long sweeps, failures included |
