@@ -347,3 +347,11 @@ end stop while the fast one had 2.5 codes to spare.
 Fix: every segment of the integrator's resistor line was shortened by the same 2.24%, which takes Rmid
 from 11.5 to 11.24 MΩ. By the trim law that moves the three wanted codes to about 12.3, 1.1 and 29.9,
 about one code inside each end stop, and code 12 stays the typical one.
+
+## qcomp stopped at a crossed corner
+
+In `make crossings` at commit 001cb89, one of the 16 qcomp transients at ff_1p32V_90C with wcs passives
+stopped with a time step too small 6.07 µs into its run (at node ibias), the same start-up stop that the
+csa_input_cm deck met with the drawn core. The other four crossed corners, and the three locked ones in
+CI, ran. Not fixed here: the qcomp deck does not yet cap its time step as csa_input_cm does, and the
+record keeps the failure.
