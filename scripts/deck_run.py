@@ -121,7 +121,7 @@ def run_deck(deck, name, header, netlist, folder, code, params=None):
         log = run_ngspice(run_folder, prepare(deck, header, netlist, run_folder, code, params))
     except RunError:
         stopped = (run_folder / "run.log").read_text() if (run_folder / "run.log").exists() else ""
-        when = re.search(r"Timestep too small; time = (\S+)", stopped)
+        when = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", stopped)
         if when is None:
             raise
         print(f"deck_run: {name} stopped with a time step too small at {when[1]} s; running it again with xtrtol 1",

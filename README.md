@@ -19,77 +19,104 @@ Rate and quadrature windows alternate, and each output is updated at fs = 2/(3Tp
 
 ## Results
 
-Every transistor row of the specification that has a bench is met at its corners on first-cut schematic
-transistors, and so are the project's own rows. After one trim code chosen at 27 °C and 1.2 V for each
-process corner, the gain stays within −3.1% and +1.5% of nominal at both ends of the supply and
-temperature range. The model, the sequencer's flow and the core layout are later work, and their rows
-stand in `signoff/pending`.
+Every row of the specification is met at its corners, with the CSA and its common-mode feedback drawn
+and extracted, and so are the project's own rows. After one trim code chosen at 27 °C and 1.2 V for each
+process corner, the gain stays within −3.4% and +2.0% of nominal at both ends of the supply and
+temperature range. The real-number model reads +0.12% to +0.74% above the transistors on the
+full-scale rate gain, and the sequencer is routed in sg13g2_stdcell with no violation and positive slack
+at its slow and fast corners. The datasheet (`doc/datasheet.md`) gives the same figures as a user guide,
+with plots.
 
-The table is `build/signoff/brace_rate/spec/table.md` from `signoff run signoff/brace_rate.toml` in the
-CI run of commit 905fbd8, on schematic netlists, with a margin column added here: the distance from the
-least or greatest figure to the nearer limit, in the row's unit. No figure comes from an extracted layout
-or from the model.
+The table is made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of
+`signoff run signoff/brace_rate.toml` in the CI run of commit 817fd75. The margin is the distance from
+the least or greatest figure to the nearer limit, in the row's unit. The CSA and CMFB are the extracted
+layout (capacitance only) in every bench that contains them; the other blocks are schematics, which is
+why signoff calls the rows met "on the schematic". The model and linearity rows come from the model, and
+the sequencer rows from its flow.
 
 | Row | Limit | Worst | Unit | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0038294 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0362 | met on the schematic |
-| Input-referred noise, stretch | at most 0.03 | 0.0038294 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0262 | met on the schematic (stretch) |
-| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | -3.128 | % | tt temp=90 vdd=1.32 | 1.87 | met on the schematic |
-| Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9816 |  | ff_1p32V_90C | 0.0216 | met on the schematic |
-| Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.979 |  | ff_1p32V_90C sample 2 | 0.019 | met on the schematic |
-| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 1.8632 | dps | ss_1p08V_m10C sample 3 | 4.14 | met on the schematic |
-| Phase margin of the CSA loop | at least 55 | 79.88 | deg | ss_1p08V_m10C | 24.9 | met on the schematic |
-| Phase margin of the CSA common-mode loop | at least 55 | 65.01 | deg | ss_1p08V_m10C | 10 | met on the schematic |
-| Phase margin of the integrator amplifier loop | at least 55 | 60.41 | deg | ss_1p08V_m10C | 5.41 | met on the schematic |
-| Phase margin of the integrator common-mode loop | at least 55 | 93.07 | deg | ff_1p32V_90C | 38.1 | met on the schematic |
+| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0038302 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0362 | met on the schematic |
+| Input-referred noise, stretch | at most 0.03 | 0.0038302 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0262 | met on the schematic (stretch) |
+| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | -3.417 | % | ff_1p32V_90C temp=90 vdd=1.32 | 1.58 | met on the schematic |
+| Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9814 |  | ff_1p32V_90C | 0.0214 | met on the schematic |
+| Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.9788 |  | ff_1p32V_90C sample 2 | 0.0188 | met on the schematic |
+| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 1.9679 | dps | ss_1p08V_m10C sample 6 | 4.03 | met on the schematic |
+| Phase margin of the CSA loop | at least 55 | 77.63 | deg | ss_1p08V_m10C | 22.6 | met on the schematic |
+| Phase margin of the CSA common-mode loop | at least 55 | 63.41 | deg | ss_1p08V_m10C | 8.41 | met on the schematic |
+| Phase margin of the integrator amplifier loop | at least 55 | 60.37 | deg | ss_1p08V_m10C | 5.37 | met on the schematic |
+| Phase margin of the integrator common-mode loop | at least 55 | 93.09 | deg | ff_1p32V_90C | 38.1 | met on the schematic |
 | Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 18.5 | met on the schematic |
 | Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 17.1 | met on the schematic |
-| Supply current, averaged over a frame in a transient | at most 0.9 | 0.32735 | mA | tt | 0.573 | met on the schematic |
-| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | -0.91611 | % | tt | 4.08 | met on the schematic |
-| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 3.9673 | %FS | ss_1p08V_m10C | 1.03 | met on the schematic |
+| Supply current, averaged over a frame in a transient | at most 0.9 | 0.32443 | mA | tt | 0.576 | met on the schematic |
+| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.87138 | % | tt | 4.13 | met on the schematic |
+| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0451 | %FS | ff_1p32V_90C | 0.955 | met on the schematic |
 | CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | 0 | us | tt | 50 | met on the schematic |
-| Rate gain of the real-number model against the transistors | at least -2, at most 2 |  | % |  |  | not measured |
-| DC linearity over +-300 dps (model) | at most 0.1 |  | %FS |  |  | not measured (stretch) |
+| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.7434 | % | ff_1p32V_90C | 1.26 | met on the schematic |
+| DC linearity over +-300 dps (model) | at most 0.1 | 0.05963 | %FS | ff_1p32V_90C | 0.0404 | met on the schematic (stretch) |
 | Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | met |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | met |
-| Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  | not measured |
-| Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  | not measured |
-| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  | not measured |
+| Setup slack at the slow corner, 5% derate | at least 0 | 99.642 | ns | tt | 99.6 | met |
+| Hold slack at the fast corner, 5% derate | at least 0 | 0.1402 | ns | tt | 0.14 | met |
+| Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | met |
+| Phase pulses shorter than a quarter clock, or unknown, across 160 releases of rst_n on the routed netlist with slow and fast delays | at most 0 | 0 |  | tt | 0 | met |
 | Bench sensor: full-scale charge against 18 fF x (8.75 V - v(in)), with the channel's clock edges | at least -1, at most 1 | -0.034801 | % | tt | 0.965 | met on the schematic |
-| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.37674 | %FS | ff_1p32V_90C | 0.623 | met on the schematic |
+| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36262 | %FS | ff_1p32V_90C | 0.637 | met on the schematic |
 | Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.44003 | % | ff_1p32V_90C | 0.56 | met on the schematic |
 | Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.069636 | mV | ff_1p32V_90C | 0.43 | met on the schematic |
-| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 11.274 | mV | ff_1p32V_90C | 8.73 | met on the schematic |
-| CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.267 | mV | tt | 9.73 | met on the schematic |
-| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V | at least -0.5, at most 0.5 | 0.074825 | LSB | ss_1p08V_m10C | 0.425 | met on the schematic |
-| Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -1 |  | tt | 0.015 | met on the schematic |
-| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | 2.9505e-05 | LSB | ff_1p32V_90C | 0.5 | met on the schematic |
-| Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0696 | %FS | ss_1p08V_m10C | 0.93 | met on the schematic |
-| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0696 | %FS | ss_1p08V_m10C | 0.93 | met on the schematic |
+| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0112 | mV | ss_1p08V_m10C | 12 | met on the schematic |
+| CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.39 | mV | ss_1p08V_m10C | 9.61 | met on the schematic |
+| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V | at least -0.5, at most 0.5 | 0.45964 | LSB | ss_1p08V_m10C | 0.0404 | met on the schematic |
+| Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -1.0004 |  | ff_1p32V_90C | 0.0146 | met on the schematic |
+| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | 0.0022996 | LSB | ff_1p32V_90C | 0.498 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0892 | %FS | ss_1p08V_m10C | 0.911 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0901 | %FS | ss_1p08V_m10C | 0.91 | met on the schematic |
+
+The drawn core alone, from `signoff run signoff/csa_core.toml` in the same run (SIGNOFF PASS, with zero
+DRC errors and an LVS match for csa and cmfb):
+
+| Row | Limit | Worst | Unit | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| Phase margin of the extracted CSA core with its feedback network, loaded as in the channel | at least 55 | 77.63 | deg | ss_1p08V_m10C | 22.6 | met |
 
 The gain row's 12 points in the same run, each trimmed at 27 °C and 1.2 V by the gain_trim command:
 
 | Corner | Code (law asked) | Margin to code 0 / 31 | R·Ccds (Tp/2) | −10 °C 1.08 V | −10 °C 1.32 V | 90 °C 1.08 V | 90 °C 1.32 V |
 |---|---|---|---|---|---|---|---|
-| tt | 13 (12.6) | 12.6 / 18.4 | 6.8 to 6.9 | +0.29% | −1.09% | −1.86% | −3.13% |
-| ss_1p08V_m10C | 1 (1.14) | 1.14 / 29.9 | 6.1 to 6.2 | +1.50% | +0.22% | −0.36% | −1.66% |
-| ff_1p32V_90C | 30 (30.4) | 30.4 / 0.56 | 7.5 to 7.6 | +0.61% | −0.75% | −1.81% | −3.04% |
+| tt | 12 (12.4) | 12.4 / 18.6 | 6.5 to 6.6 | +2.02% | +0.66% | −0.06% | −1.34% |
+| ss_1p08V_m10C | 1 (1.08) | 1.08 / 29.9 | 6.0 to 6.1 | +1.23% | −0.07% | −0.62% | −1.91% |
+| ff_1p32V_90C | 30 (30) | 30 / 0.987 | 7.3 to 7.4 | −0.02% | −1.31% | −2.20% | −3.42% |
 
 The channel command in the same run, at each corner's trim code:
 
 | Figure | tt | ss_1p08V_m10C | ff_1p32V_90C |
 |---|---|---|---|
-| Rate gain error | −0.92% | +1.60% | −2.86% |
-| Crosstalk at 57.1° (channel deck) | 0.03% FS | 0.43% FS | 0.41% FS |
-| Rate into quadrature at 55.1° / 59.1° | 3.50 / 3.44% FS | 3.97 / 3.14% FS | 3.02 / 3.77% FS |
-| Quadrature into rate at 55.1° / 59.1° | 3.49 / 3.42% FS | 3.96 / 3.13% FS | 3.01 / 3.76% FS |
-| Quadrature left with qc_en high, qc_sign 1, code 22 | 1.9% FS | −6.8% FS | 10.5% FS |
+| Trim code | 12 | 1 | 30 |
+| Rate gain error | +0.87% | +1.32% | −3.28% |
+| Crosstalk at 57.1° (channel deck) | 0.01% FS | 0.30% FS | 0.58% FS |
+| Rate into quadrature at 55.1° / 59.1° | 3.54 / 3.52% FS | 3.83 / 3.26% FS | 2.71 / 4.05% FS |
+| Quadrature into rate at 55.1° / 59.1° | 3.53 / 3.51% FS | 3.82 / 3.25% FS | 2.74 / 4.00% FS |
+| Quadrature left with qc_en high, qc_sign 1, code 22 | 1.95% FS | −6.84% FS | 10.33% FS |
 | Largest change of a held output over one hold | −0.29 mV | −0.27 mV | −0.79 mV |
-| Consecutive rate outputs | 0.22% FS | 0.26% FS | 0.38% FS |
+| Consecutive rate outputs | 0.24% FS | 0.19% FS | 0.36% FS |
+
+The model command in the same run, at code 12, and the linearity command's largest deviation from the
+best straight line over ±300 °/s (model, 25 points):
+
+| Corner | Model gain (mV per °/s) | Transistor gain (mV per °/s) | Model against transistors | Linearity (% FS) | csa_v_per_fc | cint_300 | r_mid | far_cap | notch_gain |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.3473 | 1.3432 | +0.31% | 0.0346 | 0.9718 mV/fC | 3.3457 pF | 11.149 MΩ | 0.747 pF | 0.9994 |
+| ss_1p08V_m10C | 1.0370 | 1.0357 | +0.12% | 0.00463 | 0.8861 mV/fC | 3.6775 pF | 12.210 MΩ | 0.749 pF | 0.9993 |
+| ff_1p32V_90C | 1.7833 | 1.7702 | +0.74% | 0.0596 | 1.0753 mV/fC | 3.0145 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
 
 The matrix's units are cap_cmim and the bench sensor's capacitance is fixed, so the code that cancels
 full-scale quadrature follows the capacitor corner: the qcomp bench finds 22 at tt, 21 at
 ss_1p08V_m10C and 25 at ff_1p32V_90C. Choose it for each part.
+
+The qcomp_bits row has only 0.04 LSB of margin at ss_1p08V_m10C (0.43 in the CI run of 905fbd8 on the
+schematic core). Its bench turns the CSA output into charge with the nominal 1 pF Cf, and the extracted
+core adds about 24 fF to each Cf, so the largest bit reads about 0.4 LSB further from nominal than the
+matrix itself is.
 
 ## Quick start
 
@@ -264,113 +291,125 @@ Two longer runs are make targets that record their output, failures included, in
 `make crossings` runs every block bench once at five corners that cross the locked ones (slow
 transistors at 1.32 V and 90 °C, fast at 1.08 V and −10 °C, fast at 1.08 V and 90 °C, fast transistors
 with slow passives, slow transistors with fast passives), judged against the same rows, in
-`records/crossings.txt`. In the record made at commit 905fbd8 every row is met at every crossed corner.
-Several worst figures sit at a crossing rather than at a locked corner: slow transistors with fast
-passives give the least phase margins (pm_integrator 59.93°, pm_csa_cm 64.0°, pm_notch 69.73°), and fast
-transistors at 1.08 V and 90 °C the worst range ratio (3.9755) and CSA common mode (11.2 mV). `make drive_phase` runs full-scale rate at tt with the clock phase moved from
-−3° to +3° in 1° steps and interpolates the quadrature null, in `records/drive_phase.txt`.
+`records/crossings.txt`. In the record made at commit 001cb89, with the drawn core, every row of every
+block bench is met at every crossed corner except the qcomp rows at fast transistors with slow passives,
+where one of the 16 transients stopped with a time step too small 6 µs into its run (see
+`doc/failures.md`), so those rows were not measured there. Slow transistors with fast passives give the
+least phase margins (pm_integrator 59.89°, pm_csa_cm 62.48°, pm_notch 69.73°), and fast transistors at
+1.08 V and 90 °C the worst range ratio (3.9748). `make drive_phase` runs full-scale rate at tt with the clock phase moved from
+−3° to +3° in 1° steps and interpolates the quadrature null, in `records/drive_phase.txt`. That record was made at commit 1ac09e7 on
+the schematic core and has not been run again since the core was drawn.
 
 ### Run table
 
-The CPU time of each bench at each corner in the CI run of commit 905fbd8, from ngspice's own analysis
+The CPU time of each bench at each corner in the CI run of commit 817fd75, from ngspice's own analysis
 time in every log, with the clocks of 182.4 kHz that each transient covers (power-up and reset included;
-a frame is 96 clocks). The whole CI run took 42 minutes of wall time on 8 cores, against the 30 that it
-aims at: `signoff run` spent 37 minutes on the rows and 4 on the planted faults, and `make crossings`
-ran beside it. The benches ran side by side, and the channel command runs five decks at once, so more
-ngspice processes than cores ran together and each run's CPU time is larger than on an idle machine. A
-frame of the whole channel took 2.1 to 3.2 CPU-minutes in the gain_trim and zro runs and 4.5 to 4.6 in
-the channel command. The rows took 359 CPU-minutes in all, 147 of them in the channel command, 96 in
-gain_trim and 37 in zro. qcomp counts its 16 short transients together, and the noise runs and the loop
-benches are not transients.
+a frame is 96 clocks). The whole CI run took 66 minutes of wall time on 8 cores, against the 30 that it
+aims at: `signoff run` spent 54 minutes on the rows and 10 on the planted faults, and `make crossings`
+ran beside it for its first 40 minutes. The benches ran side by side, and the command benches run two or
+three decks at once, so more ngspice processes than cores ran together and each run's CPU time is larger
+than on an idle machine. A frame of the whole channel took 2.9 to 5.3 CPU-minutes in the gain_trim, zro,
+model and channel runs, against 2.1 to 4.6 in the CI run of 905fbd8 on the schematic core. The step cap of
+0.1 µs, the extracted core and a busier machine all raise it, and their shares were not separated. The rows took 475 CPU-minutes in all, 169 of them in
+gain_trim, 148 in the channel command, 49 in zro, 45 in range and 26 in the model. One gain_trim run at
+ff_1p32V_90C, −10 °C and 1.08 V stopped with a time step too small at 0.17 µs and was run again with
+xtrtol 1, which is why it shows three runs. qcomp counts its 16 short transients together, and the noise
+runs and the loop benches are not transients.
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame |
 |---|---|---|---|---|---|---|
-| channel ff_1p32V_90C | 6 | 2899.4 | 483.2 | 1037 | 2.8 | 4.47 |
-| channel ss_1p08V_m10C | 6 | 2976.3 | 496.1 | 1037 | 2.87 | 4.59 |
-| channel tt | 6 | 2971.3 | 495.2 | 1037 | 2.86 | 4.58 |
-| csa_cm ff_1p32V_90C | 1 | 29.8 | 29.8 | not a transient of known length | |  |
-| csa_cm ss_1p08V_m10C | 1 | 27.3 | 27.3 | not a transient of known length | |  |
-| csa_cm tt | 1 | 28.2 | 28.2 | not a transient of known length | |  |
-| csa_input_cm ff_1p32V_90C | 1 | 65.5 | 65.5 | not a transient of known length | |  |
-| csa_input_cm ss_1p08V_m10C | 1 | 66.7 | 66.7 | not a transient of known length | |  |
-| csa_input_cm tt | 1 | 57.6 | 57.6 | not a transient of known length | |  |
-| csa_loop ff_1p32V_90C | 1 | 1.8 | 1.8 | not a transient of known length | |  |
-| csa_loop ss_1p08V_m10C | 1 | 1.5 | 1.5 | not a transient of known length | |  |
-| csa_loop tt | 1 | 2.5 | 2.5 | not a transient of known length | |  |
-| gain_trim ff_1p32V_90C_temp_-10_vdd_1.08 | 2 | 520.3 | 260.2 | 276 | 1.88 | 3.01 |
-| gain_trim ff_1p32V_90C_temp_-10_vdd_1.32 | 2 | 544.7 | 272.4 | 276 | 1.97 | 3.16 |
-| gain_trim ff_1p32V_90C_temp_90_vdd_1.08 | 2 | 536.2 | 268.1 | 276 | 1.94 | 3.11 |
-| gain_trim ff_1p32V_90C_temp_90_vdd_1.32 | 2 | 529.9 | 265.0 | 276 | 1.92 | 3.07 |
-| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.08 | 2 | 454.0 | 227.0 | 276 | 1.64 | 2.63 |
-| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.32 | 2 | 456.7 | 228.3 | 276 | 1.65 | 2.65 |
-| gain_trim ss_1p08V_m10C_temp_90_vdd_1.08 | 2 | 447.1 | 223.6 | 276 | 1.62 | 2.59 |
-| gain_trim ss_1p08V_m10C_temp_90_vdd_1.32 | 2 | 439.1 | 219.5 | 276 | 1.59 | 2.54 |
-| gain_trim tt_temp_-10_vdd_1.08 | 2 | 469.9 | 234.9 | 276 | 1.7 | 2.72 |
-| gain_trim tt_temp_-10_vdd_1.32 | 2 | 463.7 | 231.8 | 276 | 1.68 | 2.69 |
-| gain_trim tt_temp_90_vdd_1.08 | 2 | 454.5 | 227.3 | 276 | 1.65 | 2.63 |
-| gain_trim tt_temp_90_vdd_1.32 | 2 | 451.3 | 225.7 | 276 | 1.63 | 2.61 |
-| integrator_loop ff_1p32V_90C | 1 | 6.0 | 6.0 | not a transient of known length | |  |
-| integrator_loop ss_1p08V_m10C | 1 | 8.1 | 8.1 | not a transient of known length | |  |
-| integrator_loop tt | 1 | 8.6 | 8.6 | not a transient of known length | |  |
-| noise ff_1p32V_90C_range75_0 | 1 | 1.0 | 1.0 | not a transient of known length | |  |
+| channel ff_1p32V_90C | 6 | 2929.2 | 488.2 | 1037 | 2.82 | 4.52 |
+| channel ss_1p08V_m10C | 6 | 2961.7 | 493.6 | 1037 | 2.86 | 4.57 |
+| channel tt | 6 | 2985.9 | 497.7 | 1037 | 2.88 | 4.61 |
+| csa_cm ff_1p32V_90C | 1 | 64.7 | 64.7 | not a transient of known length | |  |
+| csa_cm ss_1p08V_m10C | 1 | 56.3 | 56.3 | not a transient of known length | |  |
+| csa_cm tt | 1 | 57.2 | 57.2 | not a transient of known length | |  |
+| csa_input_cm ff_1p32V_90C | 1 | 102.9 | 102.9 | not a transient of known length | |  |
+| csa_input_cm ss_1p08V_m10C | 1 | 92.2 | 92.2 | not a transient of known length | |  |
+| csa_input_cm tt | 1 | 96.3 | 96.3 | not a transient of known length | |  |
+| csa_loop ff_1p32V_90C | 1 | 3.1 | 3.1 | not a transient of known length | |  |
+| csa_loop ss_1p08V_m10C | 1 | 2.7 | 2.7 | not a transient of known length | |  |
+| csa_loop tt | 1 | 2.9 | 2.9 | not a transient of known length | |  |
+| gain_trim ff_1p32V_90C_temp_-10_vdd_1.08 | 3 | 963.4 | 321.1 | 414 | 2.33 | 3.72 |
+| gain_trim ff_1p32V_90C_temp_-10_vdd_1.32 | 2 | 906.1 | 453.1 | 276 | 3.28 | 5.25 |
+| gain_trim ff_1p32V_90C_temp_90_vdd_1.08 | 2 | 883.1 | 441.6 | 276 | 3.2 | 5.12 |
+| gain_trim ff_1p32V_90C_temp_90_vdd_1.32 | 2 | 917.2 | 458.6 | 276 | 3.32 | 5.31 |
+| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.08 | 2 | 808.5 | 404.2 | 276 | 2.93 | 4.68 |
+| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.32 | 2 | 824.7 | 412.4 | 276 | 2.99 | 4.78 |
+| gain_trim ss_1p08V_m10C_temp_90_vdd_1.08 | 2 | 803.8 | 401.9 | 276 | 2.91 | 4.66 |
+| gain_trim ss_1p08V_m10C_temp_90_vdd_1.32 | 2 | 796.0 | 398.0 | 276 | 2.88 | 4.61 |
+| gain_trim tt_temp_-10_vdd_1.08 | 2 | 807.9 | 404.0 | 276 | 2.93 | 4.68 |
+| gain_trim tt_temp_-10_vdd_1.32 | 2 | 805.6 | 402.8 | 276 | 2.92 | 4.67 |
+| gain_trim tt_temp_90_vdd_1.08 | 2 | 796.6 | 398.3 | 276 | 2.88 | 4.62 |
+| gain_trim tt_temp_90_vdd_1.32 | 2 | 809.9 | 405.0 | 276 | 2.93 | 4.69 |
+| integrator_loop ff_1p32V_90C | 1 | 3.7 | 3.7 | not a transient of known length | |  |
+| integrator_loop ss_1p08V_m10C | 1 | 4.6 | 4.6 | not a transient of known length | |  |
+| integrator_loop tt | 1 | 4.7 | 4.7 | not a transient of known length | |  |
+| linearity ff_1p32V_90C | 3 | 141.7 | 47.2 | 33 | 0.459 | 0.73 |
+| linearity ss_1p08V_m10C | 3 | 113.7 | 37.9 | 33 | 0.332 | 0.53 |
+| linearity tt | 3 | 105.2 | 35.1 | 33 | 0.358 | 0.57 |
+| model ff_1p32V_90C | 4 | 576.7 | 144.2 | 171 | 2.85 | 4.56 |
+| model ss_1p08V_m10C | 4 | 502.5 | 125.6 | 171 | 2.41 | 3.85 |
+| model tt | 4 | 479.3 | 119.8 | 171 | 2.31 | 3.70 |
+| noise ff_1p32V_90C_range75_0 | 1 | 1.5 | 1.5 | not a transient of known length | |  |
 | noise ff_1p32V_90C_range75_1 | 1 | 1.3 | 1.3 | not a transient of known length | |  |
-| noise ss_1p08V_m10C_range75_0 | 1 | 0.5 | 0.5 | not a transient of known length | |  |
-| noise ss_1p08V_m10C_range75_1 | 1 | 0.9 | 0.9 | not a transient of known length | |  |
-| noise tt_range75_0 | 1 | 0.7 | 0.7 | not a transient of known length | |  |
-| noise tt_range75_1 | 1 | 0.9 | 0.9 | not a transient of known length | |  |
-| notch_block ff_1p32V_90C | 1 | 20.9 | 20.9 | not a transient of known length | |  |
-| notch_block ss_1p08V_m10C | 1 | 25.8 | 25.8 | not a transient of known length | |  |
-| notch_block tt | 1 | 24.0 | 24.0 | not a transient of known length | |  |
-| notch_loop ff_1p32V_90C | 1 | 13.7 | 13.7 | not a transient of known length | |  |
-| notch_loop ss_1p08V_m10C | 1 | 14.0 | 14.0 | not a transient of known length | |  |
-| notch_loop tt | 1 | 14.3 | 14.3 | not a transient of known length | |  |
-| qcomp ff_1p32V_90C | 16 | 380.8 | 23.8 | not a transient of known length | |  |
-| qcomp ss_1p08V_m10C | 16 | 369.7 | 23.1 | not a transient of known length | |  |
-| qcomp tt | 16 | 376.0 | 23.5 | not a transient of known length | |  |
-| range ff_1p32V_90C | 1 | 86.5 | 86.5 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_1 | 1 | 92.4 | 92.4 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_2 | 1 | 105.7 | 105.7 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_3 | 1 | 104.5 | 104.5 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_4 | 1 | 98.3 | 98.3 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_5 | 1 | 103.6 | 103.6 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_6 | 1 | 113.5 | 113.5 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_7 | 1 | 102.0 | 102.0 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_8 | 1 | 104.0 | 104.0 | not a transient of known length | |  |
-| range ss_1p08V_m10C | 1 | 94.1 | 94.1 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_1 | 1 | 106.3 | 106.3 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_2 | 1 | 88.9 | 88.9 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_3 | 1 | 108.0 | 108.0 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_4 | 1 | 90.1 | 90.1 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_5 | 1 | 85.3 | 85.3 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_6 | 1 | 95.0 | 95.0 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_7 | 1 | 106.5 | 106.5 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_8 | 1 | 95.3 | 95.3 | not a transient of known length | |  |
-| range tt | 1 | 90.9 | 90.9 | not a transient of known length | |  |
-| range tt_sample_1 | 1 | 92.0 | 92.0 | not a transient of known length | |  |
-| range tt_sample_2 | 1 | 99.0 | 99.0 | not a transient of known length | |  |
-| range tt_sample_3 | 1 | 106.6 | 106.6 | not a transient of known length | |  |
-| range tt_sample_4 | 1 | 106.1 | 106.1 | not a transient of known length | |  |
-| range tt_sample_5 | 1 | 109.2 | 109.2 | not a transient of known length | |  |
-| range tt_sample_6 | 1 | 113.6 | 113.6 | not a transient of known length | |  |
-| range tt_sample_7 | 1 | 108.5 | 108.5 | not a transient of known length | |  |
-| range tt_sample_8 | 1 | 109.1 | 109.1 | not a transient of known length | |  |
-| sensor ff_1p32V_90C | 1 | 2.4 | 2.4 | 64 | 0.0371 | 0.06 |
-| sensor ss_1p08V_m10C | 1 | 3.3 | 3.3 | 64 | 0.051 | 0.08 |
-| sensor tt | 1 | 3.1 | 3.1 | 64 | 0.049 | 0.08 |
-| startup ff_1p32V_90C | 1 | 101.3 | 101.3 | 39 | 2.58 | 4.13 |
-| startup ss_1p08V_m10C | 1 | 89.3 | 89.3 | 39 | 2.28 | 3.64 |
-| startup tt | 1 | 91.7 | 91.7 | 39 | 2.34 | 3.74 |
-| supply tt | 1 | 169.2 | 169.2 | 111 | 1.53 | 2.45 |
-| zro ss_1p08V_m10C_sample_1 | 1 | 243.8 | 243.8 | 138 | 1.77 | 2.83 |
-| zro ss_1p08V_m10C_sample_10 | 1 | 197.0 | 197.0 | 138 | 1.43 | 2.28 |
-| zro ss_1p08V_m10C_sample_2 | 1 | 232.4 | 232.4 | 138 | 1.68 | 2.69 |
-| zro ss_1p08V_m10C_sample_3 | 1 | 223.5 | 223.5 | 138 | 1.62 | 2.59 |
-| zro ss_1p08V_m10C_sample_4 | 1 | 227.7 | 227.7 | 138 | 1.65 | 2.64 |
-| zro ss_1p08V_m10C_sample_5 | 1 | 228.0 | 228.0 | 138 | 1.65 | 2.64 |
-| zro ss_1p08V_m10C_sample_6 | 1 | 222.5 | 222.5 | 138 | 1.61 | 2.58 |
-| zro ss_1p08V_m10C_sample_7 | 1 | 221.8 | 221.8 | 138 | 1.61 | 2.57 |
-| zro ss_1p08V_m10C_sample_8 | 1 | 216.7 | 216.7 | 138 | 1.57 | 2.51 |
-| zro ss_1p08V_m10C_sample_9 | 1 | 184.8 | 184.8 | 138 | 1.34 | 2.14 |
+| noise ss_1p08V_m10C_range75_0 | 1 | 1.7 | 1.7 | not a transient of known length | |  |
+| noise ss_1p08V_m10C_range75_1 | 1 | 1.8 | 1.8 | not a transient of known length | |  |
+| noise tt_range75_0 | 1 | 1.5 | 1.5 | not a transient of known length | |  |
+| noise tt_range75_1 | 1 | 1.9 | 1.9 | not a transient of known length | |  |
+| notch_block ff_1p32V_90C | 1 | 21.5 | 21.5 | not a transient of known length | |  |
+| notch_block ss_1p08V_m10C | 1 | 27.9 | 27.9 | not a transient of known length | |  |
+| notch_block tt | 1 | 39.6 | 39.6 | not a transient of known length | |  |
+| notch_loop ff_1p32V_90C | 1 | 10.8 | 10.8 | not a transient of known length | |  |
+| notch_loop ss_1p08V_m10C | 1 | 10.2 | 10.2 | not a transient of known length | |  |
+| notch_loop tt | 1 | 10.5 | 10.5 | not a transient of known length | |  |
+| qcomp ff_1p32V_90C | 16 | 227.1 | 14.2 | not a transient of known length | |  |
+| qcomp ss_1p08V_m10C | 16 | 302.1 | 18.9 | not a transient of known length | |  |
+| qcomp tt | 16 | 356.1 | 22.3 | not a transient of known length | |  |
+| range ff_1p32V_90C | 1 | 97.1 | 97.1 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_1 | 1 | 98.3 | 98.3 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_2 | 1 | 89.8 | 89.8 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_3 | 1 | 103.3 | 103.3 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_4 | 1 | 81.5 | 81.5 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_5 | 1 | 100.7 | 100.7 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_6 | 1 | 98.6 | 98.6 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_7 | 1 | 95.8 | 95.8 | not a transient of known length | |  |
+| range ff_1p32V_90C_sample_8 | 1 | 91.3 | 91.3 | not a transient of known length | |  |
+| range ss_1p08V_m10C | 1 | 92.9 | 92.9 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_1 | 1 | 101.3 | 101.3 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_2 | 1 | 105.9 | 105.9 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_3 | 1 | 106.8 | 106.8 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_4 | 1 | 104.9 | 104.9 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_5 | 1 | 103.4 | 103.4 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_6 | 1 | 111.3 | 111.3 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_7 | 1 | 92.8 | 92.8 | not a transient of known length | |  |
+| range ss_1p08V_m10C_sample_8 | 1 | 89.9 | 89.9 | not a transient of known length | |  |
+| range tt | 1 | 97.2 | 97.2 | not a transient of known length | |  |
+| range tt_sample_1 | 1 | 96.4 | 96.4 | not a transient of known length | |  |
+| range tt_sample_2 | 1 | 101.1 | 101.1 | not a transient of known length | |  |
+| range tt_sample_3 | 1 | 110.2 | 110.2 | not a transient of known length | |  |
+| range tt_sample_4 | 1 | 104.7 | 104.7 | not a transient of known length | |  |
+| range tt_sample_5 | 1 | 107.1 | 107.1 | not a transient of known length | |  |
+| range tt_sample_6 | 1 | 94.1 | 94.1 | not a transient of known length | |  |
+| range tt_sample_7 | 1 | 102.1 | 102.1 | not a transient of known length | |  |
+| range tt_sample_8 | 1 | 107.5 | 107.5 | not a transient of known length | |  |
+| sensor ff_1p32V_90C | 1 | 4.9 | 4.9 | 64 | 0.0773 | 0.12 |
+| sensor ss_1p08V_m10C | 1 | 4.4 | 4.4 | 64 | 0.0685 | 0.11 |
+| sensor tt | 1 | 4.4 | 4.4 | 64 | 0.0692 | 0.11 |
+| startup ff_1p32V_90C | 1 | 79.5 | 79.5 | 39 | 2.03 | 3.25 |
+| startup ss_1p08V_m10C | 1 | 86.0 | 86.0 | 39 | 2.19 | 3.51 |
+| startup tt | 1 | 70.9 | 70.9 | 39 | 1.81 | 2.89 |
+| supply tt | 1 | 221.6 | 221.6 | 111 | 2 | 3.21 |
+| zro ss_1p08V_m10C_sample_1 | 1 | 366.5 | 366.5 | 138 | 2.65 | 4.25 |
+| zro ss_1p08V_m10C_sample_10 | 1 | 246.1 | 246.1 | 138 | 1.78 | 2.85 |
+| zro ss_1p08V_m10C_sample_2 | 1 | 347.5 | 347.5 | 138 | 2.52 | 4.03 |
+| zro ss_1p08V_m10C_sample_3 | 1 | 344.0 | 344.0 | 138 | 2.49 | 3.99 |
+| zro ss_1p08V_m10C_sample_4 | 1 | 335.7 | 335.7 | 138 | 2.43 | 3.89 |
+| zro ss_1p08V_m10C_sample_5 | 1 | 274.3 | 274.3 | 138 | 1.99 | 3.18 |
+| zro ss_1p08V_m10C_sample_6 | 1 | 259.9 | 259.9 | 138 | 1.88 | 3.01 |
+| zro ss_1p08V_m10C_sample_7 | 1 | 252.2 | 252.2 | 138 | 1.83 | 2.92 |
+| zro ss_1p08V_m10C_sample_8 | 1 | 262.9 | 262.9 | 138 | 1.9 | 3.05 |
+| zro ss_1p08V_m10C_sample_9 | 1 | 256.5 | 256.5 | 138 | 1.86 | 2.97 |
 
 ## Layout of the repository
 
