@@ -135,22 +135,17 @@ def test_run_ngspice_refuses_a_failed_deck(tmp_path):
         deck_run.run_ngspice(tmp_path / "bad", deck)
 
 
+FALLBACK = "Note: Transient op started\nTransient op finished successfully\n"
+
+
 def test_run_ngspice_refuses_a_transient_operating_point(tmp_path, monkeypatch):
-    class Finished:
-        returncode = 0
-        stdout = "Note: Transient op started\nTransient op finished successfully\n"
-        stderr = ""
-    monkeypatch.setattr(deck_run.subprocess, "run", lambda *arguments, **options: Finished())
+    fake_ngspice(monkeypatch, [FALLBACK])
     with pytest.raises(deck_run.RunError, match="fell back to a transient one"):
         deck_run.run_ngspice(tmp_path / "fallback", "* any\n.end\n")
 
 
 def test_run_ngspice_lets_a_block_deck_take_a_transient_operating_point(tmp_path, monkeypatch):
-    class Finished:
-        returncode = 0
-        stdout = "Note: Transient op started\nTransient op finished successfully\n"
-        stderr = ""
-    monkeypatch.setattr(deck_run.subprocess, "run", lambda *arguments, **options: Finished())
+    fake_ngspice(monkeypatch, [FALLBACK])
     log = deck_run.run_ngspice(tmp_path / "block", "* any\n.end\n", sequencer=False)
     assert "Transient op started" in log
 
