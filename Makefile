@@ -60,6 +60,9 @@ CORNER ?= tt
 bench: all
 	signoff sim signoff/brace_rate.toml $(BENCH) --corner $(CORNER)
 
+# Paths in a record are kept relative to the project, so no record names this machine
+RECORD_PATHS = sed 's|$(CURDIR)/||g'
+
 # Commit that a record comes from, for its first line
 RECORD_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!records' || echo ' with uncommitted changes')
 
@@ -71,7 +74,7 @@ drive_phase: all
 	  echo "# signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 4, then scripts/phase_null.py"; \
 	  signoff sim sweeps/brace_rate.toml drive_phase --corner tt -j 4 --out build/signoff/drive_phase 2>&1 && \
 	  python3 scripts/phase_null.py build/signoff/drive_phase/spec/values.csv 2>&1; \
-	} | tee records/drive_phase.txt
+	} | $(RECORD_PATHS) | tee records/drive_phase.txt
 
 # Block benches for the crossed corners, one a line
 CROSSING_BENCHES += sensor
@@ -103,7 +106,7 @@ crossings: all
 	  echo; \
 	  if [ -n "$$failed" ]; then echo "crossings: FAILED:$$failed"; exit 1; fi; \
 	  echo "crossings: every bench ran and met every row at every crossed corner"; \
-	} 2>&1 | tee records/crossings.txt
+	} 2>&1 | $(RECORD_PATHS) | tee records/crossings.txt
 
 # Run the measurement tests
 test:
