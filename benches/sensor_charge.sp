@@ -45,6 +45,7 @@ echo "charge_fc = $&charge_fc"
 echo "charge_error_pct = $&charge_error_pct"
 echo "quadrature_pct = $&quadrature_pct"
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end
