@@ -120,5 +120,6 @@ foreach conf reset_clamped reset_window open_clamped open_window
   wrdata loop_cm_{$conf}.dat Tcm
 end
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

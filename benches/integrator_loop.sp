@@ -185,5 +185,6 @@ foreach conf reset_300 reset_75 window_300 window_75 sample_300 sample_75
   alter icp acmag=0
 end
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

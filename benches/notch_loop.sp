@@ -123,5 +123,6 @@ foreach config 0 1 2
   alter @iinjn[acmag] = 0
 end
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""CPU time of each bench from the logs of a sign-off run"""
+"""CPU time of each bench from the ngspice logs of a sign-off run"""
 
 import re
 import sys
 from pathlib import Path
 
-ANALYSIS = re.compile(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+CPU = re.compile(r"(?m)^ngspice CPU seconds: ([0-9.eE+-]+)\s*$")
+ELAPSED = re.compile(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 TRAN = re.compile(r"(?mi)^\s*\.?tran\s+(\S+)\s+(\S+)")
 CLOCK_PERIOD = 1 / (32 * 5.7e3)
 FRAME_CLOCKS = 96
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class LogError(Exception):
+    pass
 
 
 def spice_number(text):
@@ -32,38 +37,70 @@ def simulated_time(log):
     return spice_number(found[2]) if found else None
 
 
-def bench_times(spec_folder, corners=False):
-    """For each bench folder (or each bench and corner): ngspice runs, summed analysis CPU seconds, and
-    the CPU seconds and simulated clocks of the runs whose transient stop time is known."""
-    table = {}
+def run_times(log):
+    """CPU and elapsed seconds of the ngspice run of one log.
+
+    ngspice_cpu.py prints the process's CPU time so far, so the largest value in a log is the run's.
+    A log with no CPU line, or with a time that is not a number, fails.
+    """
+    text = log.read_text(errors="replace")
+    cpu, elapsed = CPU.findall(text), ELAPSED.findall(text)
+    if not cpu:
+        raise LogError(f"{log}: the ngspice run's CPU time was not recorded")
+    try:
+        return max(float(value) for value in cpu), sum(float(value) for value in elapsed)
+    except ValueError:
+        raise LogError(f"{log}: a CPU or analysis time is not a number") from None
+
+
+def groups(spec_folder, corners):
     for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
-        groups = sorted(path for path in bench.iterdir() if path.is_dir()) if corners else [bench]
-        for group in groups:
-            runs, seconds, timed_seconds, clocks = 0, 0.0, 0.0, 0.0
-            for log in sorted(group.rglob("*.log")):
-                for value in ANALYSIS.findall(log.read_text(errors="replace")):
-                    runs += 1
-                    seconds += float(value)
-                    span = simulated_time(log)
-                    if span:
-                        timed_seconds += float(value)
-                        clocks += span / CLOCK_PERIOD
-            if runs:
-                name = f"{bench.name} {group.name}" if corners else bench.name
-                table[name] = {"runs": runs, "seconds": seconds, "timed_seconds": timed_seconds, "clocks": clocks}
+        if corners:
+            for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
+                yield f"{bench.name} {corner.name}", corner
+        else:
+            yield bench.name, bench
+
+
+def bench_times(spec_folder, corners=False):
+    """For each bench folder (or each bench and corner): ngspice runs, CPU and elapsed seconds, and the
+    CPU seconds and simulated clocks of the runs whose transient stop time is known."""
+    table = {}
+    for name, folder in groups(spec_folder, corners):
+        row = {"runs": 0, "seconds": 0.0, "elapsed": 0.0, "timed_seconds": 0.0, "clocks": 0.0}
+        # An ngspice run leaves run.sp beside run.log; a nested sign-off's run.log has no deck beside it
+        for log in sorted(log for log in folder.rglob("run.log") if log.with_suffix(".sp").exists()):
+            times = run_times(log)
+            row["runs"] += 1
+            row["seconds"] += times[0]
+            row["elapsed"] += times[1]
+            span = simulated_time(log)
+            if span:
+                row["timed_seconds"] += times[0]
+                row["clocks"] += span / CLOCK_PERIOD
+        if row["runs"]:
+            table[name] = row
     return table
 
 
-def untimed_runs(spec_folder, corners=False):
-    """Bench folders (or bench and corner folders) that hold an ngspice log with no analysis time."""
-    names = []
-    for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
-        groups = sorted(path for path in bench.iterdir() if path.is_dir()) if corners else [bench]
-        for group in groups:
-            logs = list(group.rglob("run.log"))
-            if logs and not any(ANALYSIS.search(log.read_text(errors="replace")) for log in logs):
-                names.append(f"{bench.name} {group.name}" if corners else bench.name)
-    return names
+def render(table):
+    """The table in Markdown, with a total row."""
+    lines = ["| Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame "
+             "| elapsed s (ngspice's analysis time) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for bench, row in table.items():
+        if row["clocks"]:
+            per_clock = row["timed_seconds"] / row["clocks"]
+            timing = f"{row['clocks']:.0f} | {per_clock:.3g} | {per_clock * FRAME_CLOCKS / 60:.2f}"
+        else:
+            timing = "not a transient of known length | | "
+        lines.append(f"| {bench} | {row['runs']} | {row['seconds']:.1f} | {row['seconds'] / row['runs']:.1f} | {timing} "
+                     f"| {row['elapsed']:.1f} |")
+    runs = sum(row["runs"] for row in table.values())
+    seconds = sum(row["seconds"] for row in table.values())
+    elapsed = sum(row["elapsed"] for row in table.values())
+    lines.append(f"| all benches ({seconds / 60:.1f} CPU min) | {runs} | {seconds:.1f} | | | | | {elapsed:.1f} |")
+    return "\n".join(lines)
 
 
 def main(argv):
@@ -73,23 +110,16 @@ def main(argv):
     if not folder.is_dir():
         print(f"cpu_table: no folder {folder}", file=sys.stderr)
         return 1
-    table = bench_times(folder, corners)
-    untimed = untimed_runs(folder, corners)
-    if not table and not untimed:
-        print(f"cpu_table: no ngspice analysis time in the logs under {folder}", file=sys.stderr)
+    print(f"cpu_table: reading the ngspice logs under {folder}", file=sys.stderr)
+    try:
+        table = bench_times(folder, corners)
+    except LogError as error:
+        print(f"cpu_table: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_table: ngspice analysis time under {folder}", file=sys.stderr)
-    print("| Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame |")
-    print("|---|---|---|---|---|---|---|")
-    for bench, row in table.items():
-        if row["clocks"]:
-            per_clock = row["timed_seconds"] / row["clocks"]
-            timing = f"{row['clocks']:.0f} | {per_clock:.3g} | {per_clock * FRAME_CLOCKS / 60:.2f}"
-        else:
-            timing = "not a transient of known length | | "
-        print(f"| {bench} | {row['runs']} | {row['seconds']:.1f} | {row['seconds'] / row['runs']:.1f} | {timing} |")
-    for bench in untimed:
-        print(f"| {bench} | no analysis time in ngspice's log | | | | | |")
+    if not table:
+        print(f"cpu_table: no ngspice run under {folder}", file=sys.stderr)
+        return 1
+    print(render(table))
     return 0
 
 

@@ -11,38 +11,51 @@ import cpu_table  # noqa: E402
 FRAME = "526.3158u"
 
 
-def write_run(folder, seconds, tran=None):
+def write_run(folder, cpu, elapsed=None, tran=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
-    if tran is not None:
-        (folder / "run.sp").write_text(f"* deck\n.control\n{tran}\n.endc\n")
+    lines = [f"Total analysis time (seconds) = {elapsed if elapsed is not None else cpu}"]
+    lines += [f"ngspice CPU seconds: {value}" for value in ([cpu] if not isinstance(cpu, list) else cpu)]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text(f"* deck\n.control\n{tran or 'op'}\n.endc\n")
 
 
-def test_times_are_summed_for_each_bench(tmp_path):
-    write_run(tmp_path / "channel" / "tt" / "trim_point", 12.5)
-    (tmp_path / "channel" / "tt" / "command.log").write_text("Total analysis time (seconds) = 30\nother = 4\n")
-    write_run(tmp_path / "supply" / "tt", 7.25)
-    (tmp_path / "noise" / "tt").mkdir(parents=True)
-    (tmp_path / "noise" / "tt" / "run.log").write_text("no timing here\n")
+def rows_of(output):
+    return {line.split("|")[1].strip(): line for line in output.splitlines()[2:]}
+
+
+def test_cpu_not_elapsed_time_is_summed_for_each_bench(tmp_path):
+    print("checking that CPU comes from the CPU line and elapsed time stays apart")
+    write_run(tmp_path / "channel" / "tt" / "trim_point", 12.5, elapsed=40)
+    write_run(tmp_path / "channel" / "tt" / "channel", 30, elapsed=31)
+    (tmp_path / "channel" / "tt" / "command.log").write_text("ngspice CPU seconds: 500\n")
+    write_run(tmp_path / "supply" / "tt", 7.25, elapsed=7.5)
     table = cpu_table.bench_times(tmp_path)
-    assert {name: (row["runs"], row["seconds"]) for name, row in table.items()} == {"channel": (2, 42.5), "supply": (1, 7.25)}
+    assert {name: (row["runs"], row["seconds"], row["elapsed"]) for name, row in table.items()} == {
+        "channel": (2, 42.5, 71.0), "supply": (1, 7.25, 7.5)}
+
+
+def test_the_largest_cpu_line_of_a_log_is_the_run(tmp_path):
+    write_run(tmp_path / "range" / "tt", [3.0, 11.0])
+    write_run(tmp_path / "range" / "ss", [11.0, 3.0])
+    assert cpu_table.bench_times(tmp_path)["range"]["seconds"] == 22.0
 
 
 def test_one_frame_in_a_minute_reads_one_minute_a_frame(tmp_path, capsys):
     print("checking the CPU a frame of a known run")
-    write_run(tmp_path / "supply" / "tt", 60, f"tran 1u {FRAME} uic")
-    write_run(tmp_path / "channel" / "tt" / "channel", 240, f"tran 1u {2 * 526.3158}u uic")
+    write_run(tmp_path / "supply" / "tt", 60, tran=f"tran 1u {FRAME} uic")
+    write_run(tmp_path / "channel" / "tt" / "channel", 240, tran=f"tran 1u {2 * 526.3158}u uic")
     table = cpu_table.bench_times(tmp_path)
     assert table["supply"]["clocks"] == pytest.approx(96, rel=1e-4)
     assert table["channel"]["clocks"] == pytest.approx(192, rel=1e-4)
     assert cpu_table.main(["cpu_table", str(tmp_path)]) == 0
-    rows = {line.split("|")[1].strip(): line for line in capsys.readouterr().out.splitlines()[2:]}
-    assert rows["supply"].rstrip(" |").endswith("1.00")
-    assert rows["channel"].rstrip(" |").endswith("2.00")
+    rows = rows_of(capsys.readouterr().out)
+    assert "| 96 | 0.625 | 1.00 |" in rows["supply"]
+    assert "| 192 | 1.25 | 2.00 |" in rows["channel"]
+    assert "| 2 | 300.0 |" in rows["all benches (5.0 CPU min)"]
 
 
 def test_a_stop_time_set_at_run_time_is_not_counted(tmp_path, capsys):
-    write_run(tmp_path / "notch_block" / "tt", 5, "tran 0.5u $&stop")
+    write_run(tmp_path / "notch_block" / "tt", 5, tran="tran 0.5u $&stop")
     table = cpu_table.bench_times(tmp_path)
     assert table["notch_block"]["clocks"] == 0
     assert cpu_table.main(["cpu_table", str(tmp_path)]) == 0
@@ -64,30 +77,40 @@ def test_missing_or_empty_folder_fails(tmp_path, capsys):
 
 
 def test_corners_are_split_on_request(tmp_path, capsys):
-    write_run(tmp_path / "channel" / "tt" / "channel", 60, f"tran 1u {FRAME} uic")
-    write_run(tmp_path / "channel" / "ff_1p32V_90C" / "channel", 90, f"tran 1u {FRAME} uic")
+    write_run(tmp_path / "channel" / "tt" / "channel", 60, tran=f"tran 1u {FRAME} uic")
+    write_run(tmp_path / "channel" / "ff_1p32V_90C" / "channel", 90, tran=f"tran 1u {FRAME} uic")
     table = cpu_table.bench_times(tmp_path, corners=True)
     assert {name: row["seconds"] for name, row in table.items()} == {"channel ff_1p32V_90C": 90, "channel tt": 60}
     assert cpu_table.main(["cpu_table", "--corners", str(tmp_path)]) == 0
-    rows = {line.split("|")[1].strip(): line for line in capsys.readouterr().out.splitlines()[2:]}
-    assert rows["channel tt"].rstrip(" |").endswith("1.00")
-    assert rows["channel ff_1p32V_90C"].rstrip(" |").endswith("1.50")
+    rows = rows_of(capsys.readouterr().out)
+    assert rows["channel tt"].rstrip(" |").split("|")[-2].strip() == "1.00"
+    assert rows["channel ff_1p32V_90C"].rstrip(" |").split("|")[-2].strip() == "1.50"
 
 
-def test_a_run_without_analysis_time_gets_its_own_row(tmp_path, capsys):
-    print("checking that a log with no analysis time is listed, not dropped")
+def test_a_run_without_a_cpu_record_fails(tmp_path, capsys):
+    print("checking that a log with no CPU line fails rather than drops out")
     write_run(tmp_path / "range" / "ss_1p32V_90C", 2.5)
     (tmp_path / "range" / "ff_1p08V_90C").mkdir(parents=True)
-    (tmp_path / "range" / "ff_1p08V_90C" / "run.log").write_text("No. of Data Rows : 181\n")
-    assert cpu_table.untimed_runs(tmp_path, corners=True) == ["range ff_1p08V_90C"]
-    assert cpu_table.main(["cpu_table", "--corners", str(tmp_path)]) == 0
-    rows = {line.split("|")[1].strip(): line for line in capsys.readouterr().out.splitlines()[2:]}
-    assert "| 2.5 | 2.5 |" in rows["range ss_1p32V_90C"]
-    assert "no analysis time" in rows["range ff_1p08V_90C"]
+    (tmp_path / "range" / "ff_1p08V_90C" / "run.log").write_text("Total analysis time (seconds) = 2.0\n")
+    (tmp_path / "range" / "ff_1p08V_90C" / "run.sp").write_text("* deck\n")
+    assert cpu_table.main(["cpu_table", "--corners", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "|" not in captured.out
+    assert "ff_1p08V_90C" in captured.err
 
 
-def test_only_untimed_runs_still_print_a_table(tmp_path, capsys):
-    (tmp_path / "integrator_loop" / "tt").mkdir(parents=True)
-    (tmp_path / "integrator_loop" / "tt" / "run.log").write_text("Note: Simulation executed\n")
-    assert cpu_table.main(["cpu_table", "--corners", str(tmp_path)]) == 0
-    assert "integrator_loop tt | no analysis time" in capsys.readouterr().out
+def test_a_garbled_cpu_line_fails(tmp_path):
+    (tmp_path / "noise" / "tt").mkdir(parents=True)
+    (tmp_path / "noise" / "tt" / "run.log").write_text("ngspice CPU seconds: 1.2.3\n")
+    (tmp_path / "noise" / "tt" / "run.sp").write_text("* deck\n")
+    with pytest.raises(cpu_table.LogError):
+        cpu_table.bench_times(tmp_path)
+
+
+def test_a_nested_sign_off_log_is_not_an_ngspice_run(tmp_path):
+    print("checking that a fault's own sign-off log, with no deck beside it, is left out")
+    (tmp_path / "qcomp_bit4_open").mkdir()
+    (tmp_path / "qcomp_bit4_open" / "run.log").write_text("row qcomp_bits, failed\n")
+    write_run(tmp_path / "qcomp_bit4_open" / "run" / "spec" / "qcomp" / "tt" / "bit4", 14.5)
+    table = cpu_table.bench_times(tmp_path)
+    assert table == {"qcomp_bit4_open": {"runs": 1, "seconds": 14.5, "elapsed": 14.5, "timed_seconds": 0.0, "clocks": 0.0}}
