@@ -1,4 +1,4 @@
-Brace-Rate input-referred noise
+Brace-Rate CSA and integrator noise
 .include ../build/netlist/csa.spice
 .include ../build/netlist/cmfb.spice
 .include ../build/netlist/bias.spice
@@ -7,13 +7,15 @@ Brace-Rate input-referred noise
 .include integrator_load.spice
 
 .param range75=0
+.param trim_code=12
 .param ph2=0
+.param gain_only=0
 
-* Capacitors of the sampled terms
-.param ccds_series=28p
-.param cint={0.835p*(4 - 3*range75)}
-.param notch_sample=0.5p
-.param notch_feedback=1p
+* Capacitor geometry of Ccds, a Cint unit, a notch sample unit and a notch feedback capacitor
+.param ccds_w=68.3u ccds_l=68.3u ccds_m=8
+.param cint_w=23.545u cint_l=23.545u cint_m=1
+.param sample_w=18.2u sample_l=18.2u sample_m=1
+.param feedback_w=18.2u feedback_l=18.2u feedback_m=2
 
 * Supplies and the bias block, which makes vcm
 vdd vdd 0 {vdd}
@@ -65,9 +67,9 @@ esig sign 0 sigp 0 -1
 csigp sigp inp 1f
 csign sign inn 1f
 
-* Integrator as the load, at the range under test and the typical code
+* Integrator as the load, at the range and trim code under test
 xload outp outn vcm ib_int phir2 phir2_b phii phii_b int_outp int_outn int_sump int_sumn vdd vss
-+ integrator_load range75={range75}
++ integrator_load range75={range75} trim_code={trim_code}
 
 * Hold the integrator's DC point while phii is open; the inductors are open circuits above 1 Hz
 lint_holdp int_outn int_sump 1e14
@@ -81,53 +83,59 @@ lholdn inn outp 1e16
 lholdcm cmfb cmhold 1e16
 bholdcm cmhold 0 v = v(vbp) + 0.5*(v(outp)+v(outn)) - v(vcm)
 
-* Carry kT (in 1e-21 J) and the capacitors (in pF) into the control block
-bkt kt 0 v = 1.380649e-2*(temper + 273.15)
-bccds ccds_pf 0 v = {ccds_series*1e12}
-bcint cint_pf 0 v = {cint*1e12}
-bnotchs notch_sample_pf 0 v = {notch_sample*1e12}
-bnotchf notch_feedback_pf 0 v = {notch_feedback*1e12}
+* Capacitors at the corner, each on its own source
+vccds ccds_drive 0 dc 0 ac 1
+xccds ccds_drive 0 cap_cmim w={ccds_w} l={ccds_l} m={ccds_m}
+vcint cint_drive 0 dc 0 ac 1
+xcint cint_drive 0 cap_cmim w={cint_w} l={cint_l} m={cint_m}
+vsample sample_drive 0 dc 0 ac 1
+xsample sample_drive 0 cap_cmim w={sample_w} l={sample_l} m={sample_m}
+vfeedback feedback_drive 0 dc 0 ac 1
+xfeedback feedback_drive 0 cap_cmim w={feedback_w} l={feedback_l} m={feedback_m}
+
+* Carry the temperature and the run's extent into the control block
+btemp temp_node 0 v = temper
+bgain_only gain_only_node 0 v = {gain_only}
 
 .control
 set num_threads=1
-echo "noise: an estimate from .noise at the drive frequency and kT/C, not a periodic noise analysis"
+echo "noise: CSA and integrator, an estimate from .noise and not a periodic noise analysis"
 
-* Scale the test charge to 1 deg/s from the settled vcm
+* Take the operating point and the test charge per deg/s
 op
 let charge_volts = 0.03*(8.75 - v(vcm))
-let kt = v(kt)*1e-21
-let ccds_series = v(ccds_pf)*1e-12
-let cint = v(cint_pf)*1e-12
-let notch_sample = v(notch_sample_pf)*1e-12
-let notch_feedback = v(notch_feedback_pf)*1e-12
-* The outputs come at fs, and each is the mean of two window samples, one of them shared with the
-* output before it. One rms unit of error in every sample, or in every output, therefore reads
-* sqrt(2/fs) units per rtHz well below fs/2.
+let temperature_c = v(temp_node)
+print temperature_c
 let fd = 5.7k
-let fs = 2*fd/3
-let per_output = sqrt(2/fs)
+let gain_only = v(gain_only_node)
 
-* Take the gains at f_d at the CSA and the integrator outputs
-* A window sample is 3.72 times the integrator's amplitude at f_d, from the window integral of the
-* CDS-referenced input, 2 sin x + pi cos x at x = 32.5 degrees.
-echo "noise: gains at f_d, window"
+* Take the gains and capacitors at f_d
+echo "noise: gains and capacitors at f_d"
 ac lin 1 5.7k 5.7k
-let csa_per_dps = mag(v(outp)-v(outn))*op1.charge_volts
-let int_per_dps = mag(v(int_outp)-v(int_outn))*op1.charge_volts
-let gain_uv_dps = csa_per_dps*1e6
-let sample_mv_dps = 3.72*int_per_dps*1e3
-print gain_uv_dps
-print sample_mv_dps
-set gains = $curplot
+let csa_v_per_dps = mag(v(outp)-v(outn))*op1.charge_volts
+let int_v_per_dps = mag(v(int_outp)-v(int_outn))*op1.charge_volts
+let ccds_f = mag(i(vccds))/(2*pi*op1.fd)
+let cint_unit_f = mag(i(vcint))/(2*pi*op1.fd)
+let sample_unit_f = mag(i(vsample))/(2*pi*op1.fd)
+let feedback_f = mag(i(vfeedback))/(2*pi*op1.fd)
+print csa_v_per_dps int_v_per_dps ccds_f cint_unit_f sample_unit_f feedback_f
 
-* Refer the CSA's output noise at f_d to the input
-echo "noise: CSA at f_d, window"
-noise v(outp,outn) vsig lin 1 5.7k 5.7k 1
-let output_noise_nv = onoise_spectrum*1e9
-let csa_dps = onoise_spectrum*sqrt(2)/{$gains}.csa_per_dps
-print output_noise_nv
-print csa_dps
-set csa_plot = $curplot
+* Stop after the gains at the trim point
+if op1.gain_only < 0.5
+
+* Take the CSA output noise at f_d/3 and f_d, where the window and notch weigh it
+echo "noise: CSA at f_d/3 and f_d, window"
+noise v(outp,outn) vsig lin 2 1.9k 5.7k
+setplot previous
+let csa_noise_fd3 = onoise_spectrum[0]
+let csa_noise_fd = onoise_spectrum[1]
+print csa_noise_fd3 csa_noise_fd
+
+* Write the CSA spectrum for its low-frequency corner
+echo "noise: CSA spectrum, window"
+noise v(outp,outn) vsig dec 10 10 10meg
+setplot previous
+wrdata csa_spectrum.dat onoise_spectrum
 
 * Sum the rppd segments of the integrator's R at its output, as at the CSA output
 echo "noise: integrator R at f_d, window"
@@ -136,43 +144,19 @@ let r_var = 0
 foreach segment fp1 fp2 fp3 fp4 tp4 tp3 tp2 tp1 tp0 fn1 fn2 fn3 fn4 tn4 tn3 tn2 tn1 tn0
   let r_var = r_var + onoise_n.xload.xint.xr{$segment}.nr1^2
 end
-let integrator_dps = sqrt(r_var)*sqrt(2)/{$gains}.int_per_dps
-print integrator_dps
-set integrator_plot = $curplot
-
-* Refer the notch's sampled kT/C to the input
-* Each update takes two 0.5 pF samples on each side and a freshly reset 1 pF feedback capacitor,
-* so every output carries its own error. The charge transfer's own noise is not counted.
-let notch_var = 2*op1.kt*(2*op1.notch_sample/op1.notch_feedback^2 + 1/op1.notch_feedback)
-let notch_dps = sqrt(notch_var)/(3.72*{$gains}.int_per_dps)*op1.per_output
-print notch_dps
-
-* Refer the kT/C that each side's Cint keeps when phii opens to the input
-let reset_var = 2*op1.kt/op1.cint
-let reset_dps = sqrt(reset_var)/(3.72*{$gains}.int_per_dps)*op1.per_output
-print reset_dps
-
-* Refer the clamp's kT/C across the two Ccds in series to the input
-* A constant error on Ccds integrates to pi/3.72 of the full-scale window integral.
-let clamp_var = op1.kt/op1.ccds_series
-let clamp_dps = pi/3.72*sqrt(clamp_var)/{$gains}.csa_per_dps*op1.per_output
-print clamp_dps
+let r_noise_int = sqrt(r_var)
+print r_noise_int
 
 * Integrate the wideband CSA noise that the clamp freezes on Ccds
-* Noise below f_d is removed by the double sampling, so the band starts there.
+* The band starts at 4/3 f_d, above the two aliases that the window sum takes.
 echo "noise: CSA wideband noise with Ccds clamped"
 alterparam ph2=1
 reset
-noise v(outp,outn) vsig dec 20 5.7k 1g
-let frozen_uv = onoise_total*1e6
-let frozen_dps = pi/3.72*onoise_total/{$gains}.csa_per_dps*op1.per_output
-print frozen_uv
-print frozen_dps
-
-* Add the terms
-let sampled_var = {$integrator_plot}.notch_dps^2 + {$integrator_plot}.reset_dps^2 + {$integrator_plot}.clamp_dps^2
-let dps = sqrt({$csa_plot}.csa_dps^2 + {$integrator_plot}.integrator_dps^2 + sampled_var + frozen_dps^2)
-print dps
+noise v(outp,outn) vsig dec 20 7.6k 1g
+let clamped_rms = onoise_total
+print clamped_rms
+end
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end
