@@ -258,8 +258,10 @@ def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     print(f"noise_terms: running {folder.name}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    # Buffer ngspice by lines, so that the CPU line from its shell command does not land inside its own lines
+    result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    log = result.stdout
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector", log):
         raise NoiseError(f"ngspice failed in {folder}; see run.log there")

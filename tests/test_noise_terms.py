@@ -263,3 +263,24 @@ def test_environment_needs_signoff_and_a_range(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_RANGE75", "1")
     assert noise_terms.environment()[3] == 1
     assert noise_terms.main() == 1
+
+
+def test_run_returns_the_log_of_a_good_deck(tmp_path):
+    print("noise_terms test: a divider in ngspice")
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet out = v(b)\nprint out\n.endc\n.end\n"
+    log = noise_terms.run(tmp_path / "good", deck)
+    assert noise_terms.stated(log, "out") == pytest.approx(0.75, abs=1e-6)
+    assert (tmp_path / "good" / "run.log").read_text() == log
+
+
+def test_run_refuses_a_failed_deck(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a b 1k\nxmissing b 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(noise_terms.NoiseError, match="ngspice failed"):
+        noise_terms.run(tmp_path / "bad", deck)
+
+
+def test_run_refuses_a_noise_run_without_an_ac_input(tmp_path):
+    deck = ("* no ac\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nnoise v(b) v1 dec 10 1k 10k\n"
+            "print onoise_total\n.endc\n.end\n")
+    with pytest.raises(noise_terms.NoiseError, match="ngspice failed"):
+        noise_terms.run(tmp_path / "noac", deck)
