@@ -50,9 +50,14 @@ SIGNOFF_RUN ?= build/signoff
 plots: layout_plot
 	/usr/bin/python3 scripts/datasheet_plots.py $(SIGNOFF_RUN)/brace_rate/spec doc/plots $(SIGNOFF_RUN)/csa_core/spec
 
-# Run the whole channel at the typical corner
+# Run the whole channel at the typical corner, showing the command's progress as its decks start and end
+CHANNEL_OUT := build/signoff/channel
 channel: all
-	signoff sim signoff/brace_rate.toml channel --corner tt
+	@rm -rf $(CHANNEL_OUT)
+	@echo "signoff sim signoff/brace_rate.toml channel --corner tt --out $(CHANNEL_OUT)"
+	@signoff sim signoff/brace_rate.toml channel --corner tt --out $(CHANNEL_OUT) & sim=$$!; \
+	  tail -n +1 -F --pid=$$sim $(CHANNEL_OUT)/spec/channel/tt/command.log 2>/dev/null & follow=$$!; \
+	  wait $$sim; status=$$?; wait $$follow; exit $$status
 
 # Run one bench at one corner, for example make bench BENCH=csa_loop CORNER=ss_1p08V_m10C
 BENCH ?= csa_loop

@@ -40,7 +40,8 @@ def main():
     except (OSError, LookupError, ValueError, IndexError) as error:
         print(f"ngspice_cpu: {error}", file=sys.stderr)
         return 1
-    print(f"ngspice CPU seconds: {seconds:.2f}")
+    # Start on a new line, because ngspice's own output may still be buffered half a line short
+    print(f"\nngspice CPU seconds: {seconds:.2f}", flush=True)
     return 0
 
 
