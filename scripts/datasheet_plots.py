@@ -12,7 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["tt", "ss_1p08V_m10C", "ff_1p32V_90C"]
-NOISE_TERMS = [("csa_dps", "CSA at f_d"), ("integrator_dps", "integrator R"), ("notch_dps", "notch kT/C"),
+NOISE_TERMS = [("csa_dps", "CSA through window and notch"), ("integrator_dps", "integrator R"),
+               ("int_amp_dps", "integrator amplifier sampled"), ("notch_dps", "notch kT/C"),
+               ("notch_amp_dps", "notch amplifier, offset storage"), ("notch_transfer_dps", "notch amplifier, transfer"),
                ("reset_dps", "Cint reset kT/C"), ("clamp_dps", "clamp kT/C"), ("frozen_dps", "CSA frozen by clamp")]
 LOOPS = [("pm_csa", "CSA"), ("pm_csa_cm", "CSA CM"), ("pm_integrator", "integrator"),
          ("pm_integrator_cm", "integrator CM"), ("pm_notch", "notch"), ("pm_notch_cm", "notch CM")]
@@ -88,11 +90,11 @@ def noise_plot(spec, out):
     for index, (term, label) in enumerate(NOISE_TERMS):
         heights = []
         for corner, range75 in cases:
-            log = Path(spec) / "noise" / f"{corner}_range75_{range75}" / "run.log"
+            log = Path(spec) / "noise" / f"{corner}_range75_{range75}" / "command.log"
             heights.append(printed(log, [term])[term] * 1e3)
         axes.bar([case + (index - len(NOISE_TERMS) / 2 + 0.5) * width for case in range(len(cases))], heights,
                  width, label=label)
-    totals = [printed(Path(spec) / "noise" / f"{corner}_range75_{range75}" / "run.log", ["dps"])["dps"] * 1e3
+    totals = [printed(Path(spec) / "noise" / f"{corner}_range75_{range75}" / "command.log", ["dps"])["dps"] * 1e3
               for corner, range75 in cases]
     axes.plot(range(len(cases)), totals, "k_", ms=18, mew=2, label="total")
     axes.set_xticks(range(len(cases)))

@@ -74,3 +74,26 @@ def test_a_short_or_garbled_linearity_record_fails(tmp_path):
         datasheet_plots.read_curve(record)
     with pytest.raises(datasheet_plots.RecordError):
         datasheet_plots.read_curve(tmp_path / "missing.csv")
+
+
+def write_noise_logs(spec, skip=None):
+    for corner in datasheet_plots.CORNERS:
+        for range75 in (0, 1):
+            folder = spec / "noise" / f"{corner}_range75_{range75}"
+            folder.mkdir(parents=True)
+            lines = [f"{term} = {0.5e-3 * (index + 1):.4g}" for index, (term, _) in enumerate(datasheet_plots.NOISE_TERMS)
+                     if term != skip]
+            (folder / "command.log").write_text("\n".join(lines + ["dps = 4.5e-03"]) + "\n")
+
+
+def test_the_noise_plot_reads_every_term_from_the_command_logs(tmp_path):
+    print("checking the noise plot against command logs holding every term")
+    write_noise_logs(tmp_path)
+    datasheet_plots.noise_plot(tmp_path, tmp_path / "noise.png")
+    assert (tmp_path / "noise.png").stat().st_size > 0
+
+
+def test_the_noise_plot_fails_on_a_missing_term(tmp_path):
+    write_noise_logs(tmp_path, skip="notch_amp_dps")
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.noise_plot(tmp_path, tmp_path / "noise.png")
