@@ -72,7 +72,8 @@ save v(outp300) v(outn300) v(outp75) v(outn75)
 let tclk = 1/182.4e3
 let tstop = 73.6*tclk
 echo "range: simulating four slots on both ranges"
-tran 20n $&tstop
+* Let the step grow to 0.5 us; the old 20 ns print step also capped every step and cost ten times the CPU
+tran 0.5u $&tstop
 
 * Read each window 1.5 clocks after it ends
 let t0 = 25.5*tclk
@@ -94,5 +95,6 @@ echo "out300_v = $&out300"
 echo "out75_v = $&out75"
 echo "ratio = $&ratio"
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end
