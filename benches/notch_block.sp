@@ -96,6 +96,12 @@ xnotch inp inn outp outn vcm ib sp sp_b sm sm_b xp xp_b xm xm_b sela sela_b selb
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* Hold the summing nodes and outputs at vcm for the operating point.
+* At t = 0 the loop closes only through feedback capacitor b and the sample capacitors float behind
+* open switches, so the operating point has no DC solution without these holds and the shunts.
+.ic v(sump)={vdd/2} v(sumn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save outp outn
@@ -137,5 +143,6 @@ echo "offset_mv = $&offset"
 echo "ripple_mv = $&ripple"
 echo "settle_mv = $&settle"
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

@@ -11,8 +11,9 @@ from wrdata import RecordError, read_columns  # noqa: E402
 
 COLUMNS = ("time", "proof_mass", "reset_n", "supply", "vcm", "outp", "outn")
 
-# Differential band: 1% of the 147 mV full-scale CSA swing. The CSA without mismatch held under
-# 1 uV at the three corners, so anything larger is a fault or a tail that the CDS would not remove.
+# Differential band: 1% of the 147 mV full-scale CSA swing. The CSA held 0.1 mV without mismatch
+# and 1.1 mV in the worse of two mismatch samples at tt, so anything larger is a fault or a tail that
+# the CDS would not remove.
 BAND_DIFFERENCE = 1.5e-3
 
 # Common-mode band against vcm: 20 mV keeps a full-scale swing (74 mV a side) more than 150 mV
@@ -24,6 +25,9 @@ BAND_COMMON = 20e-3
 
 # Output range per side around vcm
 OUTPUT_RANGE = 0.25
+
+# Start states of the deck, one record each
+STATES = ("zero", "opposite", "opposite_back", "both_high", "cmfb_low", "cmfb_high")
 
 # Span that the outputs must stay inside their bands at the end of the record
 HOLD = 50e-6
@@ -74,27 +78,29 @@ def release(time, reset_n, supply, start, end):
     raise RecordError("rst_n is never released after the ramp")
 
 
-def settle_time(time, errors, band, start, hold, name):
-    """Time from start until errors stay inside +-band to the end of the record, at least hold long."""
+def entry_time(time, errors, band, hold, name):
+    """Time at which errors enter +-band for the last time and stay inside, at least hold long, to the
+    end of the record; the start of the record if they never leave it."""
     if abs(errors[-1]) > band:
         raise NotSettled(f"the {name} is {errors[-1] * 1e3:.4g} mV at the end of the record, outside +-{band * 1e3:.3g} mV")
     last = None
-    for index, moment in enumerate(time):
-        if moment >= start and abs(errors[index]) > band:
+    for index, error in enumerate(errors):
+        if abs(error) > band:
             last = index
     if last is None:
-        return 0.0
+        return time[0]
     outside, inside = abs(errors[last]), abs(errors[last + 1])
     share = (outside - band) / (outside - inside)
     entry = time[last] + share * (time[last + 1] - time[last])
     if time[-1] - entry < hold:
         raise NotSettled(f"the {name} enters +-{band * 1e3:.3g} mV at {entry * 1e6:.4g} us and stays inside "
                          f"only {(time[-1] - entry) * 1e6:.3g} us to the end of the record, less than {hold * 1e6:.3g} us")
-    return entry - start
+    return entry
 
 
 def figures(columns, band_difference, band_common, hold):
-    """settle_us, the steady errors and the peak differential during the ramp, from one record."""
+    """settle_us, the steady errors and the peak differential during the ramp, from one record.
+    settle_us counts from the ramp end and is negative where the outputs settled before it."""
     time = columns["time"]
     start, end = ramp(time, columns["proof_mass"])
     released = release(time, columns["reset_n"], columns["supply"], start, end)
@@ -116,40 +122,55 @@ def figures(columns, band_difference, band_common, hold):
             raise NotSettled(f"vcm is {vcm:.4g} V at {time[index] * 1e6:.4g} us, which leaves no room for "
                              f"+-{OUTPUT_RANGE:g} V of output inside a {rail:.3g} V supply")
 
-    # Settling from the ramp end and from power-up
-    settle = max(settle_time(time, difference, band_difference, end, hold, "differential output"),
-                 settle_time(time, common, band_common, end, hold, "output common mode"))
-    powerup = max(settle_time(time, difference, band_difference, time[0], hold, "differential output"),
-                  settle_time(time, common, band_common, time[0], hold, "output common mode"))
+    # Last entry into both bands, from the start of the record
+    entry = max(entry_time(time, difference, band_difference, hold, "differential output"),
+                entry_time(time, common, band_common, hold, "output common mode"))
     during = [abs(difference[index]) for index, moment in enumerate(time) if start <= moment <= end]
     return {
-        "settle_us": settle * 1e6,
-        "powerup_us": (powerup + time[0]) * 1e6,
+        "settle_us": (entry - end) * 1e6,
+        "powerup_us": entry * 1e6,
         "ramp_peak_mv": max(during) * 1e3,
         "common_error_mv": max(abs(common[index]) for index in steady) * 1e3,
         "difference_error_mv": max(abs(difference[index]) for index in steady) * 1e3,
     }
 
 
+def state_name(path):
+    """State of a record named startup_STATE.dat, or the file's stem."""
+    stem = Path(path).stem
+    return stem[len("startup_"):] if stem.startswith("startup_") else stem
+
+
+def worst(results):
+    """The latest settling and the largest errors over the records."""
+    return {name: max(found[name] for found in results.values()) for name in next(iter(results.values()))}
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", nargs="?")
+    parser.add_argument("records", nargs="*", help="records of the deck; default: one for each start state")
     parser.add_argument("--band-difference", type=float, default=BAND_DIFFERENCE, help="differential band, V")
     parser.add_argument("--band-common", type=float, default=BAND_COMMON, help="common-mode band against vcm, V")
     parser.add_argument("--hold", type=float, default=HOLD, help="span the outputs must stay inside at the end, s")
     options = parser.parse_args(argv[1:])
-    record = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
-    try:
-        print(f"settle_measure: reading {record}", file=sys.stderr)
-        results = figures(read_columns(record, COLUMNS), options.band_difference, options.band_common, options.hold)
-    except (RecordError, OSError) as error:
-        print(f"settle_measure: {error}", file=sys.stderr)
-        return 1
-    except NotSettled as error:
-        print(f"settle_measure: the CSA does not settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    records = options.records or [os.path.join(folder, f"startup_{state}.dat") for state in STATES]
+    results = {}
+    for record in records:
+        try:
+            print(f"settle_measure: reading {record}", file=sys.stderr)
+            results[state_name(record)] = figures(read_columns(record, COLUMNS), options.band_difference,
+                                                  options.band_common, options.hold)
+        except (RecordError, OSError) as error:
+            print(f"settle_measure: {error}", file=sys.stderr)
+            return 1
+        except NotSettled as error:
+            print(f"settle_measure: the CSA does not settle from {state_name(record)}: {error}", file=sys.stderr)
+            return 1
+    for state, found in results.items():
+        print(f"settle_us_{state} = {found['settle_us']:.6g}")
+    for name, value in worst(results).items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

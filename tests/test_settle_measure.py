@@ -84,11 +84,18 @@ def test_later_of_the_two_sets_the_time(tmp_path, capsys, difference_tau, common
     assert found["settle_us"] == pytest.approx(later * 1e6, rel=0.02)
 
 
-def test_settled_through_the_ramp_end_reads_zero_and_power_up_is_timed(tmp_path, capsys):
-    # The common mode settles from power-up with 4 us, 60 mV to 20 mV after 4 us * ln(3) = 4.39 us
+def test_settling_before_the_ramp_end_reads_negative_and_power_up_is_timed(tmp_path, capsys):
+    # The common mode settles from power-up with 4 us, 60 mV to 20 mV after 4 us * ln(3) = 4.39 us,
+    # 105.5 us before the ramp reaches 99.9% of its step at 109.9 us
     found = figures(write(tmp_path / "startup.dat", flat(), decay(0.06, 4e-6, start=0.0)), capsys)
-    assert found["settle_us"] == 0
+    assert found["settle_us"] == pytest.approx(4 * math.log(3) - 109.9, abs=0.1)
     assert found["powerup_us"] == pytest.approx(4 * math.log(3), rel=0.02)
+
+
+def test_never_outside_the_bands_reads_the_whole_record(tmp_path, capsys):
+    found = figures(write(tmp_path / "startup.dat", flat(), flat()), capsys)
+    assert found["settle_us"] == pytest.approx(-109.9, abs=0.01)
+    assert found["powerup_us"] == 0
 
 
 def test_late_excursion_is_timed_from_its_end(tmp_path, capsys):
@@ -159,3 +166,31 @@ def test_missing_and_garbled_records_fail(tmp_path, capsys):
     fails(CASES / "startup_no_vcm.dat", capsys, "no column vcm")
     fails(CASES / "startup_garbled.dat", capsys, "not a number")
     fails(CASES / "startup_no_ramp.dat", capsys, "no ramp")
+
+
+@pytest.mark.parametrize("order", [("early", "late"), ("late", "early")])
+def test_latest_state_sets_the_figure(tmp_path, capsys, order):
+    # 8 us and 12 us decays of 60 mV enter the 20 mV band 8.79 us and 13.18 us after the ramp
+    taus = {"early": 8e-6, "late": 12e-6}
+    paths = [str(write(tmp_path / f"startup_{name}.dat", flat(), decay(0.06, taus[name]))) for name in order]
+    assert settle_measure.main(["settle_measure"] + paths) == 0
+    found = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert found["settle_us"] == pytest.approx(12 * math.log(3), rel=0.02)
+    assert found["settle_us_early"] == pytest.approx(8 * math.log(3), rel=0.02)
+    assert found["settle_us_late"] == pytest.approx(12 * math.log(3), rel=0.02)
+
+
+def test_one_state_stuck_at_the_rail_fails_them_all(tmp_path, capsys):
+    good = write(tmp_path / "startup_zero.dat", flat(), decay(0.06, 8e-6))
+    railed = write(tmp_path / "startup_both_high.dat", flat(), flat(SUPPLY - VCM))
+    assert settle_measure.main(["settle_measure", str(good), str(railed)]) == 1
+    assert "from both_high" in capsys.readouterr().err
+
+
+def test_missing_state_record_fails(tmp_path, capsys, monkeypatch):
+    # Every state but the last is written, so the default list finds one record missing
+    for state in settle_measure.STATES[:-1]:
+        write(tmp_path / f"startup_{state}.dat", flat(), decay(0.06, 8e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle_measure.main(["settle_measure"]) == 1
+    assert f"startup_{settle_measure.STATES[-1]}.dat" in capsys.readouterr().err
