@@ -5,11 +5,11 @@ Brace-Rate quadrature compensation matrix against full-scale quadrature
 .include ../build/netlist/qcomp.spice
 .include sensor.spice
 
-* Case under test, stepped by the control block with alterparam
-.param quad=300 qc_enable=0 qc_polarity=0 qc_code=0
-
 * Frame clock 0 of the phases and of the drive angle is t_run
 .param tc={1/182.4k} t_run={16*tc}
+
+* Quadrature at the start and the time at which it reverses, written with the case schedule
+.param quad=-300 quad_flip=1
 
 * Supply and bias
 vdd vdd 0 {vdd}
@@ -17,26 +17,32 @@ vss vss 0 0
 vmid mid 0 {vdd/2}
 vibias ibias_source 0 {vdd}
 iibias ibias_source ibias 10u
+* Load the ibias pin as its pad would; without it, runs stopped with a time step too small at ibias
+* when the static pins changed between slots
+cw_ibias ibias 0 1p
 xbias ibias vcm ib_csa ib_int ib_rate ib_quad vdd vss bias
 vib_int ib_int 0 0
 vib_rate ib_rate 0 0
 vib_quad ib_quad 0 0
 
-* Sensor with quadrature alone, and the primary signal
+* Sensor with quadrature alone, reversing once, and the primary signal
 vproof pm_source 0 8.75
 rproof pm_source pm 10k
-xsensor pm inp inn 0 bench_sensor rate_dps=0 quad_dps={quad} t0={t_run}
+xsensor pm inp inn 0 bench_sensor rate_dps=0 quad_dps={quad} t0={t_run} t_quad_reverse={quad_flip}
 xprimary primp primn bench_primary t0={t_run}
 
-* Compensation matrix and its static pins
+* Compensation matrix
 xqcomp primp primn inp inn qc_en qc_sign qc4 qc3 qc2 qc1 qc0 vdd vss qcomp
-xqc_en qc_en bench_level level={vdd * qc_enable}
-xqc_sign qc_sign bench_level level={vdd * qc_polarity}
-xqc4 qc4 bench_level level={vdd * floor(qc_code / 16)}
-xqc3 qc3 bench_level level={vdd * (floor(qc_code / 8) - 2 * floor(qc_code / 16))}
-xqc2 qc2 bench_level level={vdd * (floor(qc_code / 4) - 2 * floor(qc_code / 8))}
-xqc1 qc1 bench_level level={vdd * (floor(qc_code / 2) - 2 * floor(qc_code / 4))}
-xqc0 qc0 bench_level level={vdd * (qc_code - 2 * floor(qc_code / 2))}
+
+* Calibration charge: 16 units of the kit's MIM model on each side, with no switch or wiring, driven
+* like the matrix at qc_sign high times v(cal_sign). It follows the capacitor corner as a drawn unit does.
+bcalp calp 0 v = -v(cal_sign) * 0.2 * cos(2 * pi * 5.7k * (time - t_run) - (57.5 - 90) * pi / 180)
+bcaln caln 0 v = v(cal_sign) * 0.2 * cos(2 * pi * 5.7k * (time - t_run) - (57.5 - 90) * pi / 180)
+ccalp calp inp cmim_core w=3.175 l=3.175 m=16
+ccaln caln inn cmim_core w=3.175 l=3.175 m=16
+
+* Case schedule: one case a slot, the static pins and the calibration sign changing at clock 1 of a
+* slot while the CSA is in reset
 
 * Amplifier and common-mode feedback
 xcsa inp inn outp outn outp outn phir1 phir1_b cmfb ib_csa vbp vdd vss csa
@@ -75,6 +81,9 @@ cw_primn primn 0 20f
 
 .include slot_phases.spice
 
+* Give the unit plates that float while their switches change a DC path
+.option rshunt=1e12
+
 * Start the common-mode control near its operating value; the reset clocks settle the rest
 .ic v(cmfb)={vdd-0.52}
 
@@ -85,30 +94,15 @@ set wr_singlescale
 set wr_vecnames
 save outp outn vcm
 
-* Cases: quadrature in dps, qc_en, qc_sign and the code.
-* Each qc_sign setting meets the quadrature that it cancels, so the CSA never swings past full scale.
-set names = ( off_pos off_neg unit_low unit_high bit0_low bit0_high bit1_low bit1_high bit2_low bit2_high bit3_low bit3_high bit4_low bit4_high )
-set quads = ( 300 -300 -300 300 -300 300 -300 300 -300 300 -300 300 -300 300 )
-set enables = ( 0 0 1 1 1 1 1 1 1 1 1 1 1 1 )
-set polarities = ( 0 0 0 1 0 1 0 1 0 1 0 1 0 1 )
-set codes = ( 0 0 0 0 1 1 2 2 4 4 8 8 16 16 )
-
+* Run the schedule, 16 clocks of reset and then one slot a case
 let tc = 1/182.4k
-let t_stop = 64.5*tc
-let t_step = 0.5u
-let case = 0
-foreach name $names
-  let case = case + 1
-  echo "qcomp case $name: quad $quads[$&case] dps, qc_en $enables[$&case], qc_sign $polarities[$&case], code $codes[$&case]"
-  alterparam quad = $quads[$&case]
-  alterparam qc_enable = $enables[$&case]
-  alterparam qc_polarity = $polarities[$&case]
-  alterparam qc_code = $codes[$&case]
-  reset
-  tran $&t_step $&t_stop
-  linearize outp outn vcm
-  wrdata qcomp_{$name}.dat outp outn vcm
-  rusage time
-end
+let slots = 18
+let t_stop = (16 + 24*slots + 0.25)*tc
+echo "qcomp: $&slots slots"
+tran 0.5u $&t_stop
+linearize outp outn vcm
+wrdata qcomp.dat outp outn vcm
+rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

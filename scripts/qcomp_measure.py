@@ -15,13 +15,14 @@ COLUMNS = ("time", "outp", "outn", "vcm")
 CLOCK = 1 / 182.4e3
 DRIVE = 5.7e3
 RATE_ANGLE = 57.5
-# Clocks of CSA reset before frame clock 0, and the slots fitted after it
+SLOT_CLOCKS = 24
+# Clocks of CSA reset before frame clock 0
 START_CLOCKS = 16
-SLOTS = 2
 # Fit over the integration window, from half a clock after phir2 falls to half a clock before phir1
 # rises. Before clock 8 the CSA output still settles from the clamp's release, which moved the
 # fitted quadrature charge by 0.9 fC at tt.
 WINDOW = (8.5, 24.0)
+# Charge read through the nominal Cf before calibration
 FEEDBACK = 1e-12
 # One unit: 15.625 fF on each side, driven by 0.2 V peak of primary signal on each line
 UNIT_FC = 2 * 15.625 * 0.2
@@ -31,14 +32,37 @@ BITS = 5
 # Full-scale quadrature: 9 fF on each electrode against the proof mass at 8.75 V
 SWING_FF = 18.0
 PROOF_MASS = 8.75
-# The two fitted slots of one case must agree within a tenth of a unit, or the CSA has not settled
+# Slots of one case must agree within a tenth of a unit, or the CSA has not settled
 SLOT_AGREEMENT_FC = 0.1 * UNIT_FC
+# The calibration charge is 16 units of the kit's MIM capacitor model, with no switch or wiring.
+# Both signs must give the same conversion within this share, or the stimulus is broken.
+CALIBRATION_UNITS = 16
+CALIBRATION_AGREEMENT = 0.005
 
 SIGNS = {"low": -1, "high": 1}
 OFF_CASE = {"low": "off_neg", "high": "off_pos"}
-FIRST_CASES = (["off_pos", "off_neg", "unit_low", "unit_high"]
-               + [f"bit{bit}_{sign}" for bit in range(BITS) for sign in SIGNS])
-BEST_CASES = ["best_pos", "best_neg"]
+CALIBRATION_CASE = {"low": "cal_neg", "high": "cal_pos"}
+
+# Slots of the matrix run: case, quadrature in dps, qc_en, qc_sign, code, calibration charge sign.
+# Each qc_sign setting and calibration meets the quadrature that it cancels, so the CSA never swings
+# past full scale, and the quadrature reverses once. The first case of each half repeats, to show that
+# the CSA has settled, and the calibration comes last in each half: a unit read right after it was
+# 1.2% low at tt.
+MATRIX_SLOTS = (
+    [("off_neg", -300, 0, 0, 0, 0), ("off_neg", -300, 0, 0, 0, 0), ("unit_low", -300, 1, 0, 0, 0)]
+    + [(f"bit{bit}_low", -300, 1, 0, 2 ** bit, 0) for bit in range(BITS)]
+    + [("cal_neg", -300, 0, 0, 0, -1)]
+    + [("off_pos", 300, 0, 0, 0, 0), ("off_pos", 300, 0, 0, 0, 0), ("unit_high", 300, 1, 1, 0, 0)]
+    + [(f"bit{bit}_high", 300, 1, 1, 2 ** bit, 0) for bit in range(BITS)]
+    + [("cal_pos", 300, 0, 0, 0, 1)]
+)
+MATRIX_CASES = list(dict.fromkeys(slot[0] for slot in MATRIX_SLOTS))
+BEST_CASES = ["best_neg", "best_pos"]
+
+
+def best_slots(code_pos, code_neg):
+    """Slots of the run at the best codes, qc_sign low against negative quadrature first."""
+    return [("best_neg", -300, 1, 0, code_neg, 0)] * 2 + [("best_pos", 300, 1, 1, code_pos, 0)] * 2
 
 
 class MeasureError(Exception):
@@ -81,38 +105,69 @@ def fit(time, values, begin, end, origin):
     return solve(sums, right)
 
 
-def case_charge(columns, name="record"):
-    """Quadrature and rate charge in fC at the CSA input, the mean of the fitted slots, and the mean vcm."""
+def slot_charges(columns, count, name="record"):
+    """Quadrature and rate charge in fC through the nominal Cf, fitted in each of count slots."""
     time = columns["time"]
     origin = START_CLOCKS * CLOCK
-    if time[0] > origin + WINDOW[0] * CLOCK or time[-1] < origin + ((SLOTS - 1) * 24 + WINDOW[1]) * CLOCK:
+    if time[0] > origin + WINDOW[0] * CLOCK or time[-1] < origin + ((count - 1) * SLOT_CLOCKS + WINDOW[1]) * CLOCK:
         raise MeasureError(f"{name}: the record from {time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us "
-                           f"does not cover {SLOTS} slots after frame clock 0")
+                           f"does not cover {count} slots after frame clock 0")
     difference = [p - n for p, n in zip(columns["outp"], columns["outn"])]
-    slots = []
-    for slot in range(SLOTS):
-        begin = origin + (24 * slot + WINDOW[0]) * CLOCK
-        end = origin + (24 * slot + WINDOW[1]) * CLOCK
+    charges = []
+    for slot in range(count):
+        begin = origin + (SLOT_CLOCKS * slot + WINDOW[0]) * CLOCK
+        end = origin + (SLOT_CLOCKS * slot + WINDOW[1]) * CLOCK
         _, quad, rate = fit(time, difference, begin, end, origin)
-        slots.append((quad * FEEDBACK * 1e15, rate * FEEDBACK * 1e15))
-    spread = max(quad for quad, _ in slots) - min(quad for quad, _ in slots)
-    if spread > SLOT_AGREEMENT_FC:
-        raise MeasureError(f"{name}: the slots read {', '.join(f'{quad:.4g}' for quad, _ in slots)} fC, "
-                           f"more than {SLOT_AGREEMENT_FC:.3g} fC apart")
-    quad = sum(quad for quad, _ in slots) / SLOTS
-    rate = sum(rate for _, rate in slots) / SLOTS
-    return quad, rate, sum(columns["vcm"]) / len(columns["vcm"])
+        charges.append((quad * FEEDBACK * 1e15, rate * FEEDBACK * 1e15))
+    return charges
 
 
-def read_cases(folder, names):
-    """Charges of the named cases from their records qcomp_NAME.dat in folder."""
+def case_charges(columns, names, name="record"):
+    """Quadrature and rate charge of each case, the mean of its slots, and the mean vcm.
+    names gives the case of each slot in order."""
+    charges = slot_charges(columns, len(names), name)
+    vcm = sum(columns["vcm"]) / len(columns["vcm"])
     found = {}
-    for name in names:
-        path = Path(folder) / f"qcomp_{name}.dat"
-        found[name] = case_charge(read_columns(path, COLUMNS), path.name)
-        quad, rate, vcm = found[name]
-        print(f"qcomp_measure: {name}: {quad:.4g} fC quadrature, {rate:.4g} fC rate, vcm {vcm:.4g} V", file=sys.stderr)
+    for case in dict.fromkeys(names):
+        slots = [charge for slot_name, charge in zip(names, charges) if slot_name == case]
+        quads = [quad for quad, _ in slots]
+        if max(quads) - min(quads) > SLOT_AGREEMENT_FC:
+            raise MeasureError(f"{name}: the slots of {case} read {', '.join(f'{quad:.4g}' for quad in quads)} fC, "
+                               f"more than {SLOT_AGREEMENT_FC:.3g} fC apart")
+        found[case] = (sum(quads) / len(slots), sum(rate for _, rate in slots) / len(slots), vcm)
     return found
+
+
+def read_record(path, names):
+    """Charges of the cases of one run from its record."""
+    found = case_charges(read_columns(path, COLUMNS), names, Path(path).name)
+    for case, (quad, rate, vcm) in found.items():
+        print(f"qcomp_measure: {case}: {quad:.4g} fC quadrature, {rate:.4g} fC rate, vcm {vcm:.4g} V", file=sys.stderr)
+    return found
+
+
+def calibration(found):
+    """Scale from charge through the nominal Cf to charge in which a unit of the kit's MIM model
+    reads UNIT_FC, from the calibration cases of both signs. It is also the effective Cf over 1 pF."""
+    missing = [name for name in list(OFF_CASE.values()) + list(CALIBRATION_CASE.values()) if name not in found]
+    if missing:
+        raise MeasureError(f"no case {missing[0]}")
+    units = {}
+    for sign, polarity in SIGNS.items():
+        taken = found[OFF_CASE[sign]][0] - found[CALIBRATION_CASE[sign]][0]
+        units[sign] = polarity * taken / CALIBRATION_UNITS
+        if units[sign] <= 0:
+            raise MeasureError(f"the calibration charge with qc_sign {sign} reads {taken:.4g} fC, "
+                               f"against {polarity * CALIBRATION_UNITS} units")
+    if abs(units["high"] - units["low"]) > CALIBRATION_AGREEMENT * (units["high"] + units["low"]) / 2:
+        raise MeasureError(f"the calibration reads {units['low']:.4g} and {units['high']:.4g} fC a unit "
+                           f"for the two signs, more than {100 * CALIBRATION_AGREEMENT:g}% apart")
+    return UNIT_FC / ((units["high"] + units["low"]) / 2)
+
+
+def scaled(found, scale):
+    """Charges of found times scale."""
+    return {name: (quad * scale, rate * scale, vcm) for name, (quad, rate, vcm) in found.items()}
 
 
 def code_for(charge_fc, unit_fc):
@@ -123,8 +178,8 @@ def code_for(charge_fc, unit_fc):
 
 
 def matrix_figures(found):
-    """Full scale, leak, bit errors, sign ratio and the best codes from the first cases."""
-    missing = [name for name in FIRST_CASES if name not in found]
+    """Full scale, leak, bit errors, sign ratio and the best codes from the calibrated matrix cases."""
+    missing = [name for name in MATRIX_CASES if name not in found]
     if missing:
         raise MeasureError(f"no case {missing[0]}")
     quad = {name: values[0] for name, values in found.items()}
@@ -177,16 +232,25 @@ def best_figures(found, full_scale):
     }
 
 
+def figures_from(matrix_record, best_record):
+    """Every figure from the records of the matrix run and of the run at the best codes."""
+    raw = read_record(matrix_record, [slot[0] for slot in MATRIX_SLOTS])
+    scale = calibration(raw)
+    figures = {"feedback_pf": FEEDBACK * 1e12 * scale}
+    figures.update(matrix_figures(scaled(raw, scale)))
+    names = [slot[0] for slot in best_slots(figures["code_pos"], figures["code_neg"])]
+    figures.update(best_figures(scaled(read_record(best_record, names), scale), figures["full_scale_fc"]))
+    return figures
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", help="folder of the qcomp_NAME.dat records")
+    parser.add_argument("folder", nargs="?", help="folder of the runs matrix and best, each with its qcomp.dat")
     options = parser.parse_args(argv[1:])
-    folder = options.folder or os.environ.get("SIGNOFF_DIR", ".")
+    folder = Path(options.folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
         print(f"qcomp_measure: reading the records in {folder}", file=sys.stderr)
-        found = read_cases(folder, FIRST_CASES + BEST_CASES)
-        figures = matrix_figures(found)
-        figures.update(best_figures(found, figures["full_scale_fc"]))
+        figures = figures_from(folder / "matrix" / "qcomp.dat", folder / "best" / "qcomp.dat")
     except (RecordError, MeasureError, OSError) as error:
         print(f"qcomp_measure: {error}", file=sys.stderr)
         return 1

@@ -11,35 +11,78 @@ import qcomp_measure  # noqa: E402
 from wrdata import RecordError  # noqa: E402
 
 DECK = deck_run.ROOT / "benches" / "qcomp.sp"
-CASE_LISTS = ("names", "quads", "enables", "polarities", "codes")
+CLOCK = qcomp_measure.CLOCK
+PINS = ("qc_en", "qc_sign", "qc4", "qc3", "qc2", "qc1", "qc0")
+# Pins and the calibration sign change over 1 us at clock 1 of a slot, the quadrature reverses at clock 2.
+# Edges of 100 ns stopped the run with a time step too small at ibias.
+CHANGE_CLOCK = 1
+REVERSE_CLOCK = 2
+EDGE = 0.5e-6
 
 
-def prepare(text, header, netlist, cases=None):
-    """The bench deck with the corner's header and netlist in place of its own cell includes.
-    cases, a list of (name, quad, enable, polarity, code), replaces the deck's own case lists."""
+def levels(slot):
+    """Pin levels as shares of the supply, and the calibration sign, of one slot."""
+    _, _, enable, polarity, code, calibration = slot
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    return [enable, polarity] + bits, calibration
+
+
+def pwl(values, times):
+    """PWL points that hold each value from its change time to the next one's."""
+    points = [f"0 {values[0]}"]
+    for value, before, moment in zip(values[1:], values, times[1:]):
+        if value != before:
+            points.append(f"{moment - EDGE:.6e} {before} {moment + EDGE:.6e} {value}")
+    return " ".join(points)
+
+
+def schedule(slots):
+    """Deck lines for the static pins, the calibration sign and the quadrature of each slot."""
+    quads = [slot[1] for slot in slots]
+    reversals = [index for index in range(1, len(slots)) if quads[index] != quads[index - 1]]
+    if len(reversals) > 1 or any(abs(quad) != 300 for quad in quads):
+        raise deck_run.RunError("the bench sensor takes full-scale quadrature that reverses at most once")
+    start = qcomp_measure.START_CLOCKS
+    reverse = (start + qcomp_measure.SLOT_CLOCKS * reversals[0] + REVERSE_CLOCK) * CLOCK if reversals else 1
+    times = [(start + qcomp_measure.SLOT_CLOCKS * index + CHANGE_CLOCK) * CLOCK for index in range(len(slots))]
+    pins = [levels(slot)[0] for slot in slots]
+    lines = [f".param quad={quads[0]} quad_flip={reverse:.6e}"]
+    for index, pin in enumerate(PINS):
+        values = [f"{{vdd*{levels[index]}}}" for levels in pins]
+        lines.append(f"v{pin} {pin}_source 0 pwl({pwl(values, times)})")
+        lines.append(f"r{pin} {pin}_source {pin} 1k")
+    calibration = [str(levels(slot)[1]) for slot in slots]
+    lines.append(f"vcal_sign cal_sign 0 pwl({pwl(calibration, times)})")
+    return lines
+
+
+def prepare(text, header, netlist, slots):
+    """The bench deck with the corner's header and netlist in place of its own cell includes, and the
+    schedule of slots in place of its default quadrature."""
     title, body = text.split("\n", 1)
     body, cells = re.subn(r"(?m)^\.include \.\./build/netlist/\S+\n", "", body)
     body, sensors = re.subn(r"(?m)^\.include sensor\.spice$", f'.include "{DECK.parent / "sensor.spice"}"', body)
     if cells == 0 or sensors != 1:
         raise deck_run.RunError(f"{DECK.name}: expected its cell includes and one sensor include")
     body = re.sub(r'(?m)^\.include (\w[\w.]*)$', lambda match: f'.include "{DECK.parent / match[1]}"', body)
-    if cases is not None:
-        for index, key in enumerate(CASE_LISTS):
-            values = " ".join(str(case[index]) for case in cases)
-            body, count = re.subn(rf"(?m)^set {key} = \(.*\)$", f"set {key} = ( {values} )", body)
-            if count != 1:
-                raise deck_run.RunError(f"{DECK.name}: expected one 'set {key} = ( ... )' line")
+    lines = schedule(slots)
+    body, quads = re.subn(r"(?m)^\.param quad=.*$", lambda _: lines[0], body)
+    body, marks = re.subn(r"(?m)^(\* Case schedule.*\n(?:\*.*\n)*)", lambda match: match[1] + "\n".join(lines[1:]) + "\n", body)
+    body, counts = re.subn(r"(?m)^let slots = \d+$", f"let slots = {len(slots)}", body)
+    if (quads, marks, counts) != (1, 1, 1):
+        raise deck_run.RunError(f"{DECK.name}: expected one '.param quad=', one '* Case schedule' and one 'let slots ='")
+    body = body.replace("$ROOT", str(deck_run.ROOT))
     return f'{title}\n{header}\n.include "{netlist}"\n{body}'
 
 
 def simulate(text, folder):
-    """Run one deck in folder and return the CPU seconds that ngspice reports."""
+    """Run one deck in folder and return the CPU seconds of its ngspice process."""
     print(f"qcomp_run: running {folder / 'run.sp'}", file=sys.stderr)
     log = deck_run.run_ngspice(folder, text)
-    times = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", log)]
-    if not times:
-        raise deck_run.RunError(f"{folder / 'run.log'} reports no analysis time")
-    return sum(times)
+    seconds = re.findall(r"(?m)^ngspice CPU seconds: (\S+)$", log)
+    if len(seconds) != 1:
+        raise deck_run.RunError(f"{folder / 'run.log'} reports no CPU time")
+    return float(seconds[0])
 
 
 def main():
@@ -47,20 +90,22 @@ def main():
         folder, header, netlist = deck_run.environment()
         text = DECK.read_text()
 
-        # Full scale, each bit and the sign
-        seconds = simulate(prepare(text, header, netlist), folder / "matrix")
-        found = qcomp_measure.read_cases(folder / "matrix", qcomp_measure.FIRST_CASES)
-        figures = qcomp_measure.matrix_figures(found)
+        # Each bit, the unit, the calibration and the matrix off, one slot a case
+        seconds = simulate(prepare(text, header, netlist, qcomp_measure.MATRIX_SLOTS), folder / "matrix")
+        raw = qcomp_measure.read_record(folder / "matrix" / "qcomp.dat", [slot[0] for slot in qcomp_measure.MATRIX_SLOTS])
+        scale = qcomp_measure.calibration(raw)
+        figures = {"feedback_pf": qcomp_measure.FEEDBACK * 1e12 * scale}
+        figures.update(qcomp_measure.matrix_figures(qcomp_measure.scaled(raw, scale)))
 
         # Best code of each sign, qc_sign high against positive quadrature
-        best = [("best_pos", 300, 1, 1, figures["code_pos"]), ("best_neg", -300, 1, 0, figures["code_neg"])]
+        best = qcomp_measure.best_slots(figures["code_pos"], figures["code_neg"])
         seconds += simulate(prepare(text, header, netlist, best), folder / "best")
-        found.update(qcomp_measure.read_cases(folder / "best", qcomp_measure.BEST_CASES))
-        figures.update(qcomp_measure.best_figures(found, figures["full_scale_fc"]))
+        found = qcomp_measure.read_record(folder / "best" / "qcomp.dat", [slot[0] for slot in best])
+        figures.update(qcomp_measure.best_figures(qcomp_measure.scaled(found, scale), figures["full_scale_fc"]))
     except (OSError, deck_run.RunError, RecordError, qcomp_measure.MeasureError) as error:
         print(f"qcomp_run: {error}", file=sys.stderr)
         return 1
-    print(f"qcomp_run: {seconds:.1f} CPU seconds of analysis in {len(found)} transients", file=sys.stderr)
+    print(f"qcomp_run: {seconds:.1f} CPU seconds in two transients", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {seconds:.4g}")
