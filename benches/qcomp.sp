@@ -41,7 +41,7 @@ bcaln caln 0 v = v(cal_sign) * 0.2 * cos(2 * pi * 5.7k * (time - t_run) - (57.5 
 ccalp calp inp cmim_core w=3.175 l=3.175 m=16
 ccaln caln inn cmim_core w=3.175 l=3.175 m=16
 
-* Case schedule: one case a slot, the static pins and the calibration sign changing at clock 1 of a
+* Case schedule: one case a slot, the static pins and the calibration sign changing at clocks 2.5 and 3 of a
 * slot while the CSA is in reset
 
 * Amplifier and common-mode feedback

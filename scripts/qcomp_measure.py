@@ -47,14 +47,15 @@ CALIBRATION_CASE = {"low": "cal_neg", "high": "cal_pos"}
 # Each qc_sign setting and calibration meets the quadrature that it cancels, so the CSA never swings
 # past full scale, and the quadrature reverses once. The first case of each half repeats, to show that
 # the CSA has settled, and the calibration comes last in each half: a unit read right after it was
-# 1.2% low at tt.
+# 1.2% low at tt. The sign ratio takes all 32 units at code 31 in one slot, because a sum of the
+# parts gathers the small slot-to-slot error of each part (0.25% at ff_1p32V_90C).
 MATRIX_SLOTS = (
     [("off_neg", -300, 0, 0, 0, 0), ("off_neg", -300, 0, 0, 0, 0), ("unit_low", -300, 1, 0, 0, 0)]
     + [(f"bit{bit}_low", -300, 1, 0, 2 ** bit, 0) for bit in range(BITS)]
-    + [("cal_neg", -300, 0, 0, 0, -1)]
+    + [("all_low", -300, 1, 0, LAST_CODE, 0), ("cal_neg", -300, 0, 0, 0, -1)]
     + [("off_pos", 300, 0, 0, 0, 0), ("off_pos", 300, 0, 0, 0, 0), ("unit_high", 300, 1, 1, 0, 0)]
     + [(f"bit{bit}_high", 300, 1, 1, 2 ** bit, 0) for bit in range(BITS)]
-    + [("cal_pos", 300, 0, 0, 0, 1)]
+    + [("all_high", 300, 1, 1, LAST_CODE, 0), ("cal_pos", 300, 0, 0, 0, 1)]
 )
 MATRIX_CASES = list(dict.fromkeys(slot[0] for slot in MATRIX_SLOTS))
 BEST_CASES = ["best_neg", "best_pos"]
@@ -62,7 +63,7 @@ BEST_CASES = ["best_neg", "best_pos"]
 
 def best_slots(code_pos, code_neg):
     """Slots of the run at the best codes, qc_sign low against negative quadrature first."""
-    return [("best_neg", -300, 1, 0, code_neg, 0)] * 2 + [("best_pos", 300, 1, 1, code_pos, 0)] * 2
+    return [("best_neg", -300, 1, 0, code_neg, 0), ("best_pos", 300, 1, 1, code_pos, 0)]
 
 
 class MeasureError(Exception):
@@ -156,9 +157,9 @@ def calibration(found):
     for sign, polarity in SIGNS.items():
         taken = found[OFF_CASE[sign]][0] - found[CALIBRATION_CASE[sign]][0]
         units[sign] = polarity * taken / CALIBRATION_UNITS
-        if units[sign] <= 0:
+        if not 0.5 * UNIT_FC < units[sign] < 2 * UNIT_FC:
             raise MeasureError(f"the calibration charge with qc_sign {sign} reads {taken:.4g} fC, "
-                               f"against {polarity * CALIBRATION_UNITS} units")
+                               f"against {polarity * CALIBRATION_UNITS} units of {UNIT_FC:g} fC")
     if abs(units["high"] - units["low"]) > CALIBRATION_AGREEMENT * (units["high"] + units["low"]) / 2:
         raise MeasureError(f"the calibration reads {units['low']:.4g} and {units['high']:.4g} fC a unit "
                            f"for the two signs, more than {100 * CALIBRATION_AGREEMENT:g}% apart")
@@ -193,8 +194,8 @@ def matrix_figures(found):
         "off_leak_lsb": (quad["off_pos"] + quad["off_neg"]) / 2 / UNIT_FC,
     }
 
-    # Charge each setting takes from positive quadrature, against its nominal weight.
-    # qc_sign low meets negative quadrature and high meets positive.
+    # Charge each setting takes from positive quadrature, against its nominal weight, and that of
+    # all 32 units at code 31. qc_sign low meets negative quadrature and high meets positive.
     totals = {}
     worst = 0.0
     for sign, polarity in SIGNS.items():
@@ -207,7 +208,8 @@ def matrix_figures(found):
             figures[f"{part}_{sign}_fc"] = charge
             if abs(error) > abs(worst):
                 worst = error
-        totals[sign] = sum(taken.values())
+        totals[sign] = quad[OFF_CASE[sign]] - quad[f"all_{sign}"]
+        figures[f"all_{sign}_fc"] = totals[sign]
     figures["bit_error_lsb"] = worst
     if totals["low"] == 0:
         raise MeasureError("the matrix takes no charge with qc_sign low")

@@ -13,10 +13,12 @@ from wrdata import RecordError  # noqa: E402
 DECK = deck_run.ROOT / "benches" / "qcomp.sp"
 CLOCK = qcomp_measure.CLOCK
 PINS = ("qc_en", "qc_sign", "qc4", "qc3", "qc2", "qc1", "qc0")
-# Pins and the calibration sign change over 1 us at clock 1 of a slot, the quadrature reverses at clock 2.
-# Edges of 100 ns stopped the run with a time step too small at ibias.
-CHANGE_CLOCK = 1
+# Pins change over 1 us at clock 2.5 of a slot, the quadrature reverses at clock 2 and the calibration
+# sign changes at clock 3, all while the CSA is in reset. Pins that changed at clock 1, while the CSA
+# still settled from the reset at clock 0.5, stopped runs with a time step too small at ibias.
+CHANGE_CLOCK = 2.5
 REVERSE_CLOCK = 2
+CALIBRATION_CLOCK = 3
 EDGE = 0.5e-6
 
 
@@ -42,18 +44,27 @@ def schedule(slots):
     reversals = [index for index in range(1, len(slots)) if quads[index] != quads[index - 1]]
     if len(reversals) > 1 or any(abs(quad) != 300 for quad in quads):
         raise deck_run.RunError("the bench sensor takes full-scale quadrature that reverses at most once")
-    start = qcomp_measure.START_CLOCKS
-    reverse = (start + qcomp_measure.SLOT_CLOCKS * reversals[0] + REVERSE_CLOCK) * CLOCK if reversals else 1
-    times = [(start + qcomp_measure.SLOT_CLOCKS * index + CHANGE_CLOCK) * CLOCK for index in range(len(slots))]
-    pins = [levels(slot)[0] for slot in slots]
+    reverse = slot_time(reversals[0], REVERSE_CLOCK) if reversals else 1
     lines = [f".param quad={quads[0]} quad_flip={reverse:.6e}"]
+
+    # Static pins through 1 kohm
+    pins = [levels(slot)[0] for slot in slots]
+    changes = [slot_time(index, CHANGE_CLOCK) for index in range(len(slots))]
     for index, pin in enumerate(PINS):
         values = [f"{{vdd*{levels[index]}}}" for levels in pins]
-        lines.append(f"v{pin} {pin}_source 0 pwl({pwl(values, times)})")
+        lines.append(f"v{pin} {pin}_source 0 pwl({pwl(values, changes)})")
         lines.append(f"r{pin} {pin}_source {pin} 1k")
+
+    # Calibration sign
     calibration = [str(levels(slot)[1]) for slot in slots]
-    lines.append(f"vcal_sign cal_sign 0 pwl({pwl(calibration, times)})")
+    changes = [slot_time(index, CALIBRATION_CLOCK) for index in range(len(slots))]
+    lines.append(f"vcal_sign cal_sign 0 pwl({pwl(calibration, changes)})")
     return lines
+
+
+def slot_time(slot, clock):
+    """Time of a clock of a slot, counted from the start of the run."""
+    return (qcomp_measure.START_CLOCKS + qcomp_measure.SLOT_CLOCKS * slot + clock) * CLOCK
 
 
 def prepare(text, header, netlist, slots):
@@ -75,14 +86,36 @@ def prepare(text, header, netlist, slots):
     return f'{title}\n{header}\n.include "{netlist}"\n{body}'
 
 
-def simulate(text, folder):
-    """Run one deck in folder and return the CPU seconds of its ngspice process."""
-    print(f"qcomp_run: running {folder / 'run.sp'}", file=sys.stderr)
-    log = deck_run.run_ngspice(folder, text)
+def cpu_seconds(log, path):
+    """CPU seconds that the deck's ngspice process printed at the end of its control block."""
     seconds = re.findall(r"(?m)^ngspice CPU seconds: (\S+)$", log)
     if len(seconds) != 1:
-        raise deck_run.RunError(f"{folder / 'run.log'} reports no CPU time")
+        raise deck_run.RunError(f"{path} reports no CPU time")
     return float(seconds[0])
+
+
+def simulate(text, folder):
+    """Run one deck in folder and return the CPU seconds of its ngspice processes.
+    A run that stops with a time step too small runs once more with the step capped at 0.1 us,
+    in a folder of its own, because the unit plates switching between slots sometimes stop it."""
+    print(f"qcomp_run: running {folder / 'run.sp'}", file=sys.stderr)
+    try:
+        return cpu_seconds(deck_run.run_ngspice(folder, text), folder / "run.log")
+    except deck_run.RunError:
+        log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
+        if "timestep too small" not in log.lower():
+            raise
+    seconds = cpu_seconds(log, folder / "run.log")
+    capped, count = re.subn(r"(?m)^tran 0\.5u \$&t_stop$", "tran 0.5u $&t_stop 0 0.1u", text)
+    if count != 1:
+        raise deck_run.RunError(f"{DECK.name}: expected one 'tran 0.5u $&t_stop' line")
+    retry = folder / "capped"
+    print(f"qcomp_run: {folder / 'run.sp'} stopped with a time step too small; running {retry / 'run.sp'} "
+          f"with the step capped at 0.1 us", file=sys.stderr)
+    seconds += cpu_seconds(deck_run.run_ngspice(retry, capped), retry / "run.log")
+    (folder / "qcomp.dat").unlink(missing_ok=True)
+    (retry / "qcomp.dat").rename(folder / "qcomp.dat")
+    return seconds
 
 
 def main():

@@ -16,7 +16,7 @@ UNIT = qcomp_measure.UNIT_FC
 FULL_SCALE = 146.7
 VCM = 0.6
 MATRIX_NAMES = [slot[0] for slot in qcomp_measure.MATRIX_SLOTS]
-BEST_NAMES = ["best_neg", "best_neg", "best_pos", "best_pos"]
+BEST_NAMES = ["best_neg", "best_pos"]
 # A CSA whose feedback capacitance is 3% above the nominal 1 pF reads every charge 3% low
 GAIN = 1 / 1.03
 
@@ -60,6 +60,7 @@ def matrix_charges(weights=None, polarity=None, leak=0.0, full_scale=FULL_SCALE,
         charges[f"unit_{sign}"] = unit_left
         for bit in range(5):
             charges[f"bit{bit}_{sign}"] = unit_left - polarity[sign] * weights[f"bit{bit}"] * UNIT
+        charges[f"all_{sign}"] = unit_left - polarity[sign] * sum(weights[f"bit{bit}"] for bit in range(5)) * UNIT
     return charges
 
 
@@ -172,7 +173,7 @@ def test_code_for_clamps():
 
 
 def test_best_figures_use_the_matrix_calibration(tmp_path):
-    path = write(tmp_path / "qcomp.dat", [(-3.3, 0.0), (-3.3, 0.0), (2.8, 1.0), (2.8, 1.0)])
+    path = write(tmp_path / "qcomp.dat", [(-3.3, 0.0), (2.8, 1.0)])
     found = qcomp_measure.scaled(qcomp_measure.read_record(path, BEST_NAMES), 1.03)
     left = qcomp_measure.best_figures(found, FULL_SCALE)
     assert left["left_pos_pct"] == pytest.approx(100 * 2.8 / FULL_SCALE, abs=0.01)
@@ -182,7 +183,7 @@ def test_best_figures_use_the_matrix_calibration(tmp_path):
 
 def write_runs(folder):
     write_matrix(folder / "matrix" / "qcomp.dat")
-    write(folder / "best" / "qcomp.dat", [(-3.3, 0.0), (-3.3, 0.0), (2.8, 0.0), (2.8, 0.0)])
+    write(folder / "best" / "qcomp.dat", [(-3.3, 0.0), (2.8, 0.0)])
 
 
 def test_main_prints_every_figure(tmp_path, capsys):
@@ -228,17 +229,17 @@ def test_slots_that_disagree_fail(tmp_path):
 def test_schedule_sets_each_bit_in_its_own_slots():
     lines = qcomp_run.schedule(qcomp_measure.MATRIX_SLOTS)
     assert lines[0].startswith(".param quad=-300 quad_flip=")
-    # The reversal is at clock 2 of slot 9, the first with positive quadrature
+    # The reversal is at clock 2 of slot 10, the first with positive quadrature
     reverse = float(lines[0].split("quad_flip=")[1])
-    assert reverse == pytest.approx((16 + 24 * 9 + 2) * CLOCK, rel=1e-6)
-    for pin, high_slots in (("qc4", {7, 16}), ("qc_sign", set(range(11, 17))), ("qc_en", set(range(2, 8)) | set(range(11, 17)))):
+    assert reverse == pytest.approx((16 + 24 * 10 + 2) * CLOCK, rel=1e-6)
+    for pin, high_slots in (("qc4", {7, 8, 17, 18}), ("qc_sign", set(range(12, 19))), ("qc_en", set(range(2, 9)) | set(range(12, 19)))):
         points = pwl_points(next(line for line in lines if line.startswith(f"v{pin} ")))
         for slot in range(len(qcomp_measure.MATRIX_SLOTS)):
             middle = (16 + 24 * slot + 12) * CLOCK
             level = "{vdd*1}" if slot in high_slots else "{vdd*0}"
             assert level_at(points, middle) == level, (pin, slot)
     calibration = pwl_points(next(line for line in lines if line.startswith("vcal_sign ")))
-    assert [level_at(calibration, (16 + 24 * slot + 12) * CLOCK) for slot in (7, 8, 9, 16, 17)] == ["0", "-1", "0", "0", "1"]
+    assert [level_at(calibration, (16 + 24 * slot + 12) * CLOCK) for slot in (8, 9, 10, 18, 19)] == ["0", "-1", "0", "0", "1"]
 
 
 def pwl_points(line):
@@ -254,3 +255,65 @@ def test_schedule_with_two_reversals_fails():
     slots = [("a", -300, 0, 0, 0, 0), ("b", 300, 0, 0, 0, 0), ("c", -300, 0, 0, 0, 0)]
     with pytest.raises(qcomp_run.deck_run.RunError, match="reverses"):
         qcomp_run.schedule(slots)
+
+
+def test_sign_ratio_comes_from_all_units_at_once(tmp_path):
+    # 32 units with qc_sign high against 31.5 with qc_sign low, whatever the parts read
+    charges = matrix_charges()
+    charges["all_low"] = charges["off_neg"] + 31.5 * UNIT
+    path = write(tmp_path / "qcomp.dat", [(charges[name], 0.0) for name in MATRIX_NAMES])
+    found, _ = matrix(path)
+    assert found["sign_ratio"] == pytest.approx(-32 / 31.5, abs=1e-3)
+    assert abs(found["bit_error_lsb"]) < 0.01
+
+
+STOPPED = ("doAnalyses: TRAN:  Timestep too small; time = 0.00232989, timestep = 6.25e-19: trouble with node \"ibias\"\n"
+           "ngspice CPU seconds: 20.00\n")
+FINISHED = "ngspice CPU seconds: 45.50\n"
+RUN_DECK = "* qcomp\n.control\ntran 0.5u $&t_stop\n.endc\n.end\n"
+
+
+def fake_ngspice(monkeypatch, logs):
+    """Replace ngspice by a stub that prints the given logs in turn, writes a record named after the
+    run and keeps the decks it was given."""
+    decks = []
+
+    def run(arguments, cwd, **options):
+        decks.append((Path(cwd) / arguments[-1]).read_text())
+        (Path(cwd) / "qcomp.dat").write_text(f"run {len(decks)}\n")
+
+        class Finished:
+            returncode = 0
+            stdout = logs[len(decks) - 1]
+            stderr = ""
+        return Finished()
+    monkeypatch.setattr(qcomp_run.deck_run.subprocess, "run", run)
+    return decks
+
+
+def test_a_stopped_run_is_run_again_with_a_capped_step(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [STOPPED, FINISHED])
+    seconds = qcomp_run.simulate(RUN_DECK, tmp_path / "matrix")
+    assert len(decks) == 2
+    assert "tran 0.5u $&t_stop\n" in decks[0] and "tran 0.5u $&t_stop 0 0.1u\n" in decks[1]
+    assert seconds == pytest.approx(65.5)
+    assert (tmp_path / "matrix" / "qcomp.dat").read_text() == "run 2\n"
+
+
+def test_a_second_stop_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, [STOPPED, STOPPED])
+    with pytest.raises(qcomp_run.deck_run.RunError):
+        qcomp_run.simulate(RUN_DECK, tmp_path / "matrix")
+
+
+def test_another_failure_is_not_run_again(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, ["Error: unknown subckt: qcomp\n" + FINISHED, FINISHED])
+    with pytest.raises(qcomp_run.deck_run.RunError):
+        qcomp_run.simulate(RUN_DECK, tmp_path / "matrix")
+    assert len(decks) == 1
+
+
+def test_a_run_without_its_cpu_time_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, ["Total analysis time (seconds) = 45.5\n"])
+    with pytest.raises(qcomp_run.deck_run.RunError, match="no CPU time"):
+        qcomp_run.simulate(RUN_DECK, tmp_path / "matrix")
