@@ -53,7 +53,8 @@ save outp outn vcm
 let tc = 1/182.4k
 let t_run = 16*tc
 let t_stop = t_run + 192*tc
-tran 0.5u $&t_stop
+* Let the step grow to 2 us between clock edges; the error peaks at the edges, where ngspice steps anyway
+tran 0.5u $&t_stop 0 2u
 
 * Worst output common-mode error over the running frames
 let error = 1000*((v(outp) + v(outn))/2 - v(vcm))
@@ -71,5 +72,6 @@ echo "cm_error_mv = $&magnitude"
 set wr_singlescale
 wrdata csa_cm.dat error
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end
