@@ -17,8 +17,8 @@ vss vss 0 0
 vmid mid 0 {vdd/2}
 vibias ibias_source 0 {vdd}
 iibias ibias_source ibias 10u
-* Load the ibias pin as its pad would; without it, runs stopped with a time step too small at ibias
-* when the static pins changed between slots
+* Load the ibias pin with 1 pF as a pad would. Two runs that stopped with a time step too small at
+* ibias without it finished with it.
 cw_ibias ibias 0 1p
 xbias ibias vcm ib_csa ib_int ib_rate ib_quad vdd vss bias
 vib_int ib_int 0 0
@@ -41,8 +41,8 @@ bcaln caln 0 v = v(cal_sign) * 0.2 * cos(2 * pi * 5.7k * (time - t_run) - (57.5 
 ccalp calp inp cmim_core w=3.175 l=3.175 m=16
 ccaln caln inn cmim_core w=3.175 l=3.175 m=16
 
-* Case schedule: one case a slot, the static pins and the calibration sign changing at clocks 2.5 and 3 of a
-* slot while the CSA is in reset
+* Case schedule: one case a slot, the static pins and the calibration sign changing at clocks 2.5
+* and 3 of a slot while the CSA is in reset
 
 * Amplifier and common-mode feedback
 xcsa inp inn outp outn outp outn phir1 phir1_b cmfb ib_csa vbp vdd vss csa
@@ -96,7 +96,7 @@ save outp outn vcm
 
 * Run the schedule, 16 clocks of reset and then one slot a case
 let tc = 1/182.4k
-let slots = 18
+let slots = 20
 let t_stop = (16 + 24*slots + 0.25)*tc
 echo "qcomp: $&slots slots"
 tran 0.5u $&t_stop

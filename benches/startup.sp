@@ -149,8 +149,8 @@ foreach state $states
   let reset_n = v(rst_n)
   let supply = v(vdd)
   wrdata startup_{$state}.dat proof_mass reset_n supply vcm outp outn cmfb
-  rusage time
 end
+rusage time
 shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end
