@@ -62,8 +62,9 @@ BEST_CASES = ["best_neg", "best_pos"]
 
 
 def best_slots(code_pos, code_neg):
-    """Slots of the run at the best codes, qc_sign low against negative quadrature first."""
-    return [("best_neg", -300, 1, 0, code_neg, 0), ("best_pos", 300, 1, 1, code_pos, 0)]
+    """Slots of the run at the best codes, qc_sign low against negative quadrature first.
+    Each case takes two slots: with one, the two signs read 0.15% FS apart at ss_1p08V_m10C."""
+    return [("best_neg", -300, 1, 0, code_neg, 0)] * 2 + [("best_pos", 300, 1, 1, code_pos, 0)] * 2
 
 
 class MeasureError(Exception):

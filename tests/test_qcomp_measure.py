@@ -16,7 +16,7 @@ UNIT = qcomp_measure.UNIT_FC
 FULL_SCALE = 146.7
 VCM = 0.6
 MATRIX_NAMES = [slot[0] for slot in qcomp_measure.MATRIX_SLOTS]
-BEST_NAMES = ["best_neg", "best_pos"]
+BEST_NAMES = ["best_neg", "best_neg", "best_pos", "best_pos"]
 # A CSA whose feedback capacitance is 3% above the nominal 1 pF reads every charge 3% low
 GAIN = 1 / 1.03
 
@@ -173,7 +173,7 @@ def test_code_for_clamps():
 
 
 def test_best_figures_use_the_matrix_calibration(tmp_path):
-    path = write(tmp_path / "qcomp.dat", [(-3.3, 0.0), (2.8, 1.0)])
+    path = write(tmp_path / "qcomp.dat", [(-3.3, 0.0), (-3.3, 0.0), (2.8, 1.0), (2.8, 1.0)])
     found = qcomp_measure.scaled(qcomp_measure.read_record(path, BEST_NAMES), 1.03)
     left = qcomp_measure.best_figures(found, FULL_SCALE)
     assert left["left_pos_pct"] == pytest.approx(100 * 2.8 / FULL_SCALE, abs=0.01)
@@ -183,7 +183,7 @@ def test_best_figures_use_the_matrix_calibration(tmp_path):
 
 def write_runs(folder):
     write_matrix(folder / "matrix" / "qcomp.dat")
-    write(folder / "best" / "qcomp.dat", [(-3.3, 0.0), (2.8, 0.0)])
+    write(folder / "best" / "qcomp.dat", [(-3.3, 0.0), (-3.3, 0.0), (2.8, 0.0), (2.8, 0.0)])
 
 
 def test_main_prints_every_figure(tmp_path, capsys):
