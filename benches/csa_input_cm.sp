@@ -43,6 +43,11 @@ cw_vcm vcm 0 60f
 * Give the open integrator nodes a DC path so that the operating point converges
 .option rshunt=1e12
 
+* Keep the time step short through the first 50 us, where power-up stopped one run with a time step too
+* small at ibias; every corner of this source is a breakpoint, after which the solver restarts short
+vpowerup_steps powerup_steps 0 pulse(0 1m 0 0.1u 0.1u 0 0.2u 250)
+rpowerup_steps powerup_steps 0 1k
+
 .control
 set num_threads=1
 set xtrtol=3
@@ -55,8 +60,8 @@ foreach rate 0 75 150 300
   alterparam rate = $rate
   reset
   save inp inn outp outn vcm
-  * Cap the step at 0.1 us; with the drawn core one rate stopped with a time step too small at 0.25 us
-  tran 0.25u $stop_time 0 0.1u
+  * Let the step grow to 0.5 us between clock edges; the print step alone would cap it at 0.25 us
+  tran 0.25u $stop_time 0 0.5u
   echo "csa_input_cm: rate $rate dps"
 
   * Average the input common mode over 0.4 clock before the window ends in slots 1 to 4
@@ -123,5 +128,6 @@ else
   echo "csa_input_cm: a CSA output spans less than 1.2 mV per dps, so no shift is printed"
 end
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end
