@@ -355,3 +355,92 @@ stopped with a time step too small 6.07 µs into its run (at node ibias), the sa
 csa_input_cm deck met with the drawn core. The other four crossed corners, and the three locked ones in
 CI, ran. Not fixed here: the qcomp deck does not yet cap its time step as csa_input_cm does, and the
 record keeps the failure.
+
+## Sign-off too slow for a two-core machine
+
+The sign-off of 19aef90 took 268 CPU-minutes by the shell's count of the whole CI run, and 152 minutes
+of wall time when run on two cores, past CI's two hours. Most of it was whole-channel transients, and
+several block benches had a time step held far below what their waveforms need: the range deck's 20 ns
+print step capped every step, csa_cm and csa_input_cm capped theirs at 0.1 µs and 0.25 µs, and qcomp ran
+16 transients a corner. The run table also took each run's CPU time from ngspice's own analysis time,
+which is elapsed time and counts only the last analysis of a deck (integrator_loop read 4.5 s against
+41.7 CPU seconds of the process).
+
+Fix: every ngspice run now records the CPU time of its own process, and the benches were made cheaper
+one by one without dropping a corner, point, sample or case. The entries below give each bench's figure
+before and after at tt.
+
+## Range, csa_cm and csa_input_cm time steps
+
+The range bench's step was capped by its 20 ns print step. It may now grow to 0.5 µs, and the ratio reads
+3.98712 at tt against 3.98711, in 5 CPU seconds a run against 53.5. csa_cm may step 2 µs between clock
+edges and reads 5.2270 mV at tt against 5.2248, in 20 CPU seconds against 24.
+
+csa_input_cm first tried a 1 µs step limit with short steps only through its first 50 µs. At 300 °/s the
+input common mode then read 605 mV from its zero-rate value at tt, with the CSA swing 5% short, so the
+run was no longer a valid record. With a 0.5 µs limit the shift reads 0.362 mV at tt against 0.369,
+0.387 mV at ss_1p08V_m10C (0.39 before) and 0.302 mV at ff_1p32V_90C, in 88 CPU seconds at tt against 148.
+
+## Quadrature matrix judged through the nominal Cf
+
+qcomp_bits turned the CSA output into charge with the nominal 1 pF Cf, but the extracted core adds about
+24 fF across each Cf, so the effective Cf reads 1.029 pF. At ss_1p08V_m10C the largest bit read 0.46 LSB
+from nominal, almost all of it conversion error, with 0.04 LSB left to the limit.
+
+Fix: the bench calibrates its conversion in the same run with 16 units of the kit's MIM capacitor model,
+with no switch or wiring, driven from the primary pins like the matrix. The reference follows the
+capacitor corner as the matrix's units do, so the row judges the matrix (its decode, switches and units
+against the kit's capacitor at that corner) and not Cf. An absolute reference would read the largest bit
+about 1.6 LSB off at the capacitor corners with a perfect matrix. qcomp_bits now reads 0.0083 LSB at tt
+(0.447 before), −0.0056 at ss_1p08V_m10C and −0.0219 at ff_1p32V_90C. The sign ratio is now taken from all
+32 units at code 31, as the row states, and reads −0.99992 at tt against −1.00016. The bench runs two
+transients a corner instead of 16, in about 55 to 65 CPU seconds against 164.
+
+Three bench faults were found on the way. Static pins changed at clock 0.8 to 1.0 of a slot, just after
+the CSA reset begins, stopped several runs with a time step too small at ibias; the pins now change at
+clock 2.5, the ibias pin carries 1 pF as a real pin would, and a stopped transient is run once more with
+a 0.1 µs step limit. The quadrature reversal never happened, because a top-level parameter named
+t_reverse passed to the bench sensor took the subcircuit's own default instead (renamed quad_flip). A
+unit measured in the slot after a calibration slot read 1.2% low, so the calibration comes last.
+
+## Start-up row could not fail (second time)
+
+The startup row still judged the whole channel started from 0 V with phir1 held and no mismatch, where
+the differential half stays at microvolts, and the figure was clamped at 0 µs. No railed or latched
+start was tried.
+
+Fix: the row runs on a block deck of the bias, CSA and CMFB with the integrator's input network, with
+the proof mass ramped from 1 to 41 µs under reset. It starts from six states: 0 V, the outputs at
+opposite rails both ways, both outputs at vdd, and the CMFB control at each rail. The figure is the latest
+time, over all six, at which both the common mode (against v(vcm)) and the differential output enter
+their bands, counted from the end of the ramp and not clamped, so it is negative when the outputs settle
+before the ramp ends. It reads −16.29 µs at tt (0 before), −13.55 µs at ss_1p08V_m10C and −16.31 µs at
+ff_1p32V_90C. The worst state is the CMFB control starting at 0 V. A project row, startup_mismatch,
+takes two mismatch samples at ss_1p08V_m10C (−13.54 µs), where the differential error reaches 1.1 mV of
+its 1.5 mV band. The planted fault cmfb_precharge_swapped swaps the precharge levels of one CMFB refresh
+bank in the layout script, and the CSA then settles 77 mV from vcm, so the row fails. A CMFB sense
+capacitor joined to the wrong output was tried first and did not fail the row: every state still
+settled within 25 µs.
+
+## Notch block operating point through the transient fallback
+
+notch_block's operating point converged only through ngspice's transient fallback, which started the
+feedback capacitors from whatever state that run left. The deck now holds the summing nodes and outputs
+for the operating point. notch_rectify reads −0.05883% at tt against −0.05762 and −0.43576% at
+ff_1p32V_90C against −0.44003, because feedback capacitor b now starts uncharged at vcm.
+
+## Noise estimate missing terms
+
+The noise figure took the CSA at f_d, left out the integrator amplifier's wideband noise that the notch
+samples and the notch amplifier's noise frozen at offset storage, and took every kT/C term at nominal
+capacitors and code 12.
+
+Fix: the noise bench is a command that runs three small .noise decks and prints each term. The CSA is
+weighed by the exact transfer of the window and the notch, which puts it at f_d/3 and f_d; below f_d
+its noise rises faster than 1/f, 2.05 times the f_d value at f_d/3 at tt and 2.8 times at ff. The
+integrator amplifier is taken with its real load at the notch sample, the notch amplifier at offset
+storage and at the charge transfer, and every kT/C term at the corner's own capacitors and at the code
+that the trim law gives for the corner from the bench's own gain. The worst figure rises from 3.83e-3 to
+5.29e-3 °/s/√Hz (ff_1p32V_90C, ±300 °/s), against 0.04. ngspice's own integrated per-device totals were
+wrong here (3e5 V for single transistors), so the script sums the device spectra itself and checks them
+against ngspice's total within 0.1%.
