@@ -7,6 +7,13 @@
 * back to ngspice's transient operating point, because that fallback runs the d_cosim sequencer ahead of
 * the analog time.
 .param start_cm={vdd / 2}
+
+* Keep the time step short through power-up and the proof-mass ramp, the first 50 us. Power-ups at
+* ss_1p08V_m10C and ff_1p32V_90C stopped there with a time step too small under the default step
+* limit, and a 0.1 us limit over the whole run cost 31% more CPU time. Every corner of this source is a
+* breakpoint, and after each one the solver restarts with a short step.
+vpowerup_steps powerup_steps 0 pulse(0 1m 0 0.1u 0.1u 0 0.2u 250)
+rpowerup_steps powerup_steps 0 1k
 .ic v(pm)=0 v(xbench.xdut.vcm)={start_cm}
 .ic v(xbench.inp)={start_cm} v(xbench.inn)={start_cm}
 .ic v(xbench.xdut.csa_outp)={start_cm} v(xbench.xdut.csa_outn)={start_cm}

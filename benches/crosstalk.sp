@@ -1,4 +1,4 @@
-* Whole channel crosstalk with one input at full scale and the clock phase moved
+* Whole channel crosstalk with both inputs at full scale and the clock phase moved
 
 .include ../spice/brace_rate.spice
 .include ../build/netlist/bias.spice
@@ -15,17 +15,21 @@
 .option rshunt=1e12
 .include channel_start.spice
 
-* Reverse the input at clock 74, inside the CSA reset of slot 3: the rate outputs at clocks 76 and 124
-* and the quadrature outputs at 100 and 148 then carry the input with weights 1, 0, 0 and -1
-.param tclk={1 / (32 * 5.7k)} t0={12 * tclk} t_reverse={t0 + 74 * tclk}
+* Reverse the rate at clock 26 and back at 98, and the quadrature at 50 and back at 146, each inside the
+* CSA reset of its slot. The rate outputs at clocks 76, 124 and 172 then carry the rate with weights 0, 0, 1
+* and the quadrature with 0, -1, 0; the quadrature outputs at 100, 148 and 196 carry the rate with -1, 0, 1
+* and the quadrature with 0, -1, 0. Each leak comes from two outputs that hold none of their own input, so
+* the settling of the first outputs after the release, whose gain differs from the later ones by 0.36% of
+* full scale at ff_1p32V_90C, does not enter it.
+.param tclk={1 / (32 * 5.7k)} t0={12 * tclk}
+.param t_reverse={t0 + 26 * tclk} t_return={t0 + 98 * tclk}
+.param t_quad_reverse={t0 + 50 * tclk} t_quad_return={t0 + 146 * tclk}
 .param trim_code=12
-.param rate_dps=300
-.param quad_dps=0
 .param rate_angle=57.1
 
-xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps={rate_dps} quad_dps={quad_dps}
-+ t0={t0} t_reverse={t_reverse} t_quad_reverse={t_reverse} rate_angle={rate_angle}
-+ trim_code={trim_code}
+xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 quad_dps=300
++ t0={t0} t_reverse={t_reverse} t_return={t_return} t_quad_reverse={t_quad_reverse}
++ t_quad_return={t_quad_return} rate_angle={rate_angle} trim_code={trim_code}
 
 .save v(ratep) v(raten) v(quadp) v(quadn) v(drdy) v(clk) v(rst_n)
 
@@ -33,8 +37,7 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps={rat
 set num_threads=1
 set numdgt=12
 set xtrtol=3
-* Cap the step at 0.1 us; with the drawn core some power-ups stopped with a time step too small at 0.25 us and more
-tran 1u 0.8883m 0 0.1u
+tran 1u 1.147m
 let rate = v(ratep) - v(raten)
 let quad = v(quadp) - v(quadn)
 let rst_n = v(rst_n)
@@ -44,6 +47,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata channel.dat rst_n clk drdy rate quad
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

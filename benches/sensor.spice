@@ -2,10 +2,10 @@
 
 * Sense electrodes: 1 pF at rest, +-9 fF in opposition at 300 deg/s, 1.5 pF parasitic each.
 * The drive angle is zero at frame clock 0 (t0); the rate charge peaks at rate_angle, the quadrature
-* charge 90 deg earlier. rate_dps holds until t_reverse and then changes sign, and is zero after t_zero;
-* quad_dps changes sign at t_quad_reverse.
+* charge 90 deg earlier. rate_dps holds until t_reverse, changes sign there and changes back at t_return,
+* and is zero after t_zero; quad_dps changes sign at t_quad_reverse and back at t_quad_return.
 .subckt bench_sensor pm inp inn vss params: rate_dps=300 quad_dps=0 t0=0 t_reverse=1 t_zero=1 rate_angle=57.5
-+ t_quad_reverse=1 t_ramp=5u
++ t_quad_reverse=1 t_ramp=5u t_return=1 t_quad_return=1
 .param fd=5.7k full_scale=300 swing=9f
 cp pm inp 1p
 cn pm inn 1p
@@ -13,8 +13,10 @@ cpar_p inp vss 1.5p
 cpar_n inn vss 1.5p
 
 * Reverse or stop the rate over t_ramp, because a step of charge is an impulse of current
-brate_scale rate_scale 0 v = max(-1, min(1, 1 - 2 * (time - t_reverse) / t_ramp)) * max(0, min(1, 1 - (time - t_zero) / t_ramp))
+brate_scale rate_scale 0 v = max(-1, min(1, 1 - 2 * (time - t_reverse) / t_ramp))
++ * max(-1, min(1, 1 - 2 * (time - t_return) / t_ramp)) * max(0, min(1, 1 - (time - t_zero) / t_ramp))
 bquad_scale quad_scale 0 v = max(-1, min(1, 1 - 2 * (time - t_quad_reverse) / t_ramp))
++ * max(-1, min(1, 1 - 2 * (time - t_quad_return) / t_ramp))
 
 * Moving charge of each electrode as a voltage across 1 pF, copied into the electrode.
 * A capacitor integrates charge exactly under any time step, which a B-source derivative does not.
@@ -53,7 +55,7 @@ r1 source pin 1k
 * pm_start to 8.75 V over pm_ramp, starting at pm_ramp_at.
 .subckt channel_bench ratep raten quadp quadn drdy rst_n clk pm vdd params: rate_dps=300 quad_dps=0
 + t0=27.4u t_reverse=1 t_zero=1 t_quad_reverse=1 rate_angle=57.1 trim_code=12 range75=0 t_hold=1 t_rehold=2
-+ pm_start=0 pm_ramp_at=1u pm_ramp=40u qc_en=0 qc_sign=0 qc_code=0
++ pm_start=0 pm_ramp_at=1u pm_ramp=40u qc_en=0 qc_sign=0 qc_code=0 t_return=1 t_quad_return=1
 * Frame clock 0 (t0) is the third rising clk edge after rst_n rises, past the two-flop synchronizer
 .param tclk={1 / (32 * 5.7k)} t_release={t0 - 2.5 * tclk}
 
@@ -94,7 +96,8 @@ xqc0 qc0 bench_level level={vdd * (qc_code - 2 * floor(qc_code / 2))}
 
 * Sensor and primary signal
 xsensor pm inp inn 0 bench_sensor rate_dps={rate_dps} quad_dps={quad_dps} t0={t0} t_reverse={t_reverse}
-+ t_zero={t_zero} t_quad_reverse={t_quad_reverse} rate_angle={rate_angle}
++ t_zero={t_zero} t_quad_reverse={t_quad_reverse} rate_angle={rate_angle} t_return={t_return}
++ t_quad_return={t_quad_return}
 xprimary primp primn bench_primary t0={t0} rate_angle={rate_angle}
 
 * Channel with 2 pF on each output pin

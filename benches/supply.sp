@@ -24,13 +24,13 @@ xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 
 .control
 set num_threads=1
 set xtrtol=3
-* Cap the step at 0.1 us; with the drawn core some power-ups stopped with a time step too small at 0.25 us and more
-tran 1u 606u 0 0.1u
+tran 1u 606u
 * Average from frame clock 2 to 98, one frame
 meas tran supply_avg avg i(v.xbench.vsupply) from=76.75u to=603.07u
 let idd_ma = -1e3 * supply_avg
 echo "idd_ma = $&idd_ma"
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

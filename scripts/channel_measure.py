@@ -111,19 +111,18 @@ def hold_changes(columns):
     return changes
 
 
-def window_weight(clock, change):
+def window_weight(clock, changes):
     """Signal weight of the two windows behind an update flagged at this frame clock.
 
-    Each window is +1 before the rate reverses and -1 after it; the output carries their mean.
+    changes holds the frame clocks at which the input reverses, or is one such clock. Each window is +1
+    before the first reversal and changes sign at each one; the output carries their mean.
     """
+    changes = [changes] if isinstance(changes, (int, float)) else list(changes)
     weights = []
     for start in (clock - 20, clock - 68):
-        if start + 16 <= change:
-            weights.append(1.0)
-        elif start >= change:
-            weights.append(-1.0)
-        else:
-            raise RecordError(f"the window from frame clock {start} holds the reversal at {change}")
+        if any(start < change < start + 16 for change in changes):
+            raise RecordError(f"the window from frame clock {start} holds a reversal")
+        weights.append((-1.0) ** sum(1 for change in changes if change <= start))
     return sum(weights) / 2
 
 
@@ -168,11 +167,53 @@ def channel_figures(found, reverse_clock):
     return figures
 
 
-def crosstalk_figures(found, reverse_clock, driven):
-    """Swing of the driven output and the share of it that leaks into the other, both free of offset."""
-    _, fits = weighted_outputs(found, reverse_clock)
-    other = "quad" if driven == "rate" else "rate"
-    return {"swing_v": fits[driven][0], "leak_v": fits[other][0], "crosstalk_pct": 100 * abs(fits[other][0]) / FULL_SCALE_V}
+def solve(matrix, vector):
+    """Solution of a small linear system by Gaussian elimination with partial pivoting; None if singular."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-9:
+            return None
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][column] * solution[column] for column in range(row + 1, size))
+        solution[row] = (rows[row][size] - known) / rows[row][row]
+    return solution
+
+
+def fit_two_inputs(points):
+    """Least-squares (rate coefficient, quadrature coefficient, offset) of values against both input weights.
+
+    points holds (rate weight, quadrature weight, value) for each flagged output of one kind.
+    """
+    if len(points) < 3:
+        raise RecordError(f"{len(points)} flagged outputs, need three to separate both inputs and the offset")
+    basis = [(rate, quad, 1.0) for rate, quad, _ in points]
+    normal = [[sum(row[i] * row[j] for row in basis) for j in range(3)] for i in range(3)]
+    right = [sum(row[i] * value for row, (_, _, value) in zip(basis, points)) for i in range(3)]
+    solution = solve(normal, right)
+    if solution is None:
+        raise RecordError("the input weights of the flagged outputs cannot separate both inputs and the offset")
+    return solution
+
+
+def folded_crosstalk_figures(found, rate_changes, quad_changes):
+    """Both inputs at full scale, each reversed at its own frame clocks: the swing of each output and the
+    leak of the other input into it, free of offset."""
+    fits = {}
+    for kind in ("rate", "quad"):
+        points = [(window_weight(clock, rate_changes), window_weight(clock, quad_changes), value)
+                  for name, clock, value in found if name == kind]
+        fits[kind] = fit_two_inputs(points)
+    rate_into_quad, quad_into_rate = fits["quad"][0], fits["rate"][1]
+    return {"rate_swing_v": fits["rate"][0], "quad_swing_v": fits["quad"][1],
+            "rate_into_quad_pct": 100 * abs(rate_into_quad) / FULL_SCALE_V,
+            "quad_into_rate_pct": 100 * abs(quad_into_rate) / FULL_SCALE_V}
 
 
 def worst(cases):
@@ -212,13 +253,29 @@ def gain_figures(found, rate_dps):
     return {"gain_mv_per_dps": 1e3 * gain, "gain_error_pct": 100 * (gain / (FULL_SCALE_V / FULL_SCALE_DPS) - 1)}
 
 
+def first_output_gain(found, rate_dps):
+    """Gain, offset included, from the first rate output after a release, with the rate input on for both
+    windows behind it.
+
+    The offset left at the notch output (Z in gain_figures) read 1.08, 0.72 and 1.26 mV at 27 C and 1.2 V,
+    0.27, 0.18 and 0.31% of full scale, in two-output runs at tt, ss_1p08V_m10C and ff_1p32V_90C. That is
+    too much for a gain figure, so this reading only chooses the trim code. Its spread over the corners,
+    0.13% of full scale, is under a tenth of a code.
+    """
+    rate = [value for kind, clock, value in found if kind == "rate"]
+    if not rate:
+        raise RecordError("no flagged rate output")
+    gain = rate[0] / rate_dps
+    return {"gain_mv_per_dps": 1e3 * gain, "gain_error_pct": 100 * (gain / (FULL_SCALE_V / FULL_SCALE_DPS) - 1)}
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("channel", "zro", "gain", "crosstalk"))
+    parser.add_argument("mode", choices=("channel", "zro", "gain", "folded"))
     parser.add_argument("record", nargs="?", help="wrdata file (default: channel.dat in SIGNOFF_DIR)")
-    parser.add_argument("--reverse-clock", type=float, default=REVERSE_CLOCK, help="frame clock, after the last release, at which the rate input reverses")
+    parser.add_argument("--reverse-clock", type=float, nargs="+", default=[REVERSE_CLOCK], help="frame clocks, after the last release, at which the rate input reverses")
     parser.add_argument("--rate-dps", type=float, default=FULL_SCALE_DPS, help="rate input of the zero-rate or gain run")
-    parser.add_argument("--driven", choices=("rate", "quad"), default="rate", help="input at full scale in a crosstalk run")
+    parser.add_argument("--quad-reverse-clock", type=float, nargs="+", default=[REVERSE_CLOCK], help="frame clocks at which the quadrature input reverses in a folded crosstalk run")
     options = parser.parse_args(argv[1:])
     record = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.dat")
     try:
@@ -228,8 +285,8 @@ def main(argv):
             print(f"  {kind} output flagged at frame clock {clock}: {value * 1e3:.2f} mV", file=sys.stderr)
         if options.mode == "channel":
             figures = channel_figures(found, options.reverse_clock)
-        elif options.mode == "crosstalk":
-            figures = crosstalk_figures(found, options.reverse_clock, options.driven)
+        elif options.mode == "folded":
+            figures = folded_crosstalk_figures(found, options.reverse_clock, options.quad_reverse_clock)
         elif options.mode == "zro":
             figures = zro_figures(found, options.rate_dps)
         else:

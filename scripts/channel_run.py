@@ -12,17 +12,16 @@ BENCHES = deck_run.ROOT / "benches"
 # Rate charge peak after a rising clk edge, and its tolerance, in degrees of drive
 RATE_ANGLE = 57.1
 PHASE_TOLERANCE = 2
-CROSSTALK_REVERSE_CLOCK = 74
+# Frame clocks at which the crosstalk runs reverse each input and change it back
+CROSSTALK_RATE_CHANGES = (26, 98)
+CROSSTALK_QUAD_CHANGES = (50, 146)
 
 
 def crosstalk_jobs():
-    """One full-scale input at each end of the clock phase tolerance."""
+    """Both inputs at full scale at each end of the clock phase tolerance."""
     jobs = {}
-    for driven in ("rate", "quad"):
-        for sign, label in ((1, "plus"), (-1, "minus")):
-            params = {"rate_dps": 300 if driven == "rate" else 0, "quad_dps": 300 if driven == "quad" else 0,
-                      "rate_angle": RATE_ANGLE + sign * PHASE_TOLERANCE}
-            jobs[f"{driven}_{label}{PHASE_TOLERANCE}"] = (BENCHES / "crosstalk.sp", params)
+    for sign, label in ((1, "plus"), (-1, "minus")):
+        jobs[f"both_{label}{PHASE_TOLERANCE}"] = (BENCHES / "crosstalk.sp", {"rate_angle": RATE_ANGLE + sign * PHASE_TOLERANCE})
     return jobs
 
 
@@ -30,8 +29,15 @@ def main():
     try:
         folder, header, netlist = deck_run.environment()
         untrimmed, wanted, code = deck_run.trimmed_code(header, netlist, folder)
+        print(f"channel_run: code {code}, the trim law asked for {wanted:.3g} at an untrimmed error of {untrimmed:.3g}%",
+              file=sys.stderr, flush=True)
+
+        # Decks at the code, with a gain run at the trim point unless the corner is there already
         jobs = {"channel": (BENCHES / "channel.sp", {})}
         jobs.update(crosstalk_jobs())
+        at_trim_point = deck_run.header_point(header) == deck_run.TRIM_POINT
+        if not at_trim_point:
+            jobs["trim_check"] = (BENCHES / "gain_point.sp", {}, deck_run.header_at(header, *deck_run.TRIM_POINT))
         records = deck_run.simulate_together(jobs, header, netlist, folder, code)
 
         found = channel_measure.updates(records["channel"])
@@ -45,13 +51,23 @@ def main():
         print(f"channel_run: largest change of a held output after the {worst_hold}", file=sys.stderr)
         figures["hold_change_mv"] = 1e3 * changes[worst_hold]
 
+        # Gain error at the trim point and the chosen code
+        if at_trim_point:
+            figures["trim_point_error_pct"] = figures["rate_gain_error_pct"]
+        else:
+            check = channel_measure.gain_figures(channel_measure.updates(records["trim_check"]), channel_measure.FULL_SCALE_DPS)
+            figures["trim_point_error_pct"] = check["gain_error_pct"]
+
+        # Worst crosstalk of the nominal phase and both ends
         cases = {"nominal": figures["crosstalk_nominal_pct"]}
         for name in crosstalk_jobs():
-            driven = name.split("_")[0]
-            case = channel_measure.crosstalk_figures(channel_measure.updates(records[name]), CROSSTALK_REVERSE_CLOCK, driven)
-            figures[f"{name}_swing_v"] = case["swing_v"]
-            figures[f"{name}_crosstalk_pct"] = case["crosstalk_pct"]
-            cases[name] = case["crosstalk_pct"]
+            case = channel_measure.folded_crosstalk_figures(channel_measure.updates(records[name]),
+                                                            CROSSTALK_RATE_CHANGES, CROSSTALK_QUAD_CHANGES)
+            figures[f"{name}_rate_swing_v"] = case["rate_swing_v"]
+            figures[f"{name}_quad_swing_v"] = case["quad_swing_v"]
+            for leak in ("rate_into_quad", "quad_into_rate"):
+                figures[f"{name}_{leak}_pct"] = case[f"{leak}_pct"]
+                cases[f"{name} {leak}"] = case[f"{leak}_pct"]
         worst = channel_measure.worst(cases)
         print(f"channel_run: worst crosstalk in the case {worst}", file=sys.stderr)
         figures["crosstalk_pct"] = cases[worst]

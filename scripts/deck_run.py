@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -16,12 +17,17 @@ DEFAULT_CODE = 12
 CODE_MIDDLE = 16
 TRIM_STEP = 0.02
 LAST_CODE = 31
-SIDE_BY_SIDE = 3
-# Gain goes as R to the power of minus these, measured from code 14 to the end codes at 27 C and 1.2 V:
-# up to code 31 at ff_1p32V_90C and down to code 0 at ss_1p08V_m10C. A longer R*Ccds droops more, so
-# the gain falls slower than 1/R as R grows.
-GAIN_EXPONENT_UP = 0.923
-GAIN_EXPONENT_DOWN = 0.979
+# Decks run side by side, never more than the cores this process may use
+SIDE_BY_SIDE = min(3, len(os.sched_getaffinity(0)))
+# Temperature and supply of the trim
+TRIM_POINT = (27, 1.2)
+# Gain goes as R to the power of minus these. They were fitted on the drawn core at 27 C and 1.2 V, from
+# the trim run's reading at code 12 to the offset-free gain at the code then chosen, in channel command
+# runs: +36.07% to -1.25% from code 12 to 30 at ff_1p32V_90C, and -23.12% to +0.03% from code 12 to 1 at
+# ss_1p08V_m10C. The reading includes the offset left at the first output, so the exponents take it in.
+# A longer R*Ccds droops more, so the gain falls slower than 1/R as R grows.
+GAIN_EXPONENT_UP = 0.9709
+GAIN_EXPONENT_DOWN = 0.9631
 
 
 
@@ -71,6 +77,7 @@ def prepare(deck, header, netlist, folder, code, params=None):
         if count != 1:
             raise RunError(f"{deck.name}: expected one .param {name} line")
     text = re.sub(r'(?m)^\.include (\w[\w.]*)$', lambda match: f'.include "{deck.parent / match[1]}"', text)
+    text = text.replace("$ROOT", str(ROOT))
     includes = "\n".join(f'.include "{path}"' for path in (netlist, stdcells, top))
     return f"{title}\n{header}\n{includes}\n{text}"
 
@@ -89,18 +96,42 @@ def stated(log, name):
     return value
 
 
+def launch(arguments, cwd):
+    """Run a command with stdout and stderr in one stream; return its exit code, output and CPU seconds."""
+    with tempfile.TemporaryFile("w+") as output:
+        process = subprocess.Popen(arguments, cwd=cwd, stdout=output, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        return process.returncode, output.read(), usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds(log):
+    """CPU seconds of the ngspice run whose log this is."""
+    found = re.findall(r"(?m)^ngspice CPU seconds: (\S+)\s*$", log)
+    if len(found) != 1:
+        raise RunError(f"the log gives ngspice's CPU seconds {len(found)} times, expected once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RunError(f"ngspice CPU seconds: {found[0]} is not a number") from None
+
+
 def run_ngspice(run_folder, text, sequencer=True):
     """Write text as run.sp in run_folder, run ngspice on it and return its log; any error fails.
 
+    The log ends with the run's CPU seconds: the deck's own ngspice_cpu line, or the process's user and
+    system time where the deck printed none (a stopped run never reaches its last lines).
     A deck without the sequencer (sequencer=False) may take ngspice's transient operating point.
     """
     run_folder.mkdir(parents=True, exist_ok=True)
     path = run_folder / "run.sp"
     path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=run_folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
+    returncode, log, seconds = launch(["ngspice", "-b", path.name], run_folder)
+    if not re.search(r"(?m)^ngspice CPU seconds: ", log):
+        log += f"ngspice CPU seconds: {seconds:.2f}\n"
     (run_folder / "run.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+    if returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise RunError(f"ngspice failed on {path}; see run.log there")
     if sequencer and "Transient op started" in log:
         raise RunError(f"the operating point of {path} fell back to a transient one, which runs the sequencer ahead")
@@ -116,7 +147,7 @@ def run_deck(deck, name, header, netlist, folder, code, params=None):
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     settings = "".join(f", {key}={value}" for key, value in (params or {}).items())
-    print(f"deck_run: {name} from {deck.name} at code {code}{settings}", file=sys.stderr)
+    print(f"deck_run: {name} started from {deck.name} at code {code}{settings}", file=sys.stderr, flush=True)
     try:
         log = run_ngspice(run_folder, prepare(deck, header, netlist, run_folder, code, params))
     except RunError:
@@ -124,8 +155,8 @@ def run_deck(deck, name, header, netlist, folder, code, params=None):
         when = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", stopped)
         if when is None:
             raise
-        print(f"deck_run: {name} stopped with a time step too small at {when[1]} s; running it again with xtrtol 1",
-              file=sys.stderr)
+        print(f"deck_run: {name} stopped with a time step too small at {when[1]} s after "
+              f"{cpu_seconds(stopped):.1f} CPU s; running it again with xtrtol 1", file=sys.stderr, flush=True)
         run_folder = folder / f"{name}_xtrtol1"
         run_folder.mkdir(parents=True, exist_ok=True)
         tight, count = re.subn(r"(?m)^set xtrtol=\S+$", "set xtrtol=1",
@@ -133,7 +164,7 @@ def run_deck(deck, name, header, netlist, folder, code, params=None):
         if count != 1:
             raise
         log = run_ngspice(run_folder, tight)
-    print(f"deck_run: {name} done", file=sys.stderr)
+    print(f"deck_run: {name} done in {cpu_seconds(log):.1f} CPU s", file=sys.stderr, flush=True)
     return run_folder, log
 
 
@@ -146,12 +177,14 @@ def simulate(deck, name, header, netlist, folder, code, params=None):
 def simulate_together(jobs, header, netlist, folder, code):
     """Run several decks side by side, one ngspice each, and return their records by name.
 
-    jobs maps a run name to (deck, params). Every run is waited for, and the first failure is raised.
-    At most SIDE_BY_SIDE run at once, because sign-off runs other benches beside this one.
+    jobs maps a run name to (deck, params) or (deck, params, header), the last in place of the
+    corner's header. Every run is waited for, and the first failure is raised. At most SIDE_BY_SIDE
+    run at once, because sign-off runs other benches beside this one.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), SIDE_BY_SIDE)) as pool:
-        futures = {name: pool.submit(simulate, deck, name, header, netlist, folder, code, params)
-                   for name, (deck, params) in jobs.items()}
+        futures = {name: pool.submit(simulate, job[0], name, job[2] if len(job) > 2 else header, netlist, folder,
+                                     code, job[1])
+                   for name, job in jobs.items()}
         concurrent.futures.wait(futures.values())
     records = {}
     for name, future in futures.items():
@@ -162,10 +195,23 @@ def simulate_together(jobs, header, netlist, folder, code):
     return records
 
 
+def header_point(header):
+    """Temperature and supply that a header sets."""
+    temperature = re.findall(r"(?m)^\.temp\s+(\S+)", header)
+    supply = re.findall(r"(?m)^\.param vdd=(\S+)", header)
+    if len(temperature) != 1 or len(supply) != 1:
+        raise RunError("the header has no single .temp line and .param vdd line")
+    try:
+        return float(temperature[0]), float(supply[0])
+    except ValueError:
+        raise RunError(f"the header sets temperature {temperature[0]} and supply {supply[0]}") from None
+
+
 def trimmed_code(header, netlist, folder):
     """Untrimmed gain error at 27 C and 1.2 V, the code the trim law asks for, and that code within 0 to 31."""
-    record = simulate(ROOT / "benches" / "gain_point.sp", "trim_point", header_at(header, 27, 1.2), netlist, folder, DEFAULT_CODE)
-    error = channel_measure.gain_figures(channel_measure.updates(record), 300.0)["gain_error_pct"]
+    record = simulate(ROOT / "benches" / "trim_point.sp", "trim_point", header_at(header, *TRIM_POINT), netlist, folder,
+                      DEFAULT_CODE)
+    error = channel_measure.first_output_gain(channel_measure.updates(record), 300.0)["gain_error_pct"]
     wanted = code_for(error, DEFAULT_CODE)
     return error, wanted, min(max(round(wanted), 0), LAST_CODE)
 

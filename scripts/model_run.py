@@ -34,7 +34,7 @@ def channel_gain(header, netlist, folder, code):
                                         folder, code)
     record = channel_measure.read_record(run_folder / "channel.dat")
     gain = channel_measure.gain_figures(channel_measure.updates(record), model_blocks.FULL_SCALE_DPS)["gain_mv_per_dps"]
-    return gain * 1e-3, model_blocks.cpu_seconds(log)
+    return gain * 1e-3, deck_run.cpu_seconds(log)
 
 
 def write_record(path, params, model, transistors, error):

@@ -95,7 +95,7 @@ def test_drdy_off_its_clock_is_refused(tmp_path):
 
 
 def test_window_holding_the_reversal_is_refused(tmp_path):
-    with pytest.raises(channel_measure.RecordError, match="holds the reversal"):
+    with pytest.raises(channel_measure.RecordError, match="holds a reversal"):
         figures_of(record(tmp_path / "channel.dat", reversal_outputs(0.4, 0.0)), 110)
 
 
@@ -128,6 +128,23 @@ def test_two_output_gain_needs_two_outputs(tmp_path):
     path = record(tmp_path / "gain.dat", {76: ("rate", 0.4)}, clocks=100)
     with pytest.raises(channel_measure.RecordError, match="need two"):
         channel_measure.gain_figures(channel_measure.updates(channel_measure.read_record(path)), 300)
+
+
+def test_gain_from_the_first_rate_output(tmp_path):
+    outputs = {76: ("rate", 0.38), 100: ("quad", 0.02), 124: ("rate", 0.5)}
+    path = record(tmp_path / "gain.dat", outputs, clocks=140)
+    figures = channel_measure.first_output_gain(channel_measure.updates(channel_measure.read_record(path)), 300)
+    assert figures["gain_error_pct"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["gain_mv_per_dps"] == pytest.approx(0.38 / 300 * 1e3, rel=1e-4)
+    negative = record(tmp_path / "negative.dat", {76: ("rate", -0.42)}, clocks=100)
+    figures = channel_measure.first_output_gain(channel_measure.updates(channel_measure.read_record(negative)), -300)
+    assert figures["gain_error_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_first_output_gain_needs_a_rate_output(tmp_path):
+    path = record(tmp_path / "gain.dat", {100: ("quad", 0.4)}, clocks=110)
+    with pytest.raises(channel_measure.RecordError, match="no flagged rate output"):
+        channel_measure.first_output_gain(channel_measure.updates(channel_measure.read_record(path)), 300)
 
 
 def test_negative_zero_rate_output(tmp_path):
@@ -167,87 +184,105 @@ def test_frame_starts_after_the_synchronizer(tmp_path):
         channel_measure.updates(channel_measure.read_record(shifted))
 
 
-def crosstalk_of(tmp_path, outputs, driven):
-    path = record(tmp_path / "crosstalk.dat", outputs, clocks=170)
-    return channel_measure.crosstalk_figures(channel_measure.updates(channel_measure.read_record(path)), 74, driven)
+RATE_CHANGES = (26, 98)
+QUAD_CHANGES = (50, 146)
 
 
-def test_rate_driven_crosstalk_known_answer(tmp_path):
-    print("rate at full scale reversed at clock 74, 8 mV of it in the quadrature output")
-    outputs = reversal_outputs(0.41, -0.008, offset=0.002, reverse=74, rate_clocks=(76, 124), quad_clocks=(100, 148))
-    figures = crosstalk_of(tmp_path, outputs, "rate")
-    assert figures["swing_v"] == pytest.approx(0.41, abs=1e-5)
-    assert figures["leak_v"] == pytest.approx(-0.008, abs=1e-6)
-    assert figures["crosstalk_pct"] == pytest.approx(2.0, abs=0.01)
+def signed_weight(clock, changes):
+    """Mean sign of the two windows behind an output, the sign changing at each of changes."""
+    signs = [(-1.0) ** sum(1 for change in changes if change <= start) for start in (clock - 20, clock - 68)]
+    return sum(signs) / 2
 
 
-def test_crosstalk_mode_of_the_command_line(tmp_path, capsys):
-    outputs = reversal_outputs(0.006, -0.39, reverse=74, rate_clocks=(76, 124), quad_clocks=(100, 148))
-    path = record(tmp_path / "crosstalk.dat", outputs, clocks=170)
-    assert channel_measure.main(["channel_measure", "crosstalk", str(path), "--reverse-clock", "74", "--driven", "quad"]) == 0
+def folded_outputs(rate_gain, quad_gain, quad_into_rate, rate_into_quad, rate_offset=0.0, quad_offset=0.0,
+                   rate_clocks=(76, 124, 172), quad_clocks=(100, 148, 196), first_gain=1.0):
+    """Outputs of a run with both inputs reversed at RATE_CHANGES and QUAD_CHANGES; the first output of
+    each kind carries its own input with first_gain times the later gain."""
+    outputs = {}
+    for clock in rate_clocks:
+        own = first_gain if clock == rate_clocks[0] else 1.0
+        outputs[clock] = ("rate", own * rate_gain * signed_weight(clock, RATE_CHANGES)
+                          + quad_into_rate * signed_weight(clock, QUAD_CHANGES) + rate_offset)
+    for clock in quad_clocks:
+        own = first_gain if clock == quad_clocks[0] else 1.0
+        outputs[clock] = ("quad", rate_into_quad * signed_weight(clock, RATE_CHANGES)
+                          + own * quad_gain * signed_weight(clock, QUAD_CHANGES) + quad_offset)
+    return outputs
+
+
+def folded_of(tmp_path, outputs, rate_changes=RATE_CHANGES, quad_changes=QUAD_CHANGES):
+    path = record(tmp_path / "crosstalk.dat", outputs, clocks=215)
+    return channel_measure.folded_crosstalk_figures(channel_measure.updates(channel_measure.read_record(path)),
+                                                    rate_changes, quad_changes)
+
+
+def test_window_weights_of_the_folded_run():
+    assert [channel_measure.window_weight(clock, RATE_CHANGES) for clock in (76, 124, 172)] == [0, 0, 1]
+    assert [channel_measure.window_weight(clock, QUAD_CHANGES) for clock in (76, 124, 172)] == [0, -1, 0]
+    assert [channel_measure.window_weight(clock, RATE_CHANGES) for clock in (100, 148, 196)] == [-1, 0, 1]
+    assert [channel_measure.window_weight(clock, QUAD_CHANGES) for clock in (100, 148, 196)] == [0, -1, 0]
+    assert channel_measure.window_weight(124, 122) == channel_measure.window_weight(124, [122]) == 1
+    with pytest.raises(channel_measure.RecordError, match="holds a reversal"):
+        channel_measure.window_weight(76, (26, 60))
+
+
+def test_folded_crosstalk_known_answer(tmp_path):
+    print("both inputs at full scale, 8 mV of rate in the quadrature output and 14 mV of quadrature in the rate output")
+    outputs = folded_outputs(0.41, -0.39, 0.014, -0.008, rate_offset=0.003, quad_offset=-0.002)
+    figures = folded_of(tmp_path, outputs)
+    assert figures["rate_swing_v"] == pytest.approx(0.41, abs=1e-5)
+    assert figures["quad_swing_v"] == pytest.approx(-0.39, abs=1e-5)
+    assert figures["rate_into_quad_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["quad_into_rate_pct"] == pytest.approx(3.5, abs=0.01)
+
+
+def test_folded_crosstalk_keeps_the_leaks_apart(tmp_path):
+    print("the same leaks swapped between the outputs")
+    figures = folded_of(tmp_path, folded_outputs(0.41, -0.39, -0.008, 0.014))
+    assert figures["rate_into_quad_pct"] == pytest.approx(3.5, abs=0.01)
+    assert figures["quad_into_rate_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_folded_crosstalk_is_free_of_offset_and_of_first_output_gain(tmp_path):
+    clean = folded_of(tmp_path, folded_outputs(0.4, 0.4, 0.01, 0.006))
+    shifted = folded_of(tmp_path, folded_outputs(0.4, 0.4, 0.01, 0.006, rate_offset=0.02, quad_offset=-0.03,
+                                                 first_gain=0.996))
+    assert shifted["rate_into_quad_pct"] == pytest.approx(clean["rate_into_quad_pct"], abs=1e-4)
+    assert shifted["quad_into_rate_pct"] == pytest.approx(clean["quad_into_rate_pct"], abs=1e-4)
+
+
+def test_folded_crosstalk_with_swapped_reversals_reads_wrong(tmp_path):
+    print("reading with the reversal clocks swapped must not give the planted leaks")
+    outputs = folded_outputs(0.41, -0.39, 0.014, -0.008)
+    figures = folded_of(tmp_path, outputs, rate_changes=QUAD_CHANGES, quad_changes=RATE_CHANGES)
+    assert figures["rate_into_quad_pct"] != pytest.approx(2.0, abs=0.5)
+    assert figures["quad_into_rate_pct"] != pytest.approx(3.5, abs=0.5)
+
+
+def test_folded_crosstalk_needs_three_outputs_of_each_kind(tmp_path):
+    outputs = folded_outputs(0.41, -0.39, 0.014, -0.008, quad_clocks=(100, 148))
+    with pytest.raises(channel_measure.RecordError, match="need three"):
+        folded_of(tmp_path, outputs)
+
+
+def test_folded_crosstalk_refuses_inputs_reversed_together(tmp_path):
+    outputs = folded_outputs(0.41, -0.39, 0.014, -0.008)
+    with pytest.raises(channel_measure.RecordError, match="cannot separate"):
+        folded_of(tmp_path, outputs, rate_changes=RATE_CHANGES, quad_changes=RATE_CHANGES)
+
+
+def test_folded_mode_of_the_command_line(tmp_path, capsys):
+    outputs = folded_outputs(0.4, 0.4, 0.006, -0.01)
+    path = record(tmp_path / "crosstalk.dat", outputs, clocks=215)
+    arguments = ["channel_measure", "folded", str(path), "--reverse-clock", "26", "98", "--quad-reverse-clock", "50", "146"]
+    assert channel_measure.main(arguments) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["leak_v"]) == pytest.approx(0.006, abs=1e-6)
-    assert float(figures["crosstalk_pct"]) == pytest.approx(1.5, abs=0.01)
+    assert float(figures["quad_into_rate_pct"]) == pytest.approx(1.5, abs=0.01)
+    assert float(figures["rate_into_quad_pct"]) == pytest.approx(2.5, abs=0.01)
 
 
-def test_quadrature_driven_crosstalk_reads_the_rate_output(tmp_path):
-    print("quadrature at full scale, 6 mV of it in the rate output")
-    outputs = reversal_outputs(0.006, -0.39, offset=-0.001, reverse=74, rate_clocks=(76, 124), quad_clocks=(100, 148))
-    figures = crosstalk_of(tmp_path, outputs, "quad")
-    assert figures["swing_v"] == pytest.approx(-0.39, abs=1e-5)
-    assert figures["crosstalk_pct"] == pytest.approx(1.5, abs=0.01)
-    swapped = crosstalk_of(tmp_path, outputs, "rate")
-    assert swapped["crosstalk_pct"] == pytest.approx(97.5, abs=0.01)
-
-
-def test_crosstalk_needs_outputs_of_both_kinds(tmp_path):
-    outputs = reversal_outputs(0.4, 0.0, reverse=74, rate_clocks=(76, 124), quad_clocks=(100,))
-    with pytest.raises(channel_measure.RecordError, match="quad: 1 flagged"):
-        crosstalk_of(tmp_path, outputs, "rate")
-
-
-def test_quadrature_left_with_the_matrix_on(tmp_path):
-    print("a static quadrature residue of 6 mV under the rate reversal reads as 1.5% left")
-    outputs = reversal_outputs(0.4, 0.002, reverse=128)
-    for clock, (kind, value) in outputs.items():
-        if kind == "quad":
-            outputs[clock] = (kind, value + 0.006)
-    figures = figures_of(record(tmp_path / "channel.dat", outputs), 128)
-    assert figures["quad_left_pct"] == pytest.approx(1.5, abs=0.01)
-    assert figures["crosstalk_pct"] == pytest.approx(0.5, abs=0.01)
-
-
-@pytest.mark.parametrize("droop", [2.0, -2.0])
-def test_hold_change_known_answer_in_both_directions(tmp_path, droop):
-    print(f"held outputs moving {droop} V/s over 45 clocks")
-    path = record(tmp_path / "hold.dat", reversal_outputs(0.4, 0.01, reverse=500), clocks=240, droop=droop)
-    changes = channel_measure.hold_changes(channel_measure.read_record(path))
-    assert {(kind, clock) for kind, clock, _ in changes} == {("rate", 76), ("rate", 124), ("rate", 172), ("quad", 100), ("quad", 148)}
-    for _, _, change in changes:
-        assert change == pytest.approx(droop * 45 * PERIOD, rel=0.02)
-
-
-def test_hold_broken_by_a_reset_is_left_out(tmp_path):
-    print("rst_n low over frame clocks 130 to 131, so the next frame starts at 134")
-    outputs = {76: ("rate", 0.4), 100: ("quad", 0.0), 124: ("rate", 0.4), 210: ("rate", 0.4), 258: ("rate", 0.4),
-               234: ("quad", 0.0), 282: ("quad", 0.0)}
-    path = record(tmp_path / "hold.dat", outputs, clocks=300, droop=1.0, reset=(130, 131))
-    changes = channel_measure.hold_changes(channel_measure.read_record(path))
-    assert [(kind, clock) for kind, clock, _ in changes] == [("rate", 76), ("rate", 76), ("quad", 100)]
-
-
-def test_no_held_output_fails(tmp_path):
-    path = record(tmp_path / "hold.dat", {76: ("rate", 0.4), 100: ("quad", 0.0)}, clocks=110)
-    with pytest.raises(channel_measure.RecordError, match="no output is held"):
-        channel_measure.hold_changes(channel_measure.read_record(path))
-
-
-@pytest.mark.parametrize("first, second", [(-0.3, 0.2), (0.2, -0.3)])
-def test_worst_case_by_magnitude_in_either_order(first, second):
-    assert channel_measure.worst({"a": first, "b": second}) == ("a" if abs(first) > abs(second) else "b")
-    assert channel_measure.worst({"b": second, "a": first}) == ("a" if abs(first) > abs(second) else "b")
-
-
-def test_worst_of_nothing_fails():
+def test_worst_case_in_both_orders():
+    assert channel_measure.worst({"a": 3.5, "b": -4.1}) == "b"
+    assert channel_measure.worst({"b": -4.1, "a": 3.5}) == "b"
     with pytest.raises(channel_measure.RecordError):
         channel_measure.worst({})

@@ -84,7 +84,7 @@ def test_prepare_refuses_a_deck_without_its_code(tmp_path, monkeypatch):
 
 
 def test_decks_default_to_the_typical_code():
-    for name in ("channel.sp", "gain_point.sp", "zro.sp", "crosstalk.sp", "trim_line.sp"):
+    for name in ("channel.sp", "gain_point.sp", "trim_point.sp", "zro.sp", "crosstalk.sp", "trim_line.sp"):
         text = (deck_run.ROOT / "benches" / name).read_text()
         assert f".param trim_code={deck_run.DEFAULT_CODE}" in text, name
 
@@ -114,11 +114,76 @@ def test_stated_figure_known_answer_and_refusals():
         deck_run.stated("line_r = nan\n", "line_r")
 
 
-def test_crosstalk_cases_cover_both_inputs_at_both_phase_ends():
+def test_crosstalk_runs_cover_both_phase_ends():
     import channel_run
     jobs = channel_run.crosstalk_jobs()
-    settings = sorted((params["rate_dps"], params["quad_dps"], params["rate_angle"]) for _, params in jobs.values())
-    assert settings == [(0, 300, 55.1), (0, 300, 59.1), (300, 0, 55.1), (300, 0, 59.1)]
+    assert sorted(params["rate_angle"] for _, params in jobs.values()) == [55.1, 59.1]
+    assert all(deck.name == "crosstalk.sp" for deck, _ in jobs.values())
+
+
+def test_crosstalk_deck_drives_both_inputs_and_reverses_them_apart():
+    import channel_run
+    text = (deck_run.ROOT / "benches" / "crosstalk.sp").read_text()
+    assert "rate_dps=300 quad_dps=300" in text
+    first, back = channel_run.CROSSTALK_RATE_CHANGES
+    assert f"t_reverse={{t0 + {first} * tclk}} t_return={{t0 + {back} * tclk}}" in text
+    first, back = channel_run.CROSSTALK_QUAD_CHANGES
+    assert f"t_quad_reverse={{t0 + {first} * tclk}} t_quad_return={{t0 + {back} * tclk}}" in text
+
+
+def test_side_by_side_follows_the_affinity():
+    import os
+    assert 1 <= deck_run.SIDE_BY_SIDE <= min(3, len(os.sched_getaffinity(0)))
+
+
+def test_header_point_known_answer_and_refusal():
+    assert deck_run.header_point(HEADER) == (90.0, 1.32)
+    assert deck_run.header_point(deck_run.header_at(HEADER, *deck_run.TRIM_POINT)) == deck_run.TRIM_POINT
+    with pytest.raises(deck_run.RunError, match="single"):
+        deck_run.header_point("* tt\n.temp 27\n")
+    with pytest.raises(deck_run.RunError, match="single"):
+        deck_run.header_point(HEADER + ".temp 27\n")
+
+
+def test_whole_channel_decks_log_their_cpu_time_and_have_no_step_cap():
+    for name in ("channel.sp", "gain_point.sp", "trim_point.sp", "zro.sp", "crosstalk.sp", "supply.sp"):
+        text = (deck_run.ROOT / "benches" / name).read_text()
+        assert "rusage time\nshell python3 $ROOT/scripts/ngspice_cpu.py\n.endc" in text, name
+        tran = [line for line in text.splitlines() if line.startswith("tran ")]
+        assert len(tran) == 1 and len(tran[0].split()) == 3, name
+
+
+def test_prepare_puts_the_root_in_place(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(DECK.replace(".end\n", ".control\nshell python3 $ROOT/scripts/ngspice_cpu.py\n.endc\n.end\n"))
+    text = deck_run.prepare(deck, HEADER, "/run/cells.spice", tmp_path, 12)
+    assert f"shell python3 {deck_run.ROOT}/scripts/ngspice_cpu.py" in text and "$ROOT" not in text
+
+
+def test_cpu_seconds_known_answer_and_refusals():
+    assert deck_run.cpu_seconds("Circuit: x\nngspice CPU seconds: 142.37\n") == pytest.approx(142.37)
+    with pytest.raises(deck_run.RunError, match="0 times"):
+        deck_run.cpu_seconds("Total analysis time (seconds) = 186\n")
+    with pytest.raises(deck_run.RunError, match="2 times"):
+        deck_run.cpu_seconds("ngspice CPU seconds: 1\nngspice CPU seconds: 2\n")
+    with pytest.raises(deck_run.RunError, match="not a number"):
+        deck_run.cpu_seconds("ngspice CPU seconds: 1.2.3\n")
+
+
+def test_run_ngspice_logs_the_process_cpu_time(tmp_path):
+    print("running a short transient and reading its CPU time from the process")
+    deck = "* rc\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\nr1 a b 1k\nc1 b 0 1n\n.control\ntran 1n 2m\n.endc\n.end\n"
+    log = deck_run.run_ngspice(tmp_path / "rc", deck)
+    seconds = deck_run.cpu_seconds(log)
+    assert 0 < seconds < 60
+    assert f"ngspice CPU seconds: {seconds:.2f}" in (tmp_path / "rc" / "run.log").read_text()
+
+
+def test_run_ngspice_keeps_the_deck_own_cpu_line(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, ["out = 1\nngspice CPU seconds: 7.50\n"])
+    log = deck_run.run_ngspice(tmp_path / "own", "* any\n.end\n")
+    assert deck_run.cpu_seconds(log) == pytest.approx(7.5)
 
 
 def test_run_ngspice_returns_the_log_of_a_good_deck(tmp_path):
@@ -151,18 +216,14 @@ def test_run_ngspice_lets_a_block_deck_take_a_transient_operating_point(tmp_path
 
 
 def fake_ngspice(monkeypatch, logs):
-    """Replace ngspice by a stub that prints the given logs in turn and records the decks it was given."""
+    """Replace ngspice by a stub that prints the given logs in turn, takes 2.5 CPU seconds each and
+    records the decks it was given."""
     decks = []
 
-    def run(arguments, cwd, **options):
+    def launch(arguments, cwd):
         decks.append((Path(cwd) / arguments[-1]).read_text())
-
-        class Finished:
-            returncode = 0
-            stdout = logs[len(decks) - 1]
-            stderr = ""
-        return Finished()
-    monkeypatch.setattr(deck_run.subprocess, "run", run)
+        return 0, logs[len(decks) - 1], 2.5
+    monkeypatch.setattr(deck_run, "launch", launch)
     return decks
 
 
@@ -180,7 +241,8 @@ def test_a_stopped_run_is_run_again_with_xtrtol_1(tmp_path, monkeypatch):
     assert "set xtrtol=3\n" in decks[0] and "set xtrtol=1\n" in decks[1]
     assert run_folder == tmp_path / "point_xtrtol1"
     assert str(run_folder / "brace_rate.spice") in decks[1]
-    assert (tmp_path / "point" / "run.log").read_text() == STOPPED
+    assert (tmp_path / "point" / "run.log").read_text() == STOPPED + "ngspice CPU seconds: 2.50\n"
+    assert deck_run.cpu_seconds(log) == pytest.approx(2.5)
 
 
 def test_a_second_stop_fails(tmp_path, monkeypatch):
