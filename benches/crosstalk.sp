@@ -15,15 +15,17 @@
 .option rshunt=1e12
 .include channel_start.spice
 
-* Reverse the rate at clock 26 and back at 98, and the quadrature at 50 and back at 146, each inside the
-* CSA reset of its slot. The rate outputs at clocks 76, 124 and 172 then carry the rate with weights 0, 0, 1
-* and the quadrature with 0, -1, 0; the quadrature outputs at 100, 148 and 196 carry the rate with -1, 0, 1
-* and the quadrature with 0, -1, 0. Each leak comes from two outputs that hold none of their own input, so
-* the settling of the first outputs after the release, whose gain differs from the later ones by 0.36% of
-* full scale at ff_1p32V_90C, does not enter it.
+* Reverse the rate at clock 26 and back at 122, and the quadrature at 74 and back at 170, each inside the
+* CSA reset of its slot. The rate outputs at clocks 76, 124 and 172 then carry the rate with weights 0, -1, 0
+* and the quadrature with 1, 0, -1; the quadrature outputs at 100, 148 and 196 carry the rate with -1, 0, 1
+* and the quadrature with 0, -1, 0. Each leak is half the difference of the first and third outputs of its
+* kind. Those hold none of their own input, come from the same notch feedback capacitor, and see the
+* product of the two inputs (about 0.6 mV at tt) with weight 0. The gain of the first outputs after the
+* release and the offset of every second output differ from the others by up to 0.36% of full scale
+* (rate_step_pct at ff_1p32V_90C), and none of these enters a leak.
 .param tclk={1 / (32 * 5.7k)} t0={12 * tclk}
-.param t_reverse={t0 + 26 * tclk} t_return={t0 + 98 * tclk}
-.param t_quad_reverse={t0 + 50 * tclk} t_quad_return={t0 + 146 * tclk}
+.param t_reverse={t0 + 26 * tclk} t_return={t0 + 122 * tclk}
+.param t_quad_reverse={t0 + 74 * tclk} t_quad_return={t0 + 170 * tclk}
 .param trim_code=12
 .param rate_angle=57.1
 

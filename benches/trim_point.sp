@@ -16,8 +16,8 @@
 .include channel_start.spice
 
 * Full-scale rate from the start; the run ends just after the first rate output, flagged at frame clock 76.
-* That output carries the offset left after the notch, 0.2 to 0.3% of full scale, which the trim law's
-* exponents take in. The gain row's own runs (gain_point.sp) are free of offset.
+* It reads 0.2 to 0.3% of full scale above the two-output gain of gain_point.sp, which the gain row
+* uses, and the trim law's exponents were fitted against it.
 .param tclk={1 / (32 * 5.7k)} t0={12 * tclk}
 .param trim_code=12
 

@@ -257,10 +257,11 @@ def first_output_gain(found, rate_dps):
     """Gain, offset included, from the first rate output after a release, with the rate input on for both
     windows behind it.
 
-    The offset left at the notch output (Z in gain_figures) read 1.08, 0.72 and 1.26 mV at 27 C and 1.2 V,
-    0.27, 0.18 and 0.31% of full scale, in two-output runs at tt, ss_1p08V_m10C and ff_1p32V_90C. That is
-    too much for a gain figure, so this reading only chooses the trim code. Its spread over the corners,
-    0.13% of full scale, is under a tenth of a code.
+    The second output of a two-output run (Z in gain_figures) read 1.08, 0.72 and 1.26 mV at 27 C and 1.2 V
+    at tt, ss_1p08V_m10C and ff_1p32V_90C, so this reading lies 0.27, 0.18 and 0.31% of full scale above
+    the two-output gain. That would move the gain row's figure, so this reading only chooses the trim code,
+    and the trim law's exponents were fitted against it. Its spread over the corners, 0.13% of full scale,
+    is under a tenth of a code.
     """
     rate = [value for kind, clock, value in found if kind == "rate"]
     if not rate:

@@ -13,8 +13,8 @@ BENCHES = deck_run.ROOT / "benches"
 RATE_ANGLE = 57.1
 PHASE_TOLERANCE = 2
 # Frame clocks at which the crosstalk runs reverse each input and change it back
-CROSSTALK_RATE_CHANGES = (26, 98)
-CROSSTALK_QUAD_CHANGES = (50, 146)
+CROSSTALK_RATE_CHANGES = (26, 122)
+CROSSTALK_QUAD_CHANGES = (74, 170)
 
 
 def crosstalk_jobs():
@@ -29,7 +29,7 @@ def main():
     try:
         folder, header, netlist = deck_run.environment()
         untrimmed, wanted, code = deck_run.trimmed_code(header, netlist, folder)
-        print(f"channel_run: code {code}, the trim law asked for {wanted:.3g} at an untrimmed error of {untrimmed:.3g}%",
+        print(f"channel_run: code {code}, the trim law asked for {wanted:.2f} at an untrimmed error of {untrimmed:.3g}%",
               file=sys.stderr, flush=True)
 
         # Decks at the code, with a gain run at the trim point unless the corner is there already
@@ -76,7 +76,7 @@ def main():
         return 1
     print(f"untrimmed_error_pct = {untrimmed:.4g}")
     print(f"code = {code}")
-    print(f"code_wanted = {wanted:.3g}")
+    print(f"code_wanted = {wanted:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -22,9 +22,10 @@ SIDE_BY_SIDE = min(3, len(os.sched_getaffinity(0)))
 # Temperature and supply of the trim
 TRIM_POINT = (27, 1.2)
 # Gain goes as R to the power of minus these. They were fitted on the drawn core at 27 C and 1.2 V, from
-# the trim run's reading at code 12 to the offset-free gain at the code then chosen, in channel command
+# the trim run's reading at code 12 to the two-output gain at the code then chosen, in channel command
 # runs: +36.07% to -1.25% from code 12 to 30 at ff_1p32V_90C, and -23.12% to +0.03% from code 12 to 1 at
-# ss_1p08V_m10C. The reading includes the offset left at the first output, so the exponents take it in.
+# ss_1p08V_m10C. The trim run's reading lies 0.2 to 0.3% above the two-output gain, and the exponents
+# take that in. With them ff_1p32V_90C asks for code 29.17, and code 29 reads +0.29% at the trim point.
 # A longer R*Ccds droops more, so the gain falls slower than 1/R as R grows.
 GAIN_EXPONENT_UP = 0.9709
 GAIN_EXPONENT_DOWN = 0.9631

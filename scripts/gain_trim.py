@@ -26,9 +26,9 @@ def main():
         return 1
     print(f"untrimmed_error_pct = {untrimmed:.4g}")
     print(f"code = {code}")
-    print(f"code_wanted = {wanted:.3g}")
-    print(f"code_margin_low = {wanted:.3g}")
-    print(f"code_margin_high = {deck_run.LAST_CODE - wanted:.3g}")
+    print(f"code_wanted = {wanted:.2f}")
+    print(f"code_margin_low = {wanted:.2f}")
+    print(f"code_margin_high = {deck_run.LAST_CODE - wanted:.2f}")
     print(f"line_r_mohm = {resistance * 1e-6:.4g}")
     print(f"ccds_pf = {ccds * 1e12:.4g}")
     print(f"rc_half_periods = {resistance * ccds / HALF_DRIVE_PERIOD:.4g}")

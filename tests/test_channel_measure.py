@@ -184,8 +184,8 @@ def test_frame_starts_after_the_synchronizer(tmp_path):
         channel_measure.updates(channel_measure.read_record(shifted))
 
 
-RATE_CHANGES = (26, 98)
-QUAD_CHANGES = (50, 146)
+RATE_CHANGES = (26, 122)
+QUAD_CHANGES = (74, 170)
 
 
 def signed_weight(clock, changes):
@@ -195,18 +195,19 @@ def signed_weight(clock, changes):
 
 
 def folded_outputs(rate_gain, quad_gain, quad_into_rate, rate_into_quad, rate_offset=0.0, quad_offset=0.0,
-                   rate_clocks=(76, 124, 172), quad_clocks=(100, 148, 196), first_gain=1.0):
+                   rate_clocks=(76, 124, 172), quad_clocks=(100, 148, 196), first_gain=1.0, second_offset=0.0):
     """Outputs of a run with both inputs reversed at RATE_CHANGES and QUAD_CHANGES; the first output of
-    each kind carries its own input with first_gain times the later gain."""
+    each kind carries its own input with first_gain times the later gain, and every second output has
+    second_offset more offset, as from the other notch feedback capacitor."""
     outputs = {}
-    for clock in rate_clocks:
-        own = first_gain if clock == rate_clocks[0] else 1.0
+    for index, clock in enumerate(rate_clocks):
+        own = first_gain if index == 0 else 1.0
         outputs[clock] = ("rate", own * rate_gain * signed_weight(clock, RATE_CHANGES)
-                          + quad_into_rate * signed_weight(clock, QUAD_CHANGES) + rate_offset)
-    for clock in quad_clocks:
-        own = first_gain if clock == quad_clocks[0] else 1.0
+                          + quad_into_rate * signed_weight(clock, QUAD_CHANGES) + rate_offset + second_offset * (index % 2))
+    for index, clock in enumerate(quad_clocks):
+        own = first_gain if index == 0 else 1.0
         outputs[clock] = ("quad", rate_into_quad * signed_weight(clock, RATE_CHANGES)
-                          + own * quad_gain * signed_weight(clock, QUAD_CHANGES) + quad_offset)
+                          + own * quad_gain * signed_weight(clock, QUAD_CHANGES) + quad_offset + second_offset * (index % 2))
     return outputs
 
 
@@ -217,8 +218,8 @@ def folded_of(tmp_path, outputs, rate_changes=RATE_CHANGES, quad_changes=QUAD_CH
 
 
 def test_window_weights_of_the_folded_run():
-    assert [channel_measure.window_weight(clock, RATE_CHANGES) for clock in (76, 124, 172)] == [0, 0, 1]
-    assert [channel_measure.window_weight(clock, QUAD_CHANGES) for clock in (76, 124, 172)] == [0, -1, 0]
+    assert [channel_measure.window_weight(clock, RATE_CHANGES) for clock in (76, 124, 172)] == [0, -1, 0]
+    assert [channel_measure.window_weight(clock, QUAD_CHANGES) for clock in (76, 124, 172)] == [1, 0, -1]
     assert [channel_measure.window_weight(clock, RATE_CHANGES) for clock in (100, 148, 196)] == [-1, 0, 1]
     assert [channel_measure.window_weight(clock, QUAD_CHANGES) for clock in (100, 148, 196)] == [0, -1, 0]
     assert channel_measure.window_weight(124, 122) == channel_measure.window_weight(124, [122]) == 1
@@ -244,9 +245,10 @@ def test_folded_crosstalk_keeps_the_leaks_apart(tmp_path):
 
 
 def test_folded_crosstalk_is_free_of_offset_and_of_first_output_gain(tmp_path):
+    print("offsets, a first output 0.4% low and 1.4 mV more offset on every second output leave the leaks alone")
     clean = folded_of(tmp_path, folded_outputs(0.4, 0.4, 0.01, 0.006))
     shifted = folded_of(tmp_path, folded_outputs(0.4, 0.4, 0.01, 0.006, rate_offset=0.02, quad_offset=-0.03,
-                                                 first_gain=0.996))
+                                                 first_gain=0.996, second_offset=0.0014))
     assert shifted["rate_into_quad_pct"] == pytest.approx(clean["rate_into_quad_pct"], abs=1e-4)
     assert shifted["quad_into_rate_pct"] == pytest.approx(clean["quad_into_rate_pct"], abs=1e-4)
 
@@ -274,7 +276,7 @@ def test_folded_crosstalk_refuses_inputs_reversed_together(tmp_path):
 def test_folded_mode_of_the_command_line(tmp_path, capsys):
     outputs = folded_outputs(0.4, 0.4, 0.006, -0.01)
     path = record(tmp_path / "crosstalk.dat", outputs, clocks=215)
-    arguments = ["channel_measure", "folded", str(path), "--reverse-clock", "26", "98", "--quad-reverse-clock", "50", "146"]
+    arguments = ["channel_measure", "folded", str(path), "--reverse-clock", "26", "122", "--quad-reverse-clock", "74", "170"]
     assert channel_measure.main(arguments) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["quad_into_rate_pct"]) == pytest.approx(1.5, abs=0.01)
