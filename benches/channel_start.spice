@@ -8,12 +8,13 @@
 * the analog time.
 .param start_cm={vdd / 2}
 
-* Keep the time step short through power-up and the proof-mass ramp, the first 50 us. Power-ups at
-* ss_1p08V_m10C and ff_1p32V_90C stopped there with a time step too small under the default step
-* limit, and a 0.1 us limit over the whole run cost 31% more CPU time. Every corner of this source is a
-* breakpoint, and after each one the solver restarts with a short step.
-vpowerup_steps powerup_steps 0 pulse(0 1m 0 0.1u 0.1u 0 0.2u 250)
-rpowerup_steps powerup_steps 0 1k
+* Keep the time step near 0.1 us through power-up and the proof-mass ramp with a 250 kHz sine across
+* 1 pF: its truncation error holds the step down, and it has decayed by about 50 us. A 0.1 us step limit
+* over the whole run cost 31% more CPU time. Breakpoints every 0.1 us were not enough: gain runs at
+* ss_1p08V_m10C (90 C, 1.08 V) and ff_1p32V_90C (-10 C, 1.08 V) stopped with a time step too small at
+* 4.2 us and 0.16 us, and both ran through their first 60 us with this sine.
+vpowerup_steps powerup_steps 0 sin(0 1 250k 0 1e5)
+cpowerup_steps powerup_steps 0 1p
 .ic v(pm)=0 v(xbench.xdut.vcm)={start_cm}
 .ic v(xbench.inp)={start_cm} v(xbench.inn)={start_cm}
 .ic v(xbench.xdut.csa_outp)={start_cm} v(xbench.xdut.csa_outn)={start_cm}
