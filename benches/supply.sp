@@ -16,8 +16,9 @@
 .include channel_start.spice
 
 .param tclk={1 / (32 * 5.7k)} t0={12 * tclk}
+.param trim_code=12
 
-xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0}
+xbench ratep raten quadp quadn drdy rst_n clk pm vdd channel_bench rate_dps=300 t0={t0} trim_code={trim_code}
 
 .save i(v.xbench.vsupply)
 
