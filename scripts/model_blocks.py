@@ -43,11 +43,11 @@ def run_block(deck, folder, header, netlist, params=None):
 
 
 def cpu_seconds(log):
-    """Analysis time that ngspice reports in a log."""
-    times = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", log)]
-    if not times:
-        raise ModelError("the log reports no analysis time")
-    return sum(times)
+    """CPU seconds of the ngspice process that wrote a log."""
+    try:
+        return deck_run.cpu_seconds(log)
+    except deck_run.RunError as error:
+        raise ModelError(str(error)) from None
 
 
 def charge_steps(log, name):

@@ -75,11 +75,11 @@ def test_charge_steps_fails_on_a_garbled_value():
         model_blocks.charge_steps(log, "csa")
 
 
-def test_cpu_seconds_adds_every_analysis_and_fails_without_one():
-    log = "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 2.25\n"
-    assert model_blocks.cpu_seconds(log) == pytest.approx(3.75)
+def test_cpu_seconds_come_from_the_process_not_the_analysis_time():
+    log = "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 2.25\nngspice CPU seconds: 9.75\n"
+    assert model_blocks.cpu_seconds(log) == pytest.approx(9.75)
     with pytest.raises(model_blocks.ModelError):
-        model_blocks.cpu_seconds("no timing here\n")
+        model_blocks.cpu_seconds("Total analysis time (seconds) = 1.5\n")
 
 
 def test_prepare_block_replaces_models_and_cells(tmp_path):

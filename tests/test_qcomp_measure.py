@@ -278,16 +278,11 @@ def fake_ngspice(monkeypatch, logs):
     run and keeps the decks it was given."""
     decks = []
 
-    def run(arguments, cwd, **options):
+    def launch(arguments, cwd):
         decks.append((Path(cwd) / arguments[-1]).read_text())
         (Path(cwd) / "qcomp.dat").write_text(f"run {len(decks)}\n")
-
-        class Finished:
-            returncode = 0
-            stdout = logs[len(decks) - 1]
-            stderr = ""
-        return Finished()
-    monkeypatch.setattr(qcomp_run.deck_run.subprocess, "run", run)
+        return 0, logs[len(decks) - 1], 3.25
+    monkeypatch.setattr(qcomp_run.deck_run, "launch", launch)
     return decks
 
 
@@ -313,7 +308,7 @@ def test_another_failure_is_not_run_again(tmp_path, monkeypatch):
     assert len(decks) == 1
 
 
-def test_a_run_without_its_cpu_time_fails(tmp_path, monkeypatch):
+def test_a_run_without_its_cpu_line_takes_the_process_time(tmp_path, monkeypatch):
+    print("checking that a deck that printed no CPU line is timed from its process")
     fake_ngspice(monkeypatch, ["Total analysis time (seconds) = 45.5\n"])
-    with pytest.raises(qcomp_run.deck_run.RunError, match="no CPU time"):
-        qcomp_run.simulate(RUN_DECK, tmp_path / "matrix")
+    assert qcomp_run.simulate(RUN_DECK, tmp_path / "matrix") == pytest.approx(3.25)
