@@ -55,9 +55,9 @@ CHANNEL_OUT := build/signoff/channel
 channel: all
 	@rm -rf $(CHANNEL_OUT)
 	@echo "signoff sim signoff/brace_rate.toml channel --corner tt --out $(CHANNEL_OUT)"
-	@signoff sim signoff/brace_rate.toml channel --corner tt --out $(CHANNEL_OUT) & sim=$$!; \
+	@signoff sim signoff/brace_rate.toml channel --corner tt --out $(CHANNEL_OUT) >build/channel_summary.txt 2>&1 & sim=$$!; \
 	  tail -n +1 -F --pid=$$sim $(CHANNEL_OUT)/spec/channel/tt/command.log 2>/dev/null & follow=$$!; \
-	  wait $$sim; status=$$?; wait $$follow; exit $$status
+	  wait $$sim; status=$$?; wait $$follow; cat build/channel_summary.txt; exit $$status
 
 # Run one bench at one corner, for example make bench BENCH=csa_loop CORNER=ss_1p08V_m10C
 BENCH ?= csa_loop
