@@ -250,3 +250,87 @@ Each case was then run on the design as it stands.
      - None. The bias transistor's gate sits 0.32 to 0.55 V below the input, so it is cut off over the
        whole swing, and the input common mode moves by a fraction of a millivolt.
      - csa_input_cm at every corner (project row csa_input_common_mode).
+
+Review of the signed-off channel
+--------------------------------
+
+The channel signed off at 817fd75 was read and run again in copies: its benches, the drawn core and its
+extraction, the model, the sequencer's flow and the datasheet, and the CPU time that sign-off takes. The
+findings below belong to the benches and the sign-off's cost. The findings of the same review about
+drive alignment, the gain's drift, the integrator and the layout are taken up with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 27
+     - qcomp_bits turned the CSA output into charge through the nominal 1 pF Cf, but the extracted core
+       adds about 24 fF across each Cf. At ss_1p08V_m10C the largest bit read 0.46 LSB from nominal,
+       almost all of it conversion error, with 0.04 LSB left to the limit.
+     - serious
+     - The qcomp bench calibrates its conversion in the same run with 16 units of the kit's MIM model,
+       with no switch or wiring, driven like the matrix. The reference follows the capacitor corner as
+       the matrix's units do, so the row judges the matrix and not Cf. The limit is unchanged.
+     - qcomp_bits at every corner (0.0083 LSB at tt), with the planted faults qcomp_bit4_open and
+       qcomp_sign_same. The calibration's arithmetic has tests with known charges.
+   * - 28
+     - The trim law's exponents were fitted before the core was drawn, so at ff_1p32V_90C the code it
+       chose (30) read −1.25% at 27 °C and 1.2 V, and the printed margin to code 31 was wrong.
+     - serious
+     - The exponents were fitted again on the drawn core (0.9709 up, 0.9631 down), from runs that end at
+       the first rate output, as the trim run does. ff_1p32V_90C now takes code 29. The channel command
+       prints the gain error at the trim point at the chosen code.
+     - Project row trim_point (within ±2%, one code) at every corner from the channel command, and the
+       gain row's 12 points with gain_trim's wanted code and margins.
+   * - 29
+     - The noise estimate left out the integrator amplifier's wideband noise that the notch samples and
+       the notch amplifier's offset-storage noise, took the CSA at f_d where the window and notch weigh
+       f_d/3, and took the kT/C terms at nominal capacitors and code 12 at every corner.
+     - minor
+     - The noise bench runs three .noise decks and prints each term: the CSA through the window's and
+       notch's transfer, R over one window, the integrator amplifier at the notch sample with its real
+       load, the notch amplifier at offset storage and at the charge transfer, and every kT/C term at
+       the corner's capacitors and at the code that the trim law gives for the corner.
+     - noise on both ranges at every corner (worst 5.29e-3 °/s/√Hz in the helper runs, against 0.04).
+       The term arithmetic has tests with known spectra.
+   * - 30
+     - The startup row's differential half could not fail: no mismatch and phir1 held kept it at
+       microvolts, the figure was clamped at 0 µs, and no railed or latched start was tried.
+     - serious
+     - The row runs on a block deck of the bias, CSA and CMFB with the integrator's input network,
+       started from 0 V, from the outputs at opposite rails both ways, both at vdd and from the CMFB
+       control at each rail. The worst settling time is judged unclamped, and a project row takes two
+       mismatch samples at ss_1p08V_m10C.
+     - startup at every corner and startup_mismatch, with the planted fault cmfb_precharge_swapped.
+       The settling measurement's tests include a record stuck at a rail and a missing start state.
+   * - 31
+     - Sign-off took 268 CPU-minutes by the shell's count and 152 minutes of wall time on two cores, past
+       CI's two hours. gain_trim repeated a 138-clock trim run at each of a corner's four points, and
+       every whole-channel run held its time step at 0.1 µs.
+     - serious
+     - Short steps only through power-up (a decaying sine holds the step down for the first 50 µs), a
+       trim run that ends at the first rate output, the crosstalk cases of each clock-phase end folded
+       into one run, and cheaper block benches. No corner, point, sample, range, phase end or fault was
+       dropped and no limit moved.
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone, with its wall and CPU time in the README's run
+       table.
+   * - 46
+     - The 180 CPU-minute budget had no reserve for the alignment runs and the blocks drawn next.
+     - serious
+     - The speed work aims at 140 CPU-minutes for the whole CI run. Start-up from many states runs on a
+       block deck. .ci/run prints the CPU time of the whole run, children included, and of every bench.
+     - The README's run table.
+   * - 47
+     - The run table took each run's CPU time from ngspice's Total analysis time, which is elapsed time
+       and covers only the last analysis of a deck (226 s against 113 s of CPU beside a busy loop).
+     - minor
+     - Every ngspice run records its own process's user and system time in its log, from the deck's
+       control block or from the runner's wait on the process. The table reads that line and keeps the
+       analysis time apart as elapsed time. A run without the line fails the table.
+     - The tests of the CPU table and of the CPU line, one of which runs ngspice and compares the line
+       with the time that the parent sees.
