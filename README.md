@@ -236,16 +236,16 @@ real-number model with parameters from block runs at the same corner.
 | Bench | Kind | What it shows | Rows |
 |---|---|---|---|
 | sensor | deck, bench sensor alone | full-scale charge against 18 fF × (8.75 V − v(in)) with clock edges in the run | sensor_charge |
-| channel | command, whole channel | the corner's trim code from a run at 27 °C and 1.2 V, then five runs side by side at that code: the channel deck (rate gain, rst_n asserted inside a window, the rate reversed later, full-scale quadrature cancelled by the matrix at qc_sign 1 and code 22, and the change of each held output between its update and the next), and full-scale rate and full-scale quadrature each with the clock phase 2° early and 2° late, whose leakage into the other output is free of offset. The crosstalk figure is the worst of the five | convert_tt, convert, rate_consecutive |
-| gain_trim | command, whole channel | trim code at 27 °C and 1.2 V, the code the trim law asked for and its margin to codes 0 and 31, R·Ccds at that code from a DC run of the resistor line, then the offset-free gain at each supply and temperature extreme | gain |
-| zro | deck, whole channel | zero-rate output at the typical code over 10 mismatch samples, divided by the sensitivity of the same run | zro |
-| supply | deck, whole channel | supply current averaged over one frame | idd |
-| startup | deck, whole channel | CSA settling after the proof-mass ramp with both resets held, from an unpowered start, judged against v(vcm) and zero differential | startup |
+| channel | command, whole channel | the corner's trim code from a run at 27 °C and 1.2 V that ends at the first rate output, then side by side at that code: the channel deck (rate gain, rst_n asserted inside a window, the rate reversed later, full-scale quadrature cancelled by the matrix at qc_sign 1 and code 22, and the change of each held output between its update and the next), one run at each end of the clock-phase tolerance (2° early and 2° late) with full-scale rate and full-scale quadrature together, each reversed and restored at its own clocks so that both leaks come out free of offset, and, away from 27 °C and 1.2 V, a gain run there at the chosen code. The crosstalk figure is the worst of the nominal case and the four leaks | convert_tt, convert, rate_consecutive, trim_point |
+| gain_trim | command, whole channel | trim code from a run at 27 °C and 1.2 V that ends at the first rate output, the code the trim law asked for and its margin to codes 0 and 31, R·Ccds at that code from a DC run of the resistor line, then the gain at each supply and temperature extreme from two rate outputs, the second with the newer window reversed | gain |
+| zro | command, whole channel | zero-rate output at the typical code over 10 mismatch samples, divided by the sensitivity of the same run | zro |
+| supply | command, whole channel | supply current averaged over one frame | idd |
+| startup | deck, bias, CSA and CMFB with the integrator's input network | CSA settling after the proof-mass ramp with both resets held, from six start states (0 V, the outputs at opposite rails both ways, both outputs at vdd, the CMFB control at each rail), judged against v(vcm) and zero differential. The figure is the latest settling time after the ramp ends, negative where every state settles before it | startup, startup_mismatch |
 | csa_cm | deck, bias, CSA and CMFB with the integrator cell as load | worst output common-mode error over two frames of the running CMFB clock | csa_common_mode |
 | csa_input_cm | deck, bias, CSA, CMFB, integrator and bench sensor | CSA input common mode at the end of the window at 0 to 300 °/s, and its largest shift from zero rate | csa_input_common_mode |
-| qcomp | command, bias, CSA, CMFB and qcomp with the bench sensor and primary | charge left at the CSA input, fitted over the window of two slots, with the matrix off, each bit alone with each qc_sign, and at the best code for each sign of full-scale quadrature | qcomp_bits, qcomp_sign, qcomp_off, qcomp_left_pos, qcomp_left_neg |
+| qcomp | command, bias, CSA, CMFB and qcomp with the bench sensor and primary | charge at the CSA input, one slot a case in two transients: the matrix off, each bit and the always-on unit alone with each qc_sign, all 32 units with each qc_sign, and the best code for each sign of full-scale quadrature. The conversion from CSA output to charge is calibrated in the same run with 16 units of the kit's MIM model driven like the matrix, so Cf and its layout strays drop out | qcomp_bits, qcomp_sign, qcomp_off, qcomp_left_pos, qcomp_left_neg |
 | range | deck, integrator | gain ratio of the two ranges, also over mismatch | range_ratio, range_ratio_mismatch |
-| noise | deck, .noise and kT/C | input-referred noise on both ranges, the root-sum-square of the CSA and the integrator's R at the drive frequency from .noise, the sampled kT/C of the notch, Cint reset and the Ccds clamp, and the CSA noise frozen when the clamp opens, each printed | noise, noise_stretch |
+| noise | command, three .noise decks | input-referred noise on both ranges, the root-sum-square of these terms, each printed: the CSA weighed by the window's and the notch's transfer (at f_d/3 and f_d), the integrator's R over one window, the integrator amplifier's wideband noise at the notch sample with its real load, the notch amplifier's noise frozen at offset storage and at the charge transfer, the sampled kT/C of the notch, Cint reset and the Ccds clamp at the corner's own capacitors and at the code that the trim law gives for the corner, and the CSA noise frozen when the clamp opens | noise, noise_stretch |
 | csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes. The CSA is loaded by the integrator cell at the typical code with vcm from the bias cell, and the integrator by both notch cells in their phases | pm_* |
 | notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | notch_rectify, notch_offset |
 | model | command, block runs, Icarus and the whole channel | the model's parameters from block runs at the corner (CSA charge gain and curvature, input common mode, R and Ccds at the code, the far-plate capacitance of the resistor line, Cint and its curvature on both ranges, the notch gain), the model's full-scale rate gain in Icarus, and the whole channel's at the same corner and code 12 | model |
@@ -254,12 +254,12 @@ real-number model with parameters from block runs at the same corner.
 | sequencer_flow | command, OpenROAD flow | the sequencer through the kit's stock flow to sg13g2_stdcell, timed after routing at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5% derate, the router's and the flow's violations, and a glitch test of the routed netlist with its slow and fast delays across 160 releases of rst_n | sequencer_setup, sequencer_hold, sequencer_route, sequencer_glitches |
 | core_loop (csa_core) | deck, .ac | the CSA loop bench on the extracted core alone | pm_core |
 
-The rows sensor_charge, rate_consecutive, notch_rectify, notch_offset, csa_common_mode,
-csa_input_common_mode and the five qcomp rows are the project's own, in `signoff/brace_rate.toml`. They
+The rows sensor_charge, rate_consecutive, trim_point, startup_mismatch, notch_rectify, notch_offset,
+csa_common_mode, csa_input_common_mode and the five qcomp rows are the project's own, in `signoff/brace_rate.toml`. They
 hold the checks that the design review asks for, and sequencer_glitches is the project's row for the
 hand-over from the reset CMFB clock to the running one.
 
-Seven planted faults are patches that signoff applies to a copy, each of which must fail its row:
+Eight planted faults are patches that signoff applies to a copy, each of which must fail its row:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -269,6 +269,7 @@ Seven planted faults are patches that signoff applies to a copy, each of which m
 | qcomp_bit4_open | the decode of qc[4] left open | qcomp_bits |
 | qcomp_sign_same | both qc_sign settings select the same primary line | qcomp_sign |
 | cint_unit_shorted | one Cint unit of the ±300 °/s bank shorted by a wrong label; it also moves the model's cint_300 | range_ratio |
+| cmfb_precharge_swapped | one refresh bank of the drawn CMFB precharged with vcm and vbp swapped, so the CSA settles 77 mV from vcm | startup |
 | pair_unit_wrong_side (csa_core) | one unit of the drawn input pair drained into the other side of the fold | LVS of csa |
 
 The bench sensor makes each electrode's moving charge as a voltage across a 1 pF capacitor and copies
@@ -282,7 +283,12 @@ The whole-channel benches start from an operating point taken with rst_n low and
 (vcm, the CSA outputs, the Ccds plates and the resistor line) held at vdd/2 by `benches/channel_start.spice`.
 The proof mass then ramps to 8.75 V in the first 41 µs while rst_n is still low. The channel commands
 refuse a run whose operating point falls back to ngspice's transient operating point, because that
-fallback runs the d_cosim sequencer ahead of the analog time. The startup bench sets no initial condition at all, so the CSA and its CMFB start from 0 V. Nodes
+fallback runs the d_cosim sequencer ahead of the analog time. Power-up is the only part of a
+whole-channel run that needs short time steps: a 250 kHz sine across 1 pF, dying away by about 50 µs,
+holds the step down there, and the step is free after it. A whole-channel run that still stops with a
+time step too small is run once more with xtrtol 1, and the command's log says so. The startup bench
+starts its first state from 0 V with the supply stepping on under `uic`, and the other five from an
+operating point with the CSA outputs and the CMFB control held at the state. Nodes
 held only by capacitors and open switches get 1 TΩ to ground (`rshunt`), which leaks under 1 pA. Every
 run uses gear integration at reltol 1e-3, and the transients `set xtrtol=3`. ngspice has no periodic noise analysis and its devices are silent in transient, so the
 noise figure is an estimate from `.noise` and says so.
