@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel_measure  # noqa: E402
 import deck_run  # noqa: E402
 
 ROOT = deck_run.ROOT
@@ -33,6 +34,7 @@ def prepare_block(deck, header, netlist, params=None):
         if count != 1:
             raise ModelError(f"{deck.name}: expected one .param {name} line")
     body = re.sub(r'(?m)^\.include (\w[\w.]*)$', lambda match: f'.include "{deck.parent / match[1]}"', body)
+    body = body.replace("$ROOT", str(ROOT))
     return f'{title}\n{header}\n.include "{netlist}"\n{body}'
 
 
@@ -55,25 +57,6 @@ def charge_steps(log, name):
     return [(deck_run.stated(log, f"{name}_q{step}"), deck_run.stated(log, f"{name}_v{step}")) for step in range(STEPS)]
 
 
-def solve(matrix, vector):
-    """Solution of a small linear system by Gaussian elimination with partial pivoting."""
-    size = len(vector)
-    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if rows[pivot][column] == 0:
-            raise ModelError("the fit is singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            share = rows[row][column] / rows[column][column]
-            rows[row] = [a - share * b for a, b in zip(rows[row], rows[column])]
-    result = [0.0] * size
-    for row in reversed(range(size)):
-        known = sum(rows[row][column] * result[column] for column in range(row + 1, size))
-        result[row] = (rows[row][size] - known) / rows[row][row]
-    return result
-
-
 def polynomial_fit(xs, ys, degree):
     """Least-squares coefficients c0..c_degree of y = sum c_k x^k."""
     if len(xs) != len(ys) or len(xs) <= degree:
@@ -85,7 +68,10 @@ def polynomial_fit(xs, ys, degree):
     units = [x / scale for x in xs]
     matrix = [[sum(u ** (i + k) for u in units) for k in range(degree + 1)] for i in range(degree + 1)]
     vector = [sum(y * u ** i for u, y in zip(units, ys)) for i in range(degree + 1)]
-    return [c / scale ** k for k, c in enumerate(solve(matrix, vector))]
+    solution = channel_measure.solve(matrix, vector)
+    if solution is None:
+        raise ModelError("the fit is singular")
+    return [c / scale ** k for k, c in enumerate(solution)]
 
 
 def swing_fit(steps):

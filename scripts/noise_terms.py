@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck_run  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DRIVE_HZ = 5.7e3
 SAMPLE_HZ = 2 * DRIVE_HZ / 3
@@ -200,16 +203,10 @@ def read_spectrum(path):
 
 def stated(log, name):
     """The value that a deck printed once as 'name = value'."""
-    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
-    if len(found) != 1:
-        raise NoiseError(f"the log states {name} {len(found)} times, expected once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise NoiseError(f"{name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise NoiseError(f"{name} = {found[0]} is not finite")
-    return value
+        return deck_run.stated(log, name)
+    except deck_run.RunError as error:
+        raise NoiseError(str(error)) from None
 
 
 def header_at(text, temperature, supply):

@@ -93,6 +93,16 @@ def test_prepare_block_replaces_models_and_cells(tmp_path):
     assert f'.include "{tmp_path / "sensor.spice"}"' in text
 
 
+def test_prepare_block_puts_the_root_in_place(tmp_path):
+    print("checking that a block deck's CPU line reaches the project's script")
+    deck = tmp_path / "block.sp"
+    deck.write_text("Title\n.include ../build/netlist/notch.spice\n.control\nshell python3 $ROOT/scripts/ngspice_cpu.py\n"
+                    ".endc\n.end\n")
+    text = model_blocks.prepare_block(deck, "* header", "/cells.spice")
+    assert "$ROOT" not in text
+    assert f"shell python3 {model_blocks.ROOT}/scripts/ngspice_cpu.py" in text
+
+
 def test_prepare_block_fails_without_the_parameter_or_cells(tmp_path):
     deck = tmp_path / "block.sp"
     deck.write_text("Title\n.include ../build/netlist/csa.spice\nr1 a 0 1k\n.end\n")
