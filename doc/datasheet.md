@@ -73,11 +73,12 @@ both ends of the ±2°.
 ### Gain trim
 
 Choose one trim code for each part at 27 °C and 1.2 V. R goes as 1 + 0.02 (code − 16), and the gain
-goes as R to the power −0.923 when the code rises and −0.979 when it falls, because a longer R·Ccds
-droops more. From a gain error e (in %) measured at code 12, the wanted code is
-16 + (0.92 (1 + e/100)^(1/x) − 1)/0.02, with x = 0.923 for e above zero and 0.979 below, rounded and
-held inside 0 to 31. The gain then stays within the limits below over supply and
-temperature.
+goes as R to the power −0.971 when the code rises and −0.963 when it falls, because a longer R·Ccds
+droops more. Measure the gain error e (in %) at code 12 on the first flagged rate output after a release
+with full-scale rate, which the notch already frees of offset. The wanted code is
+16 + (0.92 (1 + e/100)^(1/x) − 1)/0.02, with x = 0.971 for e above zero and 0.963 below, rounded and
+held inside 0 to 31. The exponents were fitted on the drawn core against that reading, at the two end
+corners. The gain then stays within the limits below over supply and temperature.
 
 ### Quadrature compensation
 
@@ -289,9 +290,13 @@ for part of the difference. Use the transistor figures for crosstalk.
 
 - Only the CSA core is drawn. The integrator, notches, bias and quadrature matrix are simulated from
   their schematics, so every row except pm_core is judged on a channel that is partly schematic.
-- The quadrature matrix's bit error is read with the nominal 1 pF Cf. The extracted core adds about
-  24 fF to each Cf, so the qcomp_bits figure of the largest bit reads about 0.4 LSB further from nominal
-  than the matrix itself is, and its margin at ss_1p08V_m10C is 0.0404 LSB.
+- The quadrature matrix's bits are judged against 16 units of the kit's MIM model at the same corner,
+  so qcomp_bits shows the matrix's decode, switches and units, not the capacitor corner. The matrix is
+  still a schematic, so its units are the kit's model and the row shows little until it is drawn.
+- The gain row reads the gain from two rate outputs, the second with the newer window reversed. The
+  two outputs come from the notch's two feedback capacitors, whose offsets differ by up to about 1 mV,
+  so the figure carries up to about 0.4% of that difference. The first output alone reads 0.2 to 0.3%
+  higher.
 - The code that cancels full-scale quadrature follows the capacitor corner (21 at ss_1p08V_m10C, 22 at
   tt, 25 at ff_1p32V_90C). Choose it for each part.
 - The noise figure is an estimate from `.noise` and kT/C, because ngspice has no periodic noise
