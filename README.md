@@ -113,10 +113,9 @@ The matrix's units are cap_cmim and the bench sensor's capacitance is fixed, so 
 full-scale quadrature follows the capacitor corner: the qcomp bench finds 22 at tt, 21 at
 ss_1p08V_m10C and 25 at ff_1p32V_90C. Choose it for each part.
 
-The qcomp_bits row has only 0.04 LSB of margin at ss_1p08V_m10C (0.43 in the CI run of 905fbd8 on the
-schematic core). Its bench turns the CSA output into charge with the nominal 1 pF Cf, and the extracted
-core adds about 24 fF to each Cf, so the largest bit reads about 0.4 LSB further from nominal than the
-matrix itself is.
+The qcomp bench calibrates its conversion from CSA output to charge in the same run with 16 units of the
+kit's MIM model, so the qcomp_bits row judges the matrix against the kit's capacitor at the same corner
+and not the extracted core's Cf, which the layout makes about 2.9% larger.
 
 ## Quick start
 
@@ -129,7 +128,8 @@ and the tests, with every sign-off configuration, with
     bash .ci/run
 
 `make channel` builds the netlists, the sequencer and the drawn core and runs the channel bench through
-`signoff sim`. `.ci/run` installs the Debian packages that it uses, builds everything from source, runs
+`signoff sim`, printing each deck of the bench as it starts and ends, with its CPU time, and signoff's
+summary at the end. It takes about 4 minutes on an idle 8-core machine. `.ci/run` installs the Debian packages that it uses, builds everything from source, runs
 the measurement tests, runs `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. Other targets: `make layout` draws the CSA core, `make layout_plot` and
 `make plots SIGNOFF_RUN=<folder>` remake the pictures in `doc/plots/` from a sign-off run's records,
