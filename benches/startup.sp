@@ -130,7 +130,8 @@ set outp_starts = ( 0 1 0 1 0.5 0.5 )
 set outn_starts = ( 0 0 1 1 0.5 0.5 )
 set cmfb_starts = ( 0 -1 -1 -1 0 1 )
 let tc = 1/182.4k
-let t_stop = 17.5*tc
+* Run 100 us past the ramp, so that a state that never settles reads more than the 50 us allowed
+let t_stop = 26.5*tc
 let index = 0
 foreach state $states
   let index = index + 1

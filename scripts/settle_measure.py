@@ -32,6 +32,10 @@ STATES = ("zero", "opposite", "opposite_back", "both_high", "cmfb_low", "cmfb_hi
 # Span that the outputs must stay inside their bands at the end of the record
 HOLD = 50e-6
 
+# Settling time that the startup row allows after the ramp. A record must run this long plus HOLD past the
+# ramp, so that a state still outside its bands at the end gives a least settling time above it.
+LIMIT = 50e-6
+
 # Ramp start and end as fractions of the proof-mass step. The supply step at power-up couples up
 # to 0.16 V into the proof mass, so the start is the last rise through its threshold.
 RAMP_START = 0.01
@@ -109,22 +113,31 @@ def figures(columns, band_difference, band_common, hold):
     if time[-1] - released < hold:
         raise RecordError(f"the record ends {(time[-1] - released) * 1e6:.3g} us after the release, "
                           f"less than the {hold * 1e6:.3g} us that the outputs must hold")
+    if time[-1] - end < hold + LIMIT:
+        raise RecordError(f"the record ends {(time[-1] - end) * 1e6:.3g} us after the ramp, too soon to show a "
+                          f"settling time of more than {LIMIT * 1e6:.3g} us with {hold * 1e6:.3g} us held")
 
     # Errors against vcm and zero
     difference = [p - n for p, n in zip(columns["outp"], columns["outn"])]
     common = [(p + n) / 2 - v for p, n, v in zip(columns["outp"], columns["outn"], columns["vcm"])]
 
-    # Check that vcm leaves room for the output range
     steady = [index for index, moment in enumerate(time) if moment >= time[-1] - hold]
-    for index in steady:
-        vcm, rail = columns["vcm"][index], columns["supply"][index]
-        if not OUTPUT_RANGE <= vcm <= rail - OUTPUT_RANGE:
-            raise NotSettled(f"vcm is {vcm:.4g} V at {time[index] * 1e6:.4g} us, which leaves no room for "
-                             f"+-{OUTPUT_RANGE:g} V of output inside a {rail:.3g} V supply")
+    try:
+        # Check that vcm leaves room for the output range
+        for index in steady:
+            vcm, rail = columns["vcm"][index], columns["supply"][index]
+            if not OUTPUT_RANGE <= vcm <= rail - OUTPUT_RANGE:
+                raise NotSettled(f"vcm is {vcm:.4g} V at {time[index] * 1e6:.4g} us, which leaves no room for "
+                                 f"+-{OUTPUT_RANGE:g} V of output inside a {rail:.3g} V supply")
 
-    # Last entry into both bands, from the start of the record
-    entry = max(entry_time(time, difference, band_difference, hold, "differential output"),
-                entry_time(time, common, band_common, hold, "output common mode"))
+        # Last entry into both bands, from the start of the record
+        entry = max(entry_time(time, difference, band_difference, hold, "differential output"),
+                    entry_time(time, common, band_common, hold, "output common mode"))
+    except NotSettled as reason:
+        # Give the least time it can take, so that the row fails with a figure rather than none
+        entry = time[-1] - hold
+        print(f"settle_measure: not settled: {reason}; settle_us is the least it can be, "
+              f"{(entry - end) * 1e6:.4g} us", file=sys.stderr)
     during = [abs(difference[index]) for index, moment in enumerate(time) if start <= moment <= end]
     return {
         "settle_us": (entry - end) * 1e6,
@@ -163,9 +176,6 @@ def main(argv):
                                                   options.band_common, options.hold)
         except (RecordError, OSError) as error:
             print(f"settle_measure: {error}", file=sys.stderr)
-            return 1
-        except NotSettled as error:
-            print(f"settle_measure: the CSA does not settle from {state_name(record)}: {error}", file=sys.stderr)
             return 1
     for state, found in results.items():
         print(f"settle_us_{state} = {found['settle_us']:.6g}")

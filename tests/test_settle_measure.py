@@ -55,6 +55,16 @@ def fails(path, capsys, words):
     assert words in capsys.readouterr().err
 
 
+def not_settled(path, capsys, words):
+    """A record that never settles gives the least settling time it can have: the record ends 105 us after
+    the ramp and the outputs must hold 50 us, so at least 55 us, past the row's 50 us."""
+    assert settle_measure.main(["settle_measure", str(path)]) == 0
+    captured = capsys.readouterr()
+    assert words in captured.err and "not settled" in captured.err
+    found = {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}
+    assert found["settle_us"] == pytest.approx(55, abs=0.2)
+
+
 def test_common_mode_decay_known_answer(tmp_path, capsys):
     # 60 mV decaying with 8 us enters the 20 mV band after 8 us * ln(3) = 8.79 us
     found = figures(write(tmp_path / "startup.dat", flat(), decay(0.06, 8e-6)), capsys)
@@ -115,37 +125,37 @@ def test_ramp_peak_ignores_power_up(tmp_path, capsys):
     assert found["settle_us"] == pytest.approx(8 * math.log(3), rel=0.02)
 
 
-def test_output_stuck_at_the_supply_fails(tmp_path, capsys):
-    fails(write(tmp_path / "startup.dat", flat(), flat(SUPPLY - VCM)), capsys, "output common mode")
+def test_output_stuck_at_the_supply_reads_past_the_limit(tmp_path, capsys):
+    not_settled(write(tmp_path / "startup.dat", flat(), flat(SUPPLY - VCM)), capsys, "output common mode")
 
 
-def test_one_output_stuck_at_ground_fails(tmp_path, capsys):
+def test_one_output_stuck_at_ground_reads_past_the_limit(tmp_path, capsys):
     # outn at 0 V with outp at vcm: 0.6 V differential, 0.3 V common-mode error
-    fails(write(tmp_path / "startup.dat", flat(VCM), flat(-VCM / 2)), capsys, "at the end of the record")
+    not_settled(write(tmp_path / "startup.dat", flat(VCM), flat(-VCM / 2)), capsys, "at the end of the record")
 
 
-def test_everything_at_ground_fails(tmp_path, capsys):
-    fails(write(tmp_path / "startup.dat", flat(), flat(), vcm=flat(0.0)), capsys, "vcm is 0 V")
+def test_everything_at_ground_reads_past_the_limit(tmp_path, capsys):
+    not_settled(write(tmp_path / "startup.dat", flat(), flat(), vcm=flat(0.0)), capsys, "vcm is 0 V")
 
 
-def test_common_mode_settling_outside_the_band_fails(tmp_path, capsys):
+def test_common_mode_settling_outside_the_band_reads_past_the_limit(tmp_path, capsys):
     offset = lambda time: 0.025 + decay(0.05, 5e-6)(time)
-    fails(write(tmp_path / "startup.dat", flat(), offset), capsys, "output common mode")
+    not_settled(write(tmp_path / "startup.dat", flat(), offset), capsys, "output common mode")
 
 
-def test_difference_settling_outside_the_band_fails(tmp_path, capsys):
+def test_difference_settling_outside_the_band_reads_past_the_limit(tmp_path, capsys):
     offset = lambda time: -0.003 + decay(0.02, 5e-6)(time)
-    fails(write(tmp_path / "startup.dat", offset, flat()), capsys, "differential output")
+    not_settled(write(tmp_path / "startup.dat", offset, flat()), capsys, "differential output")
 
 
-def test_ringing_to_the_end_fails(tmp_path, capsys):
+def test_ringing_to_the_end_reads_past_the_limit(tmp_path, capsys):
     ringing = lambda time: 0.005 * math.sin(2 * math.pi * 100e3 * time)
-    fails(write(tmp_path / "startup.dat", ringing, flat()), capsys, "differential output")
+    not_settled(write(tmp_path / "startup.dat", ringing, flat()), capsys, "differential output")
 
 
-def test_leaving_the_band_near_the_end_fails(tmp_path, capsys):
+def test_leaving_the_band_near_the_end_reads_past_the_limit(tmp_path, capsys):
     glitch = lambda time: 0.03 if 200e-6 <= time < 201e-6 else 0.0
-    fails(write(tmp_path / "startup.dat", flat(), glitch), capsys, "less than 50 us")
+    not_settled(write(tmp_path / "startup.dat", flat(), glitch), capsys, "less than 50 us")
 
 
 def test_release_during_the_ramp_fails(tmp_path, capsys):
@@ -180,11 +190,19 @@ def test_latest_state_sets_the_figure(tmp_path, capsys, order):
     assert found["settle_us_late"] == pytest.approx(12 * math.log(3), rel=0.02)
 
 
-def test_one_state_stuck_at_the_rail_fails_them_all(tmp_path, capsys):
+def test_one_state_stuck_at_the_rail_sets_the_figure(tmp_path, capsys):
     good = write(tmp_path / "startup_zero.dat", flat(), decay(0.06, 8e-6))
     railed = write(tmp_path / "startup_both_high.dat", flat(), flat(SUPPLY - VCM))
-    assert settle_measure.main(["settle_measure", str(good), str(railed)]) == 1
-    assert "from both_high" in capsys.readouterr().err
+    assert settle_measure.main(["settle_measure", str(good), str(railed)]) == 0
+    found = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert found["settle_us_zero"] == pytest.approx(8 * math.log(3), rel=0.02)
+    assert found["settle_us_both_high"] == pytest.approx(55, abs=0.2)
+    assert found["settle_us"] == found["settle_us_both_high"]
+
+
+def test_a_record_too_short_to_bound_the_limit_fails(tmp_path, capsys):
+    # 90 us after the ramp is enough to hold 50 us after the release but cannot show more than 50 us
+    fails(write(tmp_path / "startup.dat", flat(), flat(), stop=200e-6), capsys, "too soon")
 
 
 def test_missing_state_record_fails(tmp_path, capsys, monkeypatch):
