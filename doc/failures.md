@@ -444,3 +444,65 @@ that the trim law gives for the corner from the bench's own gain. The worst figu
 5.29e-3 °/s/√Hz (ff_1p32V_90C, ±300 °/s), against 0.04. ngspice's own integrated per-device totals were
 wrong here (3e5 V for single transistors), so the script sums the device spectra itself and checks them
 against ngspice's total within 0.1%.
+
+## Whole-channel benches
+
+Every whole-channel run held its time step at 0.1 µs because power-up had stopped with a time step too
+small, and gain_trim made a 138-clock trim run at each of a corner's four points. The channel command ran
+five decks a corner, 1,037 clocks in all.
+
+Fix, with the figures at tt before and after:
+- A 250 kHz sine across 1 pF, dying away by about 50 µs, holds the step down through power-up only.
+  Breakpoints every 0.1 µs were tried first and did not: the gain point at ss_1p08V_m10C, 90 °C, 1.08 V
+  still stopped at 4.2 µs, also with xtrtol 1, and the one at ff_1p32V_90C, −10 °C, 1.08 V at 0.16 µs.
+  With the sine both ran through, in 25 to 35% less CPU time than with breakpoints. The tt crosstalk run
+  at 55.1° still stops at 0.195 µs and goes through on its xtrtol 1 rerun, so zro and supply now run
+  through the same rerun as the other whole-channel commands.
+- The trim run ends just after the first flagged rate output (89 clocks instead of 138), which the notch
+  already frees of offset. The gain row keeps its two-output runs: their second output read 1.08 mV (tt),
+  0.72 mV (ss) and 1.26 mV (ff) at 27 °C and 1.2 V, so a first-output gain lies 0.18 to 0.31% above the
+  two-output one, more than a negligible change.
+- Each clock-phase end of the crosstalk is one run with full-scale rate and full-scale quadrature, the
+  rate reversed at frame clocks 26 and 122 and the quadrature at 74 and 170, and each leak is half the
+  difference of the first and third outputs of its kind. A first design with one reversal of each input
+  put the first outputs' gain and the offset difference of the notch's two feedback capacitors into the
+  leaks, up to 0.5% FS at ff. The old separate runs had the same fault, smaller: each leak came from two
+  outputs on different feedback capacitors, whose offsets differ by 0.7 to 1.4 mV, which read one phase
+  end about 0.14% FS high and the other as much low. At tt the 59.1° end reads 3.65 and 3.66% FS (rate
+  into quadrature, quadrature into rate) against 3.52 and 3.51, and the 55.1° end 3.40 and 3.39 against
+  3.54 and 3.53.
+- Figures that did not move: convert_tt +0.872% (+0.87 before), quadrature left 1.950% FS (1.95), hold
+  change −0.292 mV (−0.29), consecutive rate outputs 0.236% FS (0.24), gain at −10 °C and 1.08 V +2.018%
+  (+2.02), idd 0.32443 mA (0.32443), model +0.309% (+0.31), zro sample 6 1.9648 °/s (1.9679).
+
+## Trim law missed at the fast corner
+
+The trim law's exponents (0.923 up, 0.979 down) were fitted on the schematic core. With the drawn core,
+ff_1p32V_90C took code 30 and read −1.25% at 27 °C and 1.2 V.
+
+Fix: the exponents were fitted again on the drawn core against the trim run's first-output reading,
+from code 12 to the chosen code at ff_1p32V_90C (+36.07% to −1.25% at code 30) and ss_1p08V_m10C
+(−23.12% to +0.03% at code 1): 0.9709 up and 0.9631 down. ff_1p32V_90C now asks for 29.17, takes code 29
+and reads +0.29% at the trim point, and its gain points move up by about 1.5%. The channel command prints
+the gain error at the trim point, held within ±2% by the project row trim_point.
+
+## CPU line lost in the model's block runs
+
+The model and linearity commands run notch_block.sp as one of their block decks, through their own deck
+preparation. notch_block.sp had gained the `$ROOT` line that records its CPU time, which that
+preparation did not fill in, so ngspice stopped the deck with "ROOT: no such variable" and both rows
+would have had no figure. It was found in a run of the model at tt before the sign-off run had reached
+it. The block preparation now fills in the project root, with a test.
+
+## Planted CMFB fault not counted as caught
+
+The first sign-off run with the new start-up bench failed its faults check: with
+cmfb_precharge_swapped applied, settle_measure found the common mode 77 mV from vcm at the end of the
+record and exited with an error, so the row had no figure. signoff counts a fault as caught only when a
+row goes from met to missed, not to "not measured".
+
+Fix: a state that is still outside its bands at the end of the record now gives the least settling
+time it can have, the record's end less the 50 µs hold, counted from the ramp end. The deck runs 100 µs
+past the ramp (26.5 clocks instead of 17.5), so that least time is above the row's 50 µs, and
+settle_measure refuses a record too short for that. With the fault, every state reads 54.3 µs and the
+row is missed. Without it the figures are unchanged (−16.29 µs at tt).
