@@ -491,8 +491,8 @@ the gain error at the trim point, held within ±2% by the project row trim_point
 The model and linearity commands run notch_block.sp as one of their block decks, through their own deck
 preparation. notch_block.sp had gained the `$ROOT` line that records its CPU time, which that
 preparation did not fill in, so ngspice stopped the deck with "ROOT: no such variable" and both rows
-would have had no figure. It was found in a run of the model at tt before the sign-off run had reached
-it. The block preparation now fills in the project root, with a test.
+would have had no figure. It was found in a run of the linearity bench at tt, and the sign-off run then
+under way was stopped. The block preparation now fills in the project root, with a test.
 
 ## Planted CMFB fault not counted as caught
 
