@@ -21,27 +21,27 @@ Rate and quadrature windows alternate, and each output is updated at fs = 2/(3Tp
 
 Every row of the specification is met at its corners, with the CSA and its common-mode feedback drawn
 and extracted, and so are the project's own rows. After one trim code chosen at 27 °C and 1.2 V for each
-process corner, the gain stays within −3.4% and +2.0% of nominal at both ends of the supply and
-temperature range. The real-number model reads +0.12% to +0.74% above the transistors on the
-full-scale rate gain, and the sequencer is routed in sg13g2_stdcell with no violation and positive slack
-at its slow and fast corners. The datasheet (`doc/datasheet.md`) gives the same figures as a user guide,
-with plots.
+process corner, the gain stays within −1.9% and +2.0% of nominal at both ends of the supply and
+temperature range. The real-number model reads +0.12% to +0.75% above the transistors on the full-scale
+rate gain, and the sequencer is routed in sg13g2_stdcell with no violation and positive slack at its
+slow and fast corners. The datasheet (`doc/datasheet.md`) gives the same figures as a user guide, with
+plots.
 
 The table is made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of
-`signoff run signoff/brace_rate.toml` in the CI run of commit 817fd75. The margin is the distance from
-the least or greatest figure to the nearer limit, in the row's unit. The CSA and CMFB are the extracted
-layout (capacitance only) in every bench that contains them; the other blocks are schematics, which is
-why signoff calls the rows met "on the schematic". The model and linearity rows come from the model, and
-the sequencer rows from its flow.
+`signoff run signoff/brace_rate.toml` in the CI run of commit 9aa7b90, run on two cores as described
+under Run table. The margin is the distance from the least or greatest figure to the nearer limit, in
+the row's unit. The CSA and CMFB are the extracted layout (capacitance only) in every bench that contains
+them; the other blocks are schematics, which is why signoff calls the rows met "on the schematic". The
+model and linearity rows come from the model, and the sequencer rows from its flow.
 
 | Row | Limit | Worst | Unit | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0038302 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0362 | met on the schematic |
-| Input-referred noise, stretch | at most 0.03 | 0.0038302 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0262 | met on the schematic (stretch) |
-| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | -3.417 | % | ff_1p32V_90C temp=90 vdd=1.32 | 1.58 | met on the schematic |
+| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0052863 | dps/rtHz | ff_1p32V_90C range75=0 | 0.0347 | met on the schematic |
+| Input-referred noise, stretch | at most 0.03 | 0.0052863 | dps/rtHz | ff_1p32V_90C range75=0 | 0.0247 | met on the schematic (stretch) |
+| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | 2.018 | % | tt temp=-10 vdd=1.08 | 2.98 | met on the schematic |
 | Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9814 |  | ff_1p32V_90C | 0.0214 | met on the schematic |
 | Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.9788 |  | ff_1p32V_90C sample 2 | 0.0188 | met on the schematic |
-| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 1.9679 | dps | ss_1p08V_m10C sample 6 | 4.03 | met on the schematic |
+| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 1.9648 | dps | ss_1p08V_m10C sample 6 | 4.04 | met on the schematic |
 | Phase margin of the CSA loop | at least 55 | 77.63 | deg | ss_1p08V_m10C | 22.6 | met on the schematic |
 | Phase margin of the CSA common-mode loop | at least 55 | 63.41 | deg | ss_1p08V_m10C | 8.41 | met on the schematic |
 | Phase margin of the integrator amplifier loop | at least 55 | 60.37 | deg | ss_1p08V_m10C | 5.37 | met on the schematic |
@@ -49,10 +49,10 @@ the sequencer rows from its flow.
 | Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 18.5 | met on the schematic |
 | Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 17.1 | met on the schematic |
 | Supply current, averaged over a frame in a transient | at most 0.9 | 0.32443 | mA | tt | 0.576 | met on the schematic |
-| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.87138 | % | tt | 4.13 | met on the schematic |
-| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0451 | %FS | ff_1p32V_90C | 0.955 | met on the schematic |
-| CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | 0 | us | tt | 50 | met on the schematic |
-| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.7434 | % | ff_1p32V_90C | 1.26 | met on the schematic |
+| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.8722 | % | tt | 4.13 | met on the schematic |
+| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0644 | %FS | ff_1p32V_90C | 0.936 | met on the schematic |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | -13.545 | us | ss_1p08V_m10C | 63.5 | met on the schematic |
+| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.7454 | % | ff_1p32V_90C | 1.25 | met on the schematic |
 | DC linearity over +-300 dps (model) | at most 0.1 | 0.05963 | %FS | ff_1p32V_90C | 0.0404 | met on the schematic (stretch) |
 | Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | met |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | met |
@@ -61,16 +61,22 @@ the sequencer rows from its flow.
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | met |
 | Phase pulses shorter than a quarter clock, or unknown, across 160 releases of rst_n on the routed netlist with slow and fast delays | at most 0 | 0 |  | tt | 0 | met |
 | Bench sensor: full-scale charge against 18 fF x (8.75 V - v(in)), with the channel's clock edges | at least -1, at most 1 | -0.034801 | % | tt | 0.965 | met on the schematic |
-| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36262 | %FS | ff_1p32V_90C | 0.637 | met on the schematic |
-| Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.44003 | % | ff_1p32V_90C | 0.56 | met on the schematic |
-| Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.069636 | mV | ff_1p32V_90C | 0.43 | met on the schematic |
-| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0112 | mV | ss_1p08V_m10C | 12 | met on the schematic |
-| CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.39 | mV | ss_1p08V_m10C | 9.61 | met on the schematic |
-| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V | at least -0.5, at most 0.5 | 0.45964 | LSB | ss_1p08V_m10C | 0.0404 | met on the schematic |
-| Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -1.0004 |  | ff_1p32V_90C | 0.0146 | met on the schematic |
-| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | 0.0022996 | LSB | ff_1p32V_90C | 0.498 | met on the schematic |
-| Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0892 | %FS | ss_1p08V_m10C | 0.911 | met on the schematic |
-| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0901 | %FS | ss_1p08V_m10C | 0.91 | met on the schematic |
+| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36189 | %FS | ff_1p32V_90C | 0.638 | met on the schematic |
+| Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.43576 | % | ff_1p32V_90C | 0.564 | met on the schematic |
+| Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.068891 | mV | ff_1p32V_90C | 0.431 | met on the schematic |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held, from every start state, fixed-seed mismatch | at most 50 | -13.539 | us | ss_1p08V_m10C sample 2 | 63.5 | met on the schematic |
+| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0149 | mV | ss_1p08V_m10C | 12 | met on the schematic |
+| CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.387 | mV | ss_1p08V_m10C | 9.61 | met on the schematic |
+| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V, calibrated in the same run | at least -0.5, at most 0.5 | -0.021877 | LSB | ff_1p32V_90C | 0.478 | met on the schematic |
+| Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -0.99992 |  | tt | 0.0149 | met on the schematic |
+| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | -0.0014551 | LSB | tt | 0.499 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
+| Gain error at 27 C and 1.2 V at the trim code that the law chose for the corner | at least -2, at most 2 | 0.8722 | % | tt | 1.13 | met on the schematic |
+
+The noise row's words, "estimate from .noise at the drive frequency", belong to the locked limits. The
+estimate now weighs the CSA over the frequencies that the window and the notch pass and adds the sampled
+terms, as the Benches table says.
 
 The drawn core alone, from `signoff run signoff/csa_core.toml` in the same run (SIGNOFF PASS, with zero
 DRC errors and an LVS match for csa and cmfb):
@@ -83,21 +89,23 @@ The gain row's 12 points in the same run, each trimmed at 27 °C and 1.2 V by th
 
 | Corner | Code (law asked) | Margin to code 0 / 31 | R·Ccds (Tp/2) | −10 °C 1.08 V | −10 °C 1.32 V | 90 °C 1.08 V | 90 °C 1.32 V |
 |---|---|---|---|---|---|---|---|
-| tt | 12 (12.4) | 12.4 / 18.6 | 6.5 to 6.6 | +2.02% | +0.66% | −0.06% | −1.34% |
-| ss_1p08V_m10C | 1 (1.08) | 1.08 / 29.9 | 6.0 to 6.1 | +1.23% | −0.07% | −0.62% | −1.91% |
-| ff_1p32V_90C | 30 (30) | 30 / 0.987 | 7.3 to 7.4 | −0.02% | −1.31% | −2.20% | −3.42% |
+| tt | 12 (12.48) | 12.48 / 18.52 | 6.5 to 6.6 | +2.02% | +0.66% | −0.06% | −1.34% |
+| ss_1p08V_m10C | 1 (1.01) | 1.01 / 29.99 | 6.0 to 6.1 | +1.22% | −0.07% | −0.62% | −1.91% |
+| ff_1p32V_90C | 29 (29.17) | 29.17 / 1.83 | 7.2 to 7.3 | +1.52% | +0.19% | −0.63% | −1.88% |
 
-The channel command in the same run, at each corner's trim code:
+The channel command in the same run, at each corner's trim code. The crosstalk runs take full-scale
+rate and full-scale quadrature together at each end of the clock-phase tolerance:
 
 | Figure | tt | ss_1p08V_m10C | ff_1p32V_90C |
 |---|---|---|---|
-| Trim code | 12 | 1 | 30 |
-| Rate gain error | +0.87% | +1.32% | −3.28% |
-| Crosstalk at 57.1° (channel deck) | 0.01% FS | 0.30% FS | 0.58% FS |
-| Rate into quadrature at 55.1° / 59.1° | 3.54 / 3.52% FS | 3.83 / 3.26% FS | 2.71 / 4.05% FS |
-| Quadrature into rate at 55.1° / 59.1° | 3.53 / 3.51% FS | 3.82 / 3.25% FS | 2.74 / 4.00% FS |
-| Quadrature left with qc_en high, qc_sign 1, code 22 | 1.95% FS | −6.84% FS | 10.33% FS |
-| Largest change of a held output over one hold | −0.29 mV | −0.27 mV | −0.79 mV |
+| Trim code | 12 | 1 | 29 |
+| Gain error at 27 °C and 1.2 V at that code | +0.87% | +0.03% | +0.29% |
+| Rate gain error at the corner | +0.87% | +1.32% | −1.74% |
+| Crosstalk at 57.1° (channel deck) | 0.02% FS | 0.31% FS | 0.53% FS |
+| Rate into quadrature at 55.1° / 59.1° | 3.40 / 3.65% FS | 3.71 / 3.38% FS | 2.92 / 3.93% FS |
+| Quadrature into rate at 55.1° / 59.1° | 3.39 / 3.66% FS | 3.70 / 3.38% FS | 2.79 / 4.06% FS |
+| Quadrature left with qc_en high, qc_sign 1, code 22 | 1.95% FS | −6.84% FS | 10.50% FS |
+| Largest change of a held output over one hold | −0.29 mV | −0.27 mV | −0.80 mV |
 | Consecutive rate outputs | 0.24% FS | 0.19% FS | 0.36% FS |
 
 The model command in the same run, at code 12, and the linearity command's largest deviation from the
@@ -107,7 +115,7 @@ best straight line over ±300 °/s (model, 25 points):
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1.3473 | 1.3432 | +0.31% | 0.0346 | 0.9718 mV/fC | 3.3457 pF | 11.149 MΩ | 0.747 pF | 0.9994 |
 | ss_1p08V_m10C | 1.0370 | 1.0357 | +0.12% | 0.00463 | 0.8861 mV/fC | 3.6775 pF | 12.210 MΩ | 0.749 pF | 0.9993 |
-| ff_1p32V_90C | 1.7833 | 1.7702 | +0.74% | 0.0596 | 1.0753 mV/fC | 3.0145 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
+| ff_1p32V_90C | 1.7834 | 1.7702 | +0.75% | 0.0596 | 1.0753 mV/fC | 3.0146 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
 
 The matrix's units are cap_cmim and the bench sensor's capacitance is fixed, so the code that cancels
 full-scale quadrature follows the capacitor corner: the qcomp bench finds 22 at tt, 21 at
@@ -116,6 +124,10 @@ ss_1p08V_m10C and 25 at ff_1p32V_90C. Choose it for each part.
 The qcomp bench calibrates its conversion from CSA output to charge in the same run with 16 units of the
 kit's MIM model, so the qcomp_bits row judges the matrix against the kit's capacitor at the same corner
 and not the extracted core's Cf, which the layout makes about 2.9% larger.
+
+The gain row reads each point from two rate outputs, the second with the newer window reversed. The two
+outputs come from the notch's two feedback capacitors, whose offsets differ by up to about 1 mV, so a
+point carries up to about 0.4% of that difference.
 
 ## Quick start
 
@@ -308,114 +320,61 @@ the schematic core and has not been run again since the core was drawn.
 
 ### Run table
 
-The CPU time of each bench at each corner in the CI run of commit 817fd75, from ngspice's own analysis
-time in every log, with the clocks of 182.4 kHz that each transient covers (power-up and reset included;
-a frame is 96 clocks). The whole CI run took 66 minutes of wall time on 8 cores, against the 30 that it
-aims at: `signoff run` spent 54 minutes on the rows and 10 on the planted faults, and `make crossings`
-ran beside it for its first 40 minutes. The benches ran side by side, and the command benches run two or
-three decks at once, so more ngspice processes than cores ran together and each run's CPU time is larger
-than on an idle machine. A frame of the whole channel took 2.9 to 5.3 CPU-minutes in the gain_trim, zro,
-model and channel runs, against 2.1 to 4.6 in the CI run of 905fbd8 on the schematic core. The step cap of
-0.1 µs, the extracted core and a busier machine all raise it, and their shares were not separated. The rows took 475 CPU-minutes in all, 169 of them in
-gain_trim, 148 in the channel command, 49 in zro, 45 in range and 26 in the model. One gain_trim run at
-ff_1p32V_90C, −10 °C and 1.08 V stopped with a time step too small at 0.17 µs and was run again with
-xtrtol 1, which is why it shows three runs. qcomp counts its 16 short transients together, and the noise
-runs and the loop benches are not transients.
+CI's limit is two hours of wall time on the machine it gets, which may have only two cores. The run of
+record is `taskset -c 0,1 bash .ci/run` in a fresh clone of commit 9aa7b90 with the shared folder beside
+it, an empty HOME and CI set, on an otherwise idle 8-core machine. signoff takes its number of workers
+from the CPU affinity, and the channel command runs as many decks side by side as the affinity allows,
+at most three. That run passed in 62 min 19 s of wall time and took 122.5 CPU-minutes (user 7,271 s,
+system 77 s), as `.ci/run` reports from the shell's own count of its children at the end. The sign-off of
+19aef90, before this work, was reported at 268 CPU-minutes by the same count and 152 minutes of wall
+time on two cores; those runs were not repeated here.
 
-| Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame |
-|---|---|---|---|---|---|---|
-| channel ff_1p32V_90C | 6 | 2929.2 | 488.2 | 1037 | 2.82 | 4.52 |
-| channel ss_1p08V_m10C | 6 | 2961.7 | 493.6 | 1037 | 2.86 | 4.57 |
-| channel tt | 6 | 2985.9 | 497.7 | 1037 | 2.88 | 4.61 |
-| csa_cm ff_1p32V_90C | 1 | 64.7 | 64.7 | not a transient of known length | |  |
-| csa_cm ss_1p08V_m10C | 1 | 56.3 | 56.3 | not a transient of known length | |  |
-| csa_cm tt | 1 | 57.2 | 57.2 | not a transient of known length | |  |
-| csa_input_cm ff_1p32V_90C | 1 | 102.9 | 102.9 | not a transient of known length | |  |
-| csa_input_cm ss_1p08V_m10C | 1 | 92.2 | 92.2 | not a transient of known length | |  |
-| csa_input_cm tt | 1 | 96.3 | 96.3 | not a transient of known length | |  |
-| csa_loop ff_1p32V_90C | 1 | 3.1 | 3.1 | not a transient of known length | |  |
-| csa_loop ss_1p08V_m10C | 1 | 2.7 | 2.7 | not a transient of known length | |  |
-| csa_loop tt | 1 | 2.9 | 2.9 | not a transient of known length | |  |
-| gain_trim ff_1p32V_90C_temp_-10_vdd_1.08 | 3 | 963.4 | 321.1 | 414 | 2.33 | 3.72 |
-| gain_trim ff_1p32V_90C_temp_-10_vdd_1.32 | 2 | 906.1 | 453.1 | 276 | 3.28 | 5.25 |
-| gain_trim ff_1p32V_90C_temp_90_vdd_1.08 | 2 | 883.1 | 441.6 | 276 | 3.2 | 5.12 |
-| gain_trim ff_1p32V_90C_temp_90_vdd_1.32 | 2 | 917.2 | 458.6 | 276 | 3.32 | 5.31 |
-| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.08 | 2 | 808.5 | 404.2 | 276 | 2.93 | 4.68 |
-| gain_trim ss_1p08V_m10C_temp_-10_vdd_1.32 | 2 | 824.7 | 412.4 | 276 | 2.99 | 4.78 |
-| gain_trim ss_1p08V_m10C_temp_90_vdd_1.08 | 2 | 803.8 | 401.9 | 276 | 2.91 | 4.66 |
-| gain_trim ss_1p08V_m10C_temp_90_vdd_1.32 | 2 | 796.0 | 398.0 | 276 | 2.88 | 4.61 |
-| gain_trim tt_temp_-10_vdd_1.08 | 2 | 807.9 | 404.0 | 276 | 2.93 | 4.68 |
-| gain_trim tt_temp_-10_vdd_1.32 | 2 | 805.6 | 402.8 | 276 | 2.92 | 4.67 |
-| gain_trim tt_temp_90_vdd_1.08 | 2 | 796.6 | 398.3 | 276 | 2.88 | 4.62 |
-| gain_trim tt_temp_90_vdd_1.32 | 2 | 809.9 | 405.0 | 276 | 2.93 | 4.69 |
-| integrator_loop ff_1p32V_90C | 1 | 3.7 | 3.7 | not a transient of known length | |  |
-| integrator_loop ss_1p08V_m10C | 1 | 4.6 | 4.6 | not a transient of known length | |  |
-| integrator_loop tt | 1 | 4.7 | 4.7 | not a transient of known length | |  |
-| linearity ff_1p32V_90C | 3 | 141.7 | 47.2 | 33 | 0.459 | 0.73 |
-| linearity ss_1p08V_m10C | 3 | 113.7 | 37.9 | 33 | 0.332 | 0.53 |
-| linearity tt | 3 | 105.2 | 35.1 | 33 | 0.358 | 0.57 |
-| model ff_1p32V_90C | 4 | 576.7 | 144.2 | 171 | 2.85 | 4.56 |
-| model ss_1p08V_m10C | 4 | 502.5 | 125.6 | 171 | 2.41 | 3.85 |
-| model tt | 4 | 479.3 | 119.8 | 171 | 2.31 | 3.70 |
-| noise ff_1p32V_90C_range75_0 | 1 | 1.5 | 1.5 | not a transient of known length | |  |
-| noise ff_1p32V_90C_range75_1 | 1 | 1.3 | 1.3 | not a transient of known length | |  |
-| noise ss_1p08V_m10C_range75_0 | 1 | 1.7 | 1.7 | not a transient of known length | |  |
-| noise ss_1p08V_m10C_range75_1 | 1 | 1.8 | 1.8 | not a transient of known length | |  |
-| noise tt_range75_0 | 1 | 1.5 | 1.5 | not a transient of known length | |  |
-| noise tt_range75_1 | 1 | 1.9 | 1.9 | not a transient of known length | |  |
-| notch_block ff_1p32V_90C | 1 | 21.5 | 21.5 | not a transient of known length | |  |
-| notch_block ss_1p08V_m10C | 1 | 27.9 | 27.9 | not a transient of known length | |  |
-| notch_block tt | 1 | 39.6 | 39.6 | not a transient of known length | |  |
-| notch_loop ff_1p32V_90C | 1 | 10.8 | 10.8 | not a transient of known length | |  |
-| notch_loop ss_1p08V_m10C | 1 | 10.2 | 10.2 | not a transient of known length | |  |
-| notch_loop tt | 1 | 10.5 | 10.5 | not a transient of known length | |  |
-| qcomp ff_1p32V_90C | 16 | 227.1 | 14.2 | not a transient of known length | |  |
-| qcomp ss_1p08V_m10C | 16 | 302.1 | 18.9 | not a transient of known length | |  |
-| qcomp tt | 16 | 356.1 | 22.3 | not a transient of known length | |  |
-| range ff_1p32V_90C | 1 | 97.1 | 97.1 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_1 | 1 | 98.3 | 98.3 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_2 | 1 | 89.8 | 89.8 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_3 | 1 | 103.3 | 103.3 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_4 | 1 | 81.5 | 81.5 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_5 | 1 | 100.7 | 100.7 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_6 | 1 | 98.6 | 98.6 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_7 | 1 | 95.8 | 95.8 | not a transient of known length | |  |
-| range ff_1p32V_90C_sample_8 | 1 | 91.3 | 91.3 | not a transient of known length | |  |
-| range ss_1p08V_m10C | 1 | 92.9 | 92.9 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_1 | 1 | 101.3 | 101.3 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_2 | 1 | 105.9 | 105.9 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_3 | 1 | 106.8 | 106.8 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_4 | 1 | 104.9 | 104.9 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_5 | 1 | 103.4 | 103.4 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_6 | 1 | 111.3 | 111.3 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_7 | 1 | 92.8 | 92.8 | not a transient of known length | |  |
-| range ss_1p08V_m10C_sample_8 | 1 | 89.9 | 89.9 | not a transient of known length | |  |
-| range tt | 1 | 97.2 | 97.2 | not a transient of known length | |  |
-| range tt_sample_1 | 1 | 96.4 | 96.4 | not a transient of known length | |  |
-| range tt_sample_2 | 1 | 101.1 | 101.1 | not a transient of known length | |  |
-| range tt_sample_3 | 1 | 110.2 | 110.2 | not a transient of known length | |  |
-| range tt_sample_4 | 1 | 104.7 | 104.7 | not a transient of known length | |  |
-| range tt_sample_5 | 1 | 107.1 | 107.1 | not a transient of known length | |  |
-| range tt_sample_6 | 1 | 94.1 | 94.1 | not a transient of known length | |  |
-| range tt_sample_7 | 1 | 102.1 | 102.1 | not a transient of known length | |  |
-| range tt_sample_8 | 1 | 107.5 | 107.5 | not a transient of known length | |  |
-| sensor ff_1p32V_90C | 1 | 4.9 | 4.9 | 64 | 0.0773 | 0.12 |
-| sensor ss_1p08V_m10C | 1 | 4.4 | 4.4 | 64 | 0.0685 | 0.11 |
-| sensor tt | 1 | 4.4 | 4.4 | 64 | 0.0692 | 0.11 |
-| startup ff_1p32V_90C | 1 | 79.5 | 79.5 | 39 | 2.03 | 3.25 |
-| startup ss_1p08V_m10C | 1 | 86.0 | 86.0 | 39 | 2.19 | 3.51 |
-| startup tt | 1 | 70.9 | 70.9 | 39 | 1.81 | 2.89 |
-| supply tt | 1 | 221.6 | 221.6 | 111 | 2 | 3.21 |
-| zro ss_1p08V_m10C_sample_1 | 1 | 366.5 | 366.5 | 138 | 2.65 | 4.25 |
-| zro ss_1p08V_m10C_sample_10 | 1 | 246.1 | 246.1 | 138 | 1.78 | 2.85 |
-| zro ss_1p08V_m10C_sample_2 | 1 | 347.5 | 347.5 | 138 | 2.52 | 4.03 |
-| zro ss_1p08V_m10C_sample_3 | 1 | 344.0 | 344.0 | 138 | 2.49 | 3.99 |
-| zro ss_1p08V_m10C_sample_4 | 1 | 335.7 | 335.7 | 138 | 2.43 | 3.89 |
-| zro ss_1p08V_m10C_sample_5 | 1 | 274.3 | 274.3 | 138 | 1.99 | 3.18 |
-| zro ss_1p08V_m10C_sample_6 | 1 | 259.9 | 259.9 | 138 | 1.88 | 3.01 |
-| zro ss_1p08V_m10C_sample_7 | 1 | 252.2 | 252.2 | 138 | 1.83 | 2.92 |
-| zro ss_1p08V_m10C_sample_8 | 1 | 262.9 | 262.9 | 138 | 1.9 | 3.05 |
-| zro ss_1p08V_m10C_sample_9 | 1 | 256.5 | 256.5 | 138 | 1.86 | 2.97 |
+Of the 122.5 CPU-minutes, the ngspice runs of brace_rate's rows took 108.4, those of its planted faults
+7.1 and the drawn core's loop bench 0.4. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
+and extraction of the drawn core, the build, the tests and signoff itself. A run on 8 cores was not made
+here. With the work spread over eight workers it is expected to take about a quarter of the two-core
+time, but the longest chains (a gain point's two transients, the channel command's trim run followed by
+its decks) set a floor of a few minutes.
+
+Each ngspice run records the user and system time of its own process at the end of its log, and
+`scripts/cpu_table.py` adds them up. ngspice's own "Total analysis time" is elapsed time, and it counts
+only the last analysis of a deck that runs several, so it is kept in the last column for comparison
+only. A frame is 96 clocks of 182.4 kHz, and the clocks are those of the transients whose stop time the
+deck states (power-up included). The channel command at tt ran one deck twice, because its crosstalk
+run at 55.1° stopped with a time step too small at 0.195 µs and went through with xtrtol 1, as it did in
+every run of it made here. The rows, by bench:
+
+| Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame | elapsed s (ngspice's analysis time) |
+|---|---|---|---|---|---|---|---|
+| channel | 15 | 1964.0 | 130.9 | 2762 | 0.711 | 1.14 | 3151.9 |
+| csa_cm | 3 | 38.9 | 13.0 | not a transient of known length | |  | 37.2 |
+| csa_input_cm | 3 | 144.1 | 48.0 | not a transient of known length | |  | 36.2 |
+| csa_loop | 3 | 31.0 | 10.3 | not a transient of known length | |  | 4.4 |
+| gain_trim | 38 | 2112.5 | 55.6 | 3006 | 0.7 | 1.12 | 2071.7 |
+| integrator_loop | 3 | 75.5 | 25.2 | not a transient of known length | |  | 9.3 |
+| linearity | 15 | 131.8 | 8.8 | 98 | 0.161 | 0.26 | 124.8 |
+| model | 18 | 460.2 | 25.6 | 513 | 0.645 | 1.03 | 716.1 |
+| noise | 24 | 59.4 | 2.5 | not a transient of known length | |  | 27.9 |
+| notch_block | 3 | 18.9 | 6.3 | not a transient of known length | |  | 18.2 |
+| notch_loop | 3 | 27.9 | 9.3 | not a transient of known length | |  | 26.7 |
+| qcomp | 6 | 137.4 | 22.9 | not a transient of known length | |  | 134.0 |
+| range | 27 | 79.7 | 3.0 | not a transient of known length | |  | 67.5 |
+| sensor | 3 | 4.4 | 1.5 | 192 | 0.023 | 0.04 | 4.0 |
+| startup | 5 | 86.1 | 17.2 | not a transient of known length | |  | 17.6 |
+| supply | 1 | 89.8 | 89.8 | 111 | 0.813 | 1.30 | 104.8 |
+| zro | 10 | 1045.1 | 104.5 | 1381 | 0.757 | 1.21 | 1030.0 |
+| all benches (108.4 CPU min) | 180 | 6506.7 | | | | | 7582.2 |
+
+The planted faults, each rerun at every corner:
+
+| Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame | elapsed s (ngspice's analysis time) |
+|---|---|---|---|---|---|---|---|
+| cint_unit_shorted | 3 | 7.4 | 2.5 | not a transient of known length | |  | 6.2 |
+| cmfb_precharge_swapped | 3 | 64.4 | 21.5 | not a transient of known length | |  | 9.7 |
+| notch_miller_decimal | 3 | 23.0 | 7.7 | not a transient of known length | |  | 22.4 |
+| qcomp_bit4_open | 6 | 130.3 | 21.7 | not a transient of known length | |  | 127.6 |
+| qcomp_sign_same | 7 | 202.4 | 28.9 | not a transient of known length | |  | 198.4 |
+| all benches (7.1 CPU min) | 22 | 427.5 | | | | | 364.2 |
 
 ## Layout of the repository
 
