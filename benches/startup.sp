@@ -7,9 +7,9 @@ Brace-Rate CSA start-up after the proof-mass ramp
 * Start state, stepped by the control block with alterparam
 .param outp_start=0 outn_start=0 cmfb_start=0
 
-* The proof mass ramps from 1 us to 41 us, as in the whole-channel benches, and the slot phases
-* start running at frame clock 0 (t_run), 8 clocks later
-.param tc={1/182.4k} t_run={8*tc} ramp_at=1u ramp=40u
+* The proof mass ramps over the 100 us of the start-up row, from 1 us to 101 us, and the slot phases
+* start running at frame clock 0 (t_run), 20 clocks after the start
+.param tc={1/182.4k} t_run={20*tc} ramp_at=1u ramp=100u
 
 * Supply and bias
 vdd vdd 0 {vdd}
@@ -77,28 +77,46 @@ rphir2b phir2b_drv phir2_b 200
 * CMFB clock: every clock before t_run, then the running sequence of slot_phases.spice.
 * Bank b (cm1) shares at 2 to 2.5, 3 to 4 and 5 to 24.5, bank a (cm2) at 0.5 to 2, 2.5 to 3 and
 * 4 to 24 of each slot.
-vcm1 cm1_drv 0 pwl(0 0 {2*tc-1n} 0 {2*tc+1n} {vdd} {2.5*tc-1n} {vdd} {2.5*tc+1n} 0 {4*tc-1n} 0
-+ {4*tc+1n} {vdd} {4.5*tc-1n} {vdd} {4.5*tc+1n} 0 {6*tc-1n} 0 {6*tc+1n} {vdd} {6.5*tc-1n} {vdd}
-+ {6.5*tc+1n} 0 {t_run+0*tc-1n} 0 {t_run+0*tc+1n} {vdd} {t_run+0.5*tc-1n} {vdd}
+vcm1 cm1_drv 0 pwl(0 0 {2*tc-1n} 0 {2*tc+1n} {vdd} {2.5*tc-1n} {vdd} {2.5*tc+1n} 0 {4*tc-1n} 0 {4*tc+1n} {vdd}
++ {4.5*tc-1n} {vdd} {4.5*tc+1n} 0 {6*tc-1n} 0 {6*tc+1n} {vdd} {6.5*tc-1n} {vdd} {6.5*tc+1n} 0
++ {8*tc-1n} 0 {8*tc+1n} {vdd} {8.5*tc-1n} {vdd} {8.5*tc+1n} 0 {10*tc-1n} 0 {10*tc+1n} {vdd}
++ {10.5*tc-1n} {vdd} {10.5*tc+1n} 0 {12*tc-1n} 0 {12*tc+1n} {vdd} {12.5*tc-1n} {vdd}
++ {12.5*tc+1n} 0 {14*tc-1n} 0 {14*tc+1n} {vdd} {14.5*tc-1n} {vdd} {14.5*tc+1n} 0 {16*tc-1n} 0
++ {16*tc+1n} {vdd} {16.5*tc-1n} {vdd} {16.5*tc+1n} 0 {18*tc-1n} 0 {18*tc+1n} {vdd}
++ {18.5*tc-1n} {vdd} {18.5*tc+1n} 0
++ {t_run+0*tc-1n} 0 {t_run+0*tc+1n} {vdd} {t_run+0.5*tc-1n} {vdd}
 + {t_run+0.5*tc+1n} 0 {t_run+2*tc-1n} 0 {t_run+2*tc+1n} {vdd} {t_run+2.5*tc-1n} {vdd}
 + {t_run+2.5*tc+1n} 0 {t_run+3*tc-1n} 0 {t_run+3*tc+1n} {vdd} {t_run+4*tc-1n} {vdd}
 + {t_run+4*tc+1n} 0 {t_run+5*tc-1n} 0 {t_run+5*tc+1n} {vdd} {t_run+24.5*tc-1n} {vdd}) r={t_run+0.5*tc-1n}
-vcm1b cm1b_drv 0 pwl(0 {vdd} {2*tc-1n} {vdd} {2*tc+1n} 0 {2.5*tc-1n} 0 {2.5*tc+1n} {vdd}
-+ {4*tc-1n} {vdd} {4*tc+1n} 0 {4.5*tc-1n} 0 {4.5*tc+1n} {vdd} {6*tc-1n} {vdd} {6*tc+1n} 0
-+ {6.5*tc-1n} 0 {6.5*tc+1n} {vdd} {t_run+0*tc-1n} {vdd} {t_run+0*tc+1n} 0 {t_run+0.5*tc-1n} 0
+vcm1b cm1b_drv 0 pwl(0 {vdd} {2*tc-1n} {vdd} {2*tc+1n} 0 {2.5*tc-1n} 0 {2.5*tc+1n} {vdd} {4*tc-1n} {vdd} {4*tc+1n} 0
++ {4.5*tc-1n} 0 {4.5*tc+1n} {vdd} {6*tc-1n} {vdd} {6*tc+1n} 0 {6.5*tc-1n} 0 {6.5*tc+1n} {vdd}
++ {8*tc-1n} {vdd} {8*tc+1n} 0 {8.5*tc-1n} 0 {8.5*tc+1n} {vdd} {10*tc-1n} {vdd} {10*tc+1n} 0
++ {10.5*tc-1n} 0 {10.5*tc+1n} {vdd} {12*tc-1n} {vdd} {12*tc+1n} 0 {12.5*tc-1n} 0
++ {12.5*tc+1n} {vdd} {14*tc-1n} {vdd} {14*tc+1n} 0 {14.5*tc-1n} 0 {14.5*tc+1n} {vdd}
++ {16*tc-1n} {vdd} {16*tc+1n} 0 {16.5*tc-1n} 0 {16.5*tc+1n} {vdd} {18*tc-1n} {vdd} {18*tc+1n} 0
++ {18.5*tc-1n} 0 {18.5*tc+1n} {vdd}
++ {t_run+0*tc-1n} {vdd} {t_run+0*tc+1n} 0 {t_run+0.5*tc-1n} 0
 + {t_run+0.5*tc+1n} {vdd} {t_run+2*tc-1n} {vdd} {t_run+2*tc+1n} 0 {t_run+2.5*tc-1n} 0
 + {t_run+2.5*tc+1n} {vdd} {t_run+3*tc-1n} {vdd} {t_run+3*tc+1n} 0 {t_run+4*tc-1n} 0
 + {t_run+4*tc+1n} {vdd} {t_run+5*tc-1n} {vdd} {t_run+5*tc+1n} 0 {t_run+24.5*tc-1n} 0) r={t_run+0.5*tc-1n}
-vcm2 cm2_drv 0 pwl(0 0 {1*tc-1n} 0 {1*tc+1n} {vdd} {1.5*tc-1n} {vdd} {1.5*tc+1n} 0 {3*tc-1n} 0
-+ {3*tc+1n} {vdd} {3.5*tc-1n} {vdd} {3.5*tc+1n} 0 {5*tc-1n} 0 {5*tc+1n} {vdd} {5.5*tc-1n} {vdd}
-+ {5.5*tc+1n} 0 {7*tc-1n} 0 {7*tc+1n} {vdd} {7.5*tc-1n} {vdd} {7.5*tc+1n} 0
+vcm2 cm2_drv 0 pwl(0 0 {1*tc-1n} 0 {1*tc+1n} {vdd} {1.5*tc-1n} {vdd} {1.5*tc+1n} 0 {3*tc-1n} 0 {3*tc+1n} {vdd}
++ {3.5*tc-1n} {vdd} {3.5*tc+1n} 0 {5*tc-1n} 0 {5*tc+1n} {vdd} {5.5*tc-1n} {vdd} {5.5*tc+1n} 0
++ {7*tc-1n} 0 {7*tc+1n} {vdd} {7.5*tc-1n} {vdd} {7.5*tc+1n} 0 {9*tc-1n} 0 {9*tc+1n} {vdd}
++ {9.5*tc-1n} {vdd} {9.5*tc+1n} 0 {11*tc-1n} 0 {11*tc+1n} {vdd} {11.5*tc-1n} {vdd} {11.5*tc+1n} 0
++ {13*tc-1n} 0 {13*tc+1n} {vdd} {13.5*tc-1n} {vdd} {13.5*tc+1n} 0 {15*tc-1n} 0 {15*tc+1n} {vdd}
++ {15.5*tc-1n} {vdd} {15.5*tc+1n} 0 {17*tc-1n} 0 {17*tc+1n} {vdd} {17.5*tc-1n} {vdd}
++ {17.5*tc+1n} 0 {19*tc-1n} 0 {19*tc+1n} {vdd} {19.5*tc-1n} {vdd} {19.5*tc+1n} 0
 + {t_run+0.5*tc-1n} 0 {t_run+0.5*tc+1n} {vdd} {t_run+2*tc-1n} {vdd} {t_run+2*tc+1n} 0
 + {t_run+2.5*tc-1n} 0 {t_run+2.5*tc+1n} {vdd} {t_run+3*tc-1n} {vdd} {t_run+3*tc+1n} 0
 + {t_run+4*tc-1n} 0 {t_run+4*tc+1n} {vdd} {t_run+24*tc-1n} {vdd} {t_run+24*tc+1n} 0
 + {t_run+24.5*tc-1n} 0) r={t_run+0.5*tc-1n}
-vcm2b cm2b_drv 0 pwl(0 {vdd} {1*tc-1n} {vdd} {1*tc+1n} 0 {1.5*tc-1n} 0 {1.5*tc+1n} {vdd}
-+ {3*tc-1n} {vdd} {3*tc+1n} 0 {3.5*tc-1n} 0 {3.5*tc+1n} {vdd} {5*tc-1n} {vdd} {5*tc+1n} 0
-+ {5.5*tc-1n} 0 {5.5*tc+1n} {vdd} {7*tc-1n} {vdd} {7*tc+1n} 0 {7.5*tc-1n} 0 {7.5*tc+1n} {vdd}
+vcm2b cm2b_drv 0 pwl(0 {vdd} {1*tc-1n} {vdd} {1*tc+1n} 0 {1.5*tc-1n} 0 {1.5*tc+1n} {vdd} {3*tc-1n} {vdd} {3*tc+1n} 0
++ {3.5*tc-1n} 0 {3.5*tc+1n} {vdd} {5*tc-1n} {vdd} {5*tc+1n} 0 {5.5*tc-1n} 0 {5.5*tc+1n} {vdd}
++ {7*tc-1n} {vdd} {7*tc+1n} 0 {7.5*tc-1n} 0 {7.5*tc+1n} {vdd} {9*tc-1n} {vdd} {9*tc+1n} 0
++ {9.5*tc-1n} 0 {9.5*tc+1n} {vdd} {11*tc-1n} {vdd} {11*tc+1n} 0 {11.5*tc-1n} 0 {11.5*tc+1n} {vdd}
++ {13*tc-1n} {vdd} {13*tc+1n} 0 {13.5*tc-1n} 0 {13.5*tc+1n} {vdd} {15*tc-1n} {vdd} {15*tc+1n} 0
++ {15.5*tc-1n} 0 {15.5*tc+1n} {vdd} {17*tc-1n} {vdd} {17*tc+1n} 0 {17.5*tc-1n} 0
++ {17.5*tc+1n} {vdd} {19*tc-1n} {vdd} {19*tc+1n} 0 {19.5*tc-1n} 0 {19.5*tc+1n} {vdd}
 + {t_run+0.5*tc-1n} {vdd} {t_run+0.5*tc+1n} 0 {t_run+2*tc-1n} 0 {t_run+2*tc+1n} {vdd}
 + {t_run+2.5*tc-1n} {vdd} {t_run+2.5*tc+1n} 0 {t_run+3*tc-1n} 0 {t_run+3*tc+1n} {vdd}
 + {t_run+4*tc-1n} {vdd} {t_run+4*tc+1n} 0 {t_run+24*tc-1n} 0 {t_run+24*tc+1n} {vdd}
@@ -131,7 +149,7 @@ set outn_starts = ( 0 0 1 1 0.5 0.5 )
 set cmfb_starts = ( 0 -1 -1 -1 0 1 )
 let tc = 1/182.4k
 * Run 100 us past the ramp, so that a state that never settles reads more than the 50 us allowed
-let t_stop = 26.5*tc
+let t_stop = 37.5*tc
 let index = 0
 foreach state $states
   let index = index + 1

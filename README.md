@@ -51,7 +51,7 @@ model and linearity rows come from the model, and the sequencer rows from its fl
 | Supply current, averaged over a frame in a transient | at most 0.9 | 0.32443 | mA | tt | 0.576 | met on the schematic |
 | Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.8722 | % | tt | 4.13 | met on the schematic |
 | Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0644 | %FS | ff_1p32V_90C | 0.936 | met on the schematic |
-| CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | -13.545 | us | ss_1p08V_m10C | 63.5 | met on the schematic |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | -73.488 | us | ss_1p08V_m10C | 123 | met on the schematic |
 | Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.7454 | % | ff_1p32V_90C | 1.25 | met on the schematic |
 | DC linearity over +-300 dps (model) | at most 0.1 | 0.05963 | %FS | ff_1p32V_90C | 0.0404 | met on the schematic (stretch) |
 | Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | met |
@@ -64,7 +64,7 @@ model and linearity rows come from the model, and the sequencer rows from its fl
 | Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36189 | %FS | ff_1p32V_90C | 0.638 | met on the schematic |
 | Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.43576 | % | ff_1p32V_90C | 0.564 | met on the schematic |
 | Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.068891 | mV | ff_1p32V_90C | 0.431 | met on the schematic |
-| CSA settled after the 8.75 V proof-mass ramp with both resets held, from every start state, fixed-seed mismatch | at most 50 | -13.539 | us | ss_1p08V_m10C sample 2 | 63.5 | met on the schematic |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held, from every start state, fixed-seed mismatch | at most 50 | -73.482 | us | ss_1p08V_m10C sample 2 | 123 | met on the schematic |
 | CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0149 | mV | ss_1p08V_m10C | 12 | met on the schematic |
 | CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.387 | mV | ss_1p08V_m10C | 9.61 | met on the schematic |
 | Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V, calibrated in the same run | at least -0.5, at most 0.5 | -0.021877 | LSB | ff_1p32V_90C | 0.478 | met on the schematic |
@@ -73,6 +73,11 @@ model and linearity rows come from the model, and the sequencer rows from its fl
 | Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
 | Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
 | Gain error at 27 C and 1.2 V at the trim code that the law chose for the corner | at least -2, at most 2 | 0.8722 | % | tt | 1.13 | met on the schematic |
+
+The two startup rows are the exception. That run ramped the proof mass over 40 µs (−13.545 and −13.539
+µs); the bench now ramps it over the specification's 100 µs, and their figures above come from
+`signoff sim` of the startup bench at the three corners and with two mismatch samples at
+ss_1p08V_m10C, after that run.
 
 The noise row's words, "estimate from .noise at the drive frequency", belong to the locked limits. The
 estimate now weighs the CSA over the frequencies that the window and the notch pass and adds the sampled

@@ -56,7 +56,9 @@ range75, trim and the quadrature compensation pins are static. Change them only 
 
 Hold rst_n low while the supply, ibias and clk come up and while the proof-mass bias ramps to 8.75 V.
 While rst_n is low the CSA, the clamp and the integrator are held in reset and the common-mode feedback
-keeps running. The CSA settles within 50 µs of the end of a 100 µs ramp. Release rst_n near a falling
+keeps running. The CSA settles within 50 µs of the end of a 100 µs ramp, from 0 V and from its outputs
+or its common-mode control at either rail (in simulation it settles before the ramp ends, about 25 µs
+after the supply comes up). Release rst_n near a falling
 clk edge. Frame clock 0 is the third rising clk edge after the release, so the release only selects the
 edge on which the frame starts. An output is updated only when both of its samples were taken after the
 release. The first rate update is flagged by drdy at frame clock 76 and the first quadrature update at
@@ -91,7 +93,9 @@ ff_1p32V_90C). Choose it for each part, with the trim.
 
 ## Performance
 
-Every row of the specification is met at its corners in the CI run of commit 817fd75. The table is
+Every row of the specification is met at its corners in the CI run of commit 9aa7b90, made on two cores,
+except that the two startup rows come from `signoff sim` after the startup bench moved to the
+specification's 100 µs ramp. The table is
 made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of that run, which
 `signoff run signoff/brace_rate.toml` writes. Where is the corner (and supply, temperature, range or
 mismatch sample) of the worst figure, and the margin is the distance from the least or greatest figure
@@ -104,12 +108,12 @@ layout.
 
 | Row | Limit | Worst | Unit | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0038302 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0362 | met on the schematic |
-| Input-referred noise, stretch | at most 0.03 | 0.0038302 | dps/rtHz | ss_1p08V_m10C range75=0 | 0.0262 | met on the schematic (stretch) |
-| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | -3.417 | % | ff_1p32V_90C temp=90 vdd=1.32 | 1.58 | met on the schematic |
+| Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0052863 | dps/rtHz | ff_1p32V_90C range75=0 | 0.0347 | met on the schematic |
+| Input-referred noise, stretch | at most 0.03 | 0.0052863 | dps/rtHz | ff_1p32V_90C range75=0 | 0.0247 | met on the schematic (stretch) |
+| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | 2.018 | % | tt temp=-10 vdd=1.08 | 2.98 | met on the schematic |
 | Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9814 |  | ff_1p32V_90C | 0.0214 | met on the schematic |
 | Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.9788 |  | ff_1p32V_90C sample 2 | 0.0188 | met on the schematic |
-| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 1.9679 | dps | ss_1p08V_m10C sample 6 | 4.03 | met on the schematic |
+| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 1.9648 | dps | ss_1p08V_m10C sample 6 | 4.04 | met on the schematic |
 | Phase margin of the CSA loop | at least 55 | 77.63 | deg | ss_1p08V_m10C | 22.6 | met on the schematic |
 | Phase margin of the CSA common-mode loop | at least 55 | 63.41 | deg | ss_1p08V_m10C | 8.41 | met on the schematic |
 | Phase margin of the integrator amplifier loop | at least 55 | 60.37 | deg | ss_1p08V_m10C | 5.37 | met on the schematic |
@@ -117,10 +121,10 @@ layout.
 | Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 18.5 | met on the schematic |
 | Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 17.1 | met on the schematic |
 | Supply current, averaged over a frame in a transient | at most 0.9 | 0.32443 | mA | tt | 0.576 | met on the schematic |
-| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.87138 | % | tt | 4.13 | met on the schematic |
-| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0451 | %FS | ff_1p32V_90C | 0.955 | met on the schematic |
-| CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | 0 | us | tt | 50 | met on the schematic |
-| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.7434 | % | ff_1p32V_90C | 1.26 | met on the schematic |
+| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.8722 | % | tt | 4.13 | met on the schematic |
+| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0644 | %FS | ff_1p32V_90C | 0.936 | met on the schematic |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | -73.488 | us | ss_1p08V_m10C | 123 | met on the schematic |
+| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.7454 | % | ff_1p32V_90C | 1.25 | met on the schematic |
 | DC linearity over +-300 dps (model) | at most 0.1 | 0.05963 | %FS | ff_1p32V_90C | 0.0404 | met on the schematic (stretch) |
 | Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | met |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | met |
@@ -129,16 +133,18 @@ layout.
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | met |
 | Phase pulses shorter than a quarter clock, or unknown, across 160 releases of rst_n on the routed netlist with slow and fast delays | at most 0 | 0 |  | tt | 0 | met |
 | Bench sensor: full-scale charge against 18 fF x (8.75 V - v(in)), with the channel's clock edges | at least -1, at most 1 | -0.034801 | % | tt | 0.965 | met on the schematic |
-| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36262 | %FS | ff_1p32V_90C | 0.637 | met on the schematic |
-| Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.44003 | % | ff_1p32V_90C | 0.56 | met on the schematic |
-| Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.069636 | mV | ff_1p32V_90C | 0.43 | met on the schematic |
-| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0112 | mV | ss_1p08V_m10C | 12 | met on the schematic |
-| CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.39 | mV | ss_1p08V_m10C | 9.61 | met on the schematic |
-| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V | at least -0.5, at most 0.5 | 0.45964 | LSB | ss_1p08V_m10C | 0.0404 | met on the schematic |
-| Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -1.0004 |  | ff_1p32V_90C | 0.0146 | met on the schematic |
-| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | 0.0022996 | LSB | ff_1p32V_90C | 0.498 | met on the schematic |
-| Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0892 | %FS | ss_1p08V_m10C | 0.911 | met on the schematic |
-| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0901 | %FS | ss_1p08V_m10C | 0.91 | met on the schematic |
+| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36189 | %FS | ff_1p32V_90C | 0.638 | met on the schematic |
+| Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.43576 | % | ff_1p32V_90C | 0.564 | met on the schematic |
+| Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.068891 | mV | ff_1p32V_90C | 0.431 | met on the schematic |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held, from every start state, fixed-seed mismatch | at most 50 | -73.482 | us | ss_1p08V_m10C sample 2 | 123 | met on the schematic |
+| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0149 | mV | ss_1p08V_m10C | 12 | met on the schematic |
+| CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.387 | mV | ss_1p08V_m10C | 9.61 | met on the schematic |
+| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V, calibrated in the same run | at least -0.5, at most 0.5 | -0.021877 | LSB | ff_1p32V_90C | 0.478 | met on the schematic |
+| Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -0.99992 |  | tt | 0.0149 | met on the schematic |
+| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | -0.0014551 | LSB | tt | 0.499 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
+| Gain error at 27 C and 1.2 V at the trim code that the law chose for the corner | at least -2, at most 2 | 0.8722 | % | tt | 1.13 | met on the schematic |
 
 The drawn core is judged on its own in `signoff run signoff/csa_core.toml` (SIGNOFF PASS in the same
 run): zero DRC errors, an LVS match for csa and cmfb, and the CSA loop on the extracted core alone.
@@ -150,35 +156,38 @@ run): zero DRC errors, an LVS match for csa and cmfb, and the CSA loop on the ex
 ## Gain over supply and temperature
 
 The gain row takes one trim code for each process corner from a run at 27 °C and 1.2 V and then
-measures the offset-free full-scale gain at both ends of the supply and temperature range. The table and
-the plot come from the gain_trim command in the CI run of 817fd75 (whole channel, extracted core).
+measures the full-scale gain at both ends of the supply and temperature range. The table and
+the plot come from the gain_trim command in the CI run of 9aa7b90 (whole channel, extracted core).
 
 | Corner | Code (law asked) | Margin to code 0 / 31 | R·Ccds (Tp/2) | −10 °C 1.08 V | −10 °C 1.32 V | 90 °C 1.08 V | 90 °C 1.32 V |
 |---|---|---|---|---|---|---|---|
-| tt | 12 (12.4) | 12.4 / 18.6 | 6.5 to 6.6 | +2.02% | +0.66% | −0.06% | −1.34% |
-| ss_1p08V_m10C | 1 (1.08) | 1.08 / 29.9 | 6.0 to 6.1 | +1.23% | −0.07% | −0.62% | −1.91% |
-| ff_1p32V_90C | 30 (30) | 30 / 0.987 | 7.3 to 7.4 | −0.02% | −1.31% | −2.20% | −3.42% |
+| tt | 12 (12.48) | 12.48 / 18.52 | 6.5 to 6.6 | +2.02% | +0.66% | −0.06% | −1.34% |
+| ss_1p08V_m10C | 1 (1.01) | 1.01 / 29.99 | 6.0 to 6.1 | +1.22% | −0.07% | −0.62% | −1.91% |
+| ff_1p32V_90C | 29 (29.17) | 29.17 / 1.83 | 7.2 to 7.3 | +1.52% | +0.19% | −0.63% | −1.88% |
 
 ![Gain error after trim against temperature](plots/gain_temperature.png)
 
-*Gain error after trim at each corner and supply, from the gain_trim runs of the CI run of 817fd75
+*Gain error after trim at each corner and supply, from the gain_trim runs of the CI run of 9aa7b90
 (whole channel with the extracted core). The grey lines are the ±5% limits.*
 
 ## Rate and quadrature
 
 The channel command runs the whole channel at each corner's trim code: rate gain, consecutive outputs
 after a reset inside a window, full-scale quadrature cancelled by the matrix, and full-scale rate and
-quadrature with the clock phase 2° early and 2° late. The crosstalk row is the worst of these.
+quadrature together with the clock phase 2° early and 2° late, each input reversed at its own clocks so
+that both leaks come out free of offset. The crosstalk row is the worst of these. The figures come from
+the CI run of 9aa7b90 (whole channel, extracted core).
 
 | Figure | tt | ss_1p08V_m10C | ff_1p32V_90C |
 |---|---|---|---|
-| Trim code | 12 | 1 | 30 |
-| Rate gain error | +0.87% | +1.32% | −3.28% |
-| Crosstalk at 57.1° (channel deck) | 0.01% FS | 0.30% FS | 0.58% FS |
-| Rate into quadrature at 55.1° / 59.1° | 3.54 / 3.52% FS | 3.83 / 3.26% FS | 2.71 / 4.05% FS |
-| Quadrature into rate at 55.1° / 59.1° | 3.53 / 3.51% FS | 3.82 / 3.25% FS | 2.74 / 4.00% FS |
-| Quadrature left with qc_en high, qc_sign 1, code 22 | 1.95% FS | −6.84% FS | 10.33% FS |
-| Largest change of a held output over one hold | −0.29 mV | −0.27 mV | −0.79 mV |
+| Trim code | 12 | 1 | 29 |
+| Gain error at 27 °C and 1.2 V at that code | +0.87% | +0.03% | +0.29% |
+| Rate gain error at the corner | +0.87% | +1.32% | −1.74% |
+| Crosstalk at 57.1° (channel deck) | 0.02% FS | 0.31% FS | 0.53% FS |
+| Rate into quadrature at 55.1° / 59.1° | 3.40 / 3.65% FS | 3.71 / 3.38% FS | 2.92 / 3.93% FS |
+| Quadrature into rate at 55.1° / 59.1° | 3.39 / 3.66% FS | 3.70 / 3.38% FS | 2.79 / 4.06% FS |
+| Quadrature left with qc_en high, qc_sign 1, code 22 | 1.95% FS | −6.84% FS | 10.50% FS |
+| Largest change of a held output over one hold | −0.29 mV | −0.27 mV | −0.80 mV |
 | Consecutive rate outputs | 0.24% FS | 0.19% FS | 0.36% FS |
 
 ## Transfer curve and linearity
@@ -192,26 +201,29 @@ is fitted to block runs at reltol 1e-3, so take the linearity as a bound rather 
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1.3473 | 1.3432 | +0.31% | 0.0346 | 0.9718 mV/fC | 3.3457 pF | 11.149 MΩ | 0.747 pF | 0.9994 |
 | ss_1p08V_m10C | 1.0370 | 1.0357 | +0.12% | 0.00463 | 0.8861 mV/fC | 3.6775 pF | 12.210 MΩ | 0.749 pF | 0.9993 |
-| ff_1p32V_90C | 1.7833 | 1.7702 | +0.74% | 0.0596 | 1.0753 mV/fC | 3.0145 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
+| ff_1p32V_90C | 1.7834 | 1.7702 | +0.75% | 0.0596 | 1.0753 mV/fC | 3.0146 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
 
 ![Transfer curve and deviation from the best straight line](plots/transfer.png)
 
 *DC transfer of the model at code 12 and its deviation from the best straight line in % of full scale,
-from the linearity runs of the CI run of 817fd75 (model, with parameters from block runs on the
+from the linearity runs of the CI run of 9aa7b90 (model, with parameters from block runs on the
 extracted core).*
 
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is
-an estimate. The noise bench takes the CSA and the integrator's R at the drive frequency from `.noise`
-with the sensor and parasitic capacitances in place, adds the sampled kT/C of the notch, the Cint reset
-and the CDS clamp and the CSA noise that the clamp freezes, and refers the sum to the input. The worst
-estimate is 0.0038 °/s/√Hz (ss_1p08V_m10C, ±300 °/s range) against 0.04, and the stretch goal of 0.03.
+an estimate from `.noise` runs of the blocks. The CSA's output noise, with the sensor and parasitic
+capacitances in place, is weighed by the transfer of the window and the notch, which passes it mainly at
+f_d/3 and f_d. To it are added the integrator's R over one window, the integrator amplifier's wideband
+noise at the notch sample with its real load, the notch amplifier's noise frozen at offset storage and
+at the charge transfer, the sampled kT/C of the notch, the Cint reset and the CDS clamp at the corner's
+own capacitors, and the CSA noise that the clamp freezes. The worst estimate is 0.0053 °/s/√Hz
+(ff_1p32V_90C, ±300 °/s range) against 0.04, and the stretch goal of 0.03.
 
 ![Noise terms](plots/noise_terms.png)
 
 *Input-referred noise terms and their total at each corner on both ranges, from the noise runs of the CI
-run of 817fd75 (estimate from `.noise` and kT/C, extracted core).*
+run of 9aa7b90 (estimate from `.noise` and kT/C, extracted core).*
 
 ## Stability
 
@@ -222,7 +234,7 @@ the least margin of each loop at each corner, and the drawn core alone (pm_core)
 
 ![Phase margins](plots/loop_margins.png)
 
-*Least phase margin of each loop at each corner, from the loop benches of the CI run of 817fd75
+*Least phase margin of each loop at each corner, from the loop benches of the CI run of 9aa7b90
 (extracted CSA core, the integrator and notch from their schematics). The red line is 55°.*
 
 ## Layout of the CSA core
@@ -248,7 +260,7 @@ the drawn core.
 ![CSA core layout](plots/csa_core.png)
 
 *The drawn core, csa on the left and cmfb on the right, from `build/layout/csa_core.gds` of `make layout`
-at commit 817fd75, drawn by `make layout_plot`.*
+at commit 9aa7b90, drawn by `make layout_plot`.*
 
 The integrator, notches, bias and quadrature matrix are not drawn. They are simulated from their
 schematics with junction areas and estimated wire loads.

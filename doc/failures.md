@@ -410,14 +410,15 @@ the differential half stays at microvolts, and the figure was clamped at 0 µs. 
 start was tried.
 
 Fix: the row runs on a block deck of the bias, CSA and CMFB with the integrator's input network, with
-the proof mass ramped from 1 to 41 µs under reset. It starts from six states: 0 V, the outputs at
+the proof mass ramped under reset. It starts from six states: 0 V, the outputs at
 opposite rails both ways, both outputs at vdd, and the CMFB control at each rail. The figure is the latest
 time, over all six, at which both the common mode (against v(vcm)) and the differential output enter
 their bands, counted from the end of the ramp and not clamped, so it is negative when the outputs settle
-before the ramp ends. It reads −16.29 µs at tt (0 before), −13.55 µs at ss_1p08V_m10C and −16.31 µs at
-ff_1p32V_90C. The worst state is the CMFB control starting at 0 V. A project row, startup_mismatch,
-takes two mismatch samples at ss_1p08V_m10C (−13.54 µs), where the differential error reaches 1.1 mV of
-its 1.5 mV band. The planted fault cmfb_precharge_swapped swaps the precharge levels of one CMFB refresh
+before the ramp ends. With the specification's 100 µs ramp (see the entry on the ramp below) it reads
+−76.23 µs at tt (0 before), −73.49 µs at ss_1p08V_m10C and −76.25 µs at ff_1p32V_90C. The worst state
+is the CMFB control starting at 0 V. A project row, startup_mismatch, takes two mismatch samples at
+ss_1p08V_m10C (−73.48 µs). With a 40 µs ramp the differential error reached 1.1 mV of its 1.5 mV band
+in one sample. The planted fault cmfb_precharge_swapped swaps the precharge levels of one CMFB refresh
 bank in the layout script, and the CSA then settles 77 mV from vcm, so the row fails. A CMFB sense
 capacitor joined to the wrong output was tried first and did not fail the row: every state still
 settled within 25 µs.
@@ -503,6 +504,18 @@ row goes from met to missed, not to "not measured".
 
 Fix: a state that is still outside its bands at the end of the record now gives the least settling
 time it can have, the record's end less the 50 µs hold, counted from the ramp end. The deck runs 100 µs
-past the ramp (26.5 clocks instead of 17.5), so that least time is above the row's 50 µs, and
-settle_measure refuses a record too short for that. With the fault, every state reads 54.3 µs and the
-row is missed. Without it the figures are unchanged (−16.29 µs at tt).
+past the ramp, so that least time is above the row's 50 µs, and settle_measure refuses a record too
+short for that. With the fault, every state reads 54.7 µs at tt and the row is missed. Without it the
+figures are unchanged.
+
+## Start-up bench ramped faster than the specification
+
+The block deck that replaced the whole-channel start-up bench ramped the proof mass over 40 µs, as the
+whole-channel benches do, while the specification states a ramp of 100 µs, which the old bench used.
+The two-core CI run of 9aa7b90 ran it so (−13.55 µs at ss_1p08V_m10C). It was found when the datasheet
+was brought up to date after that run.
+
+Fix: the ramp runs from 1 to 101 µs, the CMFB clock keeps running every clock until frame clock 0 at
+clock 20, and the record ends 100 µs after the ramp (37.5 clocks). signoff sim of the startup bench at
+the three corners gives −76.23, −73.49 and −76.25 µs, the mismatch row −73.48 µs, and with
+cmfb_precharge_swapped applied the row is missed at 54.7 µs at tt.
