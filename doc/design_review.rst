@@ -296,8 +296,8 @@ drive alignment, the gain's drift, the integrator and the layout are taken up wi
        notch's transfer, R over one window, the integrator amplifier at the notch sample with its real
        load, the notch amplifier at offset storage and at the charge transfer, and every kT/C term at
        the corner's capacitors and at the code that the trim law gives for the corner.
-     - noise on both ranges at every corner (worst 5.29e-3 °/s/√Hz in the helper runs, against 0.04).
-       The term arithmetic has tests with known spectra.
+     - noise on both ranges at every corner (worst 5.29e-3 °/s/√Hz in the CI run of 9aa7b90, against
+       0.04). The term arithmetic has tests with known spectra.
    * - 30
      - The startup row's differential half could not fail: no mismatch and phir1 held kept it at
        microvolts, the figure was clamped at 0 µs, and no railed or latched start was tried.
@@ -317,8 +317,8 @@ drive alignment, the gain's drift, the integrator and the layout are taken up wi
        trim run that ends at the first rate output, the crosstalk cases of each clock-phase end folded
        into one run, and cheaper block benches. No corner, point, sample, range, phase end or fault was
        dropped and no limit moved.
-     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone, with its wall and CPU time in the README's run
-       table.
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone of 9aa7b90: passed in 62 minutes of wall time
+       and 122.5 CPU-minutes, in the README's run table.
    * - 46
      - The 180 CPU-minute budget had no reserve for the alignment runs and the blocks drawn next.
      - serious
