@@ -9,7 +9,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import noise_terms  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
 OMEGA = 2 * math.pi * 5.7e3
 BEST_WINDOW = math.sqrt(4 + math.pi ** 2)
 NETLIST = """.subckt integrator inp inn
@@ -34,6 +33,28 @@ r_noise_int = 4.9e-07
 clamped_rms = 4.1e-05
 """
 
+
+
+# Device spectra of a small .noise run, in ngspice's ASCII raw format: frequency, inoise_spectrum, then
+# each device's output density and the total
+SPECTRUM_NAMES = ['frequency', 'inoise_spectrum', 'onoise_n.xload.xamp.xm1.nsg13_lv_nmos', 'onoise_n.xload.xamp.xm1.nsg13_lv_nmos_flicker', 'onoise_n.xload.xamp.xrz.nr1', 'onoise_n.xload.xamp.xrz.nr1_body thermal noise', 'onoise_n.xbias.xm2.nsg13_lv_pmos', 'onoise_rphi_thermal', 'onoise_spectrum']
+SPECTRUM_ROWS = [[1000.0, 1.0, 3e-08, 2.4e-08, 4e-08, 4e-08, 1e-08, 2e-09, 5.102940328869229e-08], [10000.0, 1.0, 2e-08, 1.6e-08, 4e-08, 4e-08, 1e-08, 2e-09, 4.586937976471886e-08], [100000.0, 1.0, 1e-08, 8e-09, 4e-08, 4e-08, 1e-08, 2e-09, 4.24735211631906e-08]]
+
+
+def write_spectra(path):
+    """Write SPECTRUM_ROWS as an ASCII raw file, as ngspice's write command does, and return its path."""
+    lines = ["Title: noise terms test spectrum", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(SPECTRUM_NAMES)}", f"No. Points: {len(SPECTRUM_ROWS)}", "Variables:"]
+    for index, name in enumerate(SPECTRUM_NAMES):
+        kind = "frequency\tgrid=3" if index == 0 else "voltage-density"
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Values:")
+    for point, row in enumerate(SPECTRUM_ROWS):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 def flat(level, low=1e3, high=1e6, points=31):
     frequencies = [low * (high / low) ** (index / (points - 1)) for index in range(points)]
@@ -133,22 +154,23 @@ def test_flat_spectrum_has_no_corner():
         noise_terms.corner(*flat(1e-8, 10, 1e6))
 
 
-def test_device_power_sums_the_devices_inside_an_instance():
+def test_device_power_sums_the_devices_inside_an_instance(tmp_path):
     print("noise_terms test: device spectra")
-    frequencies, power = noise_terms.device_power(CASES / "noise_spectra.raw", "xamp")
+    spectra = write_spectra(tmp_path / "spectra.raw")
+    frequencies, power = noise_terms.device_power(spectra, "xamp")
     assert frequencies == [1e3, 1e4, 1e5]
     assert power == pytest.approx([9e-16 + 16e-16, 4e-16 + 16e-16, 1e-16 + 16e-16], rel=1e-9)
-    _, bias = noise_terms.device_power(CASES / "noise_spectra.raw", "xbias")
+    _, bias = noise_terms.device_power(spectra, "xbias")
     assert bias == pytest.approx([1e-16] * 3, rel=1e-9)
 
 
-def test_device_power_without_the_instance_fails():
+def test_device_power_without_the_instance_fails(tmp_path):
     with pytest.raises(noise_terms.NoiseError, match="no device inside xnotch"):
-        noise_terms.device_power(CASES / "noise_spectra.raw", "xnotch")
+        noise_terms.device_power(write_spectra(tmp_path / "spectra.raw"), "xnotch")
 
 
 def test_device_power_that_misses_the_total_fails(tmp_path):
-    text = (CASES / "noise_spectra.raw").read_text()
+    text = write_spectra(tmp_path / "spectra.raw").read_text()
     lines = text.splitlines()
     values = lines.index("Values:")
     lines[values + 3] = "\t6.000000000000000e-08"
@@ -158,7 +180,7 @@ def test_device_power_that_misses_the_total_fails(tmp_path):
 
 
 def test_truncated_or_missing_raw_file_fails(tmp_path):
-    text = (CASES / "noise_spectra.raw").read_text()
+    text = write_spectra(tmp_path / "spectra.raw").read_text()
     (tmp_path / "short.raw").write_text("\n".join(text.splitlines()[:-4]) + "\n")
     with pytest.raises(noise_terms.NoiseError, match="values for"):
         noise_terms.read_raw(tmp_path / "short.raw")
