@@ -5,7 +5,6 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -251,19 +250,14 @@ def prepare(deck, header, netlist, params):
 
 
 def run(folder, text):
-    """Run ngspice on text in folder and return its log. Any error fails."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
+    """Run ngspice on text in folder through the project's runner and return its log. Any error fails."""
     print(f"noise_terms: running {folder.name}", file=sys.stderr)
-    # Buffer ngspice by lines, so that the CPU line from its shell command does not land inside its own lines
-    result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    log = result.stdout
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector", log):
-        raise NoiseError(f"ngspice failed in {folder}; see run.log there")
-    if "Transient op started" in log:
-        raise NoiseError(f"the operating point in {folder} fell back to a transient one")
+    try:
+        log = deck_run.run_ngspice(folder, text)
+    except deck_run.RunError as error:
+        raise NoiseError(str(error)) from None
+    if re.search(r"(?mi)no such vector", log):
+        raise NoiseError(f"ngspice failed in {folder}: a vector that the deck uses is missing; see run.log there")
     return log
 
 
