@@ -17,6 +17,9 @@ vss vss 0 0
 vmid mid 0 {vdd/2}
 vibias ibias_source 0 {vdd}
 iibias ibias_source ibias 10u
+* Load the ibias pin with 1 pF as a pad would. With cmfb_precharge_swapped applied, the run at
+* ff_1p32V_90C stopped without it with a time step too small at ibias, just after the phases start.
+cw_ibias ibias 0 1p
 xbias ibias vcm ib_csa ib_int ib_rate ib_quad vdd vss bias
 vib_int ib_int 0 0
 vib_rate ib_rate 0 0
