@@ -519,3 +519,16 @@ Fix: the ramp runs from 1 to 101 µs, the CMFB clock keeps running every clock u
 clock 20, and the record ends 100 µs after the ramp (37.5 clocks). signoff sim of the startup bench at
 the three corners gives −76.23, −73.49 and −76.25 µs, the mismatch row −73.48 µs, and with
 cmfb_precharge_swapped applied the row is missed at 54.7 µs at tt.
+
+## Start-up bench stopped under the planted fault at the fast corner
+
+An 8-core CI run of 04f7c8e failed its faults check. With cmfb_precharge_swapped applied, the
+startup run at ff_1p32V_90C stopped with a time step too small at ibias 0.9 µs after the phases start
+(110.5 µs), so that corner had no figure and signoff did not count the fault as caught, although tt and
+ss missed the row. The same stop at ibias had been met in the qcomp bench, whose pin carries 1 pF.
+
+Fix: the start-up bench loads the ibias pin with 1 pF too, as a pad would. With the fault the row is
+missed at all three corners (54.67 µs); without it the figures are unchanged (−76.23, −73.49 and
+−76.25 µs). In a `signoff sim` that ran the mismatch row at every corner, one mismatch sample at
+ff_1p32V_90C still stopped at 6.5 µs into power-up; sign-off runs that row at ss_1p08V_m10C only, where
+both samples ran. The stop is not fixed.
