@@ -334,7 +334,14 @@ system 77 s), as `.ci/run` reports from the shell's own count of its children at
 19aef90, before this work, was reported at 268 CPU-minutes by the same count and 152 minutes of wall
 time on two cores; those runs were not repeated here.
 
-Of the 122.5 CPU-minutes, the ngspice runs of brace_rate's rows took 108.4, those of its planted faults
+The last code commit, 5d06bb1 (the start-up bench on the specification's 100 µs ramp, the noise decks
+through the shared runner, and 1 pF on the start-up bench's ibias pin), was run as `time bash .ci/run`
+in a fresh clone with an empty HOME on all 8 cores, because a second two-core run (about an hour) did not
+fit in the time left. It passed in 18 min 59 s of wall time and 122.1 CPU-minutes (user 7,244 s plus
+83 s of `time`'s sys, 7,327 s by .ci/run's own count), with both configurations at SIGNOFF PASS. Its CPU
+time matches the two-core run's, so a two-core run of it is expected to take about the same hour.
+
+Of the 122.5 CPU-minutes of the two-core run, the ngspice runs of brace_rate's rows took 108.4, those of its planted faults
 7.1 and the drawn core's loop bench 0.4. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
 and extraction of the drawn core, the build, the tests and signoff itself. A run on 8 cores was not made
 here. With the work spread over eight workers it is expected to take about a quarter of the two-core
