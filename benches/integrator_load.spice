@@ -17,7 +17,7 @@ rtrim1 trim1_source trim1 1k
 vtrim0 trim0_source vss {vdd * (trim_code - 2 * floor(trim_code / 2))}
 rtrim0 trim0_source trim0 1k
 xint csa_outn csa_outp outp outn vcm ib phir2 phir2_b phii phii_b range75 trim4 trim3 trim2 trim1
-+ trim0 vdd vss sump sumn sump sumn cms cms integrator
++ trim0 vdd vss sump sumn sump sumn cmc cmc integrator
 cload_p outp vss 60f
 cload_n outn vss 60f
 .ends integrator_load

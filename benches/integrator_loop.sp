@@ -2,6 +2,7 @@ Loop gain of the integrator amplifier
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../build/netlist/bias.spice
 .include ../build/netlist/integrator.spice
 .include ../build/netlist/int_amp.spice
 .include ../build/netlist/notch.spice
@@ -14,11 +15,12 @@ Loop gain of the integrator amplifier
 .param r75=0
 .param code=12
 
-* Supply the amplifier, vcm and bias
+* Supply, and the bias cell, which makes vcm and every block's bias current
 vdd vdd 0 {vdd}
-vcmsrc vcmsrc 0 {vdd/2}
-rcm vcmsrc vcm 1k
-iib vdd ib 10u
+vibias ibias_source 0 {vdd}
+iibias ibias_source ibias 10u
+xbias ibias vcm ib_csa ib ib_rate ib_quad vdd 0 bias
+vib_csa ib_csa 0 0
 
 * Hold the CSA outputs at rest
 vcsa csa 0 {vdd/2}
@@ -49,9 +51,11 @@ rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
 
-* Break the summing nodes and the common-mode sense at the cell's break ports
+* Break the summing nodes and the fold-source gates at the cell's break ports
+* Every common-mode path ends on the fold-source gates, the one through vcm and the CMFB
+* reference included, so one break there cuts them all.
 xint inp inn outp outn vcm ib phir2 phir2_b phii phii_b range75 t4 t3 t2 t1 t0 vdd 0
-+ sump sumn ainp ainn cmsense cmin integrator
++ sump sumn ainp ainn cmc cmgate integrator
 
 * Hold the DC point with phii open. The inductors are open circuits above 1 Hz.
 lholdp outn sump 1e14
@@ -64,8 +68,6 @@ vlow level_low 0 0
 vhigh level_high 0 {vdd}
 vsample level_sample 0 {vdd*sample}
 vsampleb level_sample_b 0 {vdd*(1-sample)}
-iibrate vdd ib_rate 10u
-iibquad vdd ib_quad 10u
 xrate outp outn ratep raten vcm ib_rate rate_sp rate_sp_b rate_sm rate_sm_b rate_xp rate_xp_b
 + rate_xm rate_xm_b rate_sela rate_sela_b rate_selb rate_selb_b rate_topa rate_topb rate_clra
 + rate_clrb vdd 0 ratep raten rate_sump rate_sumn notch
@@ -123,8 +125,8 @@ vdp sump ainp dc 0 ac 0
 vdn sumn ainn dc 0 ac 0
 idp 0 sump dc 0 ac 0
 idn 0 sumn dc 0 ac 0
-vcp cmsense cmin dc 0 ac 0
-icp 0 cmsense dc 0 ac 0
+vcp cmc cmgate dc 0 ac 0
+icp 0 cmc dc 0 ac 0
 
 .control
 set num_threads=1
@@ -170,13 +172,13 @@ foreach conf reset_300 reset_75 window_300 window_75 sample_300 sample_75
   * Inject in common mode, voltage then current
   alter vcp acmag=1
   ac dec 20 1 1g
-  let cx1 = v(cmsense)
+  let cx1 = v(cmc)
   let ci1 = i(vcp)
   set voltage_run = $curplot
   alter vcp acmag=0
   alter icp acmag=1
   ac dec 20 1 1g
-  let cx2 = v(cmsense)
+  let cx2 = v(cmc)
   let ci2 = i(vcp)
   let cx1 = {$voltage_run}.cx1
   let ci1 = {$voltage_run}.ci1

@@ -24,7 +24,7 @@ vt2 t2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
 vt1 t1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
 vt0 t0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 xint inp inn outp outn vcm ib_int low high low high low t4 t3 t2 t1 t0 vdd vss
-+ sump sumn sump sumn cms cms integrator
++ sump sumn sump sumn cmc cmc integrator
 cl_outp outp 0 60f
 cl_outn outn 0 60f
 

@@ -39,9 +39,9 @@ vt0 t0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 
 * Both ranges side by side, their CSA side held at vcm
 x300 vcm vcm outp300 outn300 vcm ib300 phir2 phir2_b phii phii_b low t4 t3 t2 t1 t0 vdd vss
-+ sump300 sumn300 sump300 sumn300 cms300 cms300 integrator
++ sump300 sumn300 sump300 sumn300 cmc300 cmc300 integrator
 x75 vcm vcm outp75 outn75 vcm ib75 phir2 phir2_b phii phii_b high t4 t3 t2 t1 t0 vdd vss
-+ sump75 sumn75 sump75 sumn75 cms75 cms75 integrator
++ sump75 sumn75 sump75 sumn75 cmc75 cmc75 integrator
 cl1 outp300 0 60f
 cl2 outn300 0 60f
 cl3 outp75 0 60f

@@ -56,9 +56,9 @@ rsn75 sn75 inn75 1k
 
 * Run both ranges side by side
 x300 inp300 inn300 outp300 outn300 vcm ib1 phir2 phir2_b phii phii_b r300 t4 t3 t2 t1 t0 vdd 0
-+ sump300 sumn300 sump300 sumn300 cms300 cms300 integrator
++ sump300 sumn300 sump300 sumn300 cmc300 cmc300 integrator
 x75 inp75 inn75 outp75 outn75 vcm ib2 phir2 phir2_b phii phii_b r75 t4 t3 t2 t1 t0 vdd 0
-+ sump75 sumn75 sump75 sumn75 cms75 cms75 integrator
++ sump75 sumn75 sump75 sumn75 cmc75 cmc75 integrator
 
 * Load with the notch sample capacitance
 xcl1 outp300 0 cap_cmim w=36.46u l=36.46u

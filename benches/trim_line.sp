@@ -17,7 +17,7 @@ vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 
 * Clamp and Cint reset open, as in the window
 xint csap csan outp outn vcm ib 0 vdd 0 vdd 0 trim4 trim3 trim2 trim1 trim0 vdd 0 sump sumn
-+ amp_inp amp_inn cmsense cmin integrator
++ amp_inp amp_inn cmc cmc integrator
 iib vdd ib 10u
 
 * Step the far plate 10 mV either side of the line's other end, and drive the CSA side of its Ccds for

@@ -99,7 +99,7 @@ xcmfb csa_outp csa_outn cmfb_control vcm vbp cm1 cm1_b cm2 cm2_b vdd vss cmfb
 * Gated integrator
 * The CSA outputs are crossed here, so a positive rate gives a positive ratep - raten.
 xintegrator csa_outn csa_outp int_outp int_outn vcm ib_int phir2 phir2_b phii phii_b range75
-+ trim4 trim3 trim2 trim1 trim0 vdd vss int_sump int_sumn int_sump int_sumn int_cms int_cms integrator
++ trim4 trim3 trim2 trim1 trim0 vdd vss int_sump int_sumn int_sump int_sumn int_cmc int_cmc integrator
 
 * Notches
 xrate int_outp int_outn ratep raten vcm ib_rate rate_sp rate_sp_b rate_sm rate_sm_b rate_xp

@@ -12,9 +12,10 @@ C {opin.sym} -400 -80 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 -40 0 0 {name=p5 lab=vcm}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=ib}
 C {opin.sym} -400 40 0 0 {name=p7 lab=cmsense}
-C {ipin.sym} -400 80 0 0 {name=p8 lab=cmin}
-C {iopin.sym} -400 120 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 160 0 0 {name=p10 lab=vss}
+C {opin.sym} -400 80 0 0 {name=p8 lab=cmc}
+C {ipin.sym} -400 120 0 0 {name=p11 lab=cmgate}
+C {iopin.sym} -400 160 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 200 0 0 {name=p10 lab=vss}
 T {Bias} -200 -120 0 0 0.35 0.35 {}
 C {nmos_lv.sym} 0 0 0 0 {name=MB0 w=40u l=2u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
@@ -97,13 +98,13 @@ C {lab_pin.sym} 1820 630 0 0 {name=l51 lab=foldp}
 C {lab_pin.sym} 1820 600 0 0 {name=l52 lab=vdd}
 C {pmos_lv.sym} 2250 600 0 0 {name=M5 w=30u l=2u ng=6 m=1 as=7.2p ad=5.7p ps=42.88u pd=32.28u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 570 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 2230 600 0 0 {name=l54 lab=cmc}
+C {lab_pin.sym} 2230 600 0 0 {name=l54 lab=cmgate}
 C {lab_pin.sym} 2270 630 0 0 {name=l55 lab=foldn}
 C {lab_pin.sym} 2270 600 0 0 {name=l56 lab=vdd}
 T {share set by the common-mode loop, about 5 uA} 2310 580 0 0 0.2 0.2 {}
 C {pmos_lv.sym} 0 800 0 0 {name=M6 w=30u l=2u ng=6 m=1 as=7.2p ad=5.7p ps=42.88u pd=32.28u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} -20 800 0 0 {name=l58 lab=cmc}
+C {lab_pin.sym} -20 800 0 0 {name=l58 lab=cmgate}
 C {lab_pin.sym} 20 830 0 0 {name=l59 lab=foldp}
 C {lab_pin.sym} 20 800 0 0 {name=l60 lab=vdd}
 C {pmos_lv.sym} 450 800 0 0 {name=M7 w=80u l=1u ng=8 m=1 as=18.2p ad=15.2p ps=103.64u pd=83.04u model=sg13_lv_pmos spiceprefix=X}
@@ -162,7 +163,7 @@ C {lab_pin.sym} 1820 1400 0 0 {name=l96 lab=vss}
 T {error pair, 5 uA a side} 1860 1380 0 0 0.2 0.2 {}
 C {nmos_lv.sym} 2250 1400 0 0 {name=M14 w=20u l=1u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 1370 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 2230 1400 0 0 {name=l98 lab=cmin}
+C {lab_pin.sym} 2230 1400 0 0 {name=l98 lab=cmsense}
 C {lab_pin.sym} 2270 1430 0 0 {name=l99 lab=cmtail}
 C {lab_pin.sym} 2270 1400 0 0 {name=l100 lab=vss}
 C {nmos_lv.sym} 0 1600 0 0 {name=M15 w=40u l=2u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u model=sg13_lv_nmos spiceprefix=X}

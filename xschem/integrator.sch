@@ -27,9 +27,9 @@ C {iopin.sym} -400 420 0 0 {name=p19 lab=sump}
 C {iopin.sym} -400 460 0 0 {name=p20 lab=sumn}
 C {iopin.sym} -400 500 0 0 {name=p21 lab=amp_inp}
 C {iopin.sym} -400 540 0 0 {name=p22 lab=amp_inn}
-C {iopin.sym} -400 580 0 0 {name=p23 lab=cmsense}
-C {iopin.sym} -400 620 0 0 {name=p24 lab=cmin}
-T {sump to amp_inp, sumn to amp_inn and cmsense to cmin are joined outside the cell, so the loop testbench can break them.} -400 -360 0 0 0.2 0.2 {}
+C {iopin.sym} -400 580 0 0 {name=p23 lab=cmc}
+C {iopin.sym} -400 620 0 0 {name=p24 lab=cmgate}
+T {sump to amp_inp, sumn to amp_inn and cmc to cmgate are joined outside the cell, so the loop testbench can break them.} -400 -360 0 0 0.2 0.2 {}
 T {CDS capacitors and clamp} 0 -250 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=68.3u l=68.3u m=8 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=ap}
@@ -446,6 +446,7 @@ C {lab_pin.sym} 4320 1680 0 0 {name=l296 lab=outn}
 C {lab_pin.sym} 4080 1700 0 0 {name=l297 lab=vcm}
 C {lab_pin.sym} 4080 1720 0 0 {name=l298 lab=ib}
 C {lab_pin.sym} 4320 1700 0 0 {name=l299 lab=cmsense}
-C {lab_pin.sym} 4080 1740 0 0 {name=l300 lab=cmin}
+C {lab_pin.sym} 4080 1740 0 0 {name=l300 lab=cmc}
+C {lab_pin.sym} 4080 1760 0 0 {name=l303 lab=cmgate}
 C {lab_pin.sym} 4320 1720 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} 4320 1740 0 0 {name=l302 lab=vss}
