@@ -334,11 +334,11 @@ C {lab_pin.sym} 4220 700 0 0 {name=l216 lab=vdd}
 C {nmos_lv.sym} 4000 860 0 0 {name=SDPN w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 830 0 0 {name=l217 lab=xp}
 C {lab_pin.sym} 3980 860 0 0 {name=l218 lab=range75}
-C {lab_pin.sym} 4020 890 0 0 {name=l219 lab=vcm}
+C {lab_pin.sym} 4020 890 0 0 {name=l219 lab=vidle}
 C {lab_pin.sym} 4020 860 0 0 {name=l220 lab=vss}
-T {idle units held at vcm} 4060 840 0 0 0.2 0.2 {}
+T {idle units held at vidle, never at vcm, which is the CMFB reference} 4060 840 0 0 0.2 0.2 {}
 C {pmos_lv.sym} 4200 860 0 0 {name=SDPP w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 830 0 0 {name=l221 lab=vcm}
+C {lab_pin.sym} 4220 830 0 0 {name=l221 lab=vidle}
 C {lab_pin.sym} 4180 860 0 0 {name=l222 lab=range75_b}
 C {lab_pin.sym} 4220 890 0 0 {name=l223 lab=xp}
 C {lab_pin.sym} 4220 860 0 0 {name=l224 lab=vdd}
@@ -378,10 +378,10 @@ C {lab_pin.sym} 5020 700 0 0 {name=l248 lab=vdd}
 C {nmos_lv.sym} 4800 860 0 0 {name=SDNN w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 830 0 0 {name=l249 lab=xn}
 C {lab_pin.sym} 4780 860 0 0 {name=l250 lab=range75}
-C {lab_pin.sym} 4820 890 0 0 {name=l251 lab=vcm}
+C {lab_pin.sym} 4820 890 0 0 {name=l251 lab=vidle}
 C {lab_pin.sym} 4820 860 0 0 {name=l252 lab=vss}
 C {pmos_lv.sym} 5000 860 0 0 {name=SDNP w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 830 0 0 {name=l253 lab=vcm}
+C {lab_pin.sym} 5020 830 0 0 {name=l253 lab=vidle}
 C {lab_pin.sym} 4980 860 0 0 {name=l254 lab=range75_b}
 C {lab_pin.sym} 5020 890 0 0 {name=l255 lab=xn}
 C {lab_pin.sym} 5020 860 0 0 {name=l256 lab=vdd}
@@ -437,6 +437,18 @@ C {lab_pin.sym} 6420 0 0 0 {name=l290 lab=vdd}
 C {sg13g2_pr/rhigh.sym} 6200 200 0 0 {name=REN w=0.5u l=170u b=3 m=1 model=rhigh body=vss spiceprefix=X}
 C {lab_pin.sym} 6200 170 0 0 {name=l291 lab=eqn}
 C {lab_pin.sym} 6200 230 0 0 {name=l292 lab=cmsense}
+T {Idle-unit reference} 5600 500 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} 5600 700 0 0 {name=RIT w=1u l=348u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 5600 670 0 0 {name=l304 lab=vdd}
+C {lab_pin.sym} 5600 730 0 0 {name=l305 lab=vidle}
+T {sized as the vcm divider, so the open idle switches on +-300 deg/s see almost no drain-source voltage} 5660 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5600 860 0 0 {name=RIB w=1u l=348u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 5600 830 0 0 {name=l306 lab=vidle}
+C {lab_pin.sym} 5600 890 0 0 {name=l307 lab=vss}
+T {vidle feeds nothing else, so the output common mode that the idle units couple into it closes no loop} 5660 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6200 860 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 6200 830 0 0 {name=l308 lab=vidle}
+C {lab_pin.sym} 6200 890 0 0 {name=l309 lab=vss}
 T {Amplifier} 4000 1500 0 0 0.35 0.35 {}
 C {int_amp.sym} 4200 1700 0 0 {name=xamp}
 C {lab_pin.sym} 4080 1660 0 0 {name=l293 lab=amp_inp}
