@@ -334,3 +334,26 @@ drive alignment, the gain's drift, the integrator and the layout are taken up wi
        analysis time apart as elapsed time. A run without the line fails the table.
      - The tests of the CPU table and of the CPU line, one of which runs ngspice and compares the line
        with the time that the parent sees.
+
+Faults found in the signed-off channel
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 48
+     - On ±75 °/s the idle Cint units coupled the outputs into vcm, the CMFB reference: 42.6° at ff_1p32V_90C.
+     - serious
+     - Idle units on their own divider.
+     - integrator_loop, broken at the fold-source gates.
+   * - 49
+     - The documents let any rising edge start the frame, and said each output updates once a frame.
+     - serious
+     - Edge and update rate stated.
+     - Datasheet, README.

@@ -211,8 +211,10 @@ clock for a fast power-up.
 The clock must be phase locked to the drive so that the rate charge peaks 57.1° of drive after a rising
 clk edge, within ±2°. That angle is the quadrature null at tt (57.17° in `records/drive_phase.txt`, from
 the schematic), and near it each degree of error leaks about 1.77% of full scale from one output into the
-other. The windows are placed for 57.5°, and the null found on the schematic sits 0.3° earlier. rst_n only selects which rising edge starts the frame: frame clock 0 is the
-third rising clk edge after rst_n rises, because the release passes two flops. Release it away from a
+other. The windows are placed for 57.5°, and the null found on the schematic sits 0.3° earlier. Release rst_n so that frame clock 0, the
+third rising clk edge after rst_n rises (the release passes two flops), is the rising edge that the
+peak of a positive rate's charge on inp − inn follows by 57.1° of drive. Every other rising edge of the
+drive period gives another demodulation angle, and the outputs are then wrong. Release it away from a
 rising edge (near a falling edge) so that the edge is known. While rst_n is low, phir1, phir2 and phii
 are high, drdy is low, and the outputs are not held: a reset puts both notches on their first feedback
 capacitor. An output is updated only when both of its samples were taken
@@ -263,7 +265,7 @@ real-number model with parameters from block runs at the same corner.
 | qcomp | command, bias, CSA, CMFB and qcomp with the bench sensor and primary | charge at the CSA input, one slot a case in two transients: the matrix off, each bit and the always-on unit alone with each qc_sign, all 32 units with each qc_sign, and the best code for each sign of full-scale quadrature. The conversion from CSA output to charge is calibrated in the same run with 16 units of the kit's MIM model driven like the matrix, so Cf and its layout strays drop out | qcomp_bits, qcomp_sign, qcomp_off, qcomp_left_pos, qcomp_left_neg |
 | range | deck, integrator | gain ratio of the two ranges, also over mismatch | range_ratio, range_ratio_mismatch |
 | noise | command, three .noise decks | input-referred noise on both ranges, the root-sum-square of these terms, each printed: the CSA weighed by the window's and the notch's transfer (at f_d/3 and f_d), the integrator's R over one window, the integrator amplifier's wideband noise at the notch sample with its real load, the notch amplifier's noise frozen at offset storage and at the charge transfer, the sampled kT/C of the notch, Cint reset and the Ccds clamp at the corner's own capacitors and at the code that the trim law gives for the corner, and the CSA noise frozen when the clamp opens | noise, noise_stretch |
-| csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes. The CSA is loaded by the integrator cell at the typical code with vcm from the bias cell, and the integrator by both notch cells in their phases | pm_* |
+| csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes. The CSA is loaded by the integrator cell at the typical code with vcm from the bias cell, and the integrator by both notch cells in their phases, with vcm and its bias currents from the bias cell. The integrator's common-mode loop is broken at the fold-source gates, where every common-mode path meets | pm_* |
 | notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | notch_rectify, notch_offset |
 | model | command, block runs, Icarus and the whole channel | the model's parameters from block runs at the corner (CSA charge gain and curvature, input common mode, R and Ccds at the code, the far-plate capacitance of the resistor line, Cint and its curvature on both ranges, the notch gain), the model's full-scale rate gain in Icarus, and the whole channel's at the same corner and code 12 | model |
 | linearity | command, block runs and Icarus | the model's DC transfer over ±300 °/s in 25 points, and its largest deviation from the best straight line | linearity |

@@ -59,16 +59,20 @@ While rst_n is low the CSA, the clamp and the integrator are held in reset and t
 keeps running. The CSA settles within 50 µs of the end of a 100 µs ramp, from 0 V and from its outputs
 or its common-mode control at either rail (in simulation it settles before the ramp ends, about 25 µs
 after the supply comes up). Release rst_n near a falling
-clk edge. Frame clock 0 is the third rising clk edge after the release, so the release only selects the
-edge on which the frame starts. An output is updated only when both of its samples were taken after the
+clk edge. Frame clock 0 is the third rising clk edge after the release, so the release selects the
+edge on which the frame starts, which must be the one given under Clock phase. An output is updated only when both of its samples were taken after the
 release. The first rate update is flagged by drdy at frame clock 76 and the first quadrature update at
-frame clock 100. After that each output is updated once a frame (96 clocks), the two kinds half a frame
-apart.
+frame clock 100. After that each output is updated every 48 clocks, and rate and quadrature updates
+alternate 24 clocks apart, so drdy flags a rate update at frame clocks 76, 124, 172 and so on, and a
+quadrature update 24 clocks after each.
 
 ### Clock phase
 
 The demodulation angle is set by the phase of clk against the drive. Lock clk so that the rate charge
-peaks 57.1° of drive after a rising clk edge, within ±2°. Near that angle each degree of error moves
+peaks 57.1° of drive after a rising clk edge, within ±2°. Release rst_n so that frame clock 0, the
+third rising clk edge after the release, is the rising edge that the peak of a positive rate's charge
+on inp − inn follows by 57.1° of drive. Every other rising edge of the drive period gives another
+demodulation angle, and the outputs are then wrong. Near that angle each degree of error moves
 about 1.77% of full scale from one output into the other, so the crosstalk figures below are given at
 both ends of the ±2°.
 

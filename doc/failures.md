@@ -532,3 +532,17 @@ missed at all three corners (54.67 µs); without it the figures are unchanged (�
 −76.25 µs). In a `signoff sim` that ran the mismatch row at every corner, one mismatch sample at
 ff_1p32V_90C still stopped at 6.5 µs into power-up; sign-off runs that row at ss_1p08V_m10C only, where
 both samples ran. The stop is not fixed.
+
+## Integrator common-mode loop closed through vcm on ±75 °/s
+
+integrator_loop took vcm from an ideal source through 1 kΩ and broke the common-mode loop between
+cmsense and cmin. On ±75 °/s the idle Cint units tied the outputs, about 2.5 pF a side, to vcm, which is
+also the reference of the integrator's CMFB. In the channel that closed a second common-mode path of
+the opposite sign, through vcm into the gate of M13, which neither the ideal source nor the break could
+show. With vcm from the bias cell and the break moved to the fold-source gates, pm_integrator_cm read
+42.58° at ff_1p32V_90C and 52.64° at tt against 55°.
+
+Fix: the idle units' free plates sit on vidle, a divider inside the integrator that feeds nothing else,
+sized as the vcm divider so that the open idle switches on ±300 °/s see almost no drain-source voltage.
+The bench keeps the bias cell and the break at the fold-source gates. The margin is now 96.82°, 97.18°
+and 97.78° at the three corners (`signoff sim`, schematic).
