@@ -11,6 +11,11 @@ Brace-Rate CSA and integrator noise
 .param ph2=0
 .param gain_only=0
 
+* Choose pivots for accuracy. At the default relative threshold (1e-3) the sparse solver, which keeps the
+* pivot order of a sweep's first point, made a false peak above 200 MHz in the clamped sweep at
+* ff_1p32V_90C on +-75 deg/s. The clamped sweep is repeated at 0.1 below, and the two must agree.
+.option pivrel=1e-2
+
 * Capacitor geometry of Ccds, a Cint unit, a notch sample unit and a notch feedback capacitor
 .param ccds_w=68.3u ccds_l=68.3u ccds_m=8
 .param cint_w=23.545u cint_l=23.545u cint_m=1
@@ -155,6 +160,10 @@ reset
 noise v(outp,outn) vsig dec 20 7.6k 1g
 let clamped_rms = onoise_total
 print clamped_rms
+option pivrel=0.1
+noise v(outp,outn) vsig dec 20 7.6k 1g
+let clamped_rms_pivot = onoise_total
+print clamped_rms_pivot
 end
 rusage time
 shell python3 $ROOT/scripts/ngspice_cpu.py

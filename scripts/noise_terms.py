@@ -33,6 +33,8 @@ FROZEN_FROM_HZ = SAMPLE_HZ / 2
 FLOOR_BAND_HZ = (DRIVE_HZ, 20 * DRIVE_HZ)
 # Summed device spectra must give ngspice's own total within this share
 DEVICE_SUM_TOLERANCE = 1e-3
+# The clamped sweep at two pivot thresholds of the sparse solver must agree within this share
+PIVOT_TOLERANCE = 1e-3
 
 
 class NoiseError(Exception):
@@ -261,6 +263,16 @@ def run(folder, text):
     return log
 
 
+def clamped_noise(log):
+    """The CSA's wideband noise with Ccds clamped, which the deck takes at two pivot thresholds of the
+    sparse solver. A figure that moves with the threshold is the solver's error, not the circuit's noise."""
+    first, second = stated(log, "clamped_rms"), stated(log, "clamped_rms_pivot")
+    if abs(first - second) > PIVOT_TOLERANCE * max(abs(first), abs(second)):
+        raise NoiseError(f"the clamped CSA noise is {first:.5g} V at one pivot threshold and {second:.5g} V "
+                         "at the other: the solver, not the circuit, sets it")
+    return first
+
+
 def terms(main_log, spectrum, int_amp, notch_storage, notch_transfer, range75):
     """Every term in deg/s/rtHz, with the figures behind them, from the three runs' outputs."""
     temperature = stated(main_log, "temperature_c")
@@ -286,7 +298,7 @@ def terms(main_log, spectrum, int_amp, notch_storage, notch_transfer, range75):
         "notch_transfer_dps": sampled_term(2 * sample / feedback * transfer_rms, int_per_dps),
         "reset_dps": sampled_term(math.sqrt(2 * energy / cint), int_per_dps),
         "clamp_dps": clamp_stored_term(math.sqrt(energy / (ccds / 2)), csa_per_dps),
-        "frozen_dps": clamp_stored_term(stated(main_log, "clamped_rms"), csa_per_dps),
+        "frozen_dps": clamp_stored_term(clamped_noise(main_log), csa_per_dps),
     }
     # Add the terms as uncorrelated estimates. That is exact for kT/C and for sampled wideband noise. The
     # CSA's window and clamp terms share its noise: the window sum keeps their correlation below 4/3 f_d and

@@ -31,6 +31,7 @@ csa_noise_fd3 = 3.5e-07
 csa_noise_fd = 1.7e-07
 r_noise_int = 4.9e-07
 clamped_rms = 4.1e-05
+clamped_rms_pivot = 4.1e-05
 """
 
 
@@ -268,6 +269,28 @@ def test_terms_without_a_figure_fail():
     amplifier = flat(1e-8, 1e3, 1e7)
     with pytest.raises(noise_terms.NoiseError, match="clamped_rms 0 times"):
         noise_terms.terms(LOG.replace("clamped_rms", "clamped"), flat(1e-8, 10, 1e6), amplifier, amplifier, amplifier, 0)
+
+
+def test_clamped_noise_agrees_at_both_pivot_thresholds():
+    assert noise_terms.clamped_noise(LOG) == pytest.approx(4.1e-5, rel=1e-12)
+    close = LOG.replace("clamped_rms_pivot = 4.1e-05", "clamped_rms_pivot = 4.10002e-05")
+    assert noise_terms.clamped_noise(close) == pytest.approx(4.1e-5, rel=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(1.8181, 5.4642e-05), (5.4642e-05, 1.8181), (4.1e-05, 8.2e-05),
+                                           (8.2e-05, 4.1e-05), (4.1e-05, 4.11e-05)])
+def test_clamped_noise_that_moves_with_the_pivot_threshold_fails(first, second):
+    log = LOG.replace("clamped_rms = 4.1e-05", f"clamped_rms = {first}").replace(
+        "clamped_rms_pivot = 4.1e-05", f"clamped_rms_pivot = {second}")
+    with pytest.raises(noise_terms.NoiseError, match="pivot threshold"):
+        noise_terms.clamped_noise(log)
+
+
+def test_clamped_noise_without_the_second_threshold_fails():
+    with pytest.raises(noise_terms.NoiseError, match="clamped_rms_pivot 0 times"):
+        noise_terms.clamped_noise(LOG.replace("clamped_rms_pivot = 4.1e-05\n", ""))
+    with pytest.raises(noise_terms.NoiseError, match="clamped_rms_pivot"):
+        noise_terms.clamped_noise(LOG.replace("clamped_rms_pivot = 4.1e-05", "clamped_rms_pivot = nan"))
 
 
 def test_environment_needs_signoff_and_a_range(monkeypatch, tmp_path):

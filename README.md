@@ -264,7 +264,7 @@ real-number model with parameters from block runs at the same corner.
 | csa_input_cm | deck, bias, CSA, CMFB, integrator and bench sensor | CSA input common mode at the end of the window at 0 to 300 °/s, and its largest shift from zero rate | csa_input_common_mode |
 | qcomp | command, bias, CSA, CMFB and qcomp with the bench sensor and primary | charge at the CSA input, one slot a case in two transients: the matrix off, each bit and the always-on unit alone with each qc_sign, all 32 units with each qc_sign, and the best code for each sign of full-scale quadrature. The conversion from CSA output to charge is calibrated in the same run with 16 units of the kit's MIM model driven like the matrix, so Cf and its layout strays drop out | qcomp_bits, qcomp_sign, qcomp_off, qcomp_left_pos, qcomp_left_neg |
 | range | deck, integrator | gain ratio of the two ranges, also over mismatch | range_ratio, range_ratio_mismatch |
-| noise | command, three .noise decks | input-referred noise on both ranges, the root-sum-square of these terms, each printed: the CSA weighed by the window's and the notch's transfer (at f_d/3 and f_d), the integrator's R over one window, the integrator amplifier's wideband noise at the notch sample with its real load, the notch amplifier's noise frozen at offset storage and at the charge transfer, the sampled kT/C of the notch, Cint reset and the Ccds clamp at the corner's own capacitors and at the code that the trim law gives for the corner, and the CSA noise frozen when the clamp opens | noise, noise_stretch |
+| noise | command, three .noise decks | input-referred noise on both ranges, the root-sum-square of these terms, each printed: the CSA weighed by the window's and the notch's transfer (at f_d/3 and f_d), the integrator's R over one window, the integrator amplifier's wideband noise at the notch sample with its real load, the notch amplifier's noise frozen at offset storage and at the charge transfer, the sampled kT/C of the notch, Cint reset and the Ccds clamp at the corner's own capacitors and at the code that the trim law gives for the corner, and the CSA noise frozen when the clamp opens, taken at two pivot thresholds of the solver, which must agree within 0.1% | noise, noise_stretch |
 | csa_loop, integrator_loop, notch_loop | deck, .ac | loop gain and phase margin in every configuration each loop takes. The CSA is loaded by the integrator cell at the typical code with vcm from the bias cell, and the integrator by both notch cells in their phases, with vcm and its bias currents from the bias cell. The integrator's common-mode loop is broken at the fold-source gates, where every common-mode path meets | pm_* |
 | notch_block | deck, notch | +A+o and −A+o give A, o alone gives 0 | notch_rectify, notch_offset |
 | model | command, block runs, Icarus and the whole channel | the model's parameters from block runs at the corner (CSA charge gain and curvature, input common mode, R and Ccds at the code, the far-plate capacitance of the resistor line, Cint and its curvature on both ranges, the notch gain), the model's full-scale rate gain in Icarus, and the whole channel's at the same corner and code 12 | model |

@@ -546,3 +546,20 @@ Fix: the idle units' free plates sit on vidle, a divider inside the integrator t
 sized as the vcm divider so that the open idle switches on ±300 °/s see almost no drain-source voltage.
 The bench keeps the bias cell and the break at the fold-source gates. The margin is now 96.82°, 97.18°
 and 97.78° at the three corners (`signoff sim`, schematic).
+
+## Noise figure made by the solver on ±75 °/s after vidle
+
+The 8-core CI run of 5f86bc4, the first with vidle, missed the noise row at ff_1p32V_90C on
+±75 °/s with 67.309 °/s/√Hz. Its frozen term came from the CSA's wideband noise with Ccds clamped,
+which read 1.818 V rms. That sweep showed a peak of 179 µV/√Hz at 604 MHz, from devices of the
+integrator amplifier. The peak was the sparse solver's error, not the circuit's: it was gone when the
+same sweep started at 100 MHz instead of 7.6 kHz (the solver keeps the pivot order of a sweep's first
+point), gone at a relative pivot threshold of 1e-2 or 0.1 instead of 1e-3, and gone with 10 pF added on
+vidle. An .ac run with KLU was smooth at 561 MHz where the sparse solver jumped by 30 dB at vidle. Both
+integrator loops in that state (clamped, Cint reset, ±75 °/s) had 112.6° (common mode) and 77.5°
+(differential) on a hand-run Tian probe.
+
+Fix: the noise deck takes its analyses at a pivot threshold of 1e-2 and repeats the clamped sweep at
+0.1; the noise command fails when the two differ by more than 0.1%. The clamped noise is 54.64 µV at
+both thresholds, and the row reads 0.0037091 °/s/√Hz at ff_1p32V_90C on ±75 °/s (`signoff sim noise`,
+schematic); ±300 °/s is unchanged at 0.0052863.
