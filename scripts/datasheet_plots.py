@@ -36,14 +36,29 @@ def read_values(spec):
     return rows
 
 
-def row_values(rows, name):
+def row_figures(rows, name):
+    """Every figure of a row, as {place: [figures]}, one figure for each configuration run there."""
     found = {}
     for row in rows:
         if row["row"] == name and row["value"] not in ("", None):
-            found[row["where"]] = float(row["value"])
+            found.setdefault(row["where"], []).append(float(row["value"]))
     if not found:
         raise RecordError(f"no figures for row {name}")
     return found
+
+
+def row_values(rows, name):
+    """The one figure of a row at each place. A place with more than one figure fails."""
+    found = row_figures(rows, name)
+    for place, figures in found.items():
+        if len(figures) != 1:
+            raise RecordError(f"row {name} has {len(figures)} figures at {place}, expected one")
+    return {place: figures[0] for place, figures in found.items()}
+
+
+def least_values(rows, name):
+    """The least figure of a row at each place, over every configuration run there."""
+    return {place: min(figures) for place, figures in row_figures(rows, name).items()}
 
 
 def printed(log, names):
@@ -111,10 +126,10 @@ def noise_plot(spec, out):
 
 def margin_plot(rows, out, core_rows=None):
     loops = list(LOOPS)
-    values = {name: row_values(rows, name) for name, _ in loops}
+    values = {name: least_values(rows, name) for name, _ in loops}
     if core_rows is not None:
         loops.append(("pm_core", "drawn core"))
-        values["pm_core"] = row_values(core_rows, "pm_core")
+        values["pm_core"] = least_values(core_rows, "pm_core")
     figure, axes = plt.subplots(figsize=(5, 3.2))
     width = 0.8 / len(CORNERS)
     for index, corner in enumerate(CORNERS):

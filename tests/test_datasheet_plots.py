@@ -41,6 +41,25 @@ def test_row_values_by_place(tmp_path):
         datasheet_plots.row_values(rows, "pm_csa")
 
 
+def test_a_place_with_two_figures_has_no_single_value():
+    rows = [{"row": "gain", "where": "tt temp=-10 vdd=1.08", "value": "0.3"},
+            {"row": "gain", "where": "tt temp=-10 vdd=1.08", "value": "-1.2"}]
+    with pytest.raises(datasheet_plots.RecordError, match="2 figures"):
+        datasheet_plots.row_values(rows, "gain")
+
+
+@pytest.mark.parametrize("figures", [("97.18", "64.99", "120.81"), ("120.81", "64.99", "97.18"),
+                                     ("64.99", "120.81", "97.18")])
+def test_margins_take_the_least_configuration_at_each_corner(figures):
+    rows = [{"row": "pm_integrator", "where": "tt", "value": value} for value in figures]
+    rows += [{"row": "pm_integrator", "where": "ss_1p08V_m10C", "value": "60.32"},
+             {"row": "pm_integrator", "where": "ss_1p08V_m10C", "value": "88.4"},
+             {"row": "pm_csa", "where": "tt", "value": "20"}]
+    assert datasheet_plots.least_values(rows, "pm_integrator") == {"tt": 64.99, "ss_1p08V_m10C": 60.32}
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.least_values(rows, "pm_notch")
+
+
 def test_a_missing_values_file_fails(tmp_path):
     with pytest.raises(datasheet_plots.RecordError):
         datasheet_plots.read_values(tmp_path)

@@ -28,7 +28,7 @@ slow and fast corners. The datasheet (`doc/datasheet.md`) gives the same figures
 plots.
 
 The table is made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of
-`signoff run signoff/brace_rate.toml` in the CI run of commit 9aa7b90, run on two cores as described
+`signoff run signoff/brace_rate.toml` in the CI run of commit 72d64eb, run on eight cores as described
 under Run table. The margin is the distance from the least or greatest figure to the nearer limit, in
 the row's unit. The CSA and CMFB are the extracted layout (capacitance only) in every bench that contains
 them; the other blocks are schematics, which is why signoff calls the rows met "on the schematic". The
@@ -40,20 +40,20 @@ model and linearity rows come from the model, and the sequencer rows from its fl
 | Input-referred noise, stretch | at most 0.03 | 0.0052863 | dps/rtHz | ff_1p32V_90C range75=0 | 0.0247 | met on the schematic (stretch) |
 | Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | 2.018 | % | tt temp=-10 vdd=1.08 | 2.98 | met on the schematic |
 | Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9814 |  | ff_1p32V_90C | 0.0214 | met on the schematic |
-| Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.9788 |  | ff_1p32V_90C sample 2 | 0.0188 | met on the schematic |
-| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 1.9648 | dps | ss_1p08V_m10C sample 6 | 4.04 | met on the schematic |
+| Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.9802 |  | ff_1p32V_90C sample 6 | 0.0202 | met on the schematic |
+| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 2.0463 | dps | ss_1p08V_m10C sample 6 | 3.95 | met on the schematic |
 | Phase margin of the CSA loop | at least 55 | 77.63 | deg | ss_1p08V_m10C | 22.6 | met on the schematic |
 | Phase margin of the CSA common-mode loop | at least 55 | 63.41 | deg | ss_1p08V_m10C | 8.41 | met on the schematic |
-| Phase margin of the integrator amplifier loop | at least 55 | 60.37 | deg | ss_1p08V_m10C | 5.37 | met on the schematic |
-| Phase margin of the integrator common-mode loop | at least 55 | 93.09 | deg | ff_1p32V_90C | 38.1 | met on the schematic |
+| Phase margin of the integrator amplifier loop | at least 55 | 60.32 | deg | ss_1p08V_m10C | 5.32 | met on the schematic |
+| Phase margin of the integrator common-mode loop | at least 55 | 96.82 | deg | ff_1p32V_90C | 41.8 | met on the schematic |
 | Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 18.5 | met on the schematic |
 | Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 17.1 | met on the schematic |
-| Supply current, averaged over a frame in a transient | at most 0.9 | 0.32443 | mA | tt | 0.576 | met on the schematic |
-| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.8722 | % | tt | 4.13 | met on the schematic |
-| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0644 | %FS | ff_1p32V_90C | 0.936 | met on the schematic |
+| Supply current, averaged over a frame in a transient | at most 0.9 | 0.33114 | mA | tt | 0.569 | met on the schematic |
+| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.87223 | % | tt | 4.13 | met on the schematic |
+| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0646 | %FS | ff_1p32V_90C | 0.935 | met on the schematic |
 | CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | -73.488 | us | ss_1p08V_m10C | 123 | met on the schematic |
-| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.7454 | % | ff_1p32V_90C | 1.25 | met on the schematic |
-| DC linearity over +-300 dps (model) | at most 0.1 | 0.05963 | %FS | ff_1p32V_90C | 0.0404 | met on the schematic (stretch) |
+| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.745 | % | ff_1p32V_90C | 1.25 | met on the schematic |
+| DC linearity over +-300 dps (model) | at most 0.1 | 0.05981 | %FS | ff_1p32V_90C | 0.0402 | met on the schematic (stretch) |
 | Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | met |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | met |
 | Setup slack at the slow corner, 5% derate | at least 0 | 99.642 | ns | tt | 99.6 | met |
@@ -61,7 +61,7 @@ model and linearity rows come from the model, and the sequencer rows from its fl
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | met |
 | Phase pulses shorter than a quarter clock, or unknown, across 160 releases of rst_n on the routed netlist with slow and fast delays | at most 0 | 0 |  | tt | 0 | met |
 | Bench sensor: full-scale charge against 18 fF x (8.75 V - v(in)), with the channel's clock edges | at least -1, at most 1 | -0.034801 | % | tt | 0.965 | met on the schematic |
-| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36189 | %FS | ff_1p32V_90C | 0.638 | met on the schematic |
+| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36177 | %FS | ff_1p32V_90C | 0.638 | met on the schematic |
 | Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.43576 | % | ff_1p32V_90C | 0.564 | met on the schematic |
 | Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.068891 | mV | ff_1p32V_90C | 0.431 | met on the schematic |
 | CSA settled after the 8.75 V proof-mass ramp with both resets held, from every start state, fixed-seed mismatch | at most 50 | -73.482 | us | ss_1p08V_m10C sample 2 | 123 | met on the schematic |
@@ -72,12 +72,7 @@ model and linearity rows come from the model, and the sequencer rows from its fl
 | Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | -0.0014551 | LSB | tt | 0.499 | met on the schematic |
 | Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
 | Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
-| Gain error at 27 C and 1.2 V at the trim code that the law chose for the corner | at least -2, at most 2 | 0.8722 | % | tt | 1.13 | met on the schematic |
-
-The two startup rows are the exception. That run ramped the proof mass over 40 µs (−13.545 and −13.539
-µs); the bench now ramps it over the specification's 100 µs, and their figures above come from
-`signoff sim` of the startup bench at the three corners and with two mismatch samples at
-ss_1p08V_m10C, after that run.
+| Gain error at 27 C and 1.2 V at the trim code that the law chose for the corner | at least -2, at most 2 | 0.87223 | % | tt | 1.13 | met on the schematic |
 
 The noise row's words, "estimate from .noise at the drive frequency", belong to the locked limits. The
 estimate now weighs the CSA over the frequencies that the window and the notch pass and adds the sampled
@@ -96,7 +91,7 @@ The gain row's 12 points in the same run, each trimmed at 27 °C and 1.2 V by th
 |---|---|---|---|---|---|---|---|
 | tt | 12 (12.48) | 12.48 / 18.52 | 6.5 to 6.6 | +2.02% | +0.66% | −0.06% | −1.34% |
 | ss_1p08V_m10C | 1 (1.01) | 1.01 / 29.99 | 6.0 to 6.1 | +1.22% | −0.07% | −0.62% | −1.91% |
-| ff_1p32V_90C | 29 (29.17) | 29.17 / 1.83 | 7.2 to 7.3 | +1.52% | +0.19% | −0.63% | −1.88% |
+| ff_1p32V_90C | 29 (29.17) | 29.17 / 1.83 | 7.2 to 7.3 | +1.52% | +0.21% | −0.63% | −1.88% |
 
 The channel command in the same run, at each corner's trim code. The crosstalk runs take full-scale
 rate and full-scale quadrature together at each end of the clock-phase tolerance:
@@ -118,9 +113,9 @@ best straight line over ±300 °/s (model, 25 points):
 
 | Corner | Model gain (mV per °/s) | Transistor gain (mV per °/s) | Model against transistors | Linearity (% FS) | csa_v_per_fc | cint_300 | r_mid | far_cap | notch_gain |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.3473 | 1.3432 | +0.31% | 0.0346 | 0.9718 mV/fC | 3.3457 pF | 11.149 MΩ | 0.747 pF | 0.9994 |
-| ss_1p08V_m10C | 1.0370 | 1.0357 | +0.12% | 0.00463 | 0.8861 mV/fC | 3.6775 pF | 12.210 MΩ | 0.749 pF | 0.9993 |
-| ff_1p32V_90C | 1.7834 | 1.7702 | +0.75% | 0.0596 | 1.0753 mV/fC | 3.0146 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
+| tt | 1.3473 | 1.3432 | +0.31% | 0.0347 | 0.9718 mV/fC | 3.3457 pF | 11.149 MΩ | 0.747 pF | 0.9994 |
+| ss_1p08V_m10C | 1.0370 | 1.0357 | +0.12% | 0.00474 | 0.8861 mV/fC | 3.6776 pF | 12.210 MΩ | 0.749 pF | 0.9993 |
+| ff_1p32V_90C | 1.7834 | 1.7702 | +0.75% | 0.0598 | 1.0753 mV/fC | 3.0146 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
 
 The matrix's units are cap_cmim and the bench sensor's capacitance is fixed, so the code that cancels
 full-scale quadrature follows the capacitor corner: the qcomp bench finds 22 at tt, 21 at
@@ -236,7 +231,7 @@ each including the block's 10 µA bias input.
 | CMFB | cmfb (drawn) | none | switched capacitor, 2 pF sense and two 8 pF refresh banks per side, refreshed on the reset edges of every slot |
 | Bias | bias | 57.5 µA | four 10 µA PMOS outputs, vcm from 2 × 90 kΩ rppd with 10 pF |
 | Quadrature compensation | qcomp | none | 32 units of 15.63 fF cap_cmim with sign and enable |
-| Integrator | integrator, int_amp | 95.5 µA | Ccds 56 pF, R of 9 rppd segments with Rmid 11.24 MΩ and the 5-bit trim, Cint 4 × 0.835 pF, Cint reset switches 16/32 µm, folded-cascode amplifier with continuous-time CMFB |
+| Integrator | integrator, int_amp | 102.2 µA | Ccds 56 pF, R of 9 rppd segments with Rmid 11.24 MΩ and the 5-bit trim, Cint 4 × 0.835 pF, Cint reset switches 16/32 µm, folded-cascode amplifier with continuous-time CMFB, vidle for the idle Cint units from 2 × 90 kΩ rppd (6.7 µA) |
 | Notch (two) | notch, notch_amp | 50 µA each | four 0.5 pF sample capacitors and two 1 pF feedback capacitors per side, switches only (the sequencer makes every switch phase), two-stage Miller amplifier into 2 pF |
 | Sequencer | rtl/sequencer.sv | | two-flop reset synchronizer, frame counter with rising- and falling-edge halves of every phase, and the notches' feedback-capacitor toggles |
 
@@ -336,19 +331,21 @@ system 77 s), as `.ci/run` reports from the shell's own count of its children at
 19aef90, before this work, was reported at 268 CPU-minutes by the same count and 152 minutes of wall
 time on two cores; those runs were not repeated here.
 
-The last code commit, 5d06bb1 (the start-up bench on the specification's 100 µs ramp, the noise decks
-through the shared runner, and 1 pF on the start-up bench's ibias pin), was run as `time bash .ci/run`
-in a fresh clone with an empty HOME on all 8 cores, because a second two-core run (about an hour) did not
-fit in the time left. It passed in 18 min 59 s of wall time and 122.1 CPU-minutes (user 7,244 s plus
-83 s of `time`'s sys, 7,327 s by .ci/run's own count), with both configurations at SIGNOFF PASS. Its CPU
-time matches the two-core run's, so a two-core run of it is expected to take about the same hour.
+The last code commit, 72d64eb (vidle for the idle Cint units, the integrator's common-mode loop broken at
+the fold-source gates, and the noise deck's pivot check), was run as `.ci/run` in a fresh clone with an
+empty HOME and CI set on all 8 cores. It passed in 23 min 8 s of wall time and 151.2 CPU-minutes (user
+8,979 s, system 95 s), with both configurations at SIGNOFF PASS. Its ngspice runs of brace_rate's rows
+took 134.0 CPU-minutes against 108.4 in the two-core run of 9aa7b90 below. Benches that hold no
+integrator grew more than those that do (startup from 86.1 to 168.1 CPU s and qcomp from 137.4 to 200.8,
+against channel from 1964.0 to 2440.1 and zro from 1045.1 to 1106.1), so most of the rise is eight runs
+sharing the machine rather than the change. A two-core run of 72d64eb was not made.
 
 Of the 122.5 CPU-minutes of the two-core run, the ngspice runs of brace_rate's rows took 108.4, those of its planted faults
 7.1 and the drawn core's loop bench 0.4. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
-and extraction of the drawn core, the build, the tests and signoff itself. A run on 8 cores was not made
-here. With the work spread over eight workers it is expected to take about a quarter of the two-core
-time, but the longest chains (a gain point's two transients, the channel command's trim run followed by
-its decks) set a floor of a few minutes.
+and extraction of the drawn core, the build, the tests and signoff itself. On eight cores the run of
+72d64eb above took 23 min 8 s, about 37% of the two-core time rather than a quarter: its runs took more
+CPU each, and the longest chains (a gain point's two transients, the channel command's trim run followed
+by its decks) set a floor of a few minutes.
 
 Each ngspice run records the user and system time of its own process at the end of its log, and
 `scripts/cpu_table.py` adds them up. ngspice's own "Total analysis time" is elapsed time, and it counts

@@ -563,3 +563,14 @@ Fix: the noise deck takes its analyses at a pivot threshold of 1e-2 and repeats 
 0.1; the noise command fails when the two differ by more than 0.1%. The clamped noise is 54.64 µV at
 both thresholds, and the row reads 0.0037091 °/s/√Hz at ff_1p32V_90C on ±75 °/s (`signoff sim noise`,
 schematic); ±300 °/s is unchanged at 0.0052863.
+
+## Loop-margin plot showed the last configuration, not the least
+
+The datasheet's phase-margin plot is captioned as the least margin of each loop at each corner, but the
+plot script kept the last figure that the values file gave for each corner, and a loop bench gives one
+figure for each configuration. In the plot made from the CI run of 9aa7b90 the integrator's bars stood
+near 88° to 93° (its last configuration, sampling on ±75 °/s), while the same run's table gave 60.37° at
+ss_1p08V_m10C as the least. Found while the plot was remade for vidle.
+
+Fix: the margin plot takes the least figure at each corner, and the reader of single figures fails when a
+place has more than one, with tests in both orders.
