@@ -338,7 +338,12 @@ empty HOME and CI set on all 8 cores. It passed in 23 min 8 s of wall time and 1
 took 134.0 CPU-minutes against 108.4 in the two-core run of 9aa7b90 below. Benches that hold no
 integrator grew more than those that do (startup from 86.1 to 168.1 CPU s and qcomp from 137.4 to 200.8,
 against channel from 1964.0 to 2440.1 and zro from 1045.1 to 1106.1), so most of the rise is eight runs
-sharing the machine rather than the change. A two-core run of 72d64eb was not made.
+sharing the machine rather than the change. The next commit, 75bd8ff (these documents and the plot
+script, with the circuits and benches of 72d64eb), was run as `taskset -c 0,1 bash .ci/run` in the same
+way as 9aa7b90. It passed in 62 min 2 s of wall time and 122.8 CPU-minutes (user 7,295 s, system 75 s),
+with both configurations at SIGNOFF PASS and the same results table. Its ngspice runs of brace_rate's rows
+took 107.6 CPU-minutes and those of its planted faults 8.3, and startup took 138.3 CPU s, qcomp 136.3,
+channel 1929.3 and zro 1020.3.
 
 Of the 122.5 CPU-minutes of the two-core run, the ngspice runs of brace_rate's rows took 108.4, those of its planted faults
 7.1 and the drawn core's loop bench 0.4. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
