@@ -11,9 +11,9 @@ Brace-Rate CSA and integrator noise
 .param ph2=0
 .param gain_only=0
 
-* Choose pivots for accuracy. At the default relative threshold (1e-3) the sparse solver, which keeps the
-* pivot order of a sweep's first point, made a false peak above 200 MHz in the clamped sweep at
-* ff_1p32V_90C on +-75 deg/s. The clamped sweep is repeated at 0.1 below, and the two must agree.
+* Choose pivots for accuracy: the sparse solver keeps the pivot order of a sweep's first point, and at
+* its default relative threshold (1e-3) that can spoil the top of a sweep to 1 GHz. The clamped sweep is
+* repeated at 0.1 below, and the noise command refuses the figure unless the two agree.
 .option pivrel=1e-2
 
 * Capacitor geometry of Ccds, a Cint unit, a notch sample unit and a notch feedback capacitor

@@ -206,15 +206,15 @@ clock for a fast power-up.
 The clock must be phase locked to the drive so that the rate charge peaks 57.1° of drive after a rising
 clk edge, within ±2°. That angle is the quadrature null at tt (57.17° in `records/drive_phase.txt`, from
 the schematic), and near it each degree of error leaks about 1.77% of full scale from one output into the
-other. The windows are placed for 57.5°, and the null found on the schematic sits 0.3° earlier. Release rst_n so that frame clock 0, the
-third rising clk edge after rst_n rises (the release passes two flops), is the rising edge that the
-peak of a positive rate's charge on inp − inn follows by 57.1° of drive. Every other rising edge of the
-drive period gives another demodulation angle, and the outputs are then wrong. Release it away from a
-rising edge (near a falling edge) so that the edge is known. While rst_n is low, phir1, phir2 and phii
-are high, drdy is low, and the outputs are not held: a reset puts both notches on their first feedback
-capacitor. An output is updated only when both of its samples were taken
-after the release, so the first rate update is flagged at frame clock 76 and the first quadrature update
-at 100.
+other. The windows are placed for 57.5°, and the null found on the schematic sits 0.3° earlier. Release
+rst_n so that frame clock 0, the third rising clk edge after rst_n rises (the release passes two flops),
+is the rising edge that the peak of a positive rate's charge on inp − inn follows by 57.1° of drive.
+Every other rising edge of the drive period gives another demodulation angle, and the outputs are then
+wrong. Release it away from a rising edge (near a falling edge) so that the edge is known. While rst_n is
+low, phir1, phir2 and phii are high, drdy is low, and the outputs are not held: a reset puts both notches
+on their first feedback capacitor. An output is updated only when both of its samples were taken after
+the release, so the first rate update is flagged at frame clock 76 and the first quadrature update at
+100.
 
 ## Blocks
 

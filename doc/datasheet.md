@@ -56,15 +56,15 @@ range75, trim and the quadrature compensation pins are static. Change them only 
 
 Hold rst_n low while the supply, ibias and clk come up and while the proof-mass bias ramps to 8.75 V.
 While rst_n is low the CSA, the clamp and the integrator are held in reset and the common-mode feedback
-keeps running. The CSA settles within 50 µs of the end of a 100 µs ramp, from 0 V and from its outputs
-or its common-mode control at either rail (in simulation it settles before the ramp ends, about 25 µs
-after the supply comes up). Release rst_n near a falling
-clk edge. Frame clock 0 is the third rising clk edge after the release, so the release selects the
-edge on which the frame starts, which must be the one given under Clock phase. An output is updated only when both of its samples were taken after the
-release. The first rate update is flagged by drdy at frame clock 76 and the first quadrature update at
-frame clock 100. After that each output is updated every 48 clocks, and rate and quadrature updates
-alternate 24 clocks apart, so drdy flags a rate update at frame clocks 76, 124, 172 and so on, and a
-quadrature update 24 clocks after each.
+keeps running. The CSA settles within 50 µs of the end of a 100 µs ramp, from 0 V and from its outputs or
+its common-mode control at either rail (in simulation it settles before the ramp ends, about 25 µs after
+the supply comes up). Release rst_n near a falling clk edge. Frame clock 0 is the third rising clk edge
+after the release, so the release selects the edge on which the frame starts, which must be the one given
+under Clock phase. An output is updated only when both of its samples were taken after the release. The
+first rate update is flagged by drdy at frame clock 76 and the first quadrature update at frame clock
+100. After that each output is updated every 48 clocks, and rate and quadrature updates alternate 24
+clocks apart, so drdy flags a rate update at frame clocks 76, 124, 172 and so on, and a quadrature update
+24 clocks after each.
 
 ### Clock phase
 
@@ -98,15 +98,15 @@ ff_1p32V_90C). Choose it for each part, with the trim.
 ## Performance
 
 Every row of the specification is met at its corners in the CI run of commit 72d64eb, made on eight
-cores. The table is made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of that run, which
-`signoff run signoff/brace_rate.toml` writes. Where is the corner (and supply, temperature, range or
-mismatch sample) of the worst figure, and the margin is the distance from the least or greatest figure
-to the nearer limit, in the row's unit. The CSA and its CMFB are simulated from their extracted layout
-(capacitance only) in every bench that contains them, and the other blocks from their schematics with
-junction areas and estimated wire loads. signoff prints "on the schematic" for every row of this
-configuration, because the channel's other blocks are not drawn. The model and linearity rows compare
-the real-number model with the transistors, and the sequencer rows come from its routed standard-cell
-layout.
+cores. The table is made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of
+that run, which `signoff run signoff/brace_rate.toml` writes. Where is the corner (and supply,
+temperature, range or mismatch sample) of the worst figure, and the margin is the distance from the least
+or greatest figure to the nearer limit, in the row's unit. The CSA and its CMFB are simulated from their
+extracted layout (capacitance only) in every bench that contains them, and the other blocks from their
+schematics with junction areas and estimated wire loads. signoff prints "on the schematic" for every row
+of this configuration, because the channel's other blocks are not drawn. The model and linearity rows
+compare the real-number model with the transistors, and the sequencer rows come from its routed
+standard-cell layout.
 
 | Row | Limit | Worst | Unit | Where | Margin | Status |
 |---|---|---|---|---|---|---|
