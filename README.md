@@ -323,74 +323,61 @@ the schematic core and has not been run again since the core was drawn.
 ### Run table
 
 CI's limit is two hours of wall time on the machine it gets, which may have only two cores. The run of
-record is `taskset -c 0,1 bash .ci/run` in a fresh clone of commit 9aa7b90 with the shared folder beside
-it, an empty HOME and CI set, on an otherwise idle 8-core machine. signoff takes its number of workers
-from the CPU affinity, and the channel command runs as many decks side by side as the affinity allows,
-at most three. That run passed in 62 min 19 s of wall time and took 122.5 CPU-minutes (user 7,271 s,
-system 77 s), as `.ci/run` reports from the shell's own count of its children at the end. The sign-off of
-19aef90, before this work, was reported at 268 CPU-minutes by the same count and 152 minutes of wall
-time on two cores; those runs were not repeated here.
+record is `time taskset -c 0,1 bash .ci/run` in a fresh clone of commit 1c3cb99 with the shared folder
+beside it, an empty HOME and CI set, on an otherwise idle 8-core machine. signoff takes its number of
+workers from the CPU affinity, and the channel command runs as many decks side by side as the affinity
+allows, at most three. That run passed in 64 min 52 s of wall time and took 128.3 CPU-minutes (user
+127 min 1.5 s plus system 1 min 14.1 s by `time`; 7,622 s plus 74 s by `.ci/run`'s own count of its
+children), with both configurations at SIGNOFF PASS, an empty `signoff/pending`, and the same results
+table as the run above. An 8-core run of
+72d64eb, with the same circuits and benches, passed in 23 min 8 s and 151.2 CPU-minutes; with eight runs
+sharing the machine each run took more CPU, and benches that hold no integrator grew the most.
 
-The last code commit, 72d64eb (vidle for the idle Cint units, the integrator's common-mode loop broken at
-the fold-source gates, and the noise deck's pivot check), was run as `.ci/run` in a fresh clone with an
-empty HOME and CI set on all 8 cores. It passed in 23 min 8 s of wall time and 151.2 CPU-minutes (user
-8,979 s, system 95 s), with both configurations at SIGNOFF PASS. Its ngspice runs of brace_rate's rows
-took 134.0 CPU-minutes against 108.4 in the two-core run of 9aa7b90 below. Benches that hold no
-integrator grew more than those that do (startup from 86.1 to 168.1 CPU s and qcomp from 137.4 to 200.8,
-against channel from 1964.0 to 2440.1 and zro from 1045.1 to 1106.1), so most of the rise is eight runs
-sharing the machine rather than the change. The next commit, 75bd8ff (these documents and the plot
-script, with the circuits and benches of 72d64eb), was run as `taskset -c 0,1 bash .ci/run` in the same
-way as 9aa7b90. It passed in 62 min 2 s of wall time and 122.8 CPU-minutes (user 7,295 s, system 75 s),
-with both configurations at SIGNOFF PASS and the same results table. Its ngspice runs of brace_rate's rows
-took 107.6 CPU-minutes and those of its planted faults 8.3, and startup took 138.3 CPU s, qcomp 136.3,
-channel 1929.3 and zro 1020.3.
-
-Of the 122.5 CPU-minutes of the two-core run, the ngspice runs of brace_rate's rows took 108.4, those of its planted faults
-7.1 and the drawn core's loop bench 0.4. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
-and extraction of the drawn core, the build, the tests and signoff itself. On eight cores the run of
-72d64eb above took 23 min 8 s, about 37% of the two-core time rather than a quarter: its runs took more
-CPU each, and the longest chains (a gain point's two transients, the channel command's trim run followed
-by its decks) set a floor of a few minutes.
+Of the 128.3 CPU-minutes, the ngspice runs of brace_rate's rows took 113.0, those of its planted faults
+8.3 and the drawn core's loop bench 0.5. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
+and extraction of the drawn core, the build, the tests and signoff itself. The longest chains (a gain
+point's two transients, the channel command's trim run followed by its decks) set a floor of a few
+minutes however many cores there are.
 
 Each ngspice run records the user and system time of its own process at the end of its log, and
 `scripts/cpu_table.py` adds them up. ngspice's own "Total analysis time" is elapsed time, and it counts
 only the last analysis of a deck that runs several, so it is kept in the last column for comparison
 only. A frame is 96 clocks of 182.4 kHz, and the clocks are those of the transients whose stop time the
-deck states (power-up included). The channel command at tt ran one deck twice, because its crosstalk
-run at 55.1° stopped with a time step too small at 0.195 µs and went through with xtrtol 1, as it did in
-every run of it made here. The rows, by bench:
+deck states (power-up included). In this run one gain point (ff_1p32V_90C, −10 °C, 1.08 V) stopped with a
+time step too small at 465 µs and went through with xtrtol 1, so gain_trim counts that point twice. The
+rows, by bench:
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame | elapsed s (ngspice's analysis time) |
 |---|---|---|---|---|---|---|---|
-| channel | 15 | 1964.0 | 130.9 | 2762 | 0.711 | 1.14 | 3151.9 |
-| csa_cm | 3 | 38.9 | 13.0 | not a transient of known length | |  | 37.2 |
-| csa_input_cm | 3 | 144.1 | 48.0 | not a transient of known length | |  | 36.2 |
-| csa_loop | 3 | 31.0 | 10.3 | not a transient of known length | |  | 4.4 |
-| gain_trim | 38 | 2112.5 | 55.6 | 3006 | 0.7 | 1.12 | 2071.7 |
-| integrator_loop | 3 | 75.5 | 25.2 | not a transient of known length | |  | 9.3 |
-| linearity | 15 | 131.8 | 8.8 | 98 | 0.161 | 0.26 | 124.8 |
-| model | 18 | 460.2 | 25.6 | 513 | 0.645 | 1.03 | 716.1 |
-| noise | 24 | 59.4 | 2.5 | not a transient of known length | |  | 27.9 |
-| notch_block | 3 | 18.9 | 6.3 | not a transient of known length | |  | 18.2 |
-| notch_loop | 3 | 27.9 | 9.3 | not a transient of known length | |  | 26.7 |
-| qcomp | 6 | 137.4 | 22.9 | not a transient of known length | |  | 134.0 |
-| range | 27 | 79.7 | 3.0 | not a transient of known length | |  | 67.5 |
-| sensor | 3 | 4.4 | 1.5 | 192 | 0.023 | 0.04 | 4.0 |
-| startup | 5 | 86.1 | 17.2 | not a transient of known length | |  | 17.6 |
-| supply | 1 | 89.8 | 89.8 | 111 | 0.813 | 1.30 | 104.8 |
-| zro | 10 | 1045.1 | 104.5 | 1381 | 0.757 | 1.21 | 1030.0 |
-| all benches (108.4 CPU min) | 180 | 6506.7 | | | | | 7582.2 |
+| channel | 14 | 1978.8 | 141.3 | 2553 | 0.775 | 1.24 | 2971.2 |
+| csa_cm | 3 | 33.1 | 11.0 | not a transient of known length | |  | 31.6 |
+| csa_input_cm | 3 | 140.9 | 47.0 | not a transient of known length | |  | 37.6 |
+| csa_loop | 3 | 28.0 | 9.3 | not a transient of known length | |  | 7.9 |
+| gain_trim | 37 | 2322.9 | 62.8 | 2868 | 0.807 | 1.29 | 2277.8 |
+| integrator_loop | 3 | 67.3 | 22.4 | not a transient of known length | |  | 9.7 |
+| linearity | 15 | 142.2 | 9.5 | 98 | 0.174 | 0.28 | 133.5 |
+| model | 18 | 526.9 | 29.3 | 513 | 0.716 | 1.15 | 791.6 |
+| noise | 24 | 54.4 | 2.3 | not a transient of known length | |  | 20.2 |
+| notch_block | 3 | 18.3 | 6.1 | not a transient of known length | |  | 17.5 |
+| notch_loop | 3 | 23.8 | 7.9 | not a transient of known length | |  | 22.8 |
+| qcomp | 6 | 145.8 | 24.3 | not a transient of known length | |  | 142.1 |
+| range | 27 | 96.4 | 3.6 | not a transient of known length | |  | 81.8 |
+| sensor | 3 | 4.5 | 1.5 | 192 | 0.0236 | 0.04 | 4.1 |
+| startup | 5 | 161.7 | 32.3 | not a transient of known length | |  | 46.1 |
+| supply | 1 | 76.2 | 76.2 | 111 | 0.689 | 1.10 | 81.5 |
+| zro | 10 | 958.2 | 95.8 | 1381 | 0.694 | 1.11 | 944.9 |
+| all benches (113.0 CPU min) | 178 | 6779.2 | | | | | 7621.8 |
 
 The planted faults, each rerun at every corner:
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame | elapsed s (ngspice's analysis time) |
 |---|---|---|---|---|---|---|---|
-| cint_unit_shorted | 3 | 7.4 | 2.5 | not a transient of known length | |  | 6.2 |
-| cmfb_precharge_swapped | 3 | 64.4 | 21.5 | not a transient of known length | |  | 9.7 |
-| notch_miller_decimal | 3 | 23.0 | 7.7 | not a transient of known length | |  | 22.4 |
-| qcomp_bit4_open | 6 | 130.3 | 21.7 | not a transient of known length | |  | 127.6 |
-| qcomp_sign_same | 7 | 202.4 | 28.9 | not a transient of known length | |  | 198.4 |
-| all benches (7.1 CPU min) | 22 | 427.5 | | | | | 364.2 |
+| cint_unit_shorted | 3 | 7.9 | 2.6 | not a transient of known length | |  | 6.7 |
+| cmfb_precharge_swapped | 3 | 111.3 | 37.1 | not a transient of known length | |  | 16.9 |
+| notch_miller_decimal | 3 | 21.4 | 7.1 | not a transient of known length | |  | 20.7 |
+| qcomp_bit4_open | 6 | 137.5 | 22.9 | not a transient of known length | |  | 134.5 |
+| qcomp_sign_same | 7 | 218.2 | 31.2 | not a transient of known length | |  | 214.3 |
+| all benches (8.3 CPU min) | 22 | 496.2 | | | | | 393.0 |
 
 ## Layout of the repository
 
