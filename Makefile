@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim layout layout_plot plots channel bench drive_phase crossings test clean
+.PHONY: all netlists cosim layout latchup layout_plot plots channel bench drive_phase crossings test clean
 
 all: netlists cosim layout
 
@@ -37,6 +37,12 @@ $(LAYOUTS) &: layout/csa_core.tcl
 	@for gds in $(LAYOUTS); do \
 	  if [ ! -s $$gds ]; then tail -20 build/layout/magic.log; echo "layout: $$gds was not written"; exit 1; fi; \
 	done
+
+# Latch-up distance of every drawn cell (LU.a and LU.b per part), which sign-off's drawn checks leave out
+latchup: $(LAYOUTS)
+	@status=0; for cell in csa cmfb; do \
+	  /usr/bin/python3 scripts/latchup.py build/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 # Picture of the drawn core for the documents
 layout_plot: doc/plots/csa_core.png

@@ -357,3 +357,9 @@ Faults found in the signed-off channel
      - serious
      - Edge and update rate stated.
      - Datasheet, README.
+   * - 50
+     - The CSA's sink row left the upper parts of its 27 to 54 µm NMOS fingers more than 20 µm from a
+       substrate tie (LU.b), which no check in CI flagged.
+     - serious
+     - Tie strips between the row's devices, and the tail drawn in three units.
+     - The latch-up check of the drawn cells in CI, and its planted case sink_row_ties_missing.

@@ -231,15 +231,16 @@ proc guard_ring {x1 y1 x2 y2 channel net} {
 }
 
 # Place MOS devices left to right from x with their bottoms at y; returns the right end and the highest top.
-# A well tie between neighbours, from tie_y up to tie_top, keeps every PMOS within the latch-up distance.
-proc mos_row {x y sd_channel gate_channel devices {tie_y ""} {tie_top ""}} {
+# A tie strip between neighbours, from tie_y up to tie_top, keeps every part of a long finger within the
+# latch-up distance of 20 um (LU.a for PMOS, LU.b for NMOS); tie_kind is ntap in a well and ptap outside.
+proc mos_row {x y sd_channel gate_channel devices {tie_y ""} {tie_top ""} {tie_kind ntap}} {
     set top $y
     set gap [expr {$tie_y eq "" ? 1.0 : 1.6}]
     foreach device $devices {
         lassign $device name kind w l nf d g s
         lassign [mos $name $kind $w $l $nf $x $y $sd_channel $gate_channel $d $g $s] right device_top
         if {$tie_y ne "" && $device ne [lindex $devices end]} {
-            tap_box ntap [expr {$right + 0.55}] $tie_y [expr {$right + 1.05}] $tie_top
+            tap_box $tie_kind [expr {$right + 0.55}] $tie_y [expr {$right + 1.05}] $tie_top
         }
         set x [expr {$right + $gap}]
         set top [expr {max($top, $device_top)}]
@@ -259,7 +260,10 @@ proc start_cell {name} {
 start_cell csa
 
 # Place the sinks, tail and bias stack, all 8 um long; each sink is two interleaved units between dummies.
-# The sinks and the tail come first, under the cascodes and the pair that they feed.
+# The sinks and the tail come first, under the cascodes and the pair that they feed. Their fingers are up
+# to 54 um tall, so a substrate tie stands between neighbours as well as below the row, and the tail's
+# twelve fingers are drawn as three units of four, each narrow enough for the ties beside it; LVS adds
+# the units' widths, so the schematic keeps one device.
 set top [channel sd_a 0 {vss sink_n tail sink_p ib vbn vbp pb_low pcas pcas_low pcas_src}]
 set tie_y [expr {$top + 0.2}]
 set y [expr {$top + 1.5}]
@@ -270,14 +274,16 @@ lassign [mos_row 1.5 $y sd_a gate_a {
     {MNSP2 nmos 27 8 1 sink_p vbn vss}
     {MNSN2 nmos 27 8 1 sink_n vbn vss}
     {DUMMYSR nmos 27 8 1 vss vss vss}
-    {MT nmos 54 8 12 tail vbn vss}
+    {MT1 nmos 54 8 4 tail vbn vss}
+    {MT2 nmos 54 8 4 tail vbn vss}
+    {MT3 nmos 54 8 4 tail vbn vss}
     {MNB2 nmos 54 8 2 ib ib vbn}
     {MNB nmos 54 8 2 vbn vbn vss}
     {MNPBC nmos 54 8 2 vbp ib pb_low}
     {MNPB nmos 54 8 2 pb_low vbn vss}
     {MNPCC nmos 54 8 1 pcas ib pcas_low}
     {MNPC nmos 54 8 1 pcas_low vbn vss}
-}] x top
+} $tie_y [expr {$y + 54}] ptap] x top
 tie ptap 0 [expr {$x + 1.5}] $tie_y sd_a vss
 lassign [resistor XRNC 1 68.2 [expr {$x + 2}] $y sd_a gate_a vss ncas_src] x top_r
 lassign [resistor XRPC 1 82.5 [expr {$x + 2}] $y sd_a gate_a pcas_src vdd] x top_r

@@ -141,17 +141,18 @@ and the tests, with every sign-off configuration, with
 
 `make channel` builds the netlists, the sequencer and the drawn core and runs the channel bench through
 `signoff sim`, printing each deck of the bench as it starts and ends, with its CPU time, and signoff's
-summary at the end. It takes about 4 minutes on an idle 8-core machine. `.ci/run` installs the Debian packages that it uses, builds everything from source, runs
-the measurement tests, runs `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`. Other targets: `make layout` draws the CSA core, `make layout_plot` and
-`make plots SIGNOFF_RUN=<folder>` remake the pictures in `doc/plots/` from a sign-off run's records,
-`make bench BENCH=<name> CORNER=<corner>` runs one bench, and `make crossings` and `make drive_phase`
-run the long sweeps that are recorded in `records/`.
+summary at the end. It takes about 4 minutes on an idle 8-core machine. `.ci/run` installs the Debian
+packages that it uses, builds everything from source, runs the measurement tests, checks the latch-up
+distance of the drawn cells, runs `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`. Other targets: `make layout` draws the CSA core, `make latchup` checks its latch-up
+distance, `make layout_plot` and `make plots SIGNOFF_RUN=<folder>` remake the pictures in `doc/plots/`
+from a sign-off run's records, `make bench BENCH=<name> CORNER=<corner>` runs one bench, and
+`make crossings` and `make drive_phase` run the long sweeps that are recorded in `records/`.
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout (its Python module
-draws the layout picture, and the flow merges its GDS with it), Yosys with its built-in slang front end,
+draws the layout picture and measures the latch-up distance, and the flow merges its GDS with it), Yosys with its built-in slang front end,
 OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 with matplotlib, and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs the
 benches at the specification's corners, checks the drawn core's DRC, LVS and extraction, and holds each
@@ -273,7 +274,10 @@ csa_common_mode, csa_input_common_mode and the five qcomp rows are the project's
 hold the checks that the design review asks for, and sequencer_glitches is the project's row for the
 hand-over from the reset CMFB clock to the running one.
 
-Eight planted faults are patches that signoff applies to a copy, each of which must fail its row:
+Eight planted faults are patches that signoff applies to a copy, each of which must fail its row. A
+ninth, sink_row_ties_missing, leaves out the substrate ties between the devices of the CSA's sink row;
+the latch-up check's tests apply it to a copy of the layout script, draw csa from it and require LU.b to
+fail on all 15 devices of the row.
 
 | Fault | Slip | Caught by |
 |---|---|---|

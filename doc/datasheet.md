@@ -250,6 +250,18 @@ levelling capacitors of both sides stand side by side, the two 10 pF compensatio
 into two units each and placed as a square with each side on a diagonal, and the CMFB's refresh
 capacitors form a square over their switches. Every port is labelled on metal in the top cell.
 
+A tie runs under every row. In the rows whose fingers are tall (the PMOS fold sources and cascodes, and
+the NMOS sinks, tail and bias devices with fingers of 27 to 54 µm), a tie strip also stands between
+neighbouring devices, and the tail's twelve fingers are drawn as three units of four, so that every part
+of the diffusion lies within the kit's latch-up distance of 20 µm from a contacted tie of its own kind
+(LU.a in the well, LU.b in the substrate). The sign-off command's drawn checks do not hold a layout to
+that distance part by part, so `make latchup` does, in CI:
+
+| Cell | Farthest P+ in NWell from a well tie (LU.a) | Farthest N+ in the substrate from a substrate tie (LU.b) |
+|---|---|---|
+| csa | 6.8 µm | 17.5 µm |
+| cmfb | 1.7 µm | 9.0 µm |
+
 | Cell | Area | Wiring capacitance (extracted) |
 |---|---|---|
 | csa | 73,711 µm² | 3,285 fF |

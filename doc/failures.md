@@ -574,3 +574,18 @@ ss_1p08V_m10C as the least. Found while the plot was remade for vidle.
 
 Fix: the margin plot takes the least figure at each corner, and the reader of single figures fails when a
 place has more than one, with tests in both orders.
+
+## NMOS sink row of the CSA past the latch-up distance
+
+The sinks, tail and bias devices of the CSA stand in one row with fingers 27 to 54 µm tall and a
+substrate tie only below the row. The upper part of every device in the row lay more than 20 µm from a
+tie, against the kit's rule LU.b for N+ Activ outside NWell: 13 parts on `build/layout/csa.gds` of
+commit af2f827, centred 31.6 µm and 45.1 µm up. The sign-off command's drawn checks passed that layout,
+and so did the kit's KLayout deck run in full (292 rules, density left out), whose LU.b flags only a
+device that touches no grown tie at all.
+
+Fix: a substrate tie strip stands between neighbouring devices of the row, as the well ties do in the PMOS
+rows, and the tail's twelve fingers are drawn as three units of four so that no point of a unit lies more
+than about 17 µm from the strips beside it. `make latchup` holds every part of the diffusion of csa and
+cmfb to 20 µm of a contacted tie of its own kind (LU.a and LU.b) and runs in CI; the farthest part now
+lies 17.5 µm from a substrate tie in csa (`make latchup`, drawn layout).
