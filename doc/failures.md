@@ -589,3 +589,18 @@ rows, and the tail's twelve fingers are drawn as three units of four so that no 
 than about 17 µm from the strips beside it. `make latchup` holds every part of the diffusion of csa and
 cmfb to 20 µm of a contacted tie of its own kind (LU.a and LU.b) and runs in CI; the farthest part now
 lies 17.5 µm from a substrate tie in csa (`make latchup`, drawn layout).
+
+## Start-up bench stopped at tt after the sink row was redrawn
+
+The two-core CI run of 666a72e, the first with tie strips in the CSA's sink row, failed the startup row
+at tt: from both outputs high the transient stopped at 6.41 µs with a time step too small, reported at
+ibias, so the row had no figure at tt and signoff could not count cmfb_precharge_swapped as caught. At
+that moment nothing switches; the CSA is leaving its railed state and its tail and fold nodes rise at
+about 2 V/µs. A hand run of that state alone stopped at the same time, and ran through with a relative
+tolerance of 1e-4, a maximum step of 0.1 µs or the trapezoidal method, so the stop came from the
+solver's step control at the configuration's 1e-3, which the redrawn extraction had moved onto it.
+
+Fix: the start-up deck runs at a relative tolerance of 1e-4. At tt every start state now runs, the row
+reads −76.234 µs as before the layout change (`signoff sim startup --corner tt`, extracted core). A
+hand run of the deck at tt took 44 CPU-seconds, where the startup runs of the CI run of 1c3cb99 took 32
+on average.
