@@ -28,8 +28,8 @@ slow and fast corners. The datasheet (`doc/datasheet.md`) gives the same figures
 plots.
 
 The table is made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of
-`signoff run signoff/brace_rate.toml` in the CI run of commit 72d64eb, run on eight cores as described
-under Run table. The margin is the distance from the least or greatest figure to the nearer limit, in
+`signoff run signoff/brace_rate.toml` in the two-core CI run of commit 5ae84d8 described under Run
+table. The margin is the distance from the least or greatest figure to the nearer limit, in
 the row's unit. The CSA and CMFB are the extracted layout (capacitance only) in every bench that contains
 them; the other blocks are schematics, which is why signoff calls the rows met "on the schematic". The
 model and linearity rows come from the model, and the sequencer rows from its flow.
@@ -38,22 +38,22 @@ model and linearity rows come from the model, and the sequencer rows from its fl
 |---|---|---|---|---|---|---|
 | Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0052863 | dps/rtHz | ff_1p32V_90C range75=0 | 0.0347 | met on the schematic |
 | Input-referred noise, stretch | at most 0.03 | 0.0052863 | dps/rtHz | ff_1p32V_90C range75=0 | 0.0247 | met on the schematic (stretch) |
-| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | 2.018 | % | tt temp=-10 vdd=1.08 | 2.98 | met on the schematic |
+| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | 2.017 | % | tt temp=-10 vdd=1.08 | 2.98 | met on the schematic |
 | Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9814 |  | ff_1p32V_90C | 0.0214 | met on the schematic |
 | Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.9802 |  | ff_1p32V_90C sample 6 | 0.0202 | met on the schematic |
-| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 2.0463 | dps | ss_1p08V_m10C sample 6 | 3.95 | met on the schematic |
+| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 2.0386 | dps | ss_1p08V_m10C sample 6 | 3.96 | met on the schematic |
 | Phase margin of the CSA loop | at least 55 | 77.63 | deg | ss_1p08V_m10C | 22.6 | met on the schematic |
-| Phase margin of the CSA common-mode loop | at least 55 | 63.41 | deg | ss_1p08V_m10C | 8.41 | met on the schematic |
+| Phase margin of the CSA common-mode loop | at least 55 | 63.43 | deg | ss_1p08V_m10C | 8.43 | met on the schematic |
 | Phase margin of the integrator amplifier loop | at least 55 | 60.32 | deg | ss_1p08V_m10C | 5.32 | met on the schematic |
 | Phase margin of the integrator common-mode loop | at least 55 | 96.82 | deg | ff_1p32V_90C | 41.8 | met on the schematic |
 | Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 18.5 | met on the schematic |
 | Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 17.1 | met on the schematic |
 | Supply current, averaged over a frame in a transient | at most 0.9 | 0.33114 | mA | tt | 0.569 | met on the schematic |
-| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.87223 | % | tt | 4.13 | met on the schematic |
-| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0646 | %FS | ff_1p32V_90C | 0.935 | met on the schematic |
+| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.8723 | % | tt | 4.13 | met on the schematic |
+| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0645 | %FS | ff_1p32V_90C | 0.936 | met on the schematic |
 | CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | -73.488 | us | ss_1p08V_m10C | 123 | met on the schematic |
-| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.745 | % | ff_1p32V_90C | 1.25 | met on the schematic |
-| DC linearity over +-300 dps (model) | at most 0.1 | 0.05981 | %FS | ff_1p32V_90C | 0.0402 | met on the schematic (stretch) |
+| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.7451 | % | ff_1p32V_90C | 1.25 | met on the schematic |
+| DC linearity over +-300 dps (model) | at most 0.1 | 0.05989 | %FS | ff_1p32V_90C | 0.0401 | met on the schematic (stretch) |
 | Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | met |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | met |
 | Setup slack at the slow corner, 5% derate | at least 0 | 99.642 | ns | tt | 99.6 | met |
@@ -61,25 +61,27 @@ model and linearity rows come from the model, and the sequencer rows from its fl
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | met |
 | Phase pulses shorter than a quarter clock, or unknown, across 160 releases of rst_n on the routed netlist with slow and fast delays | at most 0 | 0 |  | tt | 0 | met |
 | Bench sensor: full-scale charge against 18 fF x (8.75 V - v(in)), with the channel's clock edges | at least -1, at most 1 | -0.034801 | % | tt | 0.965 | met on the schematic |
-| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36177 | %FS | ff_1p32V_90C | 0.638 | met on the schematic |
+| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36166 | %FS | ff_1p32V_90C | 0.638 | met on the schematic |
 | Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.43576 | % | ff_1p32V_90C | 0.564 | met on the schematic |
 | Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.068891 | mV | ff_1p32V_90C | 0.431 | met on the schematic |
-| CSA settled after the 8.75 V proof-mass ramp with both resets held, from every start state, fixed-seed mismatch | at most 50 | -73.482 | us | ss_1p08V_m10C sample 2 | 123 | met on the schematic |
-| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0149 | mV | ss_1p08V_m10C | 12 | met on the schematic |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held, from every start state, fixed-seed mismatch | at most 50 | -73.486 | us | ss_1p08V_m10C sample 1 | 123 | met on the schematic |
+| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0148 | mV | ss_1p08V_m10C | 12 | met on the schematic |
 | CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.387 | mV | ss_1p08V_m10C | 9.61 | met on the schematic |
-| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V, calibrated in the same run | at least -0.5, at most 0.5 | -0.021877 | LSB | ff_1p32V_90C | 0.478 | met on the schematic |
+| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V, calibrated in the same run | at least -0.5, at most 0.5 | -0.021876 | LSB | ff_1p32V_90C | 0.478 | met on the schematic |
 | Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -0.99992 |  | tt | 0.0149 | met on the schematic |
-| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | -0.0014551 | LSB | tt | 0.499 | met on the schematic |
+| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | -0.0014571 | LSB | tt | 0.499 | met on the schematic |
 | Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
-| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
-| Gain error at 27 C and 1.2 V at the trim code that the law chose for the corner | at least -2, at most 2 | 0.87223 | % | tt | 1.13 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0884 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
+| Gain error at 27 C and 1.2 V at the trim code that the law chose for the corner | at least -2, at most 2 | 0.8723 | % | tt | 1.13 | met on the schematic |
 
 The noise row's words, "estimate from .noise at the drive frequency", belong to the locked limits. The
 estimate now weighs the CSA over the frequencies that the window and the notch pass and adds the sampled
 terms, as the Benches table says.
 
 The drawn core alone, from `signoff run signoff/csa_core.toml` in the same run (SIGNOFF PASS, with zero
-DRC errors and an LVS match for csa and cmfb):
+DRC errors and an LVS match for csa and cmfb). The latch-up check of the same run (`make latchup`) found
+every part of the diffusion of csa and cmfb within 20 µm of a contacted tie of its own kind, the
+farthest 17.5 µm from a substrate tie in csa:
 
 | Row | Limit | Worst | Unit | Where | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -91,7 +93,7 @@ The gain row's 12 points in the same run, each trimmed at 27 °C and 1.2 V by th
 |---|---|---|---|---|---|---|---|
 | tt | 12 (12.48) | 12.48 / 18.52 | 6.5 to 6.6 | +2.02% | +0.66% | −0.06% | −1.34% |
 | ss_1p08V_m10C | 1 (1.01) | 1.01 / 29.99 | 6.0 to 6.1 | +1.22% | −0.07% | −0.62% | −1.91% |
-| ff_1p32V_90C | 29 (29.17) | 29.17 / 1.83 | 7.2 to 7.3 | +1.52% | +0.21% | −0.63% | −1.88% |
+| ff_1p32V_90C | 29 (29.17) | 29.17 / 1.83 | 7.2 to 7.3 | +1.52% | +0.19% | −0.63% | −1.88% |
 
 The channel command in the same run, at each corner's trim code. The crosstalk runs take full-scale
 rate and full-scale quadrature together at each end of the clock-phase tolerance:
@@ -114,8 +116,8 @@ best straight line over ±300 °/s (model, 25 points):
 | Corner | Model gain (mV per °/s) | Transistor gain (mV per °/s) | Model against transistors | Linearity (% FS) | csa_v_per_fc | cint_300 | r_mid | far_cap | notch_gain |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1.3473 | 1.3432 | +0.31% | 0.0347 | 0.9718 mV/fC | 3.3457 pF | 11.149 MΩ | 0.747 pF | 0.9994 |
-| ss_1p08V_m10C | 1.0370 | 1.0357 | +0.12% | 0.00474 | 0.8861 mV/fC | 3.6776 pF | 12.210 MΩ | 0.749 pF | 0.9993 |
-| ff_1p32V_90C | 1.7834 | 1.7702 | +0.75% | 0.0598 | 1.0753 mV/fC | 3.0146 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
+| ss_1p08V_m10C | 1.0370 | 1.0357 | +0.12% | 0.00473 | 0.8861 mV/fC | 3.6776 pF | 12.210 MΩ | 0.749 pF | 0.9993 |
+| ff_1p32V_90C | 1.7834 | 1.7702 | +0.75% | 0.0599 | 1.0753 mV/fC | 3.0146 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
 
 The matrix's units are cap_cmim and the bench sensor's capacitance is fixed, so the code that cancels
 full-scale quadrature follows the capacitor corner: the qcomp bench finds 22 at tt, 21 at
@@ -327,61 +329,68 @@ the schematic core and has not been run again since the core was drawn.
 ### Run table
 
 CI's limit is two hours of wall time on the machine it gets, which may have only two cores. The run of
-record is `time taskset -c 0,1 bash .ci/run` in a fresh clone of commit 1c3cb99 with the shared folder
+record is `time taskset -c 0,1 bash .ci/run` in a fresh clone of commit 5ae84d8 with the shared folder
 beside it, an empty HOME and CI set, on an otherwise idle 8-core machine. signoff takes its number of
 workers from the CPU affinity, and the channel command runs as many decks side by side as the affinity
-allows, at most three. That run passed in 64 min 52 s of wall time and took 128.3 CPU-minutes (user
-127 min 1.5 s plus system 1 min 14.1 s by `time`; 7,622 s plus 74 s by `.ci/run`'s own count of its
-children), with both configurations at SIGNOFF PASS, an empty `signoff/pending`, and the same results
-table as the run above. An 8-core run of
-72d64eb, with the same circuits and benches, passed in 23 min 8 s and 151.2 CPU-minutes; with eight runs
-sharing the machine each run took more CPU, and benches that hold no integrator grew the most.
+allows, at most three. That run passed in 74 min 13 s of wall time and took 146.4 CPU-minutes (user
+144 min 59.97 s plus system 1 min 21.98 s by `time`; 8,700 s plus 82 s by `.ci/run`'s own count of its
+children), with both configurations at SIGNOFF PASS and an empty `signoff/pending`. An 8-core run of
+72d64eb, before the sink row was redrawn, passed in 23 min 8 s and 151.2 CPU-minutes; with eight runs
+sharing the machine each run took more CPU.
 
-Of the 128.3 CPU-minutes, the ngspice runs of brace_rate's rows took 113.0, those of its planted faults
-8.3 and the drawn core's loop bench 0.5. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
-and extraction of the drawn core, the build, the tests and signoff itself. The longest chains (a gain
-point's two transients, the channel command's trim run followed by its decks) set a floor of a few
-minutes however many cores there are.
+The two-core run of 1c3cb99, before the sink row was redrawn and the start-up deck tightened, passed in
+64 min 52 s and 128.3 CPU-minutes. Most of the difference is not the circuit: the supply bench, whose
+deck is the same in both, took 101.5 CPU-s in the run of 5ae84d8 against 76.2 in that of 1c3cb99, while
+the supply benches of af2f827 and 5ae84d8 run side by side on one idle machine, one core each, took 81.3
+and 84.7 CPU-s. The start-up deck's tighter tolerance added about 78 CPU-s to the startup runs (239.3
+against 161.7), and in this run two gain points and one qcomp run were run twice, as below.
+
+Of the 146.4 CPU-minutes, the ngspice runs of brace_rate's rows took 126.2, those of its planted faults
+12.2 and the drawn core's loop bench 0.4. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
+and extraction of the drawn core, the latch-up check, the build, the tests and signoff itself. The
+longest chains (a gain point's two transients, the channel command's trim run followed by its decks) set
+a floor of a few minutes however many cores there are.
 
 Each ngspice run records the user and system time of its own process at the end of its log, and
 `scripts/cpu_table.py` adds them up. ngspice's own "Total analysis time" is elapsed time, and it counts
 only the last analysis of a deck that runs several, so it is kept in the last column for comparison
 only. A frame is 96 clocks of 182.4 kHz, and the clocks are those of the transients whose stop time the
-deck states (power-up included). In this run one gain point (ff_1p32V_90C, −10 °C, 1.08 V) stopped with a
-time step too small at 465 µs and went through with xtrtol 1, so gain_trim counts that point twice. The
-rows, by bench:
+deck states (power-up included). In this run two gain points (ff_1p32V_90C at −10 °C, at 1.08 V and
+1.32 V) stopped with a time step too small, at 202 µs and 0.15 µs, and went through with xtrtol 1, so
+gain_trim counts those points twice. The qcomp bench's matrix run at ss_1p08V_m10C stopped the same way
+and ran again with its step capped at 0.1 µs. The rows, by bench:
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame | elapsed s (ngspice's analysis time) |
 |---|---|---|---|---|---|---|---|
-| channel | 14 | 1978.8 | 141.3 | 2553 | 0.775 | 1.24 | 2971.2 |
-| csa_cm | 3 | 33.1 | 11.0 | not a transient of known length | |  | 31.6 |
-| csa_input_cm | 3 | 140.9 | 47.0 | not a transient of known length | |  | 37.6 |
-| csa_loop | 3 | 28.0 | 9.3 | not a transient of known length | |  | 7.9 |
-| gain_trim | 37 | 2322.9 | 62.8 | 2868 | 0.807 | 1.29 | 2277.8 |
-| integrator_loop | 3 | 67.3 | 22.4 | not a transient of known length | |  | 9.7 |
-| linearity | 15 | 142.2 | 9.5 | 98 | 0.174 | 0.28 | 133.5 |
-| model | 18 | 526.9 | 29.3 | 513 | 0.716 | 1.15 | 791.6 |
-| noise | 24 | 54.4 | 2.3 | not a transient of known length | |  | 20.2 |
-| notch_block | 3 | 18.3 | 6.1 | not a transient of known length | |  | 17.5 |
-| notch_loop | 3 | 23.8 | 7.9 | not a transient of known length | |  | 22.8 |
-| qcomp | 6 | 145.8 | 24.3 | not a transient of known length | |  | 142.1 |
-| range | 27 | 96.4 | 3.6 | not a transient of known length | |  | 81.8 |
-| sensor | 3 | 4.5 | 1.5 | 192 | 0.0236 | 0.04 | 4.1 |
-| startup | 5 | 161.7 | 32.3 | not a transient of known length | |  | 46.1 |
-| supply | 1 | 76.2 | 76.2 | 111 | 0.689 | 1.10 | 81.5 |
-| zro | 10 | 958.2 | 95.8 | 1381 | 0.694 | 1.11 | 944.9 |
-| all benches (113.0 CPU min) | 178 | 6779.2 | | | | | 7621.8 |
+| channel | 14 | 2183.2 | 155.9 | 2553 | 0.855 | 1.37 | 3359.0 |
+| csa_cm | 3 | 48.6 | 16.2 | not a transient of known length | |  | 46.3 |
+| csa_input_cm | 3 | 175.9 | 58.6 | not a transient of known length | |  | 44.7 |
+| csa_loop | 3 | 32.2 | 10.7 | not a transient of known length | |  | 4.9 |
+| gain_trim | 38 | 2467.1 | 64.9 | 3006 | 0.818 | 1.31 | 2416.6 |
+| integrator_loop | 3 | 80.3 | 26.8 | not a transient of known length | |  | 13.5 |
+| linearity | 15 | 174.0 | 11.6 | 98 | 0.178 | 0.28 | 164.6 |
+| model | 18 | 518.6 | 28.8 | 513 | 0.723 | 1.16 | 803.9 |
+| noise | 24 | 70.6 | 2.9 | not a transient of known length | |  | 27.3 |
+| notch_block | 3 | 21.9 | 7.3 | not a transient of known length | |  | 21.0 |
+| notch_loop | 3 | 24.2 | 8.1 | not a transient of known length | |  | 23.2 |
+| qcomp | 7 | 218.8 | 31.3 | not a transient of known length | |  | 214.0 |
+| range | 27 | 90.7 | 3.4 | not a transient of known length | |  | 76.2 |
+| sensor | 3 | 5.7 | 1.9 | 192 | 0.0294 | 0.05 | 5.2 |
+| startup | 5 | 239.3 | 47.9 | not a transient of known length | |  | 57.1 |
+| supply | 1 | 101.5 | 101.5 | 111 | 0.918 | 1.47 | 99.9 |
+| zro | 10 | 1118.1 | 111.8 | 1381 | 0.81 | 1.30 | 1101.1 |
+| all benches (126.2 CPU min) | 180 | 7570.7 | | | | | 8478.6 |
 
 The planted faults, each rerun at every corner:
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame | elapsed s (ngspice's analysis time) |
 |---|---|---|---|---|---|---|---|
-| cint_unit_shorted | 3 | 7.9 | 2.6 | not a transient of known length | |  | 6.7 |
-| cmfb_precharge_swapped | 3 | 111.3 | 37.1 | not a transient of known length | |  | 16.9 |
-| notch_miller_decimal | 3 | 21.4 | 7.1 | not a transient of known length | |  | 20.7 |
-| qcomp_bit4_open | 6 | 137.5 | 22.9 | not a transient of known length | |  | 134.5 |
-| qcomp_sign_same | 7 | 218.2 | 31.2 | not a transient of known length | |  | 214.3 |
-| all benches (8.3 CPU min) | 22 | 496.2 | | | | | 393.0 |
+| cint_unit_shorted | 3 | 8.8 | 2.9 | not a transient of known length | |  | 7.3 |
+| cmfb_precharge_swapped | 3 | 213.2 | 71.1 | not a transient of known length | |  | 32.7 |
+| notch_miller_decimal | 3 | 25.8 | 8.6 | not a transient of known length | |  | 25.2 |
+| qcomp_bit4_open | 6 | 168.9 | 28.2 | not a transient of known length | |  | 168.8 |
+| qcomp_sign_same | 8 | 312.8 | 39.1 | not a transient of known length | |  | 307.7 |
+| all benches (12.2 CPU min) | 23 | 729.5 | | | | | 541.8 |
 
 ## Layout of the repository
 

@@ -97,7 +97,7 @@ ff_1p32V_90C). Choose it for each part, with the trim.
 
 ## Performance
 
-Every row of the specification is met at its corners in the CI run of commit 72d64eb, made on eight
+Every row of the specification is met at its corners in the CI run of commit 5ae84d8, made on two
 cores. The table is made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of
 that run, which `signoff run signoff/brace_rate.toml` writes. Where is the corner (and supply,
 temperature, range or mismatch sample) of the worst figure, and the margin is the distance from the least
@@ -112,22 +112,22 @@ standard-cell layout.
 |---|---|---|---|---|---|---|
 | Input-referred noise, 1 to 300 Hz, both ranges (estimate from .noise at the drive frequency) | at most 0.04 | 0.0052863 | dps/rtHz | ff_1p32V_90C range75=0 | 0.0347 | met on the schematic |
 | Input-referred noise, stretch | at most 0.03 | 0.0052863 | dps/rtHz | ff_1p32V_90C range75=0 | 0.0247 | met on the schematic (stretch) |
-| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | 2.018 | % | tt temp=-10 vdd=1.08 | 2.98 | met on the schematic |
+| Gain at +-300 dps against nominal, over supply and temperature, trimmed at 27 C and 1.2 V | at least -5, at most 5 | 2.017 | % | tt temp=-10 vdd=1.08 | 2.98 | met on the schematic |
 | Gain ratio of the +-75 and +-300 dps ranges | at least 3.96, at most 4.04 | 3.9814 |  | ff_1p32V_90C | 0.0214 | met on the schematic |
 | Gain ratio of the ranges, fixed-seed mismatch at every corner | at least 3.96, at most 4.04 | 3.9802 |  | ff_1p32V_90C sample 6 | 0.0202 | met on the schematic |
-| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 2.0463 | dps | ss_1p08V_m10C sample 6 | 3.95 | met on the schematic |
+| Zero-rate output on the +-300 dps range, quadrature zero, before trim, mismatch at 1.08 V, slow, -10 C | at least -6, at most 6 | 2.0386 | dps | ss_1p08V_m10C sample 6 | 3.96 | met on the schematic |
 | Phase margin of the CSA loop | at least 55 | 77.63 | deg | ss_1p08V_m10C | 22.6 | met on the schematic |
-| Phase margin of the CSA common-mode loop | at least 55 | 63.41 | deg | ss_1p08V_m10C | 8.41 | met on the schematic |
+| Phase margin of the CSA common-mode loop | at least 55 | 63.43 | deg | ss_1p08V_m10C | 8.43 | met on the schematic |
 | Phase margin of the integrator amplifier loop | at least 55 | 60.32 | deg | ss_1p08V_m10C | 5.32 | met on the schematic |
 | Phase margin of the integrator common-mode loop | at least 55 | 96.82 | deg | ff_1p32V_90C | 41.8 | met on the schematic |
 | Phase margin of the notch amplifier loop | at least 55 | 73.48 | deg | ss_1p08V_m10C | 18.5 | met on the schematic |
 | Phase margin of the notch common-mode loop | at least 55 | 72.13 | deg | ff_1p32V_90C | 17.1 | met on the schematic |
 | Supply current, averaged over a frame in a transient | at most 0.9 | 0.33114 | mA | tt | 0.569 | met on the schematic |
-| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.87223 | % | tt | 4.13 | met on the schematic |
-| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0646 | %FS | ff_1p32V_90C | 0.935 | met on the schematic |
+| Rate gain of the whole channel against nominal, at its typical trim code | at least -5, at most 5 | 0.8723 | % | tt | 4.13 | met on the schematic |
+| Crosstalk between the rate and quadrature outputs at full-scale input | at most 5 | 4.0645 | %FS | ff_1p32V_90C | 0.936 | met on the schematic |
 | CSA settled after the 8.75 V proof-mass ramp with both resets held | at most 50 | -73.488 | us | ss_1p08V_m10C | 123 | met on the schematic |
-| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.745 | % | ff_1p32V_90C | 1.25 | met on the schematic |
-| DC linearity over +-300 dps (model) | at most 0.1 | 0.05981 | %FS | ff_1p32V_90C | 0.0402 | met on the schematic (stretch) |
+| Rate gain of the real-number model against the transistors | at least -2, at most 2 | 0.7451 | % | ff_1p32V_90C | 1.25 | met on the schematic |
+| DC linearity over +-300 dps (model) | at most 0.1 | 0.05989 | %FS | ff_1p32V_90C | 0.0401 | met on the schematic (stretch) |
 | Self-checking bench of the phase sequencer against its reference model | at most 0 | 0 |  | tt | 0 | met |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | met |
 | Setup slack at the slow corner, 5% derate | at least 0 | 99.642 | ns | tt | 99.6 | met |
@@ -135,18 +135,18 @@ standard-cell layout.
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | met |
 | Phase pulses shorter than a quarter clock, or unknown, across 160 releases of rst_n on the routed netlist with slow and fast delays | at most 0 | 0 |  | tt | 0 | met |
 | Bench sensor: full-scale charge against 18 fF x (8.75 V - v(in)), with the channel's clock edges | at least -1, at most 1 | -0.034801 | % | tt | 0.965 | met on the schematic |
-| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36177 | %FS | ff_1p32V_90C | 0.638 | met on the schematic |
+| Consecutive flagged rate outputs of one input agree, the first ones after a reset inside a window included | at most 1 | 0.36166 | %FS | ff_1p32V_90C | 0.638 | met on the schematic |
 | Notch block: samples +A+o and -A+o give an output of A | at least -1, at most 1 | -0.43576 | % | ff_1p32V_90C | 0.564 | met on the schematic |
 | Notch block: o alone gives no output | at least -0.5, at most 0.5 | -0.068891 | mV | ff_1p32V_90C | 0.431 | met on the schematic |
-| CSA settled after the 8.75 V proof-mass ramp with both resets held, from every start state, fixed-seed mismatch | at most 50 | -73.482 | us | ss_1p08V_m10C sample 2 | 123 | met on the schematic |
-| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0149 | mV | ss_1p08V_m10C | 12 | met on the schematic |
+| CSA settled after the 8.75 V proof-mass ramp with both resets held, from every start state, fixed-seed mismatch | at most 50 | -73.486 | us | ss_1p08V_m10C sample 1 | 123 | met on the schematic |
+| CSA output common mode against vcm over two running frames of the CMFB clock | at most 20 | 8.0148 | mV | ss_1p08V_m10C | 12 | met on the schematic |
 | CSA input common mode at the end of the window, largest shift from zero to full-scale rate | at most 10 | 0.387 | mV | ss_1p08V_m10C | 9.61 | met on the schematic |
-| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V, calibrated in the same run | at least -0.5, at most 0.5 | -0.021877 | LSB | ff_1p32V_90C | 0.478 | met on the schematic |
+| Quadrature matrix: charge of each qc bit and of the always-on unit, both qc_sign settings, against (code + 1) x 15.625 fF x 0.4 V, calibrated in the same run | at least -0.5, at most 0.5 | -0.021876 | LSB | ff_1p32V_90C | 0.478 | met on the schematic |
 | Quadrature matrix: charge of all 32 units with qc_sign high over that with qc_sign low (half a unit in 32 is 1.6%) | at least -1.015, at most -0.985 | -0.99992 |  | tt | 0.0149 | met on the schematic |
-| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | -0.0014551 | LSB | tt | 0.499 | met on the schematic |
+| Quadrature matrix: charge coupled with qc_en low | at least -0.5, at most 0.5 | -0.0014571 | LSB | tt | 0.499 | met on the schematic |
 | Quadrature left at the CSA input at the best code, full-scale positive quadrature, qc_sign high | at least -3, at most 3 | -2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
-| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0885 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
-| Gain error at 27 C and 1.2 V at the trim code that the law chose for the corner | at least -2, at most 2 | 0.87223 | % | tt | 1.13 | met on the schematic |
+| Quadrature left at the CSA input at the best code, full-scale negative quadrature, qc_sign low | at least -3, at most 3 | 2.0884 | %FS | ss_1p08V_m10C | 0.912 | met on the schematic |
+| Gain error at 27 C and 1.2 V at the trim code that the law chose for the corner | at least -2, at most 2 | 0.8723 | % | tt | 1.13 | met on the schematic |
 
 The drawn core is judged on its own in `signoff run signoff/csa_core.toml` (SIGNOFF PASS in the same
 run): zero DRC errors, an LVS match for csa and cmfb, and the CSA loop on the extracted core alone.
@@ -159,17 +159,17 @@ run): zero DRC errors, an LVS match for csa and cmfb, and the CSA loop on the ex
 
 The gain row takes one trim code for each process corner from a run at 27 °C and 1.2 V and then
 measures the full-scale gain at both ends of the supply and temperature range. The table and
-the plot come from the gain_trim command in the CI run of 72d64eb (whole channel, extracted core).
+the plot come from the gain_trim command in the CI run of 5ae84d8 (whole channel, extracted core).
 
 | Corner | Code (law asked) | Margin to code 0 / 31 | R·Ccds (Tp/2) | −10 °C 1.08 V | −10 °C 1.32 V | 90 °C 1.08 V | 90 °C 1.32 V |
 |---|---|---|---|---|---|---|---|
 | tt | 12 (12.48) | 12.48 / 18.52 | 6.5 to 6.6 | +2.02% | +0.66% | −0.06% | −1.34% |
 | ss_1p08V_m10C | 1 (1.01) | 1.01 / 29.99 | 6.0 to 6.1 | +1.22% | −0.07% | −0.62% | −1.91% |
-| ff_1p32V_90C | 29 (29.17) | 29.17 / 1.83 | 7.2 to 7.3 | +1.52% | +0.21% | −0.63% | −1.88% |
+| ff_1p32V_90C | 29 (29.17) | 29.17 / 1.83 | 7.2 to 7.3 | +1.52% | +0.19% | −0.63% | −1.88% |
 
 ![Gain error after trim against temperature](plots/gain_temperature.png)
 
-*Gain error after trim at each corner and supply, from the gain_trim runs of the CI run of 72d64eb
+*Gain error after trim at each corner and supply, from the gain_trim runs of the CI run of 5ae84d8
 (whole channel with the extracted core). The grey lines are the ±5% limits.*
 
 ## Rate and quadrature
@@ -178,7 +178,7 @@ The channel command runs the whole channel at each corner's trim code: rate gain
 after a reset inside a window, full-scale quadrature cancelled by the matrix, and full-scale rate and
 quadrature together with the clock phase 2° early and 2° late, each input reversed at its own clocks so
 that both leaks come out free of offset. The crosstalk row is the worst of these. The figures come from
-the CI run of 72d64eb (whole channel, extracted core).
+the CI run of 5ae84d8 (whole channel, extracted core).
 
 | Figure | tt | ss_1p08V_m10C | ff_1p32V_90C |
 |---|---|---|---|
@@ -202,13 +202,13 @@ is fitted to block runs at reltol 1e-3, so take the linearity as a bound rather 
 | Corner | Model gain (mV per °/s) | Transistor gain (mV per °/s) | Model against transistors | Linearity (% FS) | csa_v_per_fc | cint_300 | r_mid | far_cap | notch_gain |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1.3473 | 1.3432 | +0.31% | 0.0347 | 0.9718 mV/fC | 3.3457 pF | 11.149 MΩ | 0.747 pF | 0.9994 |
-| ss_1p08V_m10C | 1.0370 | 1.0357 | +0.12% | 0.00474 | 0.8861 mV/fC | 3.6776 pF | 12.210 MΩ | 0.749 pF | 0.9993 |
-| ff_1p32V_90C | 1.7834 | 1.7702 | +0.75% | 0.0598 | 1.0753 mV/fC | 3.0146 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
+| ss_1p08V_m10C | 1.0370 | 1.0357 | +0.12% | 0.00473 | 0.8861 mV/fC | 3.6776 pF | 12.210 MΩ | 0.749 pF | 0.9993 |
+| ff_1p32V_90C | 1.7834 | 1.7702 | +0.75% | 0.0599 | 1.0753 mV/fC | 3.0146 pF | 10.103 MΩ | 0.746 pF | 0.9956 |
 
 ![Transfer curve and deviation from the best straight line](plots/transfer.png)
 
 *DC transfer of the model at code 12 and its deviation from the best straight line in % of full scale,
-from the linearity runs of the CI run of 72d64eb (model, with parameters from block runs on the
+from the linearity runs of the CI run of 5ae84d8 (model, with parameters from block runs on the
 extracted core).*
 
 ## Noise
@@ -225,7 +225,7 @@ own capacitors, and the CSA noise that the clamp freezes. The worst estimate is 
 ![Noise terms](plots/noise_terms.png)
 
 *Input-referred noise terms and their total at each corner on both ranges, from the noise runs of the CI
-run of 72d64eb (estimate from `.noise` and kT/C, extracted core).*
+run of 5ae84d8 (estimate from `.noise` and kT/C, extracted core).*
 
 ## Stability
 
@@ -237,7 +237,7 @@ the least margin of each loop at each corner, and the drawn core alone (pm_core)
 ![Phase margins](plots/loop_margins.png)
 
 *Least phase margin of each loop at each corner, over the configurations that it takes there, from the
-loop benches of the CI run of 72d64eb
+loop benches of the CI run of 5ae84d8
 (extracted CSA core, the integrator and notch from their schematics). The red line is 55°.*
 
 ## Layout of the CSA core
@@ -255,7 +255,7 @@ the NMOS sinks, tail and bias devices with fingers of 27 to 54 µm), a tie strip
 neighbouring devices, and the tail's twelve fingers are drawn as three units of four, so that every part
 of the diffusion lies within the kit's latch-up distance of 20 µm from a contacted tie of its own kind
 (LU.a in the well, LU.b in the substrate). The sign-off command's drawn checks do not hold a layout to
-that distance part by part, so `make latchup` does, in CI:
+that distance part by part, so `make latchup` does, in CI. In the CI run of 5ae84d8 (drawn layout):
 
 | Cell | Farthest P+ in NWell from a well tie (LU.a) | Farthest N+ in the substrate from a substrate tie (LU.b) |
 |---|---|---|
@@ -264,8 +264,11 @@ that distance part by part, so `make latchup` does, in CI:
 
 | Cell | Area | Wiring capacitance (extracted) |
 |---|---|---|
-| csa | 73,711 µm² | 3,285 fF |
+| csa | 76,687 µm² | 3,341 fF |
 | cmfb | 34,990 µm² | 867 fF |
+
+*Areas and extracted wiring capacitance as signoff reports them in `signoff run signoff/csa_core.toml`
+of the CI run of 5ae84d8.*
 
 Note that the wiring capacitance includes the gate area that Magic counts as poly over substrate. The
 extracted csa adds about 24 fF between each input and its feedback node, in parallel with Cf, so the
@@ -274,8 +277,8 @@ the drawn core.
 
 ![CSA core layout](plots/csa_core.png)
 
-*The drawn core, csa on the left and cmfb on the right, from `build/layout/csa_core.gds` of `make layout`
-at commit 9aa7b90, drawn by `make layout_plot`.*
+*The drawn core, csa on the left and cmfb on the right, from `build/layout/csa_core.gds` of the CI run
+of 5ae84d8, drawn by `scripts/plot_layout.py` as `make layout_plot` runs it.*
 
 The integrator, notches, bias and quadrature matrix are not drawn. They are simulated from their
 schematics with junction areas and estimated wire loads.
