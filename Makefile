@@ -25,7 +25,8 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym xsch
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
 
 # Draw the CSA core in one Magic run; a Tcl error there still exits 0, so check that every GDS was written
-LAYOUTS := build/layout/csa.gds build/layout/cmfb.gds build/layout/csa_core.gds
+DRAWN_CELLS := csa cmfb
+LAYOUTS := $(DRAWN_CELLS:%=build/layout/%.gds) build/layout/csa_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUTS)
@@ -40,7 +41,7 @@ $(LAYOUTS) &: layout/csa_core.tcl
 
 # Latch-up distance of every drawn cell (LU.a and LU.b per part), which sign-off's drawn checks leave out
 latchup: $(LAYOUTS)
-	@status=0; for cell in csa cmfb; do \
+	@status=0; for cell in $(DRAWN_CELLS); do \
 	  /usr/bin/python3 scripts/latchup.py build/layout/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 

@@ -136,9 +136,9 @@ rcm2b cm2b_drv cm2_b 200
 * Give the nodes held only by capacitors and open switches a DC path
 .option rshunt=1e12
 
-* Take the time steps for a relative error of 1e-4 rather than the configuration's 1e-3. The CSA
-* leaves a railed start state within a few hundred nanoseconds as its tail and fold nodes turn, and at
-* 1e-3 the time step can collapse there (at tt from both outputs high, at 6.4 us)
+* Take the time steps for a relative error of 1e-4 rather than the configuration's 1e-3: the CSA leaves
+* a railed start state within a few hundred nanoseconds as its tail and fold nodes turn, and the coarser
+* tolerance lets the time step collapse there
 .option reltol=1e-4
 
 .control

@@ -129,19 +129,17 @@ def test_exit_status(tmp_path):
 
 
 def test_planted_sink_row_without_ties_fails(tmp_path):
-    # Draw the CSA from a copy of the layout script with the planted bug applied; each of the 15
-    # devices of the sink row then has a part too far from a tie
+    # Draw the CSA with the project's layout target from a copy of the layout script with the planted bug
+    # applied; each of the 15 devices of the sink row then has a part too far from a tie
     os.makedirs(tmp_path / "layout")
     shutil.copy(os.path.join(ROOT, "layout", "csa_core.tcl"), tmp_path / "layout")
     patch_file = os.path.join(ROOT, "tests", "faults", "sink_row_ties_missing.patch")
     patched = subprocess.run(["patch", "-p1", "-i", patch_file], cwd=tmp_path, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
-    rcfile = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
-                          "ihp-sg13g2.magicrc")
-    drawn = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "layout/csa_core.tcl"],
-                           cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    drawn = subprocess.run(["make", "-s", "-f", os.path.join(ROOT, "Makefile"), "layout"], cwd=tmp_path,
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    assert drawn.returncode == 0, drawn.stdout[-2000:] + drawn.stderr[-2000:]
     gds = tmp_path / "build" / "layout" / "csa.gds"
-    assert gds.is_file() and gds.stat().st_size > 0, drawn.stdout[-2000:] + drawn.stderr[-2000:]
 
     result = subprocess.run([sys.executable, SCRIPT, str(gds), "csa"], capture_output=True, text=True)
     assert result.returncode == 1, result.stdout

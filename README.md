@@ -154,12 +154,12 @@ from a sign-off run's records, `make bench BENCH=<name> CORNER=<corner>` runs on
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout (its Python module
-draws the layout picture and measures the latch-up distance, and the flow merges its GDS with it), Yosys with its built-in slang front end,
-OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with matplotlib, and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs the
-benches at the specification's corners, checks the drawn core's DRC, LVS and extraction, and holds each
-figure to its row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+draws the layout picture and measures the latch-up distance, and the flow merges its GDS with it), Yosys
+with its built-in slang front end, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with matplotlib, and the sign-off command `signoff`. `signoff` is
+the project's sign-off: it runs the benches at the specification's corners, checks the drawn core's DRC,
+LVS and extraction, and holds each figure to its row. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Pins
 
