@@ -28,7 +28,7 @@ slow and fast corners. The datasheet (`doc/datasheet.md`) gives the same figures
 plots.
 
 The table is made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of
-`signoff run signoff/brace_rate.toml` in the two-core CI run of commit 5ae84d8 described under Run
+`signoff run signoff/brace_rate.toml` in the two-core CI run of commit 9190d69 described under Run
 table. The margin is the distance from the least or greatest figure to the nearer limit, in
 the row's unit. The CSA and CMFB are the extracted layout (capacitance only) in every bench that contains
 them; the other blocks are schematics, which is why signoff calls the rows met "on the schematic". The
@@ -329,24 +329,23 @@ the schematic core and has not been run again since the core was drawn.
 ### Run table
 
 CI's limit is two hours of wall time on the machine it gets, which may have only two cores. The run of
-record is `time taskset -c 0,1 bash .ci/run` in a fresh clone of commit 5ae84d8 with the shared folder
+record is `time taskset -c 0,1 bash .ci/run` in a fresh clone of commit 9190d69 with the shared folder
 beside it, an empty HOME and CI set, on an otherwise idle 8-core machine. signoff takes its number of
 workers from the CPU affinity, and the channel command runs as many decks side by side as the affinity
-allows, at most three. That run passed in 74 min 13 s of wall time and took 146.4 CPU-minutes (user
-144 min 59.97 s plus system 1 min 21.98 s by `time`; 8,700 s plus 82 s by `.ci/run`'s own count of its
+allows, at most three. That run passed in 65 min 1 s of wall time and took 127.7 CPU-minutes (user
+126 min 31.4 s plus system 1 min 11.6 s by `time`; 7,591 s plus 72 s by `.ci/run`'s own count of its
 children), with both configurations at SIGNOFF PASS and an empty `signoff/pending`. An 8-core run of
 72d64eb, before the sink row was redrawn, passed in 23 min 8 s and 151.2 CPU-minutes; with eight runs
 sharing the machine each run took more CPU.
 
-The two-core run of 1c3cb99, before the sink row was redrawn and the start-up deck tightened, passed in
-64 min 52 s and 128.3 CPU-minutes. Most of the difference is not the circuit: the supply bench, whose
-deck is the same in both, took 101.5 CPU-s in the run of 5ae84d8 against 76.2 in that of 1c3cb99, while
-the supply benches of af2f827 and 5ae84d8 run side by side on one idle machine, one core each, took 81.3
-and 84.7 CPU-s. The start-up deck's tighter tolerance added about 78 CPU-s to the startup runs (239.3
-against 161.7), and in this run two gain points and one qcomp run were run twice, as below.
+The same command on 5ae84d8, whose circuits and benches are those of 9190d69 and whose figures were the
+same, took 74 min 13 s and 146.4 CPU-minutes on the same kind of machine: its supply bench alone took
+101.5 CPU-s against 76.3 here, with the same deck, so the CPU time of one deck varied by a third between
+two runs on this kind of machine, each alone on it. Against the two-core run of 1c3cb99 (128.3
+CPU-minutes), the start-up deck's tighter tolerance costs its runs 199.2 CPU-s against 161.7.
 
-Of the 146.4 CPU-minutes, the ngspice runs of brace_rate's rows took 126.2, those of its planted faults
-12.2 and the drawn core's loop bench 0.4. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
+Of the 127.7 CPU-minutes, the ngspice runs of brace_rate's rows took 109.9, those of its planted faults
+10.4 and the drawn core's loop bench 0.4. The rest is the sequencer's flow and Icarus runs, the DRC, LVS
 and extraction of the drawn core, the latch-up check, the build, the tests and signoff itself. The
 longest chains (a gain point's two transients, the channel command's trim run followed by its decks) set
 a floor of a few minutes however many cores there are.
@@ -362,35 +361,35 @@ and ran again with its step capped at 0.1 µs. The rows, by bench:
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame | elapsed s (ngspice's analysis time) |
 |---|---|---|---|---|---|---|---|
-| channel | 14 | 2183.2 | 155.9 | 2553 | 0.855 | 1.37 | 3359.0 |
-| csa_cm | 3 | 48.6 | 16.2 | not a transient of known length | |  | 46.3 |
-| csa_input_cm | 3 | 175.9 | 58.6 | not a transient of known length | |  | 44.7 |
-| csa_loop | 3 | 32.2 | 10.7 | not a transient of known length | |  | 4.9 |
-| gain_trim | 38 | 2467.1 | 64.9 | 3006 | 0.818 | 1.31 | 2416.6 |
-| integrator_loop | 3 | 80.3 | 26.8 | not a transient of known length | |  | 13.5 |
-| linearity | 15 | 174.0 | 11.6 | 98 | 0.178 | 0.28 | 164.6 |
-| model | 18 | 518.6 | 28.8 | 513 | 0.723 | 1.16 | 803.9 |
-| noise | 24 | 70.6 | 2.9 | not a transient of known length | |  | 27.3 |
-| notch_block | 3 | 21.9 | 7.3 | not a transient of known length | |  | 21.0 |
-| notch_loop | 3 | 24.2 | 8.1 | not a transient of known length | |  | 23.2 |
-| qcomp | 7 | 218.8 | 31.3 | not a transient of known length | |  | 214.0 |
-| range | 27 | 90.7 | 3.4 | not a transient of known length | |  | 76.2 |
-| sensor | 3 | 5.7 | 1.9 | 192 | 0.0294 | 0.05 | 5.2 |
-| startup | 5 | 239.3 | 47.9 | not a transient of known length | |  | 57.1 |
-| supply | 1 | 101.5 | 101.5 | 111 | 0.918 | 1.47 | 99.9 |
-| zro | 10 | 1118.1 | 111.8 | 1381 | 0.81 | 1.30 | 1101.1 |
-| all benches (126.2 CPU min) | 180 | 7570.7 | | | | | 8478.6 |
+| channel | 14 | 1904.6 | 136.0 | 2553 | 0.746 | 1.19 | 2903.2 |
+| csa_cm | 3 | 35.7 | 11.9 | not a transient of known length | |  | 33.9 |
+| csa_input_cm | 3 | 135.5 | 45.2 | not a transient of known length | |  | 33.1 |
+| csa_loop | 3 | 24.7 | 8.2 | not a transient of known length | |  | 4.8 |
+| gain_trim | 38 | 2128.4 | 56.0 | 3006 | 0.705 | 1.13 | 2083.5 |
+| integrator_loop | 3 | 71.9 | 24.0 | not a transient of known length | |  | 11.5 |
+| linearity | 15 | 129.6 | 8.6 | 98 | 0.155 | 0.25 | 122.2 |
+| model | 18 | 476.3 | 26.5 | 513 | 0.655 | 1.05 | 789.4 |
+| noise | 24 | 53.9 | 2.2 | not a transient of known length | |  | 20.3 |
+| notch_block | 3 | 19.5 | 6.5 | not a transient of known length | |  | 18.8 |
+| notch_loop | 3 | 24.0 | 8.0 | not a transient of known length | |  | 22.8 |
+| qcomp | 7 | 196.2 | 28.0 | not a transient of known length | |  | 192.3 |
+| range | 27 | 73.5 | 2.7 | not a transient of known length | |  | 62.5 |
+| sensor | 3 | 4.7 | 1.6 | 192 | 0.0247 | 0.04 | 4.4 |
+| startup | 5 | 199.2 | 39.8 | not a transient of known length | |  | 51.9 |
+| supply | 1 | 76.3 | 76.3 | 111 | 0.69 | 1.10 | 75.0 |
+| zro | 10 | 1038.9 | 103.9 | 1381 | 0.752 | 1.20 | 1024.5 |
+| all benches (109.9 CPU min) | 180 | 6592.9 | | | | | 7454.0 |
 
 The planted faults, each rerun at every corner:
 
 | Bench | ngspice runs | CPU s in all | CPU s a run | clocks simulated | CPU s a clock | CPU min a frame | elapsed s (ngspice's analysis time) |
 |---|---|---|---|---|---|---|---|
-| cint_unit_shorted | 3 | 8.8 | 2.9 | not a transient of known length | |  | 7.3 |
-| cmfb_precharge_swapped | 3 | 213.2 | 71.1 | not a transient of known length | |  | 32.7 |
-| notch_miller_decimal | 3 | 25.8 | 8.6 | not a transient of known length | |  | 25.2 |
-| qcomp_bit4_open | 6 | 168.9 | 28.2 | not a transient of known length | |  | 168.8 |
-| qcomp_sign_same | 8 | 312.8 | 39.1 | not a transient of known length | |  | 307.7 |
-| all benches (12.2 CPU min) | 23 | 729.5 | | | | | 541.8 |
+| cint_unit_shorted | 3 | 7.8 | 2.6 | not a transient of known length | |  | 6.5 |
+| cmfb_precharge_swapped | 3 | 189.8 | 63.3 | not a transient of known length | |  | 29.6 |
+| notch_miller_decimal | 3 | 21.2 | 7.1 | not a transient of known length | |  | 20.6 |
+| qcomp_bit4_open | 6 | 138.8 | 23.1 | not a transient of known length | |  | 135.9 |
+| qcomp_sign_same | 8 | 263.7 | 33.0 | not a transient of known length | |  | 259.3 |
+| all benches (10.4 CPU min) | 23 | 621.4 | | | | | 452.0 |
 
 ## Layout of the repository
 

@@ -97,7 +97,7 @@ ff_1p32V_90C). Choose it for each part, with the trim.
 
 ## Performance
 
-Every row of the specification is met at its corners in the CI run of commit 5ae84d8, made on two
+Every row of the specification is met at its corners in the CI run of commit 9190d69, made on two
 cores. The table is made by `scripts/results_table.py` from `build/signoff/brace_rate/spec/table.md` of
 that run, which `signoff run signoff/brace_rate.toml` writes. Where is the corner (and supply,
 temperature, range or mismatch sample) of the worst figure, and the margin is the distance from the least
@@ -159,7 +159,7 @@ run): zero DRC errors, an LVS match for csa and cmfb, and the CSA loop on the ex
 
 The gain row takes one trim code for each process corner from a run at 27 °C and 1.2 V and then
 measures the full-scale gain at both ends of the supply and temperature range. The table and
-the plot come from the gain_trim command in the CI run of 5ae84d8 (whole channel, extracted core).
+the plot come from the gain_trim command in the CI run of 9190d69 (whole channel, extracted core).
 
 | Corner | Code (law asked) | Margin to code 0 / 31 | R·Ccds (Tp/2) | −10 °C 1.08 V | −10 °C 1.32 V | 90 °C 1.08 V | 90 °C 1.32 V |
 |---|---|---|---|---|---|---|---|
@@ -169,7 +169,7 @@ the plot come from the gain_trim command in the CI run of 5ae84d8 (whole channel
 
 ![Gain error after trim against temperature](plots/gain_temperature.png)
 
-*Gain error after trim at each corner and supply, from the gain_trim runs of the CI run of 5ae84d8
+*Gain error after trim at each corner and supply, from the gain_trim runs of the CI run of 9190d69
 (whole channel with the extracted core). The grey lines are the ±5% limits.*
 
 ## Rate and quadrature
@@ -178,7 +178,7 @@ The channel command runs the whole channel at each corner's trim code: rate gain
 after a reset inside a window, full-scale quadrature cancelled by the matrix, and full-scale rate and
 quadrature together with the clock phase 2° early and 2° late, each input reversed at its own clocks so
 that both leaks come out free of offset. The crosstalk row is the worst of these. The figures come from
-the CI run of 5ae84d8 (whole channel, extracted core).
+the CI run of 9190d69 (whole channel, extracted core).
 
 | Figure | tt | ss_1p08V_m10C | ff_1p32V_90C |
 |---|---|---|---|
@@ -208,7 +208,7 @@ is fitted to block runs at reltol 1e-3, so take the linearity as a bound rather 
 ![Transfer curve and deviation from the best straight line](plots/transfer.png)
 
 *DC transfer of the model at code 12 and its deviation from the best straight line in % of full scale,
-from the linearity runs of the CI run of 5ae84d8 (model, with parameters from block runs on the
+from the linearity runs of the CI run of 9190d69 (model, with parameters from block runs on the
 extracted core).*
 
 ## Noise
@@ -225,7 +225,7 @@ own capacitors, and the CSA noise that the clamp freezes. The worst estimate is 
 ![Noise terms](plots/noise_terms.png)
 
 *Input-referred noise terms and their total at each corner on both ranges, from the noise runs of the CI
-run of 5ae84d8 (estimate from `.noise` and kT/C, extracted core).*
+run of 9190d69 (estimate from `.noise` and kT/C, extracted core).*
 
 ## Stability
 
@@ -237,7 +237,7 @@ the least margin of each loop at each corner, and the drawn core alone (pm_core)
 ![Phase margins](plots/loop_margins.png)
 
 *Least phase margin of each loop at each corner, over the configurations that it takes there, from the
-loop benches of the CI run of 5ae84d8
+loop benches of the CI run of 9190d69
 (extracted CSA core, the integrator and notch from their schematics). The red line is 55°.*
 
 ## Layout of the CSA core
@@ -255,7 +255,7 @@ the NMOS sinks, tail and bias devices with fingers of 27 to 54 µm), a tie strip
 neighbouring devices, and the tail's twelve fingers are drawn as three units of four, so that every part
 of the diffusion lies within the kit's latch-up distance of 20 µm from a contacted tie of its own kind
 (LU.a in the well, LU.b in the substrate). The sign-off command's drawn checks do not hold a layout to
-that distance part by part, so `make latchup` does, in CI. In the CI run of 5ae84d8 (drawn layout):
+that distance part by part, so `make latchup` does, in CI. In the CI run of 9190d69 (drawn layout):
 
 | Cell | Farthest P+ in NWell from a well tie (LU.a) | Farthest N+ in the substrate from a substrate tie (LU.b) |
 |---|---|---|
@@ -268,7 +268,7 @@ that distance part by part, so `make latchup` does, in CI. In the CI run of 5ae8
 | cmfb | 34,990 µm² | 867 fF |
 
 *Areas and extracted wiring capacitance as signoff reports them in `signoff run signoff/csa_core.toml`
-of the CI run of 5ae84d8.*
+of the CI run of 9190d69.*
 
 Note that the wiring capacitance includes the gate area that Magic counts as poly over substrate. The
 extracted csa adds about 24 fF between each input and its feedback node, in parallel with Cf, so the
@@ -278,7 +278,7 @@ the drawn core.
 ![CSA core layout](plots/csa_core.png)
 
 *The drawn core, csa on the left and cmfb on the right, from `build/layout/csa_core.gds` of the CI run
-of 5ae84d8, drawn by `scripts/plot_layout.py` as `make layout_plot` runs it.*
+of 9190d69, drawn by `scripts/plot_layout.py` as `make layout_plot` runs it.*
 
 The integrator, notches, bias and quadrature matrix are not drawn. They are simulated from their
 schematics with junction areas and estimated wire loads.
